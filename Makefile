@@ -1,0 +1,38 @@
+# tupcml
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+DESIGN ?= cml_driver
+RECORD := designs/$(DESIGN).json
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all venv netlist layout views test unit signoff signoff-slicer clean
+
+all: views
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+netlist: venv
+	$(PY) -m tupcml.netlist $(RECORD)
+
+layout: venv
+	$(PY) -m tupcml.layout.driver_output $(RECORD)
+
+# LEF, symbol and Verilog-A views are not built yet
+views: netlist layout
+
+unit: netlist layout
+	$(PY) -m pytest -q tests
+
+signoff: netlist layout
+	signoff run signoff/cml_driver.toml
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,26 @@
+* driver_output: cascoded CML output stage of {{ design }}
+* rendered by tupcml.netlist from the design record; do not edit
+
+.subckt driver_output INP INN VCAS IREF OUTP OUTN VCC VSS
+
+* back-termination loads, {{ load.units }} rppd units in parallel a side
+{%- for unit in range(load.units) %}
+XRP{{ unit }} VCC OUTP VSS rppd w={{ load.w_um }}u l={{ load.l_um }}u
+XRN{{ unit }} VCC OUTN VSS rppd w={{ load.w_um }}u l={{ load.l_um }}u
+{%- endfor %}
+
+* cascodes
+XQC1 OUTP VCAS CP VSS npn13G2 Nx={{ cascode.nx }}
+XQC2 OUTN VCAS CN VSS npn13G2 Nx={{ cascode.nx }}
+
+* switching pair; INP high steers the tail current into OUTN
+XQS1 CP INN TAIL VSS npn13G2 Nx={{ switch.nx }}
+XQS2 CN INP TAIL VSS npn13G2 Nx={{ switch.nx }}
+
+* tail mirror, ratio {{ tail.ratio }}
+XMR IREF IREF VSS VSS sg13_lv_nmos w={{ tail.finger_w_um * tail.ref_fingers }}u l={{ tail.l_um }}u ng={{ tail.ref_fingers }}
+{%- for fingers in tail.rows %}
+XMT{{ loop.index }} TAIL IREF VSS VSS sg13_lv_nmos w={{ tail.finger_w_um * fingers }}u l={{ tail.l_um }}u ng={{ fingers }}
+{%- endfor %}
+
+.ends driver_output

@@ -1,0 +1,131 @@
+"""Design record loader"""
+
+import copy
+import json
+
+import pytest
+
+from tupcml import ROOT, record as records
+
+CASES = ROOT / "tests" / "cases"
+
+GARBLED = [
+    ("record_missing_i_mod.json", r"missing i_mod_a"),
+    ("record_negative_i_mod.json", r"i_mod_a must be a positive number, not -0\.0131"),
+    ("record_switch_nx_11.json", r"output_stage\.switch\.nx must be a whole number from 1 to 10, not 11"),
+    ("record_cascode_nx_11.json", r"output_stage\.cascode\.nx must be a whole number from 1 to 10, not 11"),
+    ("record_tail_rows_short.json", r"tail rows hold 136 fingers, not ratio x reference fingers"),
+    ("record_tail_rows_long.json", r"tail rows hold 138 fingers, not ratio x reference fingers"),
+    ("record_not_json.json", r"is not valid JSON"),
+]
+
+
+def test_committed_record_loads():
+    path = records.default_path()
+    design = records.load(path)
+    print(f"loaded {path}: i_mod_a = {design['i_mod_a']} A, tail rows {design['output_stage']['tail']['rows']}")
+    assert design["design"] == "cml_driver"
+
+
+@pytest.mark.parametrize("name, message", GARBLED)
+def test_garbled_record_fails(name, message):
+    path = CASES / name
+    with pytest.raises(records.RecordError, match=message) as caught:
+        records.load(path)
+    print(f"{name}: {caught.value}")
+    assert name in str(caught.value)
+
+
+def test_missing_file_fails(tmp_path):
+    path = tmp_path / "absent.json"
+    with pytest.raises(records.RecordError, match=r"absent\.json is missing") as caught:
+        records.load(path)
+    print(f"missing file: {caught.value}")
+
+
+def test_switch_not_object_fails():
+    with pytest.raises(records.RecordError, match=r"switch"):
+        records.load(CASES / "record_switch_not_object.json")
+
+
+# Check the limits at their edges
+def good():
+    return json.loads(records.default_path().read_text())
+
+
+@pytest.mark.parametrize("part", ["switch", "cascode"])
+@pytest.mark.parametrize("nx, passes", [(0, False), (1, True), (10, True), (11, False)])
+def test_emitter_count_edges(part, nx, passes):
+    design = good()
+    design["output_stage"][part]["nx"] = nx
+    print(f"{part}.nx = {nx}: expected {'pass' if passes else 'failure'}")
+    if passes:
+        records.check(design)
+    else:
+        with pytest.raises(records.RecordError, match=rf"{part}\.nx"):
+            records.check(design)
+
+
+@pytest.mark.parametrize("key", ["w_um", "l_um"])
+@pytest.mark.parametrize("value, passes", [(0.49, False), (0.5, True)])
+def test_load_size_edges(key, value, passes):
+    design = good()
+    design["output_stage"]["load"][key] = value
+    print(f"load.{key} = {value}: expected {'pass' if passes else 'failure'}")
+    if passes:
+        records.check(design)
+    else:
+        with pytest.raises(records.RecordError, match=rf"load\.{key}"):
+            records.check(design)
+
+
+@pytest.mark.parametrize("key", ["supply_v", "r_l_ohm", "r_bt_ohm", "i_mod_a", "i_ref_a"])
+@pytest.mark.parametrize("value", [0, -1.0, "13 mA", float("nan"), True])
+def test_bad_number_fails(key, value):
+    design = good()
+    design[key] = value
+    with pytest.raises(records.RecordError, match=key) as caught:
+        records.check(design)
+    print(f"{key} = {value!r}: {caught.value}")
+
+
+@pytest.mark.parametrize("part", ["switch", "cascode", "load", "tail"])
+def test_missing_stage_part_fails(part):
+    design = good()
+    del design["output_stage"][part]
+    with pytest.raises(records.RecordError, match=rf"output_stage has no {part}") as caught:
+        records.check(design)
+    print(f"without {part}: {caught.value}")
+
+
+def test_rows_with_zero_fails():
+    design = good()
+    design["output_stage"]["tail"]["rows"] = [137, 0]
+    with pytest.raises(records.RecordError, match=r"tail\.rows") as caught:
+        records.check(design)
+    print(f"rows [137, 0]: {caught.value}")
+
+
+def test_check_leaves_record_unchanged():
+    design = good()
+    before = copy.deepcopy(design)
+    assert records.check(design) == before
+
+
+# Listed misses of the loader
+def test_boolean_emitter_count_fails():
+    design = good()
+    design["output_stage"]["switch"]["nx"] = True
+    with pytest.raises(records.RecordError, match=r"switch\.nx"):
+        records.check(design)
+
+
+@pytest.mark.parametrize("key, value", [("l_um", -1.0), ("finger_w_um", None)])
+def test_bad_tail_size_fails(key, value):
+    design = good()
+    if value is None:
+        del design["output_stage"]["tail"][key]
+    else:
+        design["output_stage"]["tail"][key] = value
+    with pytest.raises(records.RecordError, match=rf"tail\.{key}"):
+        records.check(design)

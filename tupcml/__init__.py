@@ -1,0 +1,5 @@
+"""tupcml: sizing and layout of SiGe CML stages on IHP SG13G2."""
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent

@@ -1,0 +1,1 @@
+"""Layout generation in klayout.db"""

@@ -1,0 +1,162 @@
+"""Drawing helpers over klayout.db"""
+
+import math
+import os
+import shutil
+import sys
+import tempfile
+from pathlib import Path
+
+import klayout.db as db
+
+from . import tech
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+def load_kit():
+    """Register the kit's SG13_dev PCell library and return it."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise LayoutError("PDK_ROOT is not set, so the SG13_dev PCells can't be loaded")
+    python = Path(root, "ihp-sg13g2", "libs.tech", "klayout", "python")
+    if not python.is_dir():
+        raise LayoutError(f"no IHP SG13G2 PCell library under {python}")
+    for path in (python, python / "pycell4klayout-api" / "source" / "python"):
+        if str(path) not in sys.path:
+            sys.path.append(str(path))
+    # The library writes preprocessed modules into the temporary folder under fixed names,
+    # so runs in parallel each get a folder of their own.
+    shared, tempfile.tempdir = tempfile.tempdir, tempfile.mkdtemp(prefix="tupcml-pcells-")
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = shared
+    library = db.Library.library_by_name("SG13_dev")
+    if library is None:
+        raise LayoutError("the SG13_dev PCell library did not register")
+    return library
+
+
+def box(x1, y1, x2, y2):
+    return db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+class Placed:
+    """A PCell instance, with its shapes in the parent's coordinates."""
+
+    def __init__(self, canvas, instance, cell, trans):
+        self.canvas, self.instance, self.cell, self.trans = canvas, instance, cell, trans
+
+    @property
+    def bbox(self):
+        return self.cell.dbbox().transformed(self.trans)
+
+    def shapes(self, layer, datatype=0):
+        index = self.canvas.layout.find_layer(layer, datatype)
+        if index is None:
+            return []
+        found = []
+        shapes = self.cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            if shape.is_box() or shape.is_polygon() or shape.is_path():
+                found.append(shape.dbbox().transformed(shapes.dtrans()).transformed(self.trans))
+            shapes.next()
+        return sorted(found, key=lambda b: (b.bottom, b.left))
+
+    def pins(self, metal):
+        number = tech.LAYERS[metal][0]
+        return self.shapes(number, tech.PIN_DATATYPE)
+
+
+class Canvas:
+    def __init__(self, name):
+        load_kit()
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(name)
+        self.pcells = {}
+
+    def index(self, name, datatype=None):
+        number, default = tech.LAYERS[name]
+        return self.layout.layer(number, default if datatype is None else datatype)
+
+    def rect(self, layer, shape):
+        if shape.width() <= 0 or shape.height() <= 0:
+            raise LayoutError(f"empty {layer} rectangle {shape}")
+        snapped = db.DBox(tech.snap(shape.left), tech.snap(shape.bottom), tech.snap(shape.right), tech.snap(shape.top))
+        self.top.shapes(self.index(layer)).insert(snapped)
+        return snapped
+
+    def cuts(self, layer, shape, size, space, enclosure):
+        """Fill a rectangle with a centred array of square cuts."""
+        inner_w = shape.width() - 2 * enclosure
+        inner_h = shape.height() - 2 * enclosure
+        columns = math.floor((inner_w + space) / (size + space) + 1e-9)
+        rows = math.floor((inner_h + space) / (size + space) + 1e-9)
+        if columns < 1 or rows < 1:
+            raise LayoutError(f"{layer}: {shape} is too small for one cut")
+        pitch = size + space
+        x0 = tech.snap(shape.center().x - (columns * pitch - space) / 2)
+        y0 = tech.snap(shape.center().y - (rows * pitch - space) / 2)
+        shapes = self.top.shapes(self.index(layer))
+        for column in range(columns):
+            for row in range(rows):
+                x, y = x0 + column * pitch, y0 + row * pitch
+                shapes.insert(db.DBox(x, y, x + size, y + size))
+        return columns * rows
+
+    def via(self, shape, lower, upper):
+        """Metal on both layers over the rectangle, joined by a via array."""
+        pair = tech.CUTS.get((lower, upper))
+        if pair is None:
+            raise LayoutError(f"no via joins {lower} and {upper}")
+        self.rect(lower, shape)
+        self.rect(upper, shape)
+        return self.cuts(pair, shape, tech.VIA_SIZE, tech.VIA_SPACE, tech.VIA_ENCLOSURE)
+
+    def stack(self, shape, lower, upper):
+        """Vias from one metal up to another through every metal between."""
+        first, last = tech.METALS.index(lower), tech.METALS.index(upper)
+        if first >= last:
+            raise LayoutError(f"a stack goes up, not from {lower} to {upper}")
+        count = 0
+        for level in range(first, last):
+            count += self.via(shape, tech.METALS[level], tech.METALS[level + 1])
+        return count
+
+    def pcell(self, name, params, x=0.0, y=0.0, rotation=0, mirror=False):
+        key = (name, tuple(sorted(params.items())))
+        cell = self.pcells.get(key)
+        if cell is None:
+            cell = self.layout.create_cell(name, "SG13_dev", params)
+            if cell is None:
+                raise LayoutError(f"the kit has no PCell {name}")
+            self.pcells[key] = cell
+        trans = db.DCplxTrans(1.0, rotation, mirror, x, y)
+        instance = self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        return Placed(self, instance, cell, trans)
+
+    def label(self, text, metal, x, y):
+        number = tech.LAYERS[metal][0]
+        self.top.shapes(self.layout.layer(number, tech.TEXT_DATATYPE)).insert(db.DText(text, x, y))
+
+    def pin(self, text, metal, shape):
+        """A port: its pin shape and a label at its centre, on the metal."""
+        number = tech.LAYERS[metal][0]
+        shape = db.DBox(tech.snap(shape.left), tech.snap(shape.bottom), tech.snap(shape.right), tech.snap(shape.top))
+        self.top.shapes(self.layout.layer(number, tech.PIN_DATATYPE)).insert(shape)
+        self.label(text, metal, shape.center().x, shape.center().y)
+
+    def write(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        options = db.SaveLayoutOptions()
+        options.write_context_info = False
+        self.layout.write(str(path), options)
+        return path

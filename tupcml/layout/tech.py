@@ -1,0 +1,47 @@
+"""SG13G2 layers and the rules the generators draw to"""
+
+import math
+
+# GDS layer and datatype
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "nSD": (7, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+}
+TEXT_DATATYPE = 25
+PIN_DATATYPE = 2
+
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+CUTS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3", ("Metal4", "Metal5"): "Via4"}
+
+# via cut size, spacing kept to the array rule, and metal enclosure on every side
+VIA_SIZE = 0.19
+VIA_SPACE = 0.29
+VIA_ENCLOSURE = 0.05
+CONT_SIZE = 0.16
+CONT_SPACE = 0.20
+CONT_ENCLOSURE = 0.07
+
+MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2}
+MIN_SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21}
+# spacing next to metal wider than 10 um (M1.f, Mn.f)
+WIDE_SPACE = 0.6
+
+# electromigration limits: mA per um of width, and mA per via cut
+EM_MA_PER_UM = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "rppd": 1.2}
+EM_MA_PER_VIA = 0.4
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def em_width(metal, current_ma, margin=1.1):
+    """Least width in um that carries current_ma on a metal, with a margin, on the grid."""
+    need = current_ma * margin / EM_MA_PER_UM[metal]
+    width = max(need, MIN_WIDTH[metal])
+    # whole multiples of two grid steps, so that a centred wire's edges stay on the grid
+    step = 2 * GRID
+    return round(math.ceil(width / step - 1e-6) * step, 4)

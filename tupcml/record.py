@@ -1,0 +1,85 @@
+"""Design record"""
+
+import json
+import math
+
+from . import ROOT
+
+
+class RecordError(ValueError):
+    pass
+
+
+REQUIRED = {
+    "design": str, "supply_v": float, "r_l_ohm": float, "r_bt_ohm": float, "i_mod_a": float, "i_ref_a": float,
+}
+STAGE_PARTS = ("switch", "cascode", "load", "tail")
+
+
+def load(path):
+    """Read a design record and check that it holds what the netlist and layout need."""
+    try:
+        with open(path) as handle:
+            record = json.load(handle)
+    except FileNotFoundError:
+        raise RecordError(f"design record {path} is missing") from None
+    except json.JSONDecodeError as error:
+        raise RecordError(f"design record {path} is not valid JSON: {error}") from None
+    check(record, str(path))
+    return record
+
+
+def _number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def _whole(value):
+    return not isinstance(value, bool) and isinstance(value, int)
+
+
+def check(record, where="record"):
+    if not isinstance(record, dict):
+        raise RecordError(f"{where}: a design record is a JSON object")
+    for key, kind in REQUIRED.items():
+        if key not in record:
+            raise RecordError(f"{where}: missing {key}")
+        value = record[key]
+        if kind is str and not (isinstance(value, str) and value):
+            raise RecordError(f"{where}: {key} must be a name, not {value!r}")
+        if kind is float and not (_number(value) and value > 0):
+            raise RecordError(f"{where}: {key} must be a positive number, not {value!r}")
+    stage = record.get("output_stage")
+    if not isinstance(stage, dict):
+        raise RecordError(f"{where}: missing output_stage")
+    for part in STAGE_PARTS:
+        if part not in stage:
+            raise RecordError(f"{where}: output_stage has no {part}")
+        if not isinstance(stage[part], dict):
+            raise RecordError(f"{where}: output_stage.{part} must be an object")
+    for part in ("switch", "cascode"):
+        nx = stage[part].get("nx")
+        if not _whole(nx) or not 1 <= nx <= 10:
+            raise RecordError(f"{where}: output_stage.{part}.nx must be a whole number from 1 to 10, not {nx!r}")
+    load_ = stage["load"]
+    for key in ("w_um", "l_um"):
+        if not _number(load_.get(key)) or load_[key] < 0.5:
+            raise RecordError(f"{where}: output_stage.load.{key} must be at least 0.5 um")
+    if not _whole(load_.get("units")) or load_["units"] < 1:
+        raise RecordError(f"{where}: output_stage.load.units must be a whole number of 1 or more")
+    tail = stage["tail"]
+    for key, least in (("l_um", 0.13), ("finger_w_um", 0.15)):
+        if not _number(tail.get(key)) or tail[key] < least:
+            raise RecordError(f"{where}: output_stage.tail.{key} must be at least {least} um, not {tail.get(key)!r}")
+    for key in ("ratio", "ref_fingers"):
+        if not _whole(tail.get(key)) or tail[key] < 1:
+            raise RecordError(f"{where}: output_stage.tail.{key} must be a whole number of 1 or more")
+    rows = tail.get("rows")
+    if not isinstance(rows, list) or not rows or not all(_whole(n) and n > 0 for n in rows):
+        raise RecordError(f"{where}: output_stage.tail.rows must list the finger count of each row")
+    if sum(rows) != tail["ratio"] * tail["ref_fingers"]:
+        raise RecordError(f"{where}: tail rows hold {sum(rows)} fingers, not ratio x reference fingers")
+    return record
+
+
+def default_path(design="cml_driver"):
+    return ROOT / "designs" / f"{design}.json"
