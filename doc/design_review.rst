@@ -121,6 +121,12 @@ Findings of the first review
 Findings of the second review
 -----------------------------
 
+A second reading of the plan found three more cases, none of them simulated at
+the time. Each was checked with the shortest run that shows it, on the output
+stage at five corners, and kept as a row of ``signoff/cml_driver.toml``. The
+figures below come from the spec check of ``signoff run
+signoff/cml_driver.toml`` on the extracted stage unless they say otherwise.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 7 30 27 17 13
@@ -132,20 +138,20 @@ Findings of the second review
      - covered by
      - state
    * - R2-1
-     - open
-     - Follower and tail sinks past 1.32 V while IBIAS is absent
-     - open
-     - open
-     - open
+     - high
+     - With VCC up and no reference current, nothing flows in the sinks, so their drains rise towards the followers' emitters. On the output stage, driven by unbiased followers, the tail node sat at 1.35 V to 1.56 V over the five corners (``stage_unbiased`` on the schematic), past the 1.32 V limit of the tail NMOS. The row was measured only with bias present.
+     - A bleed rppd of about 2 kohm from the tail node to VSS. It keeps the tail node at 1.03 V to 1.19 V with no reference, and it adds about 0.19 mA in operation, so the mirror ratio went from 137 to 135. The follower sinks need the same rule: each sink's drain stays at or below 1.32 V with no bias current.
+     - The row ``stage_mos_unbiased`` at all five corners on the extracted stage.
+     - Fixed in the output stage and met after extraction. The follower sinks are not built yet.
    * - R2-2
-     - open
-     - Common-centroid nets routed as exact mirror images short on the axis
-     - open
-     - open
-     - open
+     - high
+     - In an A B over B A grid each net has units on both sides of the axis, so it must cross the axis. Its exact mirror image crosses at the same height on the same layer, which shorts OUTP to OUTN.
+     - Pads, legs and Metal4 stems are mirror images, and the two nets cross the axis on Metal3 tracks at two heights, OUTP above OUTN. Each net reaches its track with one leg from above and one from below, so the two legs of either net add up to the same length, and both nets have the same vias on each layer. This holds by construction and has not been measured, because the layout check is not built yet.
+     - signoff's lvs on ``driver_output``. The route-match item of the layout check.
+     - Fixed in the output stage's load array, and lvs is clean. The layout check and a general router are not built yet.
    * - R2-3
-     - open
-     - Swing not judged with mismatch, though the mirror can use up its margin
-     - open
-     - open
-     - open
+     - medium
+     - With R_BT 10 % low, 13.1 mA leaves only 5 % for I_MOD to fall before the swing misses 0.8 V, and the tail mirror's random error comes mostly from the small reference device. Swing was judged without mismatch, and offset, where the tail error cancels, with it.
+     - The stage's swing is measured on 40 mismatch samples at every corner and its lower 3-sigma value is held to 0.8 V. With the 6 x 1 um reference the worst case is 0.815 V at low_swing after extraction, with a sigma of about 6 mV, 0.8 % to 1.0 % of it from the MOS mismatch. A 12 x 2 um reference would halve that sigma (a schematic study), at four times the mirror area.
+     - The row ``stage_swing``, 40 samples at all five corners on the extracted stage.
+     - Met at the output stage. The whole driver's swing row with mismatch and the sizer's mismatch-aware I_MOD window are not built yet.

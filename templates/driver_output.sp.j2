@@ -17,6 +17,9 @@ XQC2 OUTN VCAS CN VSS npn13G2 Nx={{ cascode.nx }}
 XQS1 CP INN TAIL VSS npn13G2 Nx={{ switch.nx }}
 XQS2 CN INP TAIL VSS npn13G2 Nx={{ switch.nx }}
 
+* bleed: holds the tail node down while no reference current flows
+XRB TAIL VSS VSS rppd w={{ bleed.w_um }}u l={{ bleed.l_um }}u
+
 * tail mirror, ratio {{ tail.ratio }}
 XMR IREF IREF VSS VSS sg13_lv_nmos w={{ tail.finger_w_um * tail.ref_fingers }}u l={{ tail.l_um }}u ng={{ tail.ref_fingers }}
 {%- for fingers in tail.rows %}

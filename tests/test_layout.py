@@ -86,6 +86,6 @@ def test_devices_follow_the_record(drawn):
         counts[name] = counts.get(name, 0) + 1
     print(counts)
     assert counts["npn13G2"] == 4
-    # two rows of active units and a dummy at each row's ends
-    assert counts["rppd"] == 2 * stage["load"]["units"] + 4
+    # two rows of active units, a dummy at each row's ends, and the bleed
+    assert counts["rppd"] == 2 * stage["load"]["units"] + 4 + 1
     assert counts["nmos"] == len(stage["tail"]["rows"]) + 1

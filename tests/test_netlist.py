@@ -20,6 +20,7 @@ def sized(switch_nx, cascode_nx):
     stage["cascode"]["nx"] = cascode_nx
     stage["load"].update(units=3, w_um=5.5, l_um=2.25)
     stage["tail"].update(l_um=0.8, finger_w_um=2.5, ref_fingers=2, ratio=9, rows=[4, 5, 9])
+    stage["bleed"].update(w_um=1.5, l_um=9.5)
     return records.check(design)
 
 
@@ -43,8 +44,8 @@ def devices(text):
 
 def expected(design):
     stage = design["output_stage"]
-    load, tail = stage["load"], stage["tail"]
-    rows = {}
+    load, tail, bleed = stage["load"], stage["tail"], stage["bleed"]
+    rows = {"XRB": ("rppd", {"w": bleed["w_um"], "l": bleed["l_um"]})}
     for unit in range(load["units"]):
         for side in ("P", "N"):
             rows[f"XR{side}{unit}"] = ("rppd", {"w": load["w_um"], "l": load["l_um"]})
@@ -83,6 +84,11 @@ def test_record_sizes_reach_netlist(switch_nx, cascode_nx):
     design = sized(switch_nx, cascode_nx)
     print(f"switch nx {switch_nx}, cascode nx {cascode_nx}")
     compare(design, netlist.render("driver_output", design))
+
+
+def test_bleed_ties_tail_to_ground():
+    found = devices(netlist.render("driver_output", committed()))
+    assert found["XRB"]["nodes"] == ["TAIL", "VSS", "VSS"]
 
 
 def test_switch_pair_sense():

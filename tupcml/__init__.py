@@ -1,4 +1,4 @@
-"""tupcml: sizing and layout of SiGe CML stages on IHP SG13G2."""
+"""tupcml"""
 
 from pathlib import Path
 

@@ -13,7 +13,7 @@ class RecordError(ValueError):
 REQUIRED = {
     "design": str, "supply_v": float, "r_l_ohm": float, "r_bt_ohm": float, "i_mod_a": float, "i_ref_a": float,
 }
-STAGE_PARTS = ("switch", "cascode", "load", "tail")
+STAGE_PARTS = ("switch", "cascode", "load", "tail", "bleed")
 
 
 def load(path):
@@ -64,6 +64,9 @@ def check(record, where="record"):
     for key in ("w_um", "l_um"):
         if not _number(load_.get(key)) or load_[key] < 0.5:
             raise RecordError(f"{where}: output_stage.load.{key} must be at least 0.5 um")
+    for key in ("w_um", "l_um"):
+        if not _number(stage["bleed"].get(key)) or stage["bleed"][key] < 0.5:
+            raise RecordError(f"{where}: output_stage.bleed.{key} must be at least 0.5 um")
     if not _whole(load_.get("units")) or load_["units"] < 1:
         raise RecordError(f"{where}: output_stage.load.units must be a whole number of 1 or more")
     tail = stage["tail"]

@@ -45,6 +45,19 @@ def draw_npn(canvas, nx, centre_x, y):
     return {"device": device, "base": base_m2, "collector": collector_ext, "emitter": emitter, "bbox": device.bbox}
 
 
+def draw_bleed(canvas, bleed, mirror):
+    """An rppd right of the mirror, its upper end on the tail strap and its lower end taken up to Metal4."""
+    width, length = float(bleed["w_um"]), float(bleed["l_um"])
+    x = mirror["bbox"].right + CLEARANCE + 0.2
+    y = mirror["TAIL"].bottom + 1.0 - length - 0.13
+    unit = canvas.pcell("rppd", {"w": f"{width}u", "l": f"{length}u"}, x, y)
+    low, high = sorted(unit.pins("Metal1"), key=lambda b: b.bottom)
+    canvas.stack(high, "Metal1", "Metal3")
+    canvas.rect("Metal3", box(mirror["TAIL"].right - 1.0, high.bottom, high.right, high.top))
+    canvas.stack(low, "Metal1", "Metal4")
+    return {"VSS": low, "bbox": unit.bbox}
+
+
 def build(design, name="driver_output"):
     stage = design["output_stage"]
     i_mod_ma = design["i_mod_a"] * 1e3
@@ -85,9 +98,12 @@ def build(design, name="driver_output"):
     left_base, right_base = sides["P"][1]["base"], sides["N"][1]["base"]
     vcas = canvas.rect("Metal2", box(left_base.left, left_base.bottom, right_base.right, left_base.top))
 
+    # bleed resistor beside the mirror, from the tail strap down to VSS
+    bleed = draw_bleed(canvas, stage["bleed"], mirror)
+
     # switch bases out to the cell's sides
     outer_left = min(mirror["bbox"].left, sides["P"][0]["bbox"].left) - CLEARANCE - EDGE_STRAP - SPACE
-    outer_right = max(mirror["bbox"].right, sides["N"][0]["bbox"].right) + CLEARANCE + EDGE_STRAP + SPACE
+    outer_right = max(bleed["bbox"].right, sides["N"][0]["bbox"].right) + CLEARANCE + EDGE_STRAP + SPACE
     inn = sides["P"][0]["base"]
     inp = sides["N"][0]["base"]
     inn_pin = canvas.rect("Metal2", box(outer_left, inn.bottom, inn.right, inn.top))
@@ -109,6 +125,9 @@ def build(design, name="driver_output"):
         canvas.stack(box(strap.left, mirror["VSS"].bottom, strap.right, mirror["VSS"].top), "Metal3", "Metal4")
         canvas.rect("Metal3", box(min(strap.left, mirror["VSS"].left), mirror["VSS"].bottom,
                                   max(strap.right, mirror["VSS"].right), mirror["VSS"].top))
+        if x > cx:
+            # bleed's lower end to this strap
+            canvas.rect("Metal4", box(bleed["VSS"].left, bleed["VSS"].bottom, strap.right, bleed["VSS"].top))
         ring_side = loads["ring"]
         tie = box(x, ring_side.bottom + 0.08, x + EDGE_STRAP, ring_side.bottom + 0.92)
         canvas.rect("Metal1", box(min(tie.left, ring_side.left + 0.08), tie.bottom, max(tie.right, ring_side.right - 0.08), tie.top))

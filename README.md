@@ -25,6 +25,14 @@ The project needs the `signoff` command, which judges what the project has built
 | `signoff/cml_driver.limits.toml` | the specification's corners and rows (locked) |
 | `signoff/pending` | everything not met or not built yet |
 
+Until the whole driver is built, the output stage is held to three rows of the project's own, run on its extracted netlist at all five corners.
+
+| row | bench | limit |
+| --- | --- | --- |
+| `stage_swing` | `benches/stage_dc.sp`, bases at 1.3 V and 1.0 V, 40 mismatch samples | lower 3-sigma swing at least 0.8 V |
+| `stage_offset` | `benches/stage_dc.sp`, no mismatch | -20 mV to 20 mV |
+| `stage_mos_unbiased` | `benches/stage_unbiased.sp`, no reference current, bases from unbiased followers | tail NMOS voltages at most 1.32 V |
+
 Each planted fault is a patch under `tests/faults/` that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug.
 
 ## Packages
