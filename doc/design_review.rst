@@ -23,8 +23,8 @@ Only a few parts are built so far. The output stage cell ``driver_output`` (a
 cascoded npn13G2 switching pair with rppd back-termination loads and an
 sg13_lv_nmos tail mirror) is rendered as a netlist and drawn as a layout from
 the design record ``designs/cml_driver.json``, and CI runs signoff's drc, lvs
-and pex on it. The record is written by hand from the budget until the sizer
-exists. ``make`` renders netlists and layouts from the record and runs no loop.
+and pex on it. The record is not generated yet. Its values come from the budget until the
+sizer exists. ``make`` renders netlists and layouts from the record and runs no loop.
 The hand check ``tests/test_output_stage_dc.py`` simulates the stage's DC levels
 at typical. The fault entries "output shorted to VCC" (must fail lvs) and "metal
 spacing cut" (must fail drc) are built. The sizer, characterisation, the loop,
