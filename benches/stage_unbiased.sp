@@ -23,27 +23,16 @@ cpadn outn 0 100f
 set num_threads=1
 op
 
-* find the largest MOS voltage
+* The post takes every device voltage of the stage from the raw file, and fails on a missing node.
 let tail_v = v(xdut.tail)
 let iref_v = v(iref)
-let vss_v = 0
 let switch_base_v = (v(inp) + v(inn)) / 2
 let vcas_v = v(vcas)
-let gate_source = abs(iref_v - vss_v)
-let drain_source = abs(tail_v - vss_v)
-let gate_drain = abs(iref_v - tail_v)
-let mos_v_max = gate_source
-if drain_source > mos_v_max
-  let mos_v_max = drain_source
-end
-if gate_drain > mos_v_max
-  let mos_v_max = gate_drain
-end
 print switch_base_v
 print vcas_v
 print tail_v
 print iref_v
-print mos_v_max
+write unbiased.raw
 .endc
 
 .end

@@ -19,18 +19,19 @@ The covering column names the test or run that keeps a finding closed. The
 state column tells you which of those exist in this repository. Where it says
 "not built yet", the plan is fixed but nothing here checks the fix yet.
 
-Only a few parts are built so far. The output stage cell ``driver_output`` (a
-cascoded npn13G2 switching pair with rppd back-termination loads and an
-sg13_lv_nmos tail mirror) is rendered as a netlist and drawn as a layout from
-the design record ``designs/cml_driver.json``, and CI runs signoff's drc, lvs
-and pex on it. The record is not generated yet. Its values come from the budget until the
-sizer exists. ``make`` renders netlists and layouts from the record and runs no loop.
-The hand check ``tests/test_output_stage_dc.py`` simulates the stage's DC levels
-at typical. The fault entries "output shorted to VCC" (must fail lvs) and "metal
-spacing cut" (must fail drc) are built. The sizer, characterisation, the loop,
-the predriver, the whole driver, its top-level benches and rows, the layout
-check, the router, the views, the datasheet, the slicer and the two faults that
-patch the record are not built yet.
+The driver ``cml_driver`` is rendered from the design record
+``designs/cml_driver.json`` as three cells. The output stage ``driver_output``
+(a cascoded npn13G2 switching pair with rppd back-termination loads and an
+sg13_lv_nmos tail mirror that holds the block's one reference device) is also
+drawn, and CI runs signoff's drc, lvs and pex on it. The predriver
+``driver_predriver`` and the bias cell ``driver_bias`` exist as netlists only.
+Every row of the specification is simulated on the schematic at all five
+corners by ``signoff run signoff/cml_driver.toml`` in CI, and the figures in
+the state column come from that run unless they say otherwise. The record is
+not generated yet. ``make`` renders netlists and layouts from it and runs no
+loop. The sizer, characterisation, the loop, the layout of the predriver and
+bias cells, the layout check, the router, the views, the datasheet and the
+slicer are not built yet.
 
 Findings of the first review
 ----------------------------
@@ -50,7 +51,7 @@ Findings of the first review
      - The off predriver transistor had 1.50 V across it at typical (collector 2.15 V, emitter 0.65 V). With the kit's VBE this rose to 1.55 V in DC and 1.61 V on PRBS7 peaks at slow_cold and fast_cold, over the 1.5 V row. The budget had named the output follower (1.3 V) as the highest.
      - The predriver pair gets a cascode with its base near 2.2 V, the shared common-mode drop is 0.25 V, and each output follower gets a collector resistor of about 150 ohm. With PRBS7 at all five corners the highest VCE fell to 1.39 V. The sizer aims at 1.4 V, the minimum breakdown.
      - The ``vce_max`` row at every corner. A sizer test over every npn13G2 of the driver, the predriver pair included, with a case just over 1.5 V.
-     - Not built yet.
+     - The predriver pair is cascoded, with its cascode base on a divider tap near 2.2 V, and each output follower has a 150 ohm collector resistor. The worst VCE on PRBS7 over the five corners is 1.35 V at slow_cold, on an output follower (row ``vce_max`` on the schematic). The first schematic reached 1.64 V there (R4-1). The sizer test is not built yet.
    * - DR-2
      - high
      - The closed loop ran inside the build. With R_BT halved it raised I_MOD from 14 to 18.7 mA and restored 0.93 Vppd at a supply current of 28.3 mA, so the fault went unseen. A cut mirror ratio was undone the same way. A patch to the netlist template alone failed LVS instead of the swing row.
@@ -92,13 +93,13 @@ Findings of the first review
      - At slow_cold the tail node sat at 0.16 V in DC and 0.03 V at the data crossings. The 140:1 mirror lost 11 % of its current there (11.7 mA at 0.17 V against 13.2 mA at 0.3 V).
      - The cascoded predriver makes room for the 0.25 V common-mode drop, which gives a tail VDS of 0.28 V (slow_cold) to 0.42 V. The sizer holds the tail VDS as a headroom term at slow_cold.
      - The sizer's headroom report at slow_cold. The swing and supply-current rows at slow_cold.
-     - Not built yet.
+     - The PRBS bench prints the least tail VDS over the measured period as ``tail_vds_min_v``: 0.28 V at slow_cold, 0.36 V to 0.42 V at the other corners, against 0.35 V at slow_cold in DC. The swing and supply-current rows hold at slow_cold on the schematic (0.879 V and 22.5 mA). The sizer's headroom report is not built yet.
    * - DR-9
      - low
      - The series resistor under the predriver tail protected nothing, because that node sits near 0.6 V. A 147 ohm unit left 0.16 V across the NMOS and pulled the predriver current under 3 mA.
      - The resistor is removed. Series resistors remain under the follower sinks, whose emitters sit between 1.0 and 1.5 V.
      - The ``mos_voltage`` row at every corner.
-     - Not built yet.
+     - No resistor sits in series under any sink (``tests/test_netlist.py`` checks that every follower and replica sink hangs under an npn13G2 cascode, with at most a bleed to VSS beside it). The highest MOS voltage on PRBS7 is 1.08 V at slow_hot, on the replica sink (row ``mos_voltage`` on the schematic).
    * - DR-10
      - low
      - The kit spreads the emitter area of every npn13G2 instance by 10 %, whatever its Nx. A pair of single instances had a VBE-difference sigma of 4.3 mV at Nx 1 and at Nx 4, so the slicer's 10 mV 3-sigma row fails before the ladder and latch add to it.
@@ -116,7 +117,7 @@ Findings of the first review
      - The predriver's output at zero input clips near 0.45 V in most samples, because the chain's DC gain is about 50. It is therefore no input-referred offset.
      - The input-referred offset is the input that zeroes the differential output, found by a DC search.
      - A unit test of that search on a linear case with a known answer.
-     - Not built yet.
+     - The bench ``benches/input_offset.sp`` bisects the differential input that zeroes the output, and ``tests/test_driver.py`` checks it on a linear stand-in with offsets of +3.7 mV and -12.1 mV and on one outside its bracket, which must fail. On the driver at typical without mismatch it gives -0.003 mV. The bench is not in the sign-off yet, because no row reads it and the datasheet is not built.
 
 Findings of the second review
 -----------------------------
@@ -142,7 +143,7 @@ signoff/cml_driver.toml`` on the extracted stage unless they say otherwise.
      - With VCC up and no reference current, nothing flows in the sinks, so their drains rise towards the followers' emitters. On the output stage, driven by unbiased followers, the tail node sat at 1.35 V to 1.56 V over the five corners (``stage_unbiased`` on the schematic), past the 1.32 V limit of the tail NMOS. The row was measured only with bias present.
      - A bleed rppd of about 2 kohm from the tail node to VSS. It keeps the tail node at 1.03 V to 1.19 V with no reference, and it adds about 0.19 mA in operation (a schematic study at the five corners), so the mirror ratio went from 137 to 135. The follower sinks need the same rule: each sink's drain stays at or below 1.32 V with no bias current.
      - The row ``stage_mos_unbiased`` at all five corners on the extracted stage.
-     - Fixed in the output stage and met after extraction. The follower sinks are not built yet.
+     - Each follower sink sits under an npn13G2 cascode whose base is on a divider tap from VCC (about 1.26 V), the output and predriver tails have bleeds, and the replica cascode's emitter has a 20 kohm bleed. With IBIAS open the highest MOS voltage is 1.17 V at slow_hot and the highest VCE 1.35 V at slow_cold, both on the replica branch (rows ``mos_voltage_unbiased`` and ``vce_max_unbiased`` on the schematic). ``stage_mos_unbiased`` holds on the extracted stage (1.19 V at slow_hot).
    * - R2-2
      - high
      - In an A B over B A grid each net has units on both sides of the axis, so it must cross the axis. Its exact mirror image crosses at the same height on the same layer, which shorts OUTP to OUTN.
@@ -154,4 +155,60 @@ signoff/cml_driver.toml`` on the extracted stage unless they say otherwise.
      - With R_BT 10 % low, 13.1 mA leaves only 5 % for I_MOD to fall before the swing misses 0.8 V, and the tail mirror's random error comes mostly from the small reference device. Swing was judged without mismatch, and offset, where the tail error cancels, with it.
      - The stage's swing is measured on 40 mismatch samples at every corner and its lower 3-sigma value is held to 0.8 V. With the 6 x 1 um reference the worst case is 0.815 V at low_swing after extraction, with a sigma of about 6 mV, 0.8 % to 1.0 % of it from the MOS mismatch. A 12 x 2 um reference would halve that sigma (a schematic study), at four times the mirror area.
      - The row ``stage_swing``, 40 samples at all five corners on the extracted stage.
-     - Met at the output stage. The whole driver's swing row with mismatch and the sizer's mismatch-aware I_MOD window are not built yet.
+     - The tail mirror's fingers are 12 x 2 um, four times the area of the first 6 x 1 um, which took the stage's lower 3-sigma swing after extraction from 0.815 V to 0.825 V at low_swing (``stage_swing``). The whole driver's row ``swing_mismatch`` gives a lower 3 sigma of 0.844 V at low_swing on the schematic. The sizer's mismatch-aware I_MOD window is not built yet.
+
+Findings of the review of the changed plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 27 17 13
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - R3-1
+     - medium
+     - With the output follower at 2 mA and slow_cold, its low emitter sat at 0.939 V. The sink cascode's base then had to lie between 1.246 V (sink VDS of 0.28 V) and 1.339 V (cascode VBC of 0.4 V), a window of 90 mV. With DR-9's series resistor kept under the sink, no base voltage was left, and the follower current fell by 25 % to 31 %.
+     - No series resistor under any sink. The stack of follower, cascode and sink is a headroom term of the sizer at every corner and both ends of the rppd tolerance, and the divider ratio is derived again after the loop's last pass.
+     - A sizer test with the base just past each end of the window. The rows ``vce_max``, ``mos_voltage`` and ``swing`` at slow_cold.
+     - No series resistor under any sink. The dc bench puts the switch bases at 1.31 V to 1.39 V high and 0.98 V to 1.12 V low, above the plan's 1.0 V, so the window at the 1.26 V tap is wider than the review's. At slow_cold the rows hold on the schematic (VCE 1.35 V, MOS 1.03 V, swing 0.879 V). The sizer test is not built yet.
+   * - R3-2
+     - medium
+     - The replica branch that sets the output cascode's base sits at 1.88 V to 2.04 V biased and 2.50 V with IBIAS open, so an NMOS directly under it sees 2.0 V to 2.5 V. An npn13G2 cascode on the follower tap puts 1.60 V to 1.76 V across that npn13G2. The predriver cascode base near 2.2 V had the same problem.
+     - The replica sink gets its own npn13G2 cascode on a second divider tap, near 1.9 V in this design. Its emitter has a 20 kohm bleed, so that it sits near 1.1 V with IBIAS open instead of floating. The predriver cascode base is taken from a divider tap and needs no sink.
+     - The rows ``mos_voltage_unbiased`` and ``vce_max_unbiased``, and ``mos_voltage`` and ``vce_max`` on PRBS7, at every corner.
+     - Met on the schematic. With IBIAS open the replica sink sees 1.17 V at slow_hot and its cascode 1.35 V at slow_cold, and on PRBS7 1.08 V and 1.2 V. The rows stay pending until the predriver and bias cells are drawn and extracted.
+
+Findings of the driver's first schematic
+----------------------------------------
+
+These cases came up when the whole driver was first simulated on PRBS7. Each
+changed the circuit before any row was signed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 27 17 13
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - R4-1
+     - high
+     - The output followers reached a VCE of 1.45 V to 1.64 V on PRBS7 (1.64 V at fast_cold), against 1.17 V to 1.22 V in DC. At each crossing the predriver's tail dips, and the current that recharges the tail and sink capacitance pulled both load nodes down through the common-mode resistor. The falling load node undershot by up to 0.25 V, the follower briefly cut off, and its collector rose towards VCC through the 150 ohm resistor.
+     - A MIM capacitor of about 0.9 pF across the common-mode resistor, and one of about 0.6 pF from each follower collector to VCC. A 50 ohm rppd between each follower and its switch base damps the follower's ringing. Three milliamps in the followers alone left 1.58 V at fast_cold, and 100 ohm of series resistance halved the bandwidth.
+     - The row ``vce_max`` at every corner.
+     - 1.21 V to 1.35 V over the five corners on the schematic, with the bandwidth at 19.3 GHz at slow_hot.
+   * - R4-2
+     - medium
+     - The PRBS7 transient aborted with a timestep of 1.25e-24 s at the corner of a PWL voltage source (12.2884 ns, the start of bit 139's ramp) once the step limit was 1 ps. A tighter reltol, Gear integration, a larger iteration limit and a minimum breakpoint interval did not help, and 0.5 ps and 0.8 ps limits passed by chance.
+     - The data sources are behavioural sources with pwl(time, ...), which set no breakpoints. Their last segment is flat, because pwl() extends it past the last corner.
+     - The PRBS bench at all five corners in every sign-off run. ``tests/test_measure.py`` checks the generated sources' levels and edges.
+     - All five corners run, in about 15 s each on one core.
+

@@ -1,5 +1,9 @@
 """Bench measurement tests"""
 
+import os
+import subprocess
+import sys
+
 import pytest
 
 from tupcml import ROOT, simulate
@@ -13,7 +17,7 @@ BIAS_OHM = 250.0
 REFERENCE_OHM = 5.5e3
 COMMON_V = 1.5
 DC_FIGURES = ("swing_vppd", "offset_mv", "icc_ma")
-UNBIASED_FIGURES = ("tail_v", "iref_v", "mos_v_max")
+UNBIASED_FIGURES = ("tail_v", "iref_v")
 
 
 def bench(name, stand_in, models=""):
@@ -44,11 +48,16 @@ vtail TAIL {vss} 0.38
 
 
 def unbiased_stand_in(iref_v, tail_v, tail="TAIL"):
-    """Return a driver_output that holds IREF and its tail net at fixed voltages."""
+    """Return a driver_output whose one MOS has its gate on IREF and its drain on the tail net, both held.
+
+    Its one npn13G2 stays off, with its base tied down through INP's resistor.
+    """
     return f"""
 .subckt driver_output INP INN VCAS IREF OUTP OUTN VCC VSS
 viref IREF VSS {iref_v!r}
 vtail {tail} VSS {tail_v!r}
+xmt {tail} IREF VSS VSS sg13_lv_nmos w=1u l=1u
+xq OUTP INP VSS VSS npn13G2 Nx=1
 rinp INP VSS 10k
 rinn INN VSS 10k
 rcas VCAS VSS 10k
@@ -148,31 +157,61 @@ def typical():
     return simulate.corner_lines("mos_tt", "res_typ", "cap_typ", "hbt_typ", 27)
 
 
+def run_unbiased(folder, stand_in, models):
+    """Run stage_unbiased as signoff lays out a run folder (run.sp and cells.spice), then its post."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(stand_in)
+    deck = bench("stage_unbiased.sp", ".include cells.spice\n", models)
+    (folder / "run.sp").write_text(deck)
+    values = simulate.run("stage_unbiased", deck, UNBIASED_FIGURES[:2], folder)
+    result = subprocess.run([sys.executable, "-m", "tupcml.measure.post", "unbiased", "--dir", str(folder)],
+                            cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    print(result.stdout + result.stderr)
+    return values, result
+
+
+def post_figures(result):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in result.stdout.splitlines() if "=" in line)}
+
+
 @pytest.mark.parametrize("iref_v, tail_v, gate_source, drain_source, gate_drain, greatest", UNBIASED_CASES)
 def test_stage_unbiased_picks_greatest(tmp_path, typical, iref_v, tail_v, gate_source, drain_source,
                                        gate_drain, greatest):
     assert greatest == max(gate_source, drain_source, gate_drain)
-    deck = bench("stage_unbiased.sp", unbiased_stand_in(iref_v, tail_v), typical)
-    values = simulate.run("stage_unbiased", deck, UNBIASED_FIGURES, tmp_path / "stage_unbiased")
+    values, result = run_unbiased(tmp_path / "run", unbiased_stand_in(iref_v, tail_v), typical)
+    assert result.returncode == 0
+    found = post_figures(result)
     print(f"IREF {iref_v} V, TAIL {tail_v} V: |VGS| {gate_source}, |VDS| {drain_source}, |VGD| {gate_drain}; "
-          f"mos_v_max = {values['mos_v_max']:.6g}, hand {greatest}")
-    assert values["iref_v"] == pytest.approx(iref_v, abs=1e-9)
+          f"mos_v_max = {found['mos_v_max']:.6g}, hand {greatest}")
     assert values["tail_v"] == pytest.approx(tail_v, abs=1e-9)
-    assert values["mos_v_max"] == pytest.approx(greatest, abs=1e-9)
+    assert values["iref_v"] == pytest.approx(iref_v, abs=1e-9)
+    assert found["mos_v_max"] == pytest.approx(greatest, abs=1e-9)
 
 
 def test_stage_unbiased_without_tail_fails(tmp_path, typical):
-    # Without the net, ngspice still prints a mos_v_max of |VGS| alone; only its error lines void the run.
-    deck = bench("stage_unbiased.sp", unbiased_stand_in(0.3, 1.4, tail="TAIL_MOVED"), typical)
+    """Check that the run fails, rather than printing a figure, when the tail net is missing."""
     with pytest.raises(simulate.SimulationError, match="xdut.tail") as error:
-        simulate.run("stage_unbiased", deck, UNBIASED_FIGURES, tmp_path / "stage_unbiased")
+        run_unbiased(tmp_path / "run", unbiased_stand_in(0.3, 1.4, tail="TAIL_MOVED"), typical)
     print(error.value)
 
 
-def test_stage_unbiased_missing_print_fails(tmp_path, typical):
-    deck = bench("stage_unbiased.sp", unbiased_stand_in(0.3, 1.4), typical)
-    garbled = "\n".join(line for line in deck.splitlines() if line.strip() != "print mos_v_max") + "\n"
-    assert garbled != deck
-    with pytest.raises(simulate.SimulationError, match="printed no value mos_v_max") as error:
-        simulate.run("stage_unbiased", garbled, UNBIASED_FIGURES, tmp_path / "stage_unbiased")
-    print(error.value)
+def test_stage_unbiased_post_fails_on_missing_device_node(tmp_path, typical):
+    """Check that the post fails when a MOS terminal is absent from the raw file."""
+    stand_in = unbiased_stand_in(0.3, 1.4)
+    folder = tmp_path / "run"
+    values, result = run_unbiased(folder, stand_in, typical)
+    assert result.returncode == 0
+
+    # Point the device at a net that the simulation never saw
+    (folder / "cells.spice").write_text(stand_in.replace("xmt TAIL IREF", "xmt TAIL GHOST"))
+    again = subprocess.run([sys.executable, "-m", "tupcml.measure.post", "unbiased", "--dir", str(folder)],
+                           cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    print(again.stdout + again.stderr)
+    assert again.returncode != 0 and "=" not in again.stdout and "ghost" in again.stderr.lower()
+
+
+def test_stage_unbiased_post_without_mos_fails(tmp_path, typical):
+    stand_in = unbiased_stand_in(0.3, 1.4).replace("xmt TAIL IREF VSS VSS sg13_lv_nmos w=1u l=1u\n", "")
+    values, result = run_unbiased(tmp_path / "run", stand_in, typical)
+    assert result.returncode != 0 and "=" not in result.stdout

@@ -115,3 +115,128 @@ def test_command_writes_netlist(tmp_path, capsys):
     print(printed.strip())
     assert (tmp_path / "driver_output.spice").is_file()
     assert "driver_output.spice" in printed
+
+
+# Predriver, bias and top level
+KIT_DEVICES = {"npn13G2", "sg13_lv_nmos", "rppd", "cap_cmim"}
+
+
+def nodes_of(text):
+    return {name: device["nodes"] for name, device in devices(text).items()}
+
+
+@pytest.mark.parametrize("cell", ["driver_predriver", "driver_bias", "cml_driver"])
+def test_cells_hold_no_ideal_element(cell):
+    text = netlist.render(cell, committed())
+    body = [line for line in text.splitlines() if line and line[0] not in "*." and not line.startswith("+")]
+    models = {devices(line)[line.split()[0]]["model"] for line in body}
+    print(f"{cell}: {len(body)} elements of {sorted(models)}")
+    assert all(line.startswith("X") for line in body), "an element that is not a subcircuit instance"
+    assert models <= KIT_DEVICES | set(netlist.CELLS)
+
+
+def test_predriver_sizes_follow_record():
+    design = committed()
+    predriver, mirror = design["predriver"], design["output_stage"]["tail"]
+    found = devices(netlist.render("driver_predriver", design))
+    sinks = {"XMKIP": "input_follower", "XMKIN": "input_follower", "XMT": "pair",
+             "XMKOP": "output_follower", "XMKON": "output_follower"}
+    for name, part in sinks.items():
+        fingers = predriver[part]["sink_fingers"]
+        parameters = found[name]["parameters"]
+        print(f"{name}: {parameters}")
+        assert int(parameters["ng"]) == fingers
+        assert microns(parameters["w"]) == pytest.approx(mirror["finger_w_um"] * fingers)
+        assert microns(parameters["l"]) == pytest.approx(mirror["l_um"])
+    emitters = {"XQIP": "input_follower", "XQ1": "pair", "XQC2": "cascode", "XQFN": "output_follower",
+                "XQKOP": "sink_cascode"}
+    for name, part in emitters.items():
+        assert int(found[name]["parameters"]["Nx"]) == predriver[part]["nx"], name
+    for name, part in (("XRC", "common"), ("XRLP", "load"), ("XRFN", "collector"), ("XRB", "pair")):
+        size = predriver[part]["bleed"] if part == "pair" else predriver[part]
+        assert microns(found[name]["parameters"]["l"]) == pytest.approx(size["l_um"]), name
+        assert microns(found[name]["parameters"]["w"]) == pytest.approx(size["w_um"]), name
+
+
+def test_predriver_sense():
+    """Check that INP high pulls LN low, so that OUTN falls and OUTP rises."""
+    found = nodes_of(netlist.render("driver_predriver", committed()))
+    assert found["XQIP"][:3] == ["VCC", "INP", "EIP"]
+    assert found["XQ1"][:3] == ["CA1", "EIP", "PTAIL"]
+    assert found["XQC1"][:3] == ["LN", "VCP", "CA1"]
+    assert found["XQFN"][1:3] == ["LN", "EON"] and found["XRSN"][:2] == ["EON", "OUTN"]
+    assert found["XQFP"][1:3] == ["LP", "EOP"] and found["XRSP"][:2] == ["EOP", "OUTP"]
+
+
+def test_bypass_capacitors_sit_on_quiet_nodes():
+    """Check that the MIM capacitors tie the common-mode node and the follower collectors to VCC."""
+    found = nodes_of(netlist.render("driver_predriver", committed()))
+    capacitors = {name: nodes for name, nodes in found.items() if name.startswith("XC")}
+    print(capacitors)
+    assert capacitors == {"XCC": ["VCC", "CM"], "XCFP": ["VCC", "FCP"], "XCFN": ["VCC", "FCN"]}
+
+
+def test_every_sink_is_cascoded():
+    """Check that each follower and replica sink hangs under an npn13G2 cascode, with no resistor in series.
+
+    A bleed from the drain to VSS is allowed, because it is no series element.
+    """
+    design = committed()
+    for cell in ("driver_predriver", "driver_bias"):
+        found = nodes_of(netlist.render(cell, design))
+        for name, nodes in found.items():
+            if not name.startswith("XMK"):
+                continue
+            drain = nodes[0]
+            above = [other for other, pins in found.items() if other != name and drain in pins]
+            print(f"{cell} {name}: drain {drain} meets {above}")
+            cascodes = [other for other in above if other.startswith("XQK") and found[other][2] == drain]
+            bleeds = [other for other in above if other.startswith("XRB") and found[other][:2] == [drain, "VSS"]]
+            assert len(cascodes) == 1 and len(cascodes) + len(bleeds) == len(above)
+
+
+def test_bias_divider_and_replica_follow_record():
+    design = committed()
+    bias, load = design["bias"], design["output_stage"]["load"]
+    found = devices(netlist.render("driver_bias", design))
+    lengths = [microns(found[f"XRD{index}"]["parameters"]["l"]) for index in range(1, 5)]
+    assert lengths == pytest.approx(bias["divider"]["l_um"])
+    units = [name for name in found if name.startswith("XRR")]
+    print(f"divider {lengths}, replica units {units}")
+    assert len(units) == bias["replica"]["units"]
+    for name in units:
+        assert microns(found[name]["parameters"]["l"]) == pytest.approx(load["l_um"])
+        assert microns(found[name]["parameters"]["w"]) == pytest.approx(load["w_um"])
+    assert int(found["XMKR"]["parameters"]["ng"]) == bias["replica"]["sink_fingers"]
+
+
+def test_replica_units_run_in_series_from_vcc_to_vcas():
+    found = nodes_of(netlist.render("driver_bias", committed()))
+    chain, node = [], "VCC"
+    while node != "VCAS":
+        step = [name for name, nodes in found.items() if name.startswith("XRR") and nodes[0] == node]
+        assert len(step) == 1, f"no single replica unit starts at {node}"
+        chain.append(step[0])
+        node = found[step[0]][1]
+    print(" -> ".join(chain))
+    assert len(chain) == committed()["bias"]["replica"]["units"]
+
+
+def test_top_level_wiring():
+    found = nodes_of(netlist.render("cml_driver", committed()))
+    assert found["XPRE"] == ["INP", "INN", "SWP", "SWN", "VCP", "VTF", "IBIAS", "VCC", "VSS"]
+    assert found["XBIAS"] == ["IBIAS", "VCAS", "VCP", "VTF", "VCC", "VSS"]
+    assert found["XOUT"] == ["SWP", "SWN", "VCAS", "IBIAS", "OUTP", "OUTN", "VCC", "VSS"]
+
+
+@pytest.mark.parametrize("cell, section, part, key", [
+    ("driver_predriver", "predriver", "pair", "sink_fingers"),
+    ("driver_predriver", "predriver", "collector", "l_um"),
+    ("driver_bias", "bias", "replica", "units"),
+])
+def test_missing_section_variable_fails(cell, section, part, key):
+    design = committed()
+    del design[section][part][key]
+    with pytest.raises(jinja2.UndefinedError, match=key) as caught:
+        netlist.render(cell, design)
+    print(f"without {section}.{part}.{key}: {caught.value}")

@@ -129,3 +129,78 @@ def test_bad_tail_size_fails(key, value):
         design["output_stage"]["tail"][key] = value
     with pytest.raises(records.RecordError, match=rf"tail\.{key}"):
         records.check(design)
+
+
+# Predriver and bias sections
+def expect(design, passes, pattern):
+    """Check the record, which must pass or be refused with a message that matches the pattern."""
+    if passes:
+        records.check(design)
+        return
+    with pytest.raises(records.RecordError, match=pattern) as caught:
+        records.check(design)
+    print(caught.value)
+
+
+@pytest.mark.parametrize("path, nx, passes", [
+    (("predriver", "pair"), 0, False), (("predriver", "pair"), 1, True),
+    (("predriver", "sink_cascode"), 10, True), (("predriver", "sink_cascode"), 11, False),
+])
+def test_section_emitter_count_edges(path, nx, passes):
+    design = good()
+    design[path[0]][path[1]]["nx"] = nx
+    print(f"{'.'.join(path)}.nx = {nx}: expected {'pass' if passes else 'failure'}")
+    expect(design, passes, rf"{path[1]}\.nx")
+
+
+@pytest.mark.parametrize("fingers, passes", [(0, False), (1, True), (2.5, False), (True, False)])
+def test_sink_finger_edges(fingers, passes):
+    design = good()
+    design["predriver"]["output_follower"]["sink_fingers"] = fingers
+    print(f"output_follower.sink_fingers = {fingers!r}: expected {'pass' if passes else 'failure'}")
+    expect(design, passes, r"output_follower\.sink_fingers")
+
+
+@pytest.mark.parametrize("part", ["load", "common", "collector", "series"])
+@pytest.mark.parametrize("width, passes", [(0.49, False), (0.5, True)])
+def test_predriver_resistor_edges(part, width, passes):
+    design = good()
+    design["predriver"][part]["w_um"] = width
+    expect(design, passes, rf"predriver\.{part}\.w_um")
+
+
+@pytest.mark.parametrize("part", ["bypass", "collector_bypass"])
+@pytest.mark.parametrize("side, passes", [(1.13, False), (1.14, True)])
+def test_mim_side_edges(part, side, passes):
+    design = good()
+    design["predriver"][part]["l_um"] = side
+    expect(design, passes, rf"predriver\.{part}\.l_um must be at least 1\.14 um")
+
+
+@pytest.mark.parametrize("taps", [3, 5])
+def test_divider_tap_count_fails(taps):
+    design = good()
+    lengths = design["bias"]["divider"]["l_um"]
+    design["bias"]["divider"]["l_um"] = (lengths * 2)[:taps]
+    print(f"{taps} lengths")
+    expect(design, False, r"divider\.l_um must list the 4")
+
+
+@pytest.mark.parametrize("length, passes", [(0.49, False), (0.5, True)])
+def test_divider_length_edges(length, passes):
+    design = good()
+    design["bias"]["divider"]["l_um"][2] = length
+    expect(design, passes, r"divider\.l_um\[2\] must be at least 0\.5 um")
+
+
+@pytest.mark.parametrize("section", ["predriver", "bias"])
+def test_missing_section_fails(section):
+    design = good()
+    del design[section]
+    expect(design, False, rf"missing {section}")
+
+
+def test_replica_bleed_not_object_fails():
+    design = good()
+    design["bias"]["replica"]["bleed"] = 20000
+    expect(design, False, r"bias\.replica\.bleed must be an object")

@@ -8,7 +8,7 @@ import jinja2
 
 from . import ROOT, record as records
 
-CELLS = ("driver_output",)
+CELLS = ("driver_output", "driver_predriver", "driver_bias", "cml_driver")
 
 
 def environment():
@@ -21,8 +21,14 @@ def environment():
 
 def render(cell, design):
     stage = design["output_stage"]
+    context = dict(stage)
+    # Every sink copies the tail mirror's finger, so that one reference device serves them all
+    if cell == "driver_predriver":
+        context = dict(design["predriver"], mirror=stage["tail"])
+    elif cell == "driver_bias":
+        context = dict(design["bias"], mirror=stage["tail"], load=stage["load"])
     template = environment().get_template(f"{cell}.sp.j2")
-    return template.render(design=design["design"], **stage)
+    return template.render(design=design["design"], **context)
 
 
 def write(cell, design, folder):

@@ -15,6 +15,29 @@ REQUIRED = {
 }
 STAGE_PARTS = ("switch", "cascode", "load", "tail", "bleed")
 
+# Kinds of field in the predriver and bias sections
+EMITTERS, FINGERS, UNITS, RESISTOR, CAPACITOR, DIVIDER = "emitters", "fingers", "units", "resistor", "capacitor", "divider"
+DIVIDER_TAPS = 4
+# least side of a cap_cmim plate, in um
+MIM_SIDE = 1.14
+PREDRIVER = {
+    "input_follower": {"nx": EMITTERS, "sink_fingers": FINGERS},
+    "pair": {"nx": EMITTERS, "sink_fingers": FINGERS, "bleed": RESISTOR},
+    "cascode": {"nx": EMITTERS},
+    "sink_cascode": {"nx": EMITTERS},
+    "output_follower": {"nx": EMITTERS, "sink_fingers": FINGERS},
+    "load": RESISTOR,
+    "common": RESISTOR,
+    "collector": RESISTOR,
+    "series": RESISTOR,
+    "bypass": CAPACITOR,
+    "collector_bypass": CAPACITOR,
+}
+BIAS = {
+    "divider": DIVIDER,
+    "replica": {"units": UNITS, "cascode_nx": EMITTERS, "sink_fingers": FINGERS, "bleed": RESISTOR},
+}
+
 
 def load(path):
     """Read a design record and check that it holds what the netlist and layout need."""
@@ -81,7 +104,40 @@ def check(record, where="record"):
         raise RecordError(f"{where}: output_stage.tail.rows must list the finger count of each row")
     if sum(rows) != tail["ratio"] * tail["ref_fingers"]:
         raise RecordError(f"{where}: tail rows hold {sum(rows)} fingers, not ratio x reference fingers")
+    for section, shape in (("predriver", PREDRIVER), ("bias", BIAS)):
+        _check_part(record.get(section), shape, section, where)
     return record
+
+
+def _check_part(value, shape, name, where):
+    """Check one field of the predriver or bias section against its kind."""
+    if isinstance(shape, dict):
+        if not isinstance(value, dict):
+            raise RecordError(f"{where}: {name} must be an object" if value is not None else f"{where}: missing {name}")
+        for key, kind in shape.items():
+            _check_part(value.get(key), kind, f"{name}.{key}", where)
+    elif shape == EMITTERS:
+        if not _whole(value) or not 1 <= value <= 10:
+            raise RecordError(f"{where}: {name} must be a whole number from 1 to 10, not {value!r}")
+    elif shape in (FINGERS, UNITS):
+        if not _whole(value) or value < 1:
+            raise RecordError(f"{where}: {name} must be a whole number of 1 or more, not {value!r}")
+    elif shape == RESISTOR:
+        _check_part(value, {"w_um": "size", "l_um": "size"}, name, where)
+    elif shape == CAPACITOR:
+        _check_part(value, {"w_um": "plate", "l_um": "plate"}, name, where)
+    elif shape == "plate":
+        if not _number(value) or value < MIM_SIDE:
+            raise RecordError(f"{where}: {name} must be at least {MIM_SIDE} um, not {value!r}")
+    elif shape == DIVIDER:
+        lengths = value.get("l_um") if isinstance(value, dict) else None
+        if not isinstance(lengths, list) or len(lengths) != DIVIDER_TAPS:
+            raise RecordError(f"{where}: {name}.l_um must list the {DIVIDER_TAPS} divider lengths from VCC down")
+        _check_part(value, {"w_um": "size"}, name, where)
+        for index, length in enumerate(lengths):
+            _check_part(length, "size", f"{name}.l_um[{index}]", where)
+    elif not _number(value) or value < 0.5:
+        raise RecordError(f"{where}: {name} must be at least 0.5 um, not {value!r}")
 
 
 def default_path(design="cml_driver"):

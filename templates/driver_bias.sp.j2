@@ -1,0 +1,22 @@
+* driver_bias: cascode bases and taps of {{ design }}
+* rendered by tupcml.netlist from the design record; do not edit
+
+.subckt driver_bias IREF VCAS VCP VTF VCC VSS
+
+* divider from VCC: predriver cascode base, replica tap, sink tap
+XRD1 VCC VCP VSS rppd w={{ divider.w_um }}u l={{ divider.l_um[0] }}u
+XRD2 VCP VTR VSS rppd w={{ divider.w_um }}u l={{ divider.l_um[1] }}u
+XRD3 VTR VTF VSS rppd w={{ divider.w_um }}u l={{ divider.l_um[2] }}u
+XRD4 VTF VSS VSS rppd w={{ divider.w_um }}u l={{ divider.l_um[3] }}u
+
+* output cascode base: {{ replica.units }} R_BT units in series carry the mirrored replica current
+{%- for unit in range(replica.units) %}
+XRR{{ unit }} {{ "VCC" if loop.first else "RR%d" % unit }} {{ "VCAS" if loop.last else "RR%d" % (unit + 1) }} VSS rppd w={{ load.w_um }}u l={{ load.l_um }}u
+{%- endfor %}
+XQKR VCAS VTR SR VSS npn13G2 Nx={{ replica.cascode_nx }}
+XMKR SR IREF VSS VSS sg13_lv_nmos w={{ mirror.finger_w_um * replica.sink_fingers }}u l={{ mirror.l_um }}u ng={{ replica.sink_fingers }}
+
+* bleed: a known current sets the cascode's emitter while no reference flows
+XRBR SR VSS VSS rppd w={{ replica.bleed.w_um }}u l={{ replica.bleed.l_um }}u
+
+.ends driver_bias

@@ -1,0 +1,222 @@
+"""Driver bench figures against hand values"""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from tupcml import ROOT, netlist, record as records, simulate
+
+SUPPLY_V = 2.5
+REFERENCE_A = 100e-6
+CELLS = ("driver_output", "driver_predriver", "driver_bias", "cml_driver")
+PAD_F = 100e-15
+
+
+def rppd_ohm(w_um, l_um):
+    return 260.0 * l_um / (w_um + 0.006) + 70.0 / w_um
+
+
+def bench(name, cells, models):
+    """Return a bench deck with the supply, the models and the cells inserted after its title."""
+    title, _, rest = (ROOT / "benches" / name).read_text().partition("\n")
+    return f"{title}\n.param vdd={SUPPLY_V}\n{models}{cells}{rest}"
+
+
+@pytest.fixture(scope="module")
+def design():
+    return records.load(records.default_path())
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return simulate.corner_lines("mos_tt", "res_typ", "cap_typ", "hbt_typ", 27)
+
+
+@pytest.fixture(scope="module")
+def driver_cells(design, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("netlist")
+    return "".join(netlist.write(cell, design, folder).read_text() for cell in CELLS)
+
+
+# ac bench against a known pole
+def pole_stand_in(pole_hz, gain=3.0):
+    """Return a cml_driver whose differential output has one pole at pole_hz, driven from ideal sources."""
+    capacitance = 1 / (2 * math.pi * 1e3 * pole_hz)
+    return f"""
+.subckt cml_driver INP INN OUTP OUTN IBIAS VCC VSS
+ein a VSS INP INN 1
+rpole a b 1k
+cpole b VSS {capacitance!r}
+ep OUTP VSS b VSS {gain / 2!r}
+en OUTN VSS b VSS {-gain / 2!r}
+rbias VCC VSS 1k
+rref IBIAS VSS 10k
+.ends cml_driver
+"""
+
+
+@pytest.mark.parametrize("pole_hz", [5e9, 20e9])
+def test_ac_bench_finds_known_pole(tmp_path, pole_hz):
+    deck = bench("ac.sp", pole_stand_in(pole_hz), "")
+    values = simulate.run("ac", deck, ("bw_ghz", "dc_gain_db"), tmp_path / "ac")
+    print(f"pole {pole_hz / 1e9:g} GHz: bench bw_ghz = {values['bw_ghz']:.5g}, dc_gain_db = {values['dc_gain_db']:.4g}")
+    assert values["bw_ghz"] == pytest.approx(pole_hz / 1e9, rel=0.01)
+    assert values["dc_gain_db"] == pytest.approx(20 * math.log10(3.0), abs=0.01)
+
+
+# Driver bandwidth against its operating point
+DEVICES = {
+    "switch": "xdut.xout.xqs1", "output_cascode": "xdut.xout.xqc1", "output_follower": "xdut.xpre.xqfp",
+    "pair": "xdut.xpre.xq2", "predriver_cascode": "xdut.xpre.xqc2", "input_follower": "xdut.xpre.xqip",
+}
+PARAMETERS = ("cbe", "cbep", "cbc", "cbcp", "gm", "gx", "beta")
+
+
+def operating_point(cells, models, folder):
+    prints = [f"print @q.{device}.qnpn13g2[{parameter}]" for device in DEVICES.values() for parameter in PARAMETERS]
+    deck = bench("ac.sp", cells, models).replace("ac dec 50 10meg 200g", "op\n" + "\n".join(prints))
+    deck = "\n".join(line for line in deck.splitlines() if not line.startswith(("meas", "let", "print bw", "print dc")))
+    values = simulate.run("op", deck, (), folder)
+    return {name: {parameter: values[f"@q.{device}.qnpn13g2[{parameter}]"] for parameter in PARAMETERS}
+            for name, device in DEVICES.items()}
+
+
+def time_constants(point, design):
+    """Return the zero-value time constants of the differential half circuit, in s, by node."""
+    stage, predriver = design["output_stage"], design["predriver"]
+    load_ohm = design["r_bt_ohm"] * (design["r_l_ohm"] / 2) / (design["r_bt_ohm"] + design["r_l_ohm"] / 2)
+
+    def collector(part):
+        return point[part]["cbc"] + point[part]["cbep"] + point[part]["cbcp"]
+
+    def base(part):
+        return point[part]["cbe"] + point[part]["cbc"] + point[part]["cbep"]
+
+    series_ohm = rppd_ohm(predriver["series"]["w_um"], predriver["series"]["l_um"])
+    predriver_ohm = rppd_ohm(predriver["load"]["w_um"], predriver["load"]["l_um"])
+    follower = point["output_follower"]
+    follower_ohm = 1 / follower["gm"] + (predriver_ohm + 1 / follower["gx"]) / follower["beta"]
+    switch = point["switch"]
+    return {
+        "output": load_ohm * (PAD_F + collector("output_cascode")),
+        "output cascode emitter": (point["output_cascode"]["cbe"] + collector("switch")) / point["output_cascode"]["gm"],
+        "switch base": (series_ohm + follower_ohm + 1 / switch["gx"]) * base("switch"),
+        "predriver load": predriver_ohm * (collector("predriver_cascode") + collector("output_follower")
+                                           + follower["cbe"] * follower["gm"] * series_ohm / (1 + follower["gm"] * series_ohm)),
+        "predriver cascode emitter": (point["predriver_cascode"]["cbe"] + collector("pair")) / point["predriver_cascode"]["gm"],
+        "pair base": (1 / point["input_follower"]["gm"]) * base("pair"),
+    }
+
+
+def test_bandwidth_lies_between_pole_estimates(tmp_path, design, typical, driver_cells):
+    """Check the driver's bandwidth against estimates from its operating point at typical.
+
+    The sum of the zero-value time constants gives a lower bound, because the followers peak, and the
+    output node's own pole an upper bound.
+    """
+    point = operating_point(driver_cells, typical, tmp_path / "op")
+    constants = time_constants(point, design)
+    for node, tau in constants.items():
+        print(f"  {node}: {tau * 1e12:.3f} ps")
+    lower_ghz = 1 / (2 * math.pi * sum(constants.values())) / 1e9
+    upper_ghz = 1 / (2 * math.pi * constants["output"]) / 1e9
+    values = simulate.run("ac", bench("ac.sp", driver_cells, typical), ("bw_ghz",), tmp_path / "ac")
+    print(f"bw_ghz = {values['bw_ghz']:.4g}; zero-value estimate {lower_ghz:.4g} GHz, output pole {upper_ghz:.4g} GHz")
+    assert lower_ghz < values["bw_ghz"] < upper_ghz
+
+
+# Supply current and eye against hand values
+def branch_currents(design):
+    """Return the supply current by hand, branch by branch, from the record and the plan's node levels."""
+    stage, predriver, bias = design["output_stage"], design["predriver"], design["bias"]
+    per_finger_a = design["i_ref_a"] / stage["tail"]["ref_fingers"]
+    divider_ohm = sum(rppd_ohm(bias["divider"]["w_um"], length) for length in bias["divider"]["l_um"])
+    return {
+        "reference": design["i_ref_a"],
+        "output tail and bleed": design["i_mod_a"],
+        "predriver pair": per_finger_a * predriver["pair"]["sink_fingers"],
+        "input followers": 2 * per_finger_a * predriver["input_follower"]["sink_fingers"],
+        "output followers": 2 * per_finger_a * predriver["output_follower"]["sink_fingers"],
+        "replica": per_finger_a * bias["replica"]["sink_fingers"],
+        # the replica emitter near 1.05 V and the predriver tail near 0.6 V
+        "replica bleed": 1.05 / rppd_ohm(bias["replica"]["bleed"]["w_um"], bias["replica"]["bleed"]["l_um"]),
+        "predriver bleed": 0.6 / rppd_ohm(predriver["pair"]["bleed"]["w_um"], predriver["pair"]["bleed"]["l_um"]),
+        "divider": SUPPLY_V / divider_ohm,
+    }
+
+
+@pytest.fixture(scope="module")
+def prbs_figures(design, typical, driver_cells, tmp_path_factory):
+    """Run the PRBS bench at typical in a folder laid out as signoff lays it, then its post."""
+    folder = tmp_path_factory.mktemp("prbs")
+    (folder / "cells.spice").write_text(driver_cells)
+    shutil.copy(ROOT / "benches" / "prbs7_sources.inc", folder)
+    deck = bench("prbs.sp", ".include cells.spice\n", typical)
+    (folder / "run.sp").write_text(deck)
+    simulate.run("prbs", deck, (), folder)
+    result = subprocess.run([sys.executable, "-m", "tupcml.measure.post", "prbs", "--dir", str(folder)], cwd=ROOT,
+                            capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in result.stdout.splitlines() if "=" in line)}
+
+
+def test_supply_current_matches_branch_sum(design, prbs_figures):
+    branches = branch_currents(design)
+    total_ma = 1e3 * sum(branches.values())
+    for name, current in branches.items():
+        print(f"  {name}: {current * 1e3:.3f} mA")
+    print(f"icc_ma = {prbs_figures['icc_ma']:.4g}, branch sum {total_ma:.4g} mA")
+    assert prbs_figures["icc_ma"] == pytest.approx(total_ma, rel=0.05)
+
+
+def test_eye_matches_dc_swing(tmp_path, typical, driver_cells, prbs_figures):
+    """Check the PRBS eye against the settled swing of a second, DC simulation.
+
+    The best-phase eye of a settled pattern lies just under the DC swing.
+    """
+    values = simulate.run("dc", bench("dc.sp", driver_cells, typical), ("swing_vppd",), tmp_path / "dc")
+    ratio = prbs_figures["eye_vppd"] / values["swing_vppd"]
+    print(f"eye_vppd = {prbs_figures['eye_vppd']:.4g}, dc swing_vppd = {values['swing_vppd']:.4g}, ratio {ratio:.4f}")
+    assert 0.9 < ratio <= 1.0
+
+
+# Input-referred offset search
+def linear_stand_in(offset_v, gain=8.0, limit_v=0.45):
+    """Return a cml_driver whose differential output is gain x (input - offset_v), clipped at limit_v."""
+    return f"""
+.subckt cml_driver INP INN OUTP OUTN IBIAS VCC VSS
+bdiff d VSS v = max(-{limit_v!r}, min({limit_v!r}, {gain!r} * (v(INP) - v(INN) - {offset_v!r})))
+ep OUTP VSS VCC VSS 0.8
+bn OUTN VSS v = v(VCC) * 0.8 - v(d)
+rbias VCC VSS 1k
+rref IBIAS VSS 10k
+.ends cml_driver
+"""
+
+
+@pytest.mark.parametrize("offset_v", [0.0037, -0.0121, 0.0])
+def test_input_offset_search_finds_known_offset(tmp_path, offset_v):
+    deck = bench("input_offset.sp", linear_stand_in(offset_v), "")
+    values = simulate.run("input_offset", deck, ("input_offset_mv",), tmp_path / "search")
+    print(f"stand-in offset {offset_v * 1e3:+.2f} mV: input_offset_mv = {values['input_offset_mv']:+.4f}")
+    assert values["input_offset_mv"] == pytest.approx(offset_v * 1e3, abs=0.01)
+
+
+def test_input_offset_search_refuses_offset_outside_bracket(tmp_path):
+    deck = bench("input_offset.sp", linear_stand_in(0.08), "")
+    with pytest.raises(simulate.SimulationError) as caught:
+        simulate.run("input_offset", deck, ("input_offset_mv",), tmp_path / "search")
+    print(caught.value)
+
+
+def test_driver_input_offset_without_mismatch(tmp_path, typical, driver_cells):
+    values = simulate.run("input_offset", bench("input_offset.sp", driver_cells, typical), ("input_offset_mv",),
+                          tmp_path / "search")
+    print(f"driver at typical without mismatch: input_offset_mv = {values['input_offset_mv']:+.4f}")
+    assert abs(values["input_offset_mv"]) < 0.1
