@@ -20,10 +20,12 @@ cpadn outn 0 100f
 set num_threads=1
 ac dec 50 10meg 200g
 
-* find the -3 dB point against the gain at 10 MHz
+* Find the -3 dB point against the gain at 1 GHz. Below about 100 MHz the npn13G2's
+* self-heating lowers the gain by 1 to 2 dB, so the 10 MHz gain is no mid-band reference.
 let gain_db = db(v(outp) - v(outn))
-let target_db = gain_db[0] - 3
-meas ac bw_hz when gain_db = $&target_db fall = 1
+meas ac reference_db find gain_db at = 1e9
+let target_db = reference_db - 3
+meas ac bw_hz when gain_db = $&target_db fall = 1 from = 1e9
 let dc_gain_db = gain_db[0]
 let bw_ghz = bw_hz / 1e9
 print dc_gain_db

@@ -31,6 +31,8 @@ let high = v(outp)[last] - v(outn)[last]
 let supply = -i(ecc)[last]
 let base_high = v(xdut.swp)[last]
 let base_low = v(xdut.swn)[last]
+let cascode_vbc = v(xdut.vcas)[last] - v(outn)[last]
+set cascode_vbc_v = "$&cascode_vbc"
 set high_v = "$&high"
 set supply_high = "$&supply"
 set base_high_v = "$&base_high"
@@ -48,14 +50,16 @@ let swing_vppd = $high_v - low
 let offset_mv = 1000 * ($high_v + low) / 2
 let icc_ma = 1000 * ($supply_high + supply) / 2
 
-* switch base levels with INP high, for the headroom of the output stage
+* switch base levels and the conducting output cascode's VBC with INP high, for the headroom
 let switch_high_v = $base_high_v
 let switch_low_v = $base_low_v
+let output_cascode_vbc_v = $cascode_vbc_v
 print swing_vppd
 print offset_mv
 print icc_ma
 print switch_high_v
 print switch_low_v
+print output_cascode_vbc_v
 .endc
 
 .end

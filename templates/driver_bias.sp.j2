@@ -1,13 +1,14 @@
 * driver_bias: cascode bases and taps of {{ design }}
 * rendered by tupcml.netlist from the design record; do not edit
 
-.subckt driver_bias IREF VCAS VCP VTF VCC VSS
+.subckt driver_bias IREF VCAS VCP VTI VTF VCC VSS
 
-* divider from VCC: predriver cascode base, replica tap, sink tap
+* divider from VCC: predriver cascode base, replica tap, input and output follower sink taps
 XRD1 VCC VCP VSS rppd w={{ divider.w_um }}u l={{ divider.l_um[0] }}u
 XRD2 VCP VTR VSS rppd w={{ divider.w_um }}u l={{ divider.l_um[1] }}u
-XRD3 VTR VTF VSS rppd w={{ divider.w_um }}u l={{ divider.l_um[2] }}u
-XRD4 VTF VSS VSS rppd w={{ divider.w_um }}u l={{ divider.l_um[3] }}u
+XRD3 VTR VTI VSS rppd w={{ divider.w_um }}u l={{ divider.l_um[2] }}u
+XRD4 VTI VTF VSS rppd w={{ divider.w_um }}u l={{ divider.l_um[3] }}u
+XRD5 VTF VSS VSS rppd w={{ divider.w_um }}u l={{ divider.l_um[4] }}u
 
 * output cascode base: {{ replica.units }} R_BT units in series carry the mirrored replica current
 {%- for unit in range(replica.units) %}

@@ -1,13 +1,17 @@
 * driver_predriver: emitter-follower predriver of {{ design }}
 * rendered by tupcml.netlist from the design record; do not edit
 
-.subckt driver_predriver INP INN OUTP OUTN VCP VTF IREF VCC VSS
+.subckt driver_predriver INP INN OUTP OUTN VCP VTI VTF IREF VCC VSS
+
+* inputs held near the common mode when undriven, so the followers never float in avalanche
+XRHP INP VCP VSS rppd w={{ hold.w_um }}u l={{ hold.l_um }}u
+XRHN INN VCP VSS rppd w={{ hold.w_um }}u l={{ hold.l_um }}u
 
 * input followers, one VBE below the 2.3 V input common mode
 XQIP VCC INP EIP VSS npn13G2 Nx={{ input_follower.nx }}
 XQIN VCC INN EIN VSS npn13G2 Nx={{ input_follower.nx }}
-XQKIP EIP VTF SIP VSS npn13G2 Nx={{ sink_cascode.nx }}
-XQKIN EIN VTF SIN VSS npn13G2 Nx={{ sink_cascode.nx }}
+XQKIP EIP VTI SIP VSS npn13G2 Nx={{ sink_cascode.nx }}
+XQKIN EIN VTI SIN VSS npn13G2 Nx={{ sink_cascode.nx }}
 XMKIP SIP IREF VSS VSS sg13_lv_nmos w={{ mirror.finger_w_um * input_follower.sink_fingers }}u l={{ mirror.l_um }}u ng={{ input_follower.sink_fingers }}
 XMKIN SIN IREF VSS VSS sg13_lv_nmos w={{ mirror.finger_w_um * input_follower.sink_fingers }}u l={{ mirror.l_um }}u ng={{ input_follower.sink_fingers }}
 
@@ -34,11 +38,11 @@ XQFP FCP LP EOP VSS npn13G2 Nx={{ output_follower.nx }}
 XQFN FCN LN EON VSS npn13G2 Nx={{ output_follower.nx }}
 XQKOP EOP VTF SOP VSS npn13G2 Nx={{ sink_cascode.nx }}
 XQKON EON VTF SON VSS npn13G2 Nx={{ sink_cascode.nx }}
+XMKOP SOP IREF VSS VSS sg13_lv_nmos w={{ mirror.finger_w_um * output_follower.sink_fingers }}u l={{ mirror.l_um }}u ng={{ output_follower.sink_fingers }}
+XMKON SON IREF VSS VSS sg13_lv_nmos w={{ mirror.finger_w_um * output_follower.sink_fingers }}u l={{ mirror.l_um }}u ng={{ output_follower.sink_fingers }}
 
 * series resistors damp the followers against the switch bases' capacitance
 XRSP EOP OUTP VSS rppd w={{ series.w_um }}u l={{ series.l_um }}u
 XRSN EON OUTN VSS rppd w={{ series.w_um }}u l={{ series.l_um }}u
-XMKOP SOP IREF VSS VSS sg13_lv_nmos w={{ mirror.finger_w_um * output_follower.sink_fingers }}u l={{ mirror.l_um }}u ng={{ output_follower.sink_fingers }}
-XMKON SON IREF VSS VSS sg13_lv_nmos w={{ mirror.finger_w_um * output_follower.sink_fingers }}u l={{ mirror.l_um }}u ng={{ output_follower.sink_fingers }}
 
 .ends driver_predriver

@@ -9,6 +9,7 @@ import sys
 import pytest
 
 from tupcml import ROOT, netlist, record as records, simulate
+from tupcml.measure import raw, stress
 
 SUPPLY_V = 2.5
 REFERENCE_A = 100e-6
@@ -59,12 +60,18 @@ rref IBIAS VSS 10k
 """
 
 
+REFERENCE_HZ = 1e9
+
+
 @pytest.mark.parametrize("pole_hz", [5e9, 20e9])
 def test_ac_bench_finds_known_pole(tmp_path, pole_hz):
+    """Check the bench's -3 dB point against one pole by hand, taken against the gain at 1 GHz."""
+    hand_hz = pole_hz * math.sqrt(2 * (1 + (REFERENCE_HZ / pole_hz) ** 2) - 1)
     deck = bench("ac.sp", pole_stand_in(pole_hz), "")
     values = simulate.run("ac", deck, ("bw_ghz", "dc_gain_db"), tmp_path / "ac")
-    print(f"pole {pole_hz / 1e9:g} GHz: bench bw_ghz = {values['bw_ghz']:.5g}, dc_gain_db = {values['dc_gain_db']:.4g}")
-    assert values["bw_ghz"] == pytest.approx(pole_hz / 1e9, rel=0.01)
+    print(f"pole {pole_hz / 1e9:g} GHz: bench bw_ghz = {values['bw_ghz']:.5g}, hand {hand_hz / 1e9:.5g} GHz, "
+          f"dc_gain_db = {values['dc_gain_db']:.4g}")
+    assert values["bw_ghz"] == pytest.approx(hand_hz / 1e9, rel=0.01)
     assert values["dc_gain_db"] == pytest.approx(20 * math.log10(3.0), abs=0.01)
 
 
@@ -220,3 +227,81 @@ def test_driver_input_offset_without_mismatch(tmp_path, typical, driver_cells):
                           tmp_path / "search")
     print(f"driver at typical without mismatch: input_offset_mv = {values['input_offset_mv']:+.4f}")
     assert abs(values["input_offset_mv"]) < 0.1
+
+
+# Device voltages outside the benches' conditions
+CORNERS = {
+    "typical": ("mos_tt", "res_typ", "cap_typ", "hbt_typ", 27),
+    "slow_hot": ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", 70),
+    "slow_cold": ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", 0),
+    "fast_cold": ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", 0),
+    "low_swing": ("mos_sf", "res_bcs", "cap_wcs", "hbt_wcs", 70),
+}
+VCE_LIMIT_V = 1.5
+MOS_LIMIT_V = 1.32
+
+
+def worst_voltages(folder, deck, cells, raw_name):
+    """Run a deck in a folder laid out as signoff lays it, and return the worst VCE and MOS term."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(cells)
+    (folder / "run.sp").write_text(deck)
+    simulate.run("run", deck, (), folder)
+    plot = raw.read(folder / raw_name)
+    devices, _ = stress.read_devices(folder)
+    return stress.worst_vce(plot, devices), stress.worst_mos(plot, devices)
+
+
+SWEEP_DECK = """supply swept with the inputs driven
+.param vdd=2.5
+{models}.include cells.spice
+xdut inp inn outp outn ibias vcc 0 cml_driver
+vcc vcc 0 0
+ibias vcc ibias 100u
+vdatap datap 0 2.4
+vdatan datan 0 2.2
+rsp datap inp 50
+rsn datan inn 50
+rl outp outn 100
+.control
+set num_threads=1
+dc vcc 0 2.5 0.025
+write sweep.raw
+.endc
+.end
+"""
+
+FLOATING_DECK = """inputs undriven with the reference present
+.param vdd=2.5
+{models}.include cells.spice
+xdut inp inn outp outn ibias vcc 0 cml_driver
+vcc vcc 0 2.5
+ibias vcc ibias 100u
+rl outp outn 100
+.control
+set num_threads=1
+op
+write floating.raw
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_supply_sweep_with_inputs_driven(tmp_path, driver_cells, corner):
+    """Check every device while VCC rises from 0 V to 2.5 V under inputs already at 2.4 V and 2.2 V."""
+    deck = SWEEP_DECK.format(models=simulate.corner_lines(*CORNERS[corner]))
+    vce, mos = worst_voltages(tmp_path / "sweep", deck, driver_cells, "sweep.raw")
+    print(f"{corner}: worst VCE {vce.value:.3f} V on {vce.device.name}, worst MOS {mos.term} {mos.value:.3f} V "
+          f"on {mos.device.name}")
+    assert vce.value <= VCE_LIMIT_V and mos.value <= MOS_LIMIT_V
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_undriven_inputs(tmp_path, driver_cells, corner):
+    """Check every device with both inputs open and the reference flowing."""
+    deck = FLOATING_DECK.format(models=simulate.corner_lines(*CORNERS[corner]))
+    vce, mos = worst_voltages(tmp_path / "floating", deck, driver_cells, "floating.raw")
+    print(f"{corner}: worst VCE {vce.value:.3f} V on {vce.device.name}, worst MOS {mos.term} {mos.value:.3f} V "
+          f"on {mos.device.name}")
+    assert vce.value <= VCE_LIMIT_V and mos.value <= MOS_LIMIT_V

@@ -176,6 +176,18 @@ def test_bypass_capacitors_sit_on_quiet_nodes():
     assert capacitors == {"XCC": ["VCC", "CM"], "XCFP": ["VCC", "FCP"], "XCFN": ["VCC", "FCN"]}
 
 
+def test_divider_taps_in_order():
+    """Check that the divider runs VCC, VCP, VTR, VTI, VTF, VSS, and which cascodes sit on each tap."""
+    found = nodes_of(netlist.render("driver_bias", committed()))
+    chain = [found[f"XRD{index}"][:2] for index in range(1, 6)]
+    print(chain)
+    assert chain == [["VCC", "VCP"], ["VCP", "VTR"], ["VTR", "VTI"], ["VTI", "VTF"], ["VTF", "VSS"]]
+    predriver = nodes_of(netlist.render("driver_predriver", committed()))
+    assert predriver["XQKIP"][1] == predriver["XQKIN"][1] == "VTI"
+    assert predriver["XQKOP"][1] == predriver["XQKON"][1] == "VTF"
+    assert predriver["XRHP"][:2] == ["INP", "VCP"] and predriver["XRHN"][:2] == ["INN", "VCP"]
+
+
 def test_every_sink_is_cascoded():
     """Check that each follower and replica sink hangs under an npn13G2 cascode, with no resistor in series.
 
@@ -199,7 +211,7 @@ def test_bias_divider_and_replica_follow_record():
     design = committed()
     bias, load = design["bias"], design["output_stage"]["load"]
     found = devices(netlist.render("driver_bias", design))
-    lengths = [microns(found[f"XRD{index}"]["parameters"]["l"]) for index in range(1, 5)]
+    lengths = [microns(found[f"XRD{index}"]["parameters"]["l"]) for index in range(1, 6)]
     assert lengths == pytest.approx(bias["divider"]["l_um"])
     units = [name for name in found if name.startswith("XRR")]
     print(f"divider {lengths}, replica units {units}")
@@ -224,8 +236,8 @@ def test_replica_units_run_in_series_from_vcc_to_vcas():
 
 def test_top_level_wiring():
     found = nodes_of(netlist.render("cml_driver", committed()))
-    assert found["XPRE"] == ["INP", "INN", "SWP", "SWN", "VCP", "VTF", "IBIAS", "VCC", "VSS"]
-    assert found["XBIAS"] == ["IBIAS", "VCAS", "VCP", "VTF", "VCC", "VSS"]
+    assert found["XPRE"] == ["INP", "INN", "SWP", "SWN", "VCP", "VTI", "VTF", "IBIAS", "VCC", "VSS"]
+    assert found["XBIAS"] == ["IBIAS", "VCAS", "VCP", "VTI", "VTF", "VCC", "VSS"]
     assert found["XOUT"] == ["SWP", "SWN", "VCAS", "IBIAS", "OUTP", "OUTN", "VCC", "VSS"]
 
 

@@ -177,13 +177,13 @@ def test_mim_side_edges(part, side, passes):
     expect(design, passes, rf"predriver\.{part}\.l_um must be at least 1\.14 um")
 
 
-@pytest.mark.parametrize("taps", [3, 5])
+@pytest.mark.parametrize("taps", [4, 6])
 def test_divider_tap_count_fails(taps):
     design = good()
     lengths = design["bias"]["divider"]["l_um"]
     design["bias"]["divider"]["l_um"] = (lengths * 2)[:taps]
     print(f"{taps} lengths")
-    expect(design, False, r"divider\.l_um must list the 4")
+    expect(design, False, r"divider\.l_um must list the 5")
 
 
 @pytest.mark.parametrize("length, passes", [(0.49, False), (0.5, True)])

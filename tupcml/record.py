@@ -17,7 +17,7 @@ STAGE_PARTS = ("switch", "cascode", "load", "tail", "bleed")
 
 # Kinds of field in the predriver and bias sections
 EMITTERS, FINGERS, UNITS, RESISTOR, CAPACITOR, DIVIDER = "emitters", "fingers", "units", "resistor", "capacitor", "divider"
-DIVIDER_TAPS = 4
+DIVIDER_TAPS = 5
 # least side of a cap_cmim plate, in um
 MIM_SIDE = 1.14
 PREDRIVER = {
@@ -30,6 +30,7 @@ PREDRIVER = {
     "common": RESISTOR,
     "collector": RESISTOR,
     "series": RESISTOR,
+    "hold": RESISTOR,
     "bypass": CAPACITOR,
     "collector_bypass": CAPACITOR,
 }
