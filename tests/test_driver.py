@@ -287,21 +287,20 @@ write floating.raw
 """
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_supply_sweep_with_inputs_driven(tmp_path, driver_cells, corner):
-    """Check every device while VCC rises from 0 V to 2.5 V under inputs already at 2.4 V and 2.2 V."""
-    deck = SWEEP_DECK.format(models=simulate.corner_lines(*CORNERS[corner]))
-    vce, mos = worst_voltages(tmp_path / "sweep", deck, driver_cells, "sweep.raw")
-    print(f"{corner}: worst VCE {vce.value:.3f} V on {vce.device.name}, worst MOS {mos.term} {mos.value:.3f} V "
-          f"on {mos.device.name}")
-    assert vce.value <= VCE_LIMIT_V and mos.value <= MOS_LIMIT_V
+CONDITIONS = {
+    "supply swept under driven inputs": (SWEEP_DECK, "sweep.raw"),
+    "inputs undriven": (FLOATING_DECK, "floating.raw"),
+}
 
 
+@pytest.mark.parametrize("condition", CONDITIONS)
 @pytest.mark.parametrize("corner", CORNERS)
-def test_undriven_inputs(tmp_path, driver_cells, corner):
-    """Check every device with both inputs open and the reference flowing."""
-    deck = FLOATING_DECK.format(models=simulate.corner_lines(*CORNERS[corner]))
-    vce, mos = worst_voltages(tmp_path / "floating", deck, driver_cells, "floating.raw")
-    print(f"{corner}: worst VCE {vce.value:.3f} V on {vce.device.name}, worst MOS {mos.term} {mos.value:.3f} V "
-          f"on {mos.device.name}")
+def test_device_voltages_outside_bench_conditions(tmp_path, driver_cells, condition, corner):
+    """Check every device while VCC rises from 0 V under inputs already at 2.4 V and 2.2 V, and with both
+    inputs open while the reference flows."""
+    template, raw_name = CONDITIONS[condition]
+    deck = template.format(models=simulate.corner_lines(*CORNERS[corner]))
+    vce, mos = worst_voltages(tmp_path / "run", deck, driver_cells, raw_name)
+    print(f"{condition}, {corner}: worst VCE {vce.value:.3f} V on {vce.device.name}, worst MOS {mos.term} "
+          f"{mos.value:.3f} V on {mos.device.name}")
     assert vce.value <= VCE_LIMIT_V and mos.value <= MOS_LIMIT_V
