@@ -201,7 +201,7 @@ changed the circuit before any row was signed.
      - state
    * - R4-1
      - high
-     - The output followers reached a VCE of 1.45 V to 1.64 V on PRBS7 (1.64 V at fast_cold), against 1.17 V to 1.22 V in DC. At each crossing the predriver's tail dips, and the current that recharges the tail and sink capacitance pulled both load nodes down through the common-mode resistor. The falling load node undershot by up to 0.25 V, the follower briefly cut off, and its collector rose towards VCC through the 150 ohm resistor.
+     - The output followers reached a VCE of 1.41 V to 1.64 V on PRBS7 (1.64 V at fast_cold, ``signoff sim prbs --schematic`` on the first schematic), against 1.17 V to 1.22 V in DC. At each crossing the predriver's tail dips, and the current that recharges the tail and sink capacitance pulled both load nodes down through the common-mode resistor. The falling load node undershot by up to 0.25 V, the follower briefly cut off, and its collector rose towards VCC through the 150 ohm resistor.
      - A MIM capacitor of about 0.9 pF across the common-mode resistor, and one of about 0.6 pF from each follower collector to VCC. A 50 ohm rppd between each follower and its switch base damps the follower's ringing. Three milliamps in the followers alone left 1.58 V at fast_cold, and 100 ohm of series resistance halved the bandwidth.
      - The row ``vce_max`` at every corner.
      - 1.20 V to 1.34 V over the five corners on the schematic, with the bandwidth at 16.0 GHz at slow_hot.
