@@ -6,15 +6,24 @@ DESIGN ?= cml_driver
 RECORD := designs/$(DESIGN).json
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv netlist layout views test unit signoff signoff-slicer clean
+.PHONY: all venv char netlist layout views test unit signoff signoff-slicer clean
 
-all: views
+all: char views
 
 venv: $(VENV)/.installed
 
 $(VENV)/.installed: requirements.txt
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# npn13G2 fT and lv MOS tables, remade when their generator changes
+CHAR := build/char/.done
+
+char: $(CHAR)
+
+$(CHAR): $(VENV)/.installed tupcml/characterise.py tupcml/simulate.py templates/char_ft.sp.j2 templates/char_mos.sp.j2
+	$(PY) -m tupcml.characterise --out build/char
 	touch $@
 
 netlist: venv
@@ -26,7 +35,7 @@ layout: venv
 # LEF, symbol and Verilog-A views are not built yet
 views: netlist layout
 
-unit: netlist layout
+unit: char netlist layout
 	$(PY) -m pytest -q tests
 
 signoff: netlist layout

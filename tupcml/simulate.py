@@ -123,12 +123,10 @@ def number(text):
     return value if math.isfinite(value) else None
 
 
-def run(name, deck, values=(), folder=None, seed=None):
-    """Run one deck with ngspice -b in its own folder and return its printed values."""
+def run_output(name, deck, folder=None, seed=None):
+    """Run one deck with ngspice -b in its own folder and return what it printed."""
     if not name or "/" in name or name in (".", ".."):
         raise SimulationError(f"run name {name!r} must be a plain folder name")
-    if isinstance(values, str):
-        values = (values,)
     kit = kit_folder()
     folder = Path(folder) if folder is not None else ROOT / "build" / "sim" / name
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
@@ -162,6 +160,16 @@ def run(name, deck, values=(), folder=None, seed=None):
         raise SimulationError(f"{name}: ngspice reported errors (log {log_path}):\n  {shown}")
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with status {result.returncode} (log {log_path})")
+    return output
+
+
+def run(name, deck, values=(), folder=None, seed=None):
+    """Run one deck with ngspice -b in its own folder and return its printed values."""
+    if isinstance(values, str):
+        values = (values,)
+    folder = Path(folder) if folder is not None else ROOT / "build" / "sim" / name
+    log_path = folder / f"{name}.out"
+    output = run_output(name, deck, folder, seed)
     found = printed_values(output)
     measured = {}
     for key, texts in found.items():

@@ -1,0 +1,348 @@
+"""Characterisation tests"""
+
+import math
+
+import numpy as np
+import pytest
+
+from tupcml import ROOT, characterise, simulate, tables
+from tupcml.characterise import CharacterisationError
+from tupcml.tables import TableError
+
+CASES = ROOT / "tests" / "cases"
+BUILT = ROOT / "build" / "char"
+
+
+def single_pole(beta, f_beta, feedthrough=0.0, frequency=None):
+    """h21 of a transistor with one pole and a capacitive feedthrough."""
+    if frequency is None:
+        frequency = np.geomspace(1e8, 3e12, 199)
+    h21 = beta / (1 + 1j * frequency / f_beta) + feedthrough
+    return frequency, h21
+
+
+# fT from |h21|
+
+def test_extrapolation_matches_beta_times_pole():
+    frequency, h21 = single_pole(500.0, 0.6e9, feedthrough=0.2)
+    ft, at, slope, unity = characterise.extrapolate_ft(frequency, h21)
+    print(f"fT {ft / 1e9:.1f} GHz at {at / 1e9:.2f} GHz, slope {slope:.2f} dB/dec, unity {unity / 1e9:.1f} GHz")
+    assert ft == pytest.approx(300e9, rel=0.01)
+    assert slope == pytest.approx(-20.0, abs=0.2)
+    # Far above the pole h21 is 0.2 - j 300 GHz / f, whose magnitude is 1 at 300 GHz / sqrt(0.96)
+    assert unity == pytest.approx(300e9 / math.sqrt(0.96), rel=0.01)
+
+
+def test_extrapolation_needs_a_falling_region():
+    frequency = np.geomspace(1e8, 3e12, 100)
+    with pytest.raises(CharacterisationError, match="-20 dB per decade"):
+        characterise.extrapolate_ft(frequency, 1e4 * (1e9 / frequency) ** 2)
+    with pytest.raises(CharacterisationError, match="never reaches"):
+        characterise.extrapolate_ft(frequency, np.full(100, 1.5))
+
+
+def test_extrapolation_rejects_garbled_input():
+    frequency, h21 = single_pole(500.0, 0.6e9)
+    broken = h21.copy()
+    broken[10] = np.nan
+    with pytest.raises(CharacterisationError, match="finite"):
+        characterise.extrapolate_ft(frequency, broken)
+    with pytest.raises(CharacterisationError, match="rising"):
+        characterise.extrapolate_ft(frequency[::-1], h21)
+    with pytest.raises(CharacterisationError, match="five"):
+        characterise.extrapolate_ft(frequency[:3], h21[:3])
+    with pytest.raises(CharacterisationError, match="cross 1"):
+        characterise.extrapolate_ft(*single_pole(500.0, 0.6e9, frequency=np.geomspace(1e8, 1e11, 50)))
+
+
+# peak finder
+
+def test_peak_on_a_parabola():
+    density = np.geomspace(0.1, 4.0, 41)
+    ft = 340.0 - 40.0 * np.log(density / 2.5) ** 2
+    peak = tables.find_peak(density, ft)
+    print(f"peak {peak.ft_ghz:.3f} GHz at {peak.density_ma_per_um:.4f} mA/um against 340 GHz at 2.5 mA/um")
+    assert peak.density_ma_per_um == pytest.approx(2.5, rel=1e-6)
+    assert peak.ft_ghz == pytest.approx(340.0, rel=1e-9)
+
+
+def test_peak_at_either_end_fails():
+    density = [0.1, 0.2, 0.4, 0.8]
+    with pytest.raises(TableError, match="below 0.1"):
+        tables.find_peak(density, [300, 250, 200, 150])
+    with pytest.raises(TableError, match="above 0.8"):
+        tables.find_peak(density, [150, 200, 250, 300])
+
+
+def test_equal_peaks_pick_the_lower_density_in_both_orders():
+    density = [0.5, 1.0, 2.0, 3.0, 4.0]
+    ft = [200.0, 300.0, 250.0, 300.0, 200.0]
+    rising = tables.find_peak(density, ft)
+    falling = tables.find_peak(density[::-1], ft[::-1])
+    print(f"rising order {rising}, falling order {falling}")
+    assert rising.density_ma_per_um < 2.0
+    assert falling.density_ma_per_um == pytest.approx(rising.density_ma_per_um)
+    assert falling.ft_ghz == pytest.approx(rising.ft_ghz)
+
+
+def test_peak_rejects_garbled_input():
+    with pytest.raises(TableError, match="three"):
+        tables.find_peak([1.0, 2.0], [1.0, 2.0])
+    with pytest.raises(TableError, match="finite"):
+        tables.find_peak([1.0, 2.0, 3.0], [1.0, math.nan, 2.0])
+    with pytest.raises(TableError, match="share"):
+        tables.find_peak([1.0, 2.0, 2.0], [1.0, 3.0, 2.0])
+
+
+# one run's output
+
+def test_error_line_in_the_log_fails(tmp_path):
+    text = (CASES / "char_ft_error.out").read_text()
+    with pytest.raises(CharacterisationError, match="no such vector"):
+        characterise.read_ft_run(tmp_path, text, 2)
+
+
+def test_missing_or_garbled_points_fail(tmp_path):
+    model = "model 2e-16 5.9e-16 26.3 0.9 27\n"
+    point = "point 0 1e-4 0.79 0.8 0.9 0.0036 0.0147 3.5e-15 1.3e-15 1.2e-15 990\n"
+    with pytest.raises(CharacterisationError, match="1 of 2"):
+        characterise.read_ft_run(tmp_path, model + point, 2)
+    with pytest.raises(CharacterisationError, match="model line is missing"):
+        characterise.read_ft_run(tmp_path, point, 1)
+    with pytest.raises(CharacterisationError, match="not a number"):
+        characterise.read_ft_run(tmp_path, model + point.replace("0.79", "O.79"), 1)
+    with pytest.raises(CharacterisationError, match="expected 11"):
+        characterise.read_ft_run(tmp_path, model + point.replace(" 990", ""), 1)
+    with pytest.raises(CharacterisationError, match="ac_00.dat is missing"):
+        characterise.read_ft_run(tmp_path, model + point, 1)
+
+
+def forced_points(vce=0.8, ic_scale=1.0):
+    """Operating points that hold the fT bench's forced bias at Nx = 1."""
+    beta = 500.0
+    return [
+        {"ic": current * beta / (1 + beta) * ic_scale, "vbe": 0.85, "vce": vce, "rise": 1.0, "gm": 0.01,
+         "gx": 0.02, "cbe": 5e-15, "cbc": 1e-15, "ccs": 1e-15, "beta": beta, "cbeo": 2e-16, "cbco": 6e-16,
+         "rbx": 26.0, "xrb": 0.9, "tnom": 27.0, "ft": 2e11, "f_extrapolation": 1e10, "slope_db": -20.0,
+         "f_unity": 2.4e11}
+        for current in characterise.CURRENTS_PER_EMITTER_A
+    ]
+
+
+def test_points_must_hold_the_forced_bias():
+    assert len(characterise.ft_rows("hbt_typ", 27.0, 1, 0.8, forced_points(vce=0.8009, ic_scale=1.0019))) == 41
+    with pytest.raises(CharacterisationError, match="VCE was 0.8011"):
+        characterise.ft_rows("hbt_typ", 27.0, 1, 0.8, forced_points(vce=0.8011))
+    for scale in (1.0021, 0.9979):
+        with pytest.raises(CharacterisationError, match="does not match"):
+            characterise.ft_rows("hbt_typ", 27.0, 1, 0.8, forced_points(ic_scale=scale))
+    with pytest.raises(ValueError):
+        characterise.ft_rows("hbt_typ", 27.0, 1, 0.8, forced_points()[:40])
+
+
+# tables
+
+def test_valid_table_reads():
+    rows = tables.read_table(CASES / "char_mos_valid.csv", characterise.MOS_COLUMNS)
+    assert len(rows) == 4
+    assert rows[3]["id_ua_per_um"] == 100.0
+    table = tables.MosTable("mos_tt", rows)
+    assert table.current_per_um("sg13_lv_nmos", 1.0, 27, 0.5, 0.5) == pytest.approx(25.00025)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("char_mos_cut_in_row.csv", "truncated"),
+    ("char_mos_cut_at_row.csv", "truncated"),
+    ("char_mos_garbled.csv", "not a number"),
+    ("char_mos_count.csv", "holds 4 rows but says 5"),
+    ("char_mos_header.csv", "columns"),
+    ("char_mos_absent.csv", "missing"),
+])
+def test_broken_table_fails(case, message):
+    with pytest.raises(TableError, match=message):
+        tables.read_table(CASES / case, characterise.MOS_COLUMNS)
+
+
+def test_wrong_corner_name_fails_clearly():
+    with pytest.raises(CharacterisationError, match="unknown hbt corner 'nokit'; the corners are hbt_typ"):
+        characterise.ft_deck("nokit", 27.0, 1, 0.8)
+    with pytest.raises(CharacterisationError, match="unknown mos corner 'nokit'"):
+        characterise.mos_deck("nokit", 27.0, "sg13_lv_nmos", 1.0)
+    with pytest.raises(TableError, match="no fT table for corner 'nokit'"):
+        tables.load_ft("nokit")
+    with pytest.raises(TableError, match="no MOS table for corner 'nokit'"):
+        tables.load_mos("nokit")
+    assert characterise.main(["--out", "unused", "--hbt", "nokit", "--mos"]) == 1
+
+
+def test_interpolation_stays_inside_the_grid():
+    rows = [
+        {"corner": "hbt_typ", "temp_c": 27.0, "nx": nx, "vce_v": vce, **{name: 1.0 for name in tables.FT_QUANTITIES}}
+        for nx in (1, 2) for vce in (0.5, 0.8)
+    ]
+    for row in rows:
+        row["ft_ghz"] = 100.0 * row["vce_v"]
+    table = tables.FtTable("hbt_typ", rows)
+    assert table.curve(27, 0.65, 1)["ft_ghz"] == pytest.approx([65.0])
+    with pytest.raises(TableError, match="VCE 0.9 V lies outside"):
+        table.curve(27, 0.9, 1)
+    with pytest.raises(TableError, match="temperature 70"):
+        table.curve(70, 0.8, 1)
+    with pytest.raises(TableError, match="full grid"):
+        tables.FtTable("hbt_typ", rows[:3])
+
+
+# second calculations
+
+def test_ft_against_gm_over_capacitance(tmp_path):
+    """At the lowest density the table's fT must follow gm / (2 pi (Cbe + Cbc)) of the same point.
+
+    There re and rc times Cbc add about a tenth to the transit time. Near the peak the
+    quasi-static sum falls about a third short, because the collector is in quasi-saturation.
+    """
+    rows = characterise.run_ft(("hbt_typ", 27.0, 1, 0.8, tmp_path))
+    first = rows[0]
+    hand = first["gm_ms"] * 1e-3 / (2 * math.pi * (first["cbe_ff"] + first["cbc_ff"]) * 1e-15) / 1e9
+    print(f"{first['jc_ma_per_um']:.3f} mA/um: table fT {first['ft_ghz']:.1f} GHz, gm/(2 pi C) {hand:.1f} GHz")
+    assert first["ft_ghz"] == pytest.approx(hand, rel=0.2)
+    assert first["f_unity_ghz"] > first["ft_ghz"]
+    peak = tables.find_peak([row["jc_ma_per_um"] for row in rows], [row["ft_ghz"] for row in rows])
+    print(f"peak {peak.ft_ghz:.0f} GHz at {peak.density_ma_per_um:.2f} mA/um")
+    assert 1.5 < peak.density_ma_per_um < 4.0
+
+
+MIRROR_DECK = """mirror check {device}
+{corner}
+XR G G 0 0 {device} w={ref_w}u l={l}u ng={ref_fingers}
+IR {reference_nodes} dc {reference}
+XO D G 0 0 {device} w={out_w}u l={l}u ng={out_fingers}
+VD D 0 dc {vds}
+.control
+op
+print i(VD)
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("device, l_um, finger_w, ref_fingers, out_fingers, vds", [
+    ("sg13_lv_nmos", 2.0, 12.0, 1, 20, 0.5),
+    ("sg13_lv_pmos", 1.0, 2.0, 5, 40, 0.3),
+])
+def test_mirror_against_a_second_simulation(tmp_path, device, l_um, finger_w, ref_fingers, out_fingers, vds):
+    """Build a mirror, simulate it, and compare its output with the table's prediction."""
+    corner, temp, reference_ua = "mos_tt", 27.0, 100.0
+    folder = tmp_path / "char"
+    folder.mkdir()
+    rows = characterise.run_mos((corner, temp, device, l_um, folder))
+    characterise.write_table(characterise.mos_table_path(folder, corner), characterise.MOS_COLUMNS, rows)
+    table = tables.load_mos(corner, folder)
+    vgs = table.diode_vgs(device, l_um, temp, reference_ua, finger_w * ref_fingers)
+    predicted = table.current_per_um(device, l_um, temp, vgs, vds) * finger_w * out_fingers
+
+    # The PMOS runs below ground, so its reference current leaves the diode
+    pmos = device == "sg13_lv_pmos"
+    deck = MIRROR_DECK.format(
+        device=device, corner=simulate.corner_lines(res=None, cap=None, hbt=None, temperature=temp),
+        ref_w=finger_w * ref_fingers, ref_fingers=ref_fingers, l=l_um,
+        reference_nodes="0 G" if not pmos else "G 0", reference=f"{reference_ua}u",
+        out_w=finger_w * out_fingers, out_fingers=out_fingers, vds=-vds if pmos else vds)
+    measured = abs(simulate.run("mirror", deck, ["i(vd)"], tmp_path / "mirror")["i(vd)"]) * 1e6
+    print(f"{device}: diode VGS {vgs:.3f} V, table {predicted:.1f} uA, simulated {measured:.1f} uA")
+    assert measured == pytest.approx(predicted, rel=0.05)
+
+
+# the tables that make char wrote
+
+@pytest.mark.parametrize("corner", characterise.HBT_CORNERS)
+def test_built_ft_table_is_complete(corner):
+    table = tables.load_ft(corner, BUILT)
+    assert table.temps == list(characterise.TEMPERATURES)
+    assert table.nxs == list(characterise.EMITTER_COUNTS)
+    assert table.vces == list(characterise.VCE_VALUES)
+    assert (BUILT / f"ft_{corner}.png").stat().st_size > 10_000
+    for nx in (1, 8):
+        peak = table.peak(27.0, 0.8, nx)
+        print(f"{corner} 27 degC VCE 0.8 V Nx={nx}: peak {peak.ft_ghz:.0f} GHz at {peak.density_ma_per_um:.2f} mA/um")
+
+
+@pytest.mark.parametrize("corner", characterise.MOS_CORNERS)
+def test_built_mos_table_is_complete(corner):
+    table = tables.load_mos(corner, BUILT)
+    expected = {(device, l_um, temp) for device in characterise.MOS_DEVICES
+                for l_um in characterise.MOS_LENGTHS_UM for temp in characterise.TEMPERATURES}
+    assert set(table.grids) == expected
+    for device in characterise.MOS_DEVICES:
+        on = table.current_per_um(device, 1.0, 27.0, 1.2, 1.2)
+        off = table.current_per_um(device, 1.0, 27.0, 0.0, 1.2)
+        print(f"{corner} {device}: {on:.1f} uA/um on, {off:.2g} uA/um off")
+        assert on > 10.0 and abs(off) < 0.01
+
+
+SECOND_LOOK = """npn13G2 driven from voltage sources
+{corner}
+XQ C B 0 S npn13G2 Nx={nx}
+VB B 0 dc {vbe} ac 0
+VC C 0 dc {vce} ac 0
+VS S 0 dc 0 ac 0
+.control
+op
+let ic = -i(VC)
+let ib = -i(VB)
+let rise = v(XQ.T)
+print ic ib rise
+alter VB acmag=1
+ac lin 1 1e9 1e9
+let gm_terminal = real(-i(VC))
+print gm_terminal
+alter VB acmag=0
+alter VC acmag=1
+ac lin 1 1e9 1e9
+let cbc = imag(i(VB)) / (2 * pi * 1e9)
+print cbc
+alter VC acmag=0
+alter VS acmag=1
+ac lin 1 1e9 1e9
+let ccs = imag(-i(VS)) / (2 * pi * 1e9)
+print ccs
+.endc
+.end
+"""
+
+
+def test_table_point_against_voltage_drive(tmp_path):
+    """Drive one table point's VBE from a source and read the device back.
+
+    The hand values use the kit's npn13G2 model card: re = 7.13 ohm x 4 / Nx with the
+    exponent -0.42, rbx = 6.93 ohm and rbi = 22 ohm, each times (4 / Nx)^0.95 with the
+    exponent 0.9, and a thermal resistance of 3.26 kK/W x (4 / Nx)^0.9.
+    """
+    nx, temp = 2, 27.0
+    rows = characterise.run_ft(("hbt_typ", temp, nx, 0.8, tmp_path / "ft"))
+    row = rows[14]
+    deck = SECOND_LOOK.format(
+        corner=simulate.corner_lines(mos=None, res=None, cap=None, hbt="hbt_typ", temperature=temp),
+        nx=nx, vbe=f"{row['vbe_v']:.6f}", vce=row["vce_v"])
+    seen = simulate.run("second", deck, ["ic", "ib", "rise", "gm_terminal", "cbc", "ccs"], tmp_path / "second")
+    print(f"table at {row['jc_ma_per_um']:.3f} mA/um: {row}")
+    print(f"voltage drive: {seen}")
+
+    # Operating point
+    assert seen["ic"] * 1e3 == pytest.approx(row["ic_ma"], rel=0.01)
+    assert seen["ic"] / seen["ib"] == pytest.approx(row["beta"], rel=0.02)
+    power = seen["ic"] * row["vce_v"] + seen["ib"] * row["vbe_v"]
+    assert row["rise_k"] == pytest.approx(power * 3.26e3 * (4 / nx) ** 0.9, rel=0.03)
+
+    # Small signal: the terminal gm is the intrinsic gm degenerated by re
+    kelvin = temp + row["rise_k"] + 273.15
+    re = 7.13 * 4 / nx * (kelvin / 300.15) ** -0.42
+    gm = row["gm_ms"] * 1e-3
+    assert seen["gm_terminal"] == pytest.approx(gm / (1 + gm * re), rel=0.03)
+    assert seen["cbc"] * 1e15 == pytest.approx(row["cbc_ff"], rel=0.02)
+    assert seen["ccs"] * 1e15 == pytest.approx(row["ccs_ff"], rel=0.02)
+
+    # Base resistance lies between rbx + rbi / 2 and rbx + rbi, for qb between 1 and 2
+    scale = (4 / nx) ** 0.95 * (kelvin / 300.15) ** 0.9
+    rbx, rbi = 6.93 * scale, 22.0 * scale
+    print(f"rb {row['rb_ohm']:.1f} ohm between {rbx + rbi / 2:.1f} and {rbx + rbi:.1f} ohm")
+    assert rbx + rbi / 2 < row["rb_ohm"] < rbx + rbi

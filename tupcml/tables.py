@@ -1,0 +1,269 @@
+"""Characterisation tables"""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import ROOT
+from .characterise import (
+    FT_COLUMNS, HBT_CORNERS, MOS_COLUMNS, MOS_CORNERS, ft_table_path, mos_table_path,
+)
+
+TEXT_COLUMNS = {"corner", "device"}
+END_PREFIX = "# end of table:"
+FT_QUANTITIES = tuple(column for column in FT_COLUMNS if column not in ("corner", "temp_c", "nx", "vce_v"))
+
+# Currents, conductances and capacitances grow with the emitter count and rb shrinks, so
+# sweeps are scaled to the wanted Nx before they are interpolated
+NX_SCALING = {"ic_ma": 1, "gm_ms": 1, "cbe_ff": 1, "cbc_ff": 1, "ccs_ff": 1, "rb_ohm": -1}
+
+
+class TableError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Peak:
+    density_ma_per_um: float
+    ft_ghz: float
+    index: int
+
+
+def default_folder():
+    return ROOT / "build" / "char"
+
+
+def read_table(path, columns):
+    """Read one generated table; a missing, truncated or garbled file is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"table {path} is missing; make char writes it")
+    lines = path.read_text().splitlines()
+    body = [line for line in lines if line.strip() and not line.startswith("#")]
+    ends = [line for line in lines if line.startswith(END_PREFIX)]
+    if not ends or lines[-1] != ends[-1] or len(ends) != 1:
+        raise TableError(f"table {path} is truncated: its last line is not the end-of-table line")
+    if not body or body[0].split(",") != list(columns):
+        raise TableError(f"table {path} does not have the columns {','.join(columns)}")
+    try:
+        count = int(ends[0][len(END_PREFIX):].split()[0])
+    except (ValueError, IndexError):
+        raise TableError(f"table {path} has a garbled end-of-table line {ends[0]!r}") from None
+    rows = []
+    for number, line in enumerate(body[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != len(columns):
+            raise TableError(f"table {path}, row {number}: {len(fields)} fields, not {len(columns)}")
+        row = {}
+        for column, field in zip(columns, fields):
+            if column in TEXT_COLUMNS:
+                row[column] = field
+                continue
+            try:
+                value = float(field)
+            except ValueError:
+                raise TableError(f"table {path}, row {number}: {column} = {field!r} is not a number") from None
+            if not math.isfinite(value):
+                raise TableError(f"table {path}, row {number}: {column} = {field!r} is not finite")
+            row[column] = value
+        rows.append(row)
+    if len(rows) != count:
+        raise TableError(f"table {path} holds {len(rows)} rows but says {count}")
+    return rows
+
+
+def find_peak(density, ft):
+    """Locate the fT peak on a parabola in log density; the lowest density wins a tie."""
+    density = np.asarray(density, dtype=float)
+    ft = np.asarray(ft, dtype=float)
+    if density.ndim != 1 or density.shape != ft.shape or len(density) < 3:
+        raise TableError("a peak needs at least three samples, one fT each")
+    if not (np.all(np.isfinite(density)) and np.all(np.isfinite(ft))) or np.any(density <= 0):
+        raise TableError("a peak needs positive, finite densities and finite fT")
+    order = np.argsort(density, kind="stable")
+    density, ft = density[order], ft[order]
+    if np.any(np.diff(density) <= 0):
+        raise TableError("two samples share a current density")
+
+    # First maximum in rising density, then a parabola through it and its neighbours
+    index = int(np.argmax(ft))
+    if index == 0:
+        raise TableError(f"fT falls over the whole sweep, so its peak lies below {density[0]:.3g} mA/um")
+    if index == len(ft) - 1:
+        raise TableError(f"fT still rises at the last sample, so its peak lies above {density[-1]:.3g} mA/um")
+    x = np.log(density[index - 1:index + 2])
+    y = ft[index - 1:index + 2]
+    a, b, c = np.polyfit(x - x[1], y, 2)
+    if a >= 0:
+        return Peak(float(density[index]), float(ft[index]), int(order[index]))
+    vertex = -b / (2 * a)
+    return Peak(float(density[index] * math.exp(vertex)), float(c - b * b / (4 * a)), int(order[index]))
+
+
+def bracket(values, wanted, name, unit):
+    """Return the two grid values around wanted and the weight of the upper one."""
+    values = sorted(values)
+    for value in values:
+        if math.isclose(value, wanted, rel_tol=0, abs_tol=1e-9):
+            return value, value, 0.0
+    if not values[0] < wanted < values[-1]:
+        raise TableError(f"{name} {wanted:g} {unit} lies outside the table's {values[0]:g} to {values[-1]:g} {unit}")
+    for lower, upper in zip(values, values[1:]):
+        if lower < wanted < upper:
+            return lower, upper, (wanted - lower) / (upper - lower)
+    raise TableError(f"{name} {wanted:g} {unit} cannot be placed in the table")
+
+
+class FtTable:
+    def __init__(self, corner, rows):
+        self.corner = corner
+        self.curves = {}
+        for row in rows:
+            if row["corner"] != corner:
+                raise TableError(f"the table for {corner} holds a row of {row['corner']}")
+            key = (row["temp_c"], row["nx"], row["vce_v"])
+            self.curves.setdefault(key, []).append(row)
+        if not self.curves:
+            raise TableError(f"the table for {corner} is empty")
+        self.temps = sorted({key[0] for key in self.curves})
+        self.nxs = sorted({key[1] for key in self.curves})
+        self.vces = sorted({key[2] for key in self.curves})
+        lengths = {len(curve) for curve in self.curves.values()}
+        if len(self.curves) != len(self.temps) * len(self.nxs) * len(self.vces) or len(lengths) != 1:
+            raise TableError(f"the table for {corner} does not hold a full grid of equal sweeps")
+        for key, curve in self.curves.items():
+            curve.sort(key=lambda row: row["ic_ma"])
+            self.curves[key] = {name: np.array([row[name] for row in curve]) for name in FT_QUANTITIES}
+
+    def curve(self, temp, vce, nx):
+        """Every quantity along the current sweep, interpolated linearly in temperature, VCE and Nx."""
+        result = {name: 0.0 for name in FT_QUANTITIES}
+        for temp_value, temp_weight in self._weights(self.temps, temp, "temperature", "degC"):
+            for vce_value, vce_weight in self._weights(self.vces, vce, "VCE", "V"):
+                for nx_value, nx_weight in self._weights(self.nxs, nx, "Nx", "emitters"):
+                    weight = temp_weight * vce_weight * nx_weight
+                    curve = self.curves[(temp_value, nx_value, vce_value)]
+                    for name in FT_QUANTITIES:
+                        scaled = curve[name] * (nx / nx_value) ** NX_SCALING.get(name, 0)
+                        result[name] = result[name] + weight * scaled
+        return result
+
+    @staticmethod
+    def _weights(values, wanted, name, unit):
+        lower, upper, fraction = bracket(values, wanted, name, unit)
+        if lower == upper:
+            return [(lower, 1.0)]
+        return [(lower, 1.0 - fraction), (upper, fraction)]
+
+    def peak(self, temp, vce, nx):
+        curve = self.curve(temp, vce, nx)
+        return find_peak(curve["jc_ma_per_um"], curve["ft_ghz"])
+
+    def at_current(self, temp, vce, nx, ic_ma):
+        """Interpolate every quantity at a collector current, linearly in log current."""
+        curve = self.curve(temp, vce, nx)
+        currents = curve["ic_ma"]
+        if np.any(np.diff(currents) <= 0):
+            raise TableError("the collector current does not rise along the sweep")
+        if not currents[0] <= ic_ma <= currents[-1]:
+            raise TableError(
+                f"{ic_ma:g} mA lies outside the sweep's {currents[0]:.4g} to {currents[-1]:.4g} mA at Nx={nx}")
+        position = np.log(ic_ma)
+        return {name: float(np.interp(position, np.log(currents), values)) for name, values in curve.items()}
+
+
+class MosTable:
+    def __init__(self, corner, rows):
+        self.corner = corner
+        grids = {}
+        for row in rows:
+            if row["corner"] != corner:
+                raise TableError(f"the table for {corner} holds a row of {row['corner']}")
+            key = (row["device"], row["l_um"], row["temp_c"])
+            grids.setdefault(key, []).append((row["vgs_v"], row["vds_v"], row["id_ua_per_um"]))
+        if not grids:
+            raise TableError(f"the table for {corner} is empty")
+        self.grids = {}
+        for key, points in grids.items():
+            vgs = np.array(sorted({point[0] for point in points}))
+            vds = np.array(sorted({point[1] for point in points}))
+            if len(points) != len(vgs) * len(vds):
+                raise TableError(f"the table for {corner} has an incomplete grid for {key}")
+            current = np.zeros((len(vgs), len(vds)))
+            for gate, drain, value in points:
+                current[np.searchsorted(vgs, gate), np.searchsorted(vds, drain)] = value
+            self.grids[key] = (vgs, vds, current)
+
+    def _grid(self, device, l_um, temp):
+        for key, grid in self.grids.items():
+            if key[0] == device and math.isclose(key[1], l_um) and math.isclose(key[2], temp):
+                return grid
+        known = ", ".join(f"{key[0]} L={key[1]:g} um {key[2]:g} degC" for key in sorted(self.grids))
+        raise TableError(f"no sweep of {device} L={l_um:g} um at {temp:g} degC in {self.corner}; the table has {known}")
+
+    def current_per_um(self, device, l_um, temp, vgs, vds):
+        """Drain current in uA per um of width, bilinear in |VGS| and |VDS|."""
+        gates, drains, current = self._grid(device, l_um, temp)
+        for name, value, axis in (("VGS", vgs, gates), ("VDS", vds, drains)):
+            if not axis[0] <= value <= axis[-1]:
+                raise TableError(f"{name} {value:g} V lies outside the table's {axis[0]:g} to {axis[-1]:g} V")
+        row = min(max(int(np.searchsorted(gates, vgs)) - 1, 0), len(gates) - 2)
+        column = min(max(int(np.searchsorted(drains, vds)) - 1, 0), len(drains) - 2)
+        u = (vgs - gates[row]) / (gates[row + 1] - gates[row])
+        v = (vds - drains[column]) / (drains[column + 1] - drains[column])
+        return float(
+            current[row, column] * (1 - u) * (1 - v) + current[row + 1, column] * u * (1 - v)
+            + current[row, column + 1] * (1 - u) * v + current[row + 1, column + 1] * u * v)
+
+    def width_for(self, device, l_um, temp, current_ua, vgs, vds):
+        """Width in um that carries a current at a gate and drain voltage."""
+        density = self.current_per_um(device, l_um, temp, vgs, vds)
+        if density <= 0:
+            raise TableError(f"{device} carries no current at VGS {vgs:g} V and VDS {vds:g} V")
+        return current_ua / density
+
+    def diode_vgs(self, device, l_um, temp, current_ua, width_um):
+        """Gate voltage of a diode-connected device carrying a current."""
+        gates, drains, _ = self._grid(device, l_um, temp)
+        top = min(gates[-1], drains[-1])
+        wanted = current_ua / width_um
+
+        def excess(vgs):
+            return self.current_per_um(device, l_um, temp, vgs, vgs) - wanted
+
+        low, high = gates[0], top
+        if excess(high) < 0:
+            raise TableError(f"{current_ua:g} uA needs more than {top:g} V on a {width_um:g} um diode")
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if excess(middle) < 0:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+    def mirror_width(self, device, l_um, temp, reference_ua, reference_width_um, current_ua, vds):
+        """Width of a mirror output that carries a current at a VDS, from a diode reference."""
+        vgs = self.diode_vgs(device, l_um, temp, reference_ua, reference_width_um)
+        return self.width_for(device, l_um, temp, current_ua, vgs, vds)
+
+
+def load_ft(corner, folder=None):
+    if corner not in HBT_CORNERS:
+        raise TableError(f"no fT table for corner {corner!r}; the corners are {', '.join(HBT_CORNERS)}")
+    path = ft_table_path(folder or default_folder(), corner)
+    return FtTable(corner, read_table(path, FT_COLUMNS))
+
+
+def load_mos(corner, folder=None):
+    if corner not in MOS_CORNERS:
+        raise TableError(f"no MOS table for corner {corner!r}; the corners are {', '.join(MOS_CORNERS)}")
+    path = mos_table_path(folder or default_folder(), corner)
+    return MosTable(corner, read_table(path, MOS_COLUMNS))
+
+
+def peak_density(corner, temp, vce, nx, folder=None):
+    """Collector current density at peak fT, in mA per um of emitter length."""
+    return load_ft(corner, folder).peak(temp, vce, nx).density_ma_per_um
