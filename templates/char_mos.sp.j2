@@ -1,4 +1,4 @@
-{{ device }} drain current against VGS and VDS, {{ corner }} {{ temp }} degC L={{ l_um }} um
+{{ device }} drain current against VGS and VDS, {{ corner }} {{ temp }} degC L={{ l_um }} um, {{ finger_w_um }} um fingers
 * rendered by tupcml.characterise; do not edit
 
 {{ corner_lines }}

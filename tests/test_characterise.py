@@ -41,6 +41,33 @@ def test_extrapolation_needs_a_falling_region():
         characterise.extrapolate_ft(frequency, np.full(100, 1.5))
 
 
+def test_slope_just_inside_and_past_the_tolerance():
+    frequency = np.geomspace(1e10, 1e12, 81)
+    ft, _, slope, unity = characterise.extrapolate_ft(frequency, (frequency / 3e11) ** -0.901)
+    print(f"slope {slope:.2f} dB/dec passes with fT {ft / 1e9:.0f} GHz and unity {unity / 1e9:.0f} GHz")
+    assert slope == pytest.approx(-18.02)
+    with pytest.raises(CharacterisationError, match="closest slope is -18.0"):
+        characterise.extrapolate_ft(frequency, (frequency / 3e11) ** -0.899)
+
+
+def test_a_bend_between_two_poles_is_no_region():
+    frequency = np.geomspace(1e8, 3e12, 180)
+    with pytest.raises(CharacterisationError, match="differ by more than a factor of 2"):
+        characterise.extrapolate_ft(frequency, 500.0 / (1 + 1j * frequency / 1e9) ** 2)
+
+
+def test_unity_crossing_just_inside_and_past_twice_ft():
+    """A feedthrough c puts the unity crossing at 300 GHz / sqrt(1 - c^2)."""
+    frequency = np.geomspace(1e8, 3e12, 180)
+    inside = math.sqrt(1 - 1 / 1.97 ** 2)
+    ft, _, _, unity = characterise.extrapolate_ft(*single_pole(500.0, 0.6e9, inside, frequency))
+    print(f"unity {unity / 1e9:.0f} GHz against fT {ft / 1e9:.0f} GHz")
+    assert unity / ft == pytest.approx(1.97, rel=0.01)
+    past = math.sqrt(1 - 1 / 2.03 ** 2)
+    with pytest.raises(CharacterisationError, match="factor of 2"):
+        characterise.extrapolate_ft(*single_pole(500.0, 0.6e9, past, frequency))
+
+
 def test_extrapolation_rejects_garbled_input():
     frequency, h21 = single_pole(500.0, 0.6e9)
     broken = h21.copy()
@@ -68,10 +95,21 @@ def test_peak_on_a_parabola():
 
 def test_peak_at_either_end_fails():
     density = [0.1, 0.2, 0.4, 0.8]
-    with pytest.raises(TableError, match="below 0.1"):
+    with pytest.raises(TableError, match="first sample, so the peak may lie below 0.1"):
         tables.find_peak(density, [300, 250, 200, 150])
-    with pytest.raises(TableError, match="above 0.8"):
+    with pytest.raises(TableError, match="last sample, so the peak may lie above 0.8"):
         tables.find_peak(density, [150, 200, 250, 300])
+    with pytest.raises(TableError, match="first sample"):
+        tables.find_peak(density, [300, 250, 300, 200])
+
+
+def test_flat_top_peaks_between_its_samples():
+    """Two equal highest samples put the parabola's vertex midway, 20 x 0.5 - 20 x 0.25 = 5 above them."""
+    density = [1.0, 2.0, 4.0, 8.0]
+    peak = tables.find_peak(density, [300.0, 340.0, 340.0, 300.0])
+    print(f"flat top: {peak.ft_ghz:.2f} GHz at {peak.density_ma_per_um:.4f} mA/um")
+    assert peak.density_ma_per_um == pytest.approx(2.0 * math.sqrt(2.0))
+    assert peak.ft_ghz == pytest.approx(345.0)
 
 
 def test_equal_peaks_pick_the_lower_density_in_both_orders():
@@ -117,6 +155,24 @@ def test_missing_or_garbled_points_fail(tmp_path):
         characterise.read_ft_run(tmp_path, model + point, 1)
 
 
+def test_short_or_shifted_ac_file_fails(tmp_path):
+    count = round(characterise.POINTS_PER_DECADE * math.log10(characterise.F_STOP / characterise.F_START)) + 1
+    frequency = characterise.F_START * 10 ** (np.arange(count) / characterise.POINTS_PER_DECADE)
+    path = tmp_path / "ac_00.dat"
+    lines = [f"{value:.8e} -1.0e+02 2.0e+01" for value in frequency]
+    path.write_text("\n".join(lines) + "\n")
+    assert len(characterise.read_ac(path)[0]) == count
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(CharacterisationError, match=f"holds {count - 1} rows, not {count}"):
+        characterise.read_ac(path)
+    path.write_text("\n".join(lines[1:] + lines[-1:]) + "\n")
+    with pytest.raises(CharacterisationError, match="starts at"):
+        characterise.read_ac(path)
+    path.write_text("\n".join(lines[:-1] + ["3.0e12 -1.0e+02"]) + "\n")
+    with pytest.raises(CharacterisationError, match="expected 3 numbers"):
+        characterise.read_ac(path)
+
+
 def forced_points(vce=0.8, ic_scale=1.0):
     """Operating points that hold the fT bench's forced bias at Nx = 1."""
     beta = 500.0
@@ -147,7 +203,11 @@ def test_valid_table_reads():
     assert len(rows) == 4
     assert rows[3]["id_ua_per_um"] == 100.0
     table = tables.MosTable("mos_tt", rows)
-    assert table.current_per_um("sg13_lv_nmos", 1.0, 27, 0.5, 0.5) == pytest.approx(25.00025)
+    assert table.current_per_um("sg13_lv_nmos", 1.0, 2.0, 27, 0.5, 0.5) == pytest.approx(25.00025)
+    with pytest.raises(TableError, match="with 7 um fingers at 27 degC in mos_tt; the table has sg13_lv_nmos"):
+        table.current_per_um("sg13_lv_nmos", 1.0, 7.0, 27, 0.5, 0.5)
+    with pytest.raises(TableError, match=r"\|VGS\| 1.1 V lies outside"):
+        table.current_per_um("sg13_lv_nmos", 1.0, 2.0, 27, 1.1, 0.5)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -167,12 +227,42 @@ def test_wrong_corner_name_fails_clearly():
     with pytest.raises(CharacterisationError, match="unknown hbt corner 'nokit'; the corners are hbt_typ"):
         characterise.ft_deck("nokit", 27.0, 1, 0.8)
     with pytest.raises(CharacterisationError, match="unknown mos corner 'nokit'"):
-        characterise.mos_deck("nokit", 27.0, "sg13_lv_nmos", 1.0)
+        characterise.mos_deck("nokit", 27.0, "sg13_lv_nmos", 1.0, 2.0)
     with pytest.raises(TableError, match="no fT table for corner 'nokit'"):
         tables.load_ft("nokit")
     with pytest.raises(TableError, match="no MOS table for corner 'nokit'"):
         tables.load_mos("nokit")
     assert characterise.main(["--out", "unused", "--hbt", "nokit", "--mos"]) == 1
+
+
+def test_repeated_rows_fail():
+    rows = tables.read_table(CASES / "char_mos_valid.csv", characterise.MOS_COLUMNS)
+    repeated = rows[:3] + [dict(rows[2])]
+    with pytest.raises(TableError, match="repeats VGS 1 V, VDS 0 V"):
+        tables.MosTable("mos_tt", repeated)
+    with pytest.raises(TableError, match="incomplete grid"):
+        tables.MosTable("mos_tt", rows[:3])
+    sweep = [
+        {"corner": "hbt_typ", "temp_c": 27.0, "nx": 1, "vce_v": 0.8, **{name: 1.0 for name in tables.FT_QUANTITIES}}
+        for _ in range(3)
+    ]
+    for index, row in enumerate(sweep):
+        row["ic_ma"] = float(min(index, 1))
+    with pytest.raises(TableError, match="repeats a collector current"):
+        tables.FtTable("hbt_typ", sweep)
+
+
+@pytest.mark.parametrize("current, width", [(0.0, 10.0), (-50.0, 10.0), (math.nan, 10.0), (100.0, 0.0),
+                                            (100.0, -10.0), (True, 10.0)])
+def test_mirror_inputs_must_be_positive(current, width):
+    table = tables.MosTable("mos_tt", tables.read_table(CASES / "char_mos_valid.csv", characterise.MOS_COLUMNS))
+    with pytest.raises(TableError, match="positive"):
+        table.diode_vgs("sg13_lv_nmos", 1.0, 2.0, 27.0, current, width)
+    with pytest.raises(TableError, match="positive"):
+        table.mirror_width("sg13_lv_nmos", 1.0, 2.0, 27.0, current, width, 100.0, 0.5)
+    if width > 0:
+        with pytest.raises(TableError, match="positive"):
+            table.width_for("sg13_lv_nmos", 1.0, 2.0, 27.0, current, 1.0, 0.5)
 
 
 def test_interpolation_stays_inside_the_grid():
@@ -190,6 +280,24 @@ def test_interpolation_stays_inside_the_grid():
         table.curve(70, 0.8, 1)
     with pytest.raises(TableError, match="full grid"):
         tables.FtTable("hbt_typ", rows[:3])
+    with pytest.raises(TableError, match="whole number"):
+        table.curve(27, 0.8, 1.5)
+
+
+def test_peak_between_vce_values_follows_the_peaks():
+    """Two curves peaking at 2 and 3 mA/um must give a peak at 2.5 mA/um halfway between their VCEs."""
+    density = np.geomspace(0.5, 8.0, 41)
+    rows = []
+    for vce, centre, height in ((0.5, 2.0, 300.0), (0.8, 3.0, 340.0)):
+        for value in density:
+            row = {"corner": "hbt_typ", "temp_c": 27.0, "nx": 1, "vce_v": vce,
+                   **{name: 1.0 for name in tables.FT_QUANTITIES}}
+            row.update(ic_ma=value * 0.9, jc_ma_per_um=value, ft_ghz=height - 40.0 * math.log(value / centre) ** 2)
+            rows.append(row)
+    peak = tables.FtTable("hbt_typ", rows).peak(27.0, 0.65, 1)
+    print(f"interpolated peak {peak.ft_ghz:.1f} GHz at {peak.density_ma_per_um:.3f} mA/um")
+    assert peak.density_ma_per_um == pytest.approx(2.5, rel=1e-6)
+    assert peak.ft_ghz == pytest.approx(320.0, rel=1e-6)
 
 
 # second calculations
@@ -234,11 +342,11 @@ def test_mirror_against_a_second_simulation(tmp_path, device, l_um, finger_w, re
     corner, temp, reference_ua = "mos_tt", 27.0, 100.0
     folder = tmp_path / "char"
     folder.mkdir()
-    rows = characterise.run_mos((corner, temp, device, l_um, folder))
+    rows = characterise.run_mos((corner, temp, device, l_um, finger_w, folder))
     characterise.write_table(characterise.mos_table_path(folder, corner), characterise.MOS_COLUMNS, rows)
     table = tables.load_mos(corner, folder)
-    vgs = table.diode_vgs(device, l_um, temp, reference_ua, finger_w * ref_fingers)
-    predicted = table.current_per_um(device, l_um, temp, vgs, vds) * finger_w * out_fingers
+    vgs = table.diode_vgs(device, l_um, finger_w, temp, reference_ua, finger_w * ref_fingers)
+    predicted = table.current_per_um(device, l_um, finger_w, temp, vgs, vds) * finger_w * out_fingers
 
     # The PMOS runs below ground, so its reference current leaves the diode
     pmos = device == "sg13_lv_pmos"
@@ -250,6 +358,25 @@ def test_mirror_against_a_second_simulation(tmp_path, device, l_um, finger_w, re
     measured = abs(simulate.run("mirror", deck, ["i(vd)"], tmp_path / "mirror")["i(vd)"]) * 1e6
     print(f"{device}: diode VGS {vgs:.3f} V, table {predicted:.1f} uA, simulated {measured:.1f} uA")
     assert measured == pytest.approx(predicted, rel=0.05)
+
+    # One device off the grid, biased from sources, against the table's current per um
+    gate, drain = 0.905, 0.615
+    sign = -1 if pmos else 1
+    single = f"""single {device}
+{simulate.corner_lines(res=None, cap=None, hbt=None, temperature=temp)}
+XM D G 0 0 {device} w={finger_w * out_fingers}u l={l_um}u ng={out_fingers}
+VG G 0 dc {sign * gate}
+VD D 0 dc {sign * drain}
+.control
+op
+print i(VD)
+.endc
+.end
+"""
+    direct = abs(simulate.run("single", single, ["i(vd)"], tmp_path / "single")["i(vd)"]) * 1e6
+    table_value = table.current_per_um(device, l_um, finger_w, temp, gate, drain) * finger_w * out_fingers
+    print(f"{device} at |VGS| {gate} V, |VDS| {drain} V: table {table_value:.1f} uA, simulated {direct:.1f} uA")
+    assert direct == pytest.approx(table_value, rel=0.02)
 
 
 # the tables that make char wrote
@@ -269,12 +396,13 @@ def test_built_ft_table_is_complete(corner):
 @pytest.mark.parametrize("corner", characterise.MOS_CORNERS)
 def test_built_mos_table_is_complete(corner):
     table = tables.load_mos(corner, BUILT)
-    expected = {(device, l_um, temp) for device in characterise.MOS_DEVICES
-                for l_um in characterise.MOS_LENGTHS_UM for temp in characterise.TEMPERATURES}
+    expected = {(device, l_um, finger_w, temp) for device in characterise.MOS_DEVICES
+                for l_um in characterise.MOS_LENGTHS_UM for finger_w in characterise.MOS_FINGER_WIDTHS_UM
+                for temp in characterise.TEMPERATURES}
     assert set(table.grids) == expected
     for device in characterise.MOS_DEVICES:
-        on = table.current_per_um(device, 1.0, 27.0, 1.2, 1.2)
-        off = table.current_per_um(device, 1.0, 27.0, 0.0, 1.2)
+        on = table.current_per_um(device, 1.0, 2.0, 27.0, 1.2, 1.2)
+        off = table.current_per_um(device, 1.0, 2.0, 27.0, 0.0, 1.2)
         print(f"{corner} {device}: {on:.1f} uA/um on, {off:.2g} uA/um off")
         assert on > 10.0 and abs(off) < 0.01
 
@@ -305,6 +433,14 @@ alter VS acmag=1
 ac lin 1 1e9 1e9
 let ccs = imag(-i(VS)) / (2 * pi * 1e9)
 print ccs
+alter VS acmag=0
+alter VB acmag=1
+ac lin 1 {f_unity} {f_unity}
+let h21_unity = mag(i(VC) / i(VB))
+print h21_unity
+ac lin 1 {f_extrapolation} {f_extrapolation}
+let ft_product = mag(i(VC) / i(VB)) * {f_extrapolation}
+print ft_product
 .endc
 .end
 """
@@ -322,13 +458,16 @@ def test_table_point_against_voltage_drive(tmp_path):
     row = rows[14]
     deck = SECOND_LOOK.format(
         corner=simulate.corner_lines(mos=None, res=None, cap=None, hbt="hbt_typ", temperature=temp),
-        nx=nx, vbe=f"{row['vbe_v']:.6f}", vce=row["vce_v"])
-    seen = simulate.run("second", deck, ["ic", "ib", "rise", "gm_terminal", "cbc", "ccs"], tmp_path / "second")
+        nx=nx, vbe=f"{row['vbe_v']:.6f}", vce=row["vce_v"],
+        f_unity=f"{row['f_unity_ghz'] * 1e9:.6e}", f_extrapolation=f"{row['f_extrapolation_ghz'] * 1e9:.6e}")
+    wanted = ["ic", "ib", "rise", "gm_terminal", "cbc", "ccs", "h21_unity", "ft_product"]
+    seen = simulate.run("second", deck, wanted, tmp_path / "second")
     print(f"table at {row['jc_ma_per_um']:.3f} mA/um: {row}")
     print(f"voltage drive: {seen}")
 
     # Operating point
     assert seen["ic"] * 1e3 == pytest.approx(row["ic_ma"], rel=0.01)
+    assert row["jc_ma_per_um"] == pytest.approx(seen["ic"] * 1e3 / (nx * 0.9), rel=0.01)
     assert seen["ic"] / seen["ib"] == pytest.approx(row["beta"], rel=0.02)
     power = seen["ic"] * row["vce_v"] + seen["ib"] * row["vbe_v"]
     assert row["rise_k"] == pytest.approx(power * 3.26e3 * (4 / nx) ** 0.9, rel=0.03)
@@ -340,6 +479,10 @@ def test_table_point_against_voltage_drive(tmp_path):
     assert seen["gm_terminal"] == pytest.approx(gm / (1 + gm * re), rel=0.03)
     assert seen["cbc"] * 1e15 == pytest.approx(row["cbc_ff"], rel=0.02)
     assert seen["ccs"] * 1e15 == pytest.approx(row["ccs_ff"], rel=0.02)
+
+    # h21 of the voltage-driven device at the table's two frequencies
+    assert seen["h21_unity"] == pytest.approx(1.0, rel=0.02)
+    assert seen["ft_product"] / 1e9 == pytest.approx(row["ft_ghz"], rel=0.02)
 
     # Base resistance lies between rbx + rbi / 2 and rbx + rbi, for qb between 1 and 2
     scale = (4 / nx) ** 0.95 * (kelvin / 300.15) ** 0.9

@@ -17,7 +17,8 @@ HBT_CORNERS = ("hbt_typ", "hbt_bcs", "hbt_wcs")
 MOS_CORNERS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
 TEMPERATURES = (0.0, 27.0, 70.0)
 EMITTER_COUNTS = (1, 2, 4, 8, 10)
-VCE_VALUES = (0.5, 0.8, 1.2)
+# 0.65 and 1.0 V sit between the three asked for, because blending curves across wide VCE steps shifts the peak
+VCE_VALUES = (0.5, 0.65, 0.8, 1.0, 1.2)
 EMITTER_LENGTH_UM = 0.9
 CURRENTS_PER_EMITTER_A = tuple(float(value) for value in np.geomspace(0.1e-3, 4e-3, 41))
 
@@ -30,11 +31,16 @@ POINTS_PER_DECADE = 40
 MIN_H21 = 2.0
 SLOPE_TOLERANCE_DB = 2.0
 
+# A slope can pass -20 dB per decade in a bend between two poles. The unity crossing then lies
+# far from the extrapolated fT, so a ratio past this factor fails the point
+UNITY_RATIO = 2.0
+
 MOS_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 # 2 um is the length of the driver's own mirror
 MOS_LENGTHS_UM = (0.5, 1.0, 2.0)
-MOS_FINGER_W_UM = 2.0
-MOS_FINGERS = 5
+# Current per um grows by about a fifth from 2 um to 12 um fingers at L = 2 um, so finger width is swept too
+MOS_FINGER_WIDTHS_UM = (2.0, 5.0, 12.0)
+MOS_FINGERS = 4
 VGS_MAX, VGS_STEP = 1.3, 0.01
 VDS_MAX, VDS_STEP = 1.3, 0.05
 
@@ -79,7 +85,7 @@ def ft_deck(corner, temp, nx, vce):
     )
 
 
-def mos_deck(corner, temp, device, l_um):
+def mos_deck(corner, temp, device, l_um, finger_w_um):
     check_corner(corner, "mos")
     if device not in MOS_DEVICES:
         raise CharacterisationError(f"unknown device {device!r}; the devices are {', '.join(MOS_DEVICES)}")
@@ -87,7 +93,7 @@ def mos_deck(corner, temp, device, l_um):
     return template.render(
         corner=corner, temp=f"{temp:g}", device=device, l_um=f"{l_um:g}",
         corner_lines=corner_lines(mos=corner, res=None, cap=None, hbt=None, temperature=temp).rstrip("\n"),
-        finger_w_um=MOS_FINGER_W_UM, fingers=MOS_FINGERS,
+        finger_w_um=finger_w_um, fingers=MOS_FINGERS,
         vgs_max=f"{VGS_MAX:g}", vgs_step=f"{VGS_STEP:g}", vds_max=f"{VDS_MAX:g}", vds_step=f"{VDS_STEP:g}",
     )
 
@@ -130,6 +136,10 @@ def extrapolate_ft(frequency, h21):
     lower = upper - 1
     fraction = log_h[lower] / (log_h[lower] - log_h[upper])
     unity = 10 ** (log_f[lower] + fraction * (log_f[upper] - log_f[lower]))
+    if not 1 / UNITY_RATIO <= unity / ft <= UNITY_RATIO:
+        raise CharacterisationError(
+            f"the unity crossing {unity / 1e9:.3g} GHz and the extrapolated fT {ft / 1e9:.3g} GHz"
+            f" differ by more than a factor of {UNITY_RATIO:g}")
     return float(ft), float(frequency[best]), float(slope_db), float(unity)
 
 
@@ -159,9 +169,12 @@ def read_ac(path):
     for line in path.read_text().splitlines():
         if line.strip():
             rows.append(parse_numbers(line.split(), 3, line))
-    if len(rows) < 5:
-        raise CharacterisationError(f"AC result {path} holds {len(rows)} rows")
+    expected = math.floor(POINTS_PER_DECADE * math.log10(F_STOP / F_START) + 1e-9) + 1
+    if len(rows) != expected:
+        raise CharacterisationError(f"AC result {path} holds {len(rows)} rows, not {expected}")
     data = np.array(rows)
+    if not math.isclose(data[0, 0], F_START, rel_tol=1e-6):
+        raise CharacterisationError(f"AC result {path} starts at {data[0, 0]:g} Hz, not {F_START:g} Hz")
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
@@ -196,7 +209,11 @@ def read_ft_run(folder, output, count):
     for index in range(count):
         point = dict(points[index], **model)
         frequency, current = read_ac(folder / f"ac_{index:02d}.dat")
-        point["ft"], point["f_extrapolation"], point["slope_db"], point["f_unity"] = extrapolate_ft(frequency, current)
+        try:
+            point["ft"], point["f_extrapolation"], point["slope_db"], point["f_unity"] = \
+                extrapolate_ft(frequency, current)
+        except CharacterisationError as error:
+            raise CharacterisationError(f"point {index} at {point['ic'] * 1e3:.3g} mA: {error}") from None
         results.append(point)
     return results
 
@@ -240,7 +257,7 @@ def ft_rows(corner, temp, nx, vce, points):
     return rows
 
 
-def read_mos_run(folder, device):
+def read_mos_run(folder, device, finger_w_um):
     """Read one MOS sweep as rows of |VGS|, |VDS| and drain current per um."""
     path = Path(folder) / "sweep.dat"
     if not path.is_file():
@@ -255,7 +272,7 @@ def read_mos_run(folder, device):
 
     # The PMOS is swept with negative voltages, and its drain current leaves the drain
     sign = -1.0 if device == "sg13_lv_pmos" else 1.0
-    width = MOS_FINGER_W_UM * MOS_FINGERS
+    width = finger_w_um * MOS_FINGERS
     rows = []
     for line in lines[1:]:
         vgs, current, vds = parse_numbers(line.split(), 3, line)
@@ -270,19 +287,26 @@ def run_ft(job):
     name = f"ft_{corner}_{temp:g}C_nx{nx}_vce{vce:g}"
     run_folder = Path(folder) / "runs" / name
     output = run_output(name, ft_deck(corner, temp, nx, vce), run_folder)
-    points = read_ft_run(run_folder, output, len(CURRENTS_PER_EMITTER_A))
-    return ft_rows(corner, temp, nx, vce, points)
+    try:
+        points = read_ft_run(run_folder, output, len(CURRENTS_PER_EMITTER_A))
+        return ft_rows(corner, temp, nx, vce, points)
+    except CharacterisationError as error:
+        raise CharacterisationError(f"{name}: {error}") from None
 
 
 def run_mos(job):
-    corner, temp, device, l_um, folder = job
-    name = f"{corner}_{temp:g}C_{device}_l{l_um:g}"
+    corner, temp, device, l_um, finger_w_um, folder = job
+    name = f"{corner}_{temp:g}C_{device}_l{l_um:g}_w{finger_w_um:g}"
     run_folder = Path(folder) / "runs" / name
-    run_output(name, mos_deck(corner, temp, device, l_um), run_folder)
+    run_output(name, mos_deck(corner, temp, device, l_um, finger_w_um), run_folder)
+    try:
+        swept = read_mos_run(run_folder, device, finger_w_um)
+    except CharacterisationError as error:
+        raise CharacterisationError(f"{name}: {error}") from None
     return [
-        {"corner": corner, "temp_c": temp, "device": device, "l_um": l_um, "finger_w_um": MOS_FINGER_W_UM,
+        {"corner": corner, "temp_c": temp, "device": device, "l_um": l_um, "finger_w_um": finger_w_um,
          "vgs_v": vgs, "vds_v": vds, "id_ua_per_um": current}
-        for vgs, vds, current in read_mos_run(run_folder, device)
+        for vgs, vds, current in swept
     ]
 
 
@@ -308,7 +332,7 @@ def format_value(value):
         return value
     if isinstance(value, int):
         return str(value)
-    return f"{value:.6g}"
+    return f"{value + 0.0:.6g}"
 
 
 def write_table(path, columns, rows):
@@ -326,7 +350,8 @@ def plot_ft(path, corner, rows):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, axes = pyplot.subplots(len(TEMPERATURES), len(VCE_VALUES), figsize=(12, 10), sharex=True, sharey=True)
+    figure, axes = pyplot.subplots(
+        len(TEMPERATURES), len(VCE_VALUES), figsize=(4 * len(VCE_VALUES), 10), sharex=True, sharey=True)
     for row_index, temp in enumerate(TEMPERATURES):
         for column_index, vce in enumerate(VCE_VALUES):
             axis = axes[row_index][column_index]
@@ -370,8 +395,9 @@ def characterise(folder, hbt_corners=HBT_CORNERS, mos_corners=MOS_CORNERS, proce
         written.append(plot_path)
 
     # Sweep the lv MOS devices
-    jobs = [(corner, temp, device, l_um, folder)
-            for corner in mos_corners for temp in TEMPERATURES for device in MOS_DEVICES for l_um in MOS_LENGTHS_UM]
+    jobs = [(corner, temp, device, l_um, finger_w_um, folder)
+            for corner in mos_corners for temp in TEMPERATURES for device in MOS_DEVICES
+            for l_um in MOS_LENGTHS_UM for finger_w_um in MOS_FINGER_WIDTHS_UM]
     print(f"char: {len(jobs)} MOS runs on {processes} processes", flush=True)
     results = run_jobs(run_mos, jobs, processes) if jobs else []
     for corner in mos_corners:

@@ -90,9 +90,9 @@ def find_peak(density, ft):
     # First maximum in rising density, then a parabola through it and its neighbours
     index = int(np.argmax(ft))
     if index == 0:
-        raise TableError(f"fT falls over the whole sweep, so its peak lies below {density[0]:.3g} mA/um")
+        raise TableError(f"the highest fT is at the first sample, so the peak may lie below {density[0]:.3g} mA/um")
     if index == len(ft) - 1:
-        raise TableError(f"fT still rises at the last sample, so its peak lies above {density[-1]:.3g} mA/um")
+        raise TableError(f"the highest fT is at the last sample, so the peak may lie above {density[-1]:.3g} mA/um")
     x = np.log(density[index - 1:index + 2])
     y = ft[index - 1:index + 2]
     a, b, c = np.polyfit(x - x[1], y, 2)
@@ -116,6 +116,11 @@ def bracket(values, wanted, name, unit):
     raise TableError(f"{name} {wanted:g} {unit} cannot be placed in the table")
 
 
+def positive(value, name, unit):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise TableError(f"the {name} must be a positive number of {unit}, not {value!r}")
+
+
 class FtTable:
     def __init__(self, corner, rows):
         self.corner = corner
@@ -135,19 +140,29 @@ class FtTable:
             raise TableError(f"the table for {corner} does not hold a full grid of equal sweeps")
         for key, curve in self.curves.items():
             curve.sort(key=lambda row: row["ic_ma"])
+            if any(first["ic_ma"] >= second["ic_ma"] for first, second in zip(curve, curve[1:])):
+                raise TableError(f"the table for {corner} repeats a collector current at {key}")
             self.curves[key] = {name: np.array([row[name] for row in curve]) for name in FT_QUANTITIES}
+
+    def corners(self, temp, vce, nx):
+        """Grid points around a bias and their weights, for linear interpolation."""
+        if isinstance(nx, bool) or not float(nx).is_integer():
+            raise TableError(f"Nx must be a whole number of emitters, not {nx!r}")
+        found = []
+        for temp_value, temp_weight in self._weights(self.temps, temp, "temperature", "degC"):
+            for vce_value, vce_weight in self._weights(self.vces, vce, "VCE", "V"):
+                for nx_value, nx_weight in self._weights(self.nxs, nx, "Nx", "emitters"):
+                    found.append(((temp_value, nx_value, vce_value), temp_weight * vce_weight * nx_weight))
+        return found
 
     def curve(self, temp, vce, nx):
         """Every quantity along the current sweep, interpolated linearly in temperature, VCE and Nx."""
         result = {name: 0.0 for name in FT_QUANTITIES}
-        for temp_value, temp_weight in self._weights(self.temps, temp, "temperature", "degC"):
-            for vce_value, vce_weight in self._weights(self.vces, vce, "VCE", "V"):
-                for nx_value, nx_weight in self._weights(self.nxs, nx, "Nx", "emitters"):
-                    weight = temp_weight * vce_weight * nx_weight
-                    curve = self.curves[(temp_value, nx_value, vce_value)]
-                    for name in FT_QUANTITIES:
-                        scaled = curve[name] * (nx / nx_value) ** NX_SCALING.get(name, 0)
-                        result[name] = result[name] + weight * scaled
+        for key, weight in self.corners(temp, vce, nx):
+            curve = self.curves[key]
+            for name in FT_QUANTITIES:
+                scaled = curve[name] * (nx / key[1]) ** NX_SCALING.get(name, 0)
+                result[name] = result[name] + weight * scaled
         return result
 
     @staticmethod
@@ -158,8 +173,18 @@ class FtTable:
         return [(lower, 1.0 - fraction), (upper, fraction)]
 
     def peak(self, temp, vce, nx):
-        curve = self.curve(temp, vce, nx)
-        return find_peak(curve["jc_ma_per_um"], curve["ft_ghz"])
+        """Peak of fT, interpolated between the peaks of the swept curves around the bias."""
+        peaks = []
+        for key, weight in self.corners(temp, vce, nx):
+            curve = self.curves[key]
+            peaks.append((find_peak(curve["jc_ma_per_um"], curve["ft_ghz"]), weight))
+        if len(peaks) == 1:
+            return peaks[0][0]
+
+        # An interpolated peak has no sample of its own
+        density = sum(weight * peak.density_ma_per_um for peak, weight in peaks)
+        ft = sum(weight * peak.ft_ghz for peak, weight in peaks)
+        return Peak(density, ft, -1)
 
     def at_current(self, temp, vce, nx, ic_ma):
         """Interpolate every quantity at a collector current, linearly in log current."""
@@ -181,7 +206,7 @@ class MosTable:
         for row in rows:
             if row["corner"] != corner:
                 raise TableError(f"the table for {corner} holds a row of {row['corner']}")
-            key = (row["device"], row["l_um"], row["temp_c"])
+            key = (row["device"], row["l_um"], row["finger_w_um"], row["temp_c"])
             grids.setdefault(key, []).append((row["vgs_v"], row["vds_v"], row["id_ua_per_um"]))
         if not grids:
             raise TableError(f"the table for {corner} is empty")
@@ -189,26 +214,37 @@ class MosTable:
         for key, points in grids.items():
             vgs = np.array(sorted({point[0] for point in points}))
             vds = np.array(sorted({point[1] for point in points}))
-            if len(points) != len(vgs) * len(vds):
-                raise TableError(f"the table for {corner} has an incomplete grid for {key}")
-            current = np.zeros((len(vgs), len(vds)))
+            current = np.full((len(vgs), len(vds)), np.nan)
             for gate, drain, value in points:
-                current[np.searchsorted(vgs, gate), np.searchsorted(vds, drain)] = value
+                cell = (np.searchsorted(vgs, gate), np.searchsorted(vds, drain))
+                if not np.isnan(current[cell]):
+                    raise TableError(f"the table for {corner} repeats VGS {gate:g} V, VDS {drain:g} V for {key}")
+                current[cell] = value
+            if np.isnan(current).any() or len(vgs) < 2 or len(vds) < 2:
+                raise TableError(f"the table for {corner} has an incomplete grid for {key}")
             self.grids[key] = (vgs, vds, current)
 
-    def _grid(self, device, l_um, temp):
+    def _grid(self, device, l_um, finger_w_um, temp):
         for key, grid in self.grids.items():
-            if key[0] == device and math.isclose(key[1], l_um) and math.isclose(key[2], temp):
+            if (key[0] == device and math.isclose(key[1], l_um) and math.isclose(key[2], finger_w_um)
+                    and math.isclose(key[3], temp)):
                 return grid
-        known = ", ".join(f"{key[0]} L={key[1]:g} um {key[2]:g} degC" for key in sorted(self.grids))
-        raise TableError(f"no sweep of {device} L={l_um:g} um at {temp:g} degC in {self.corner}; the table has {known}")
+        devices = sorted({key[0] for key in self.grids})
+        lengths = ", ".join(f"{value:g}" for value in sorted({key[1] for key in self.grids}))
+        widths = ", ".join(f"{value:g}" for value in sorted({key[2] for key in self.grids}))
+        temps = ", ".join(f"{value:g}" for value in sorted({key[3] for key in self.grids}))
+        raise TableError(
+            f"no sweep of {device} L={l_um:g} um with {finger_w_um:g} um fingers at {temp:g} degC in {self.corner};"
+            f" the table has {', '.join(devices)} at L = {lengths} um, fingers of {widths} um and {temps} degC")
 
-    def current_per_um(self, device, l_um, temp, vgs, vds):
+    def current_per_um(self, device, l_um, finger_w_um, temp, vgs, vds):
         """Drain current in uA per um of width, bilinear in |VGS| and |VDS|."""
-        gates, drains, current = self._grid(device, l_um, temp)
+        gates, drains, current = self._grid(device, l_um, finger_w_um, temp)
         for name, value, axis in (("VGS", vgs, gates), ("VDS", vds, drains)):
             if not axis[0] <= value <= axis[-1]:
-                raise TableError(f"{name} {value:g} V lies outside the table's {axis[0]:g} to {axis[-1]:g} V")
+                raise TableError(
+                    f"|{name}| {value:g} V lies outside the table's {axis[0]:g} to {axis[-1]:g} V"
+                    " (voltages are magnitudes for both devices)")
         row = min(max(int(np.searchsorted(gates, vgs)) - 1, 0), len(gates) - 2)
         column = min(max(int(np.searchsorted(drains, vds)) - 1, 0), len(drains) - 2)
         u = (vgs - gates[row]) / (gates[row + 1] - gates[row])
@@ -217,25 +253,30 @@ class MosTable:
             current[row, column] * (1 - u) * (1 - v) + current[row + 1, column] * u * (1 - v)
             + current[row, column + 1] * (1 - u) * v + current[row + 1, column + 1] * u * v)
 
-    def width_for(self, device, l_um, temp, current_ua, vgs, vds):
+    def width_for(self, device, l_um, finger_w_um, temp, current_ua, vgs, vds):
         """Width in um that carries a current at a gate and drain voltage."""
-        density = self.current_per_um(device, l_um, temp, vgs, vds)
+        positive(current_ua, "current", "uA")
+        density = self.current_per_um(device, l_um, finger_w_um, temp, vgs, vds)
         if density <= 0:
             raise TableError(f"{device} carries no current at VGS {vgs:g} V and VDS {vds:g} V")
         return current_ua / density
 
-    def diode_vgs(self, device, l_um, temp, current_ua, width_um):
+    def diode_vgs(self, device, l_um, finger_w_um, temp, current_ua, width_um):
         """Gate voltage of a diode-connected device carrying a current."""
-        gates, drains, _ = self._grid(device, l_um, temp)
+        positive(current_ua, "current", "uA")
+        positive(width_um, "width", "um")
+        gates, drains, _ = self._grid(device, l_um, finger_w_um, temp)
         top = min(gates[-1], drains[-1])
         wanted = current_ua / width_um
 
         def excess(vgs):
-            return self.current_per_um(device, l_um, temp, vgs, vgs) - wanted
+            return self.current_per_um(device, l_um, finger_w_um, temp, vgs, vgs) - wanted
 
         low, high = gates[0], top
         if excess(high) < 0:
             raise TableError(f"{current_ua:g} uA needs more than {top:g} V on a {width_um:g} um diode")
+        if excess(low) >= 0:
+            raise TableError(f"{current_ua:g} uA flows on a {width_um:g} um diode below {low:g} V")
         for _ in range(60):
             middle = 0.5 * (low + high)
             if excess(middle) < 0:
@@ -244,10 +285,10 @@ class MosTable:
                 high = middle
         return 0.5 * (low + high)
 
-    def mirror_width(self, device, l_um, temp, reference_ua, reference_width_um, current_ua, vds):
+    def mirror_width(self, device, l_um, finger_w_um, temp, reference_ua, reference_width_um, current_ua, vds):
         """Width of a mirror output that carries a current at a VDS, from a diode reference."""
-        vgs = self.diode_vgs(device, l_um, temp, reference_ua, reference_width_um)
-        return self.width_for(device, l_um, temp, current_ua, vgs, vds)
+        vgs = self.diode_vgs(device, l_um, finger_w_um, temp, reference_ua, reference_width_um)
+        return self.width_for(device, l_um, finger_w_um, temp, current_ua, vgs, vds)
 
 
 def load_ft(corner, folder=None):
