@@ -1,6 +1,7 @@
 """Characterisation tests"""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -333,12 +334,12 @@ print i(VD)
 """
 
 
-@pytest.mark.parametrize("device, l_um, finger_w, ref_fingers, out_fingers, vds", [
-    ("sg13_lv_nmos", 2.0, 12.0, 1, 20, 0.5),
-    ("sg13_lv_pmos", 1.0, 2.0, 5, 40, 0.3),
+@pytest.mark.parametrize("device, l_um, finger_w, ref_fingers, target_ua, vds", [
+    ("sg13_lv_nmos", 2.0, 12.0, 1, 2000.0, 0.5),
+    ("sg13_lv_pmos", 1.0, 2.0, 5, 700.0, 0.3),
 ])
-def test_mirror_against_a_second_simulation(tmp_path, device, l_um, finger_w, ref_fingers, out_fingers, vds):
-    """Build a mirror, simulate it, and compare its output with the table's prediction."""
+def test_mirror_against_a_second_simulation(tmp_path, device, l_um, finger_w, ref_fingers, target_ua, vds):
+    """Size a mirror from the table, simulate it, and compare its output with the wanted current."""
     corner, temp, reference_ua = "mos_tt", 27.0, 100.0
     folder = tmp_path / "char"
     folder.mkdir()
@@ -346,7 +347,12 @@ def test_mirror_against_a_second_simulation(tmp_path, device, l_um, finger_w, re
     characterise.write_table(characterise.mos_table_path(folder, corner), characterise.MOS_COLUMNS, rows)
     table = tables.load_mos(corner, folder)
     vgs = table.diode_vgs(device, l_um, finger_w, temp, reference_ua, finger_w * ref_fingers)
-    predicted = table.current_per_um(device, l_um, finger_w, temp, vgs, vds) * finger_w * out_fingers
+    width = table.mirror_width(device, l_um, finger_w, temp, reference_ua, finger_w * ref_fingers, target_ua, vds)
+
+    # Round to whole fingers and scale the wanted current with the width actually drawn
+    out_fingers = max(1, round(width / finger_w))
+    predicted = target_ua * out_fingers * finger_w / width
+    print(f"{device}: {target_ua:g} uA needs {width:.1f} um, drawn as {out_fingers} x {finger_w:g} um")
 
     # The PMOS runs below ground, so its reference current leaves the diode
     pmos = device == "sg13_lv_pmos"
@@ -441,6 +447,9 @@ print h21_unity
 ac lin 1 {f_extrapolation} {f_extrapolation}
 let ft_product = mag(i(VC) / i(VB)) * {f_extrapolation}
 print ft_product
+ac dec 40 1e8 3e12
+let h21 = mag(i(VC) / i(VB))
+wrdata h21.dat h21
 .endc
 .end
 """
@@ -484,8 +493,101 @@ def test_table_point_against_voltage_drive(tmp_path):
     assert seen["h21_unity"] == pytest.approx(1.0, rel=0.02)
     assert seen["ft_product"] / 1e9 == pytest.approx(row["ft_ghz"], rel=0.02)
 
+    # Where the voltage-driven |h21| falls closest to -20 dB per decade, among |h21| of 2 or more
+    frequency, h21 = np.loadtxt(tmp_path / "second" / "h21.dat", unpack=True)
+    slope = 20 * np.gradient(np.log10(h21), np.log10(frequency))
+    usable = (h21 >= 2) & (np.arange(len(h21)) > 0) & (np.arange(len(h21)) < len(h21) - 1)
+    best = np.flatnonzero(usable)[np.argmin(np.abs(slope[usable] + 20))]
+    print(f"second sweep: {slope[best]:.3f} dB/dec at {frequency[best] / 1e9:.3f} GHz")
+    assert row["f_extrapolation_ghz"] == pytest.approx(frequency[best] / 1e9, rel=0.07)
+    assert row["slope_db_per_decade"] == pytest.approx(slope[best], abs=0.05)
+
     # Base resistance lies between rbx + rbi / 2 and rbx + rbi, for qb between 1 and 2
     scale = (4 / nx) ** 0.95 * (kelvin / 300.15) ** 0.9
     rbx, rbi = 6.93 * scale, 22.0 * scale
     print(f"rb {row['rb_ohm']:.1f} ohm between {rbx + rbi / 2:.1f} and {rbx + rbi:.1f} ohm")
     assert rbx + rbi / 2 < row["rb_ohm"] < rbx + rbi
+
+
+@pytest.mark.parametrize("temp, nx, vce", [(27.0, 3, 0.8), (50.0, 4, 0.8), (27.0, 4, 0.7)])
+def test_reading_between_swept_values_against_a_fresh_sweep(tmp_path, temp, nx, vce):
+    """Read the built table at a bias that was not swept and compare it with a sweep at that bias."""
+    table = tables.load_ft("hbt_typ", BUILT)
+    rows = characterise.run_ft(("hbt_typ", temp, nx, vce, tmp_path))
+    limit = table.peak(temp, vce, nx).density_ma_per_um * nx * characterise.EMITTER_LENGTH_UM
+    worst = {}
+    for row in rows:
+        if row["ic_ma"] > limit:
+            continue
+        read = table.at_current(temp, vce, nx, row["ic_ma"])
+        for name in ("jc_ma_per_um", "ft_ghz", "f_unity_ghz", "vbe_v", "gm_ms", "cbe_ff", "cbc_ff", "ccs_ff",
+                     "rb_ohm", "beta"):
+            worst[name] = max(worst.get(name, 0.0), abs(read[name] / row[name] - 1))
+    print(f"{temp:g} degC Nx={nx} VCE {vce:g} V, worst relative error up to {limit:.2f} mA:",
+          {name: round(value, 4) for name, value in worst.items()})
+    assert worst and max(worst.values()) < 0.03
+
+
+def test_currents_just_past_the_sweep_ends():
+    table = tables.load_ft("hbt_typ", BUILT)
+    currents = table.curve(27.0, 0.8, 1)["ic_ma"]
+    for inside, outside in ((currents[0] / 1.0099, currents[0] / 1.0101), (currents[-1] * 1.0099, currents[-1] * 1.0101)):
+        assert table.at_current(27.0, 0.8, 1, inside)["ft_ghz"] > 0
+        with pytest.raises(TableError, match="outside the sweep"):
+            table.at_current(27.0, 0.8, 1, outside)
+    assert table.at_current(27.0, 0.8, 1, 4.0)["ft_ghz"] > 0
+
+
+def test_blending_vce_past_the_peak_fails():
+    table = tables.load_ft("hbt_typ", BUILT)
+    limit = min(table.peak(27.0, value, 4).density_ma_per_um for value in (0.65, 0.8)) * 4 * 0.9
+    table.at_current(27.0, 0.7, 4, limit * 0.999)
+    with pytest.raises(TableError, match="past the fT peak"):
+        table.at_current(27.0, 0.7, 4, limit * 1.001)
+    assert table.at_current(27.0, 0.8, 4, limit * 1.001)["ft_ghz"] > 0
+
+
+@pytest.mark.parametrize("call", [
+    lambda table, mos: table.at_current(27.0, 0.8, 1, True),
+    lambda table, mos: table.peak(True, 0.8, 1),
+    lambda table, mos: table.curve(27.0, math.nan, 1),
+    lambda table, mos: table.at_current(27.0, 0.8, 1, -1.0),
+    lambda table, mos: mos.current_per_um("sg13_lv_nmos", 1.0, 2.0, 27.0, True, 0.5),
+    lambda table, mos: mos.current_per_um("sg13_lv_nmos", 1.0, 2.0, 27.0, 0.5, math.inf),
+])
+def test_booleans_and_non_numbers_fail(call):
+    with pytest.raises(TableError, match="number"):
+        call(tables.load_ft("hbt_typ", BUILT), tables.MosTable(
+            "mos_tt", tables.read_table(CASES / "char_mos_valid.csv", characterise.MOS_COLUMNS)))
+
+
+def test_an_off_device_gets_no_width():
+    """The case table carries 0.001 uA/um at VGS 0 and VDS 1 V, and 100 uA/um at VGS 1 V."""
+    table = tables.MosTable("mos_tt", tables.read_table(CASES / "char_mos_valid.csv", characterise.MOS_COLUMNS))
+    with pytest.raises(TableError, match="so it is off"):
+        table.width_for("sg13_lv_nmos", 1.0, 2.0, 27.0, 1.0, 0.0, 1.0)
+    # 0.001 + 0.0001 x 99.999 = 0.0109999 uA/um just above the 0.01 uA/um floor, 0.00999 just below
+    assert table.width_for("sg13_lv_nmos", 1.0, 2.0, 27.0, 1.0, 0.0001, 1.0) == pytest.approx(1 / 0.0109999)
+    with pytest.raises(TableError, match="so it is off"):
+        table.width_for("sg13_lv_nmos", 1.0, 2.0, 27.0, 1.0, 0.0000899, 1.0)
+
+
+def test_a_corner_named_twice_fails(tmp_path):
+    with pytest.raises(CharacterisationError, match="named twice"):
+        characterise.characterise(tmp_path, ["hbt_typ", "hbt_typ"], [])
+    assert characterise.main(["--out", str(tmp_path), "--hbt", "--mos", "mos_tt", "mos_tt"]) == 1
+
+
+def test_readme_peaks_match_the_built_tables():
+    """The README's table of peak densities must be what make char gives."""
+    lines = [line for line in (ROOT / "README.md").read_text().splitlines() if line.startswith("| hbt_")]
+    assert len(lines) == len(characterise.HBT_CORNERS)
+    for line in lines:
+        corner, one, eight = [cell.strip() for cell in line.strip("|").split("|")]
+        table = tables.load_ft(corner, BUILT)
+        for text, nx in ((one, 1), (eight, 8)):
+            density, ft = re.match(r"([\d.]+) mA/um, (\d+) GHz", text).groups()
+            peak = table.peak(27.0, 0.8, nx)
+            print(f"{corner} Nx={nx}: README {density} mA/um {ft} GHz, table {peak.density_ma_per_um:.3f} {peak.ft_ghz:.1f}")
+            assert peak.density_ma_per_um == pytest.approx(float(density), abs=0.006)
+            assert peak.ft_ghz == pytest.approx(float(ft), abs=0.6)

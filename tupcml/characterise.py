@@ -380,6 +380,9 @@ def characterise(folder, hbt_corners=HBT_CORNERS, mos_corners=MOS_CORNERS, proce
         check_corner(corner, "hbt")
     for corner in mos_corners:
         check_corner(corner, "mos")
+    for corners in (hbt_corners, mos_corners):
+        if len(set(corners)) != len(corners):
+            raise CharacterisationError(f"a corner is named twice in {', '.join(corners)}")
     written = []
 
     # Sweep npn13G2

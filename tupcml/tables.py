@@ -8,10 +8,17 @@ import numpy as np
 
 from . import ROOT
 from .characterise import (
-    FT_COLUMNS, HBT_CORNERS, MOS_COLUMNS, MOS_CORNERS, ft_table_path, mos_table_path,
+    EMITTER_LENGTH_UM, FT_COLUMNS, HBT_CORNERS, MOS_COLUMNS, MOS_CORNERS, ft_table_path, mos_table_path,
 )
 
 TEXT_COLUMNS = {"corner", "device"}
+
+# Below 10 nA per um a device carries leakage, and a width sized from it means nothing
+MIN_DENSITY_UA_PER_UM = 0.01
+
+# The collector current is beta / (beta + 1) of the swept emitter current, so a current up
+# to 1 % past either end of a sweep is read from its end segment
+END_MARGIN = 1.01
 END_PREFIX = "# end of table:"
 FT_QUANTITIES = tuple(column for column in FT_COLUMNS if column not in ("corner", "temp_c", "nx", "vce_v"))
 
@@ -102,8 +109,15 @@ def find_peak(density, ft):
     return Peak(float(density[index] * math.exp(vertex)), float(c - b * b / (4 * a)), int(order[index]))
 
 
+def finite(value, name, unit):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise TableError(f"the {name} must be a finite number of {unit}, not {value!r}")
+    return float(value)
+
+
 def bracket(values, wanted, name, unit):
     """Return the two grid values around wanted and the weight of the upper one."""
+    wanted = finite(wanted, name, unit)
     values = sorted(values)
     for value in values:
         if math.isclose(value, wanted, rel_tol=0, abs_tol=1e-9):
@@ -188,15 +202,30 @@ class FtTable:
 
     def at_current(self, temp, vce, nx, ic_ma):
         """Interpolate every quantity at a collector current, linearly in log current."""
+        positive(ic_ma, "collector current", "mA")
         curve = self.curve(temp, vce, nx)
         currents = curve["ic_ma"]
         if np.any(np.diff(currents) <= 0):
             raise TableError("the collector current does not rise along the sweep")
-        if not currents[0] <= ic_ma <= currents[-1]:
+        if not currents[0] / END_MARGIN <= ic_ma <= currents[-1] * END_MARGIN:
             raise TableError(
                 f"{ic_ma:g} mA lies outside the sweep's {currents[0]:.4g} to {currents[-1]:.4g} mA at Nx={nx}")
+
+        # Past the peak fT falls steeply and moves with VCE, so blending two VCE sweeps there is wrong
+        vces = {key[2] for key, _ in self.corners(temp, vce, nx)}
+        if len(vces) > 1:
+            limit = min(self.peak(temp, value, nx).density_ma_per_um for value in vces) * nx * EMITTER_LENGTH_UM
+            if ic_ma > limit:
+                raise TableError(
+                    f"{ic_ma:g} mA lies past the fT peak ({limit:.4g} mA) between the swept VCE values"
+                    f" {min(vces):g} and {max(vces):g} V; read it at a swept VCE")
+        # Interpolate in log current, continuing the end segments a little past the sweep
         position = np.log(ic_ma)
-        return {name: float(np.interp(position, np.log(currents), values)) for name, values in curve.items()}
+        logs = np.log(currents)
+        index = min(max(int(np.searchsorted(logs, position)) - 1, 0), len(logs) - 2)
+        fraction = (position - logs[index]) / (logs[index + 1] - logs[index])
+        return {name: float(values[index] + fraction * (values[index + 1] - values[index]))
+                for name, values in curve.items()}
 
 
 class MosTable:
@@ -240,6 +269,8 @@ class MosTable:
     def current_per_um(self, device, l_um, finger_w_um, temp, vgs, vds):
         """Drain current in uA per um of width, bilinear in |VGS| and |VDS|."""
         gates, drains, current = self._grid(device, l_um, finger_w_um, temp)
+        vgs = finite(vgs, "VGS", "V")
+        vds = finite(vds, "VDS", "V")
         for name, value, axis in (("VGS", vgs, gates), ("VDS", vds, drains)):
             if not axis[0] <= value <= axis[-1]:
                 raise TableError(
@@ -257,8 +288,9 @@ class MosTable:
         """Width in um that carries a current at a gate and drain voltage."""
         positive(current_ua, "current", "uA")
         density = self.current_per_um(device, l_um, finger_w_um, temp, vgs, vds)
-        if density <= 0:
-            raise TableError(f"{device} carries no current at VGS {vgs:g} V and VDS {vds:g} V")
+        if density < MIN_DENSITY_UA_PER_UM:
+            raise TableError(
+                f"{device} carries only {density:.3g} uA/um at |VGS| {vgs:g} V and |VDS| {vds:g} V, so it is off")
         return current_ua / density
 
     def diode_vgs(self, device, l_um, finger_w_um, temp, current_ua, width_um):

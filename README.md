@@ -34,18 +34,18 @@ You need the machine's EDA tools on `PATH` (ngspice, KLayout, Magic, Netgen), th
 | lv MOS corners | mos_tt, mos_ss, mos_ff, mos_sf, mos_fs |
 | temperature | 0, 27 and 70 degC |
 | emitter count Nx | 1, 2, 4, 8 and 10 emitters of 0.07 x 0.9 um |
-| collector current | 0.1 to 4 mA per emitter, 41 points on a log scale |
+| emitter current | 0.1 to 4 mA per emitter, 41 points on a log scale |
 | VCE | 0.5, 0.65, 0.8, 1.0 and 1.2 V |
 | MOS devices | sg13_lv_nmos and sg13_lv_pmos, four fingers of 2, 5 or 12 um, L = 0.5, 1 and 2 um |
 | MOS bias | VGS 0 to 1.3 V in 10 mV, VDS 0 to 1.3 V in 50 mV |
 
-The fT bench forces the emitter current from a source and holds the collector at VCE above the emitter, so the collector is an AC short. The substrate sits at the emitter. |h21| is swept from 100 MHz to 3 THz, and fT is |h21| x f at the frequency where |h21| falls closest to -20 dB per decade, among the frequencies where |h21| is at least 2. A run whose closest slope is more than 2 dB per decade away from -20 fails, and so does one whose unity crossing of |h21| lies more than a factor of 2 from fT, because the slope then only passed -20 dB per decade in a bend between two poles. The unity crossing is recorded beside fT. A few high-current points at VCE 0.5 V need ngspice's gmin stepping to converge, so every point is checked to hold the forced emitter current within 0.2 % and VCE within 1 mV.
+The fT bench forces the emitter current from a source and holds the collector at VCE above the emitter, so the collector is an AC short. The substrate sits at the emitter. |h21| is swept from 100 MHz to 3 THz, and fT is |h21| x f at the frequency where |h21| falls closest to -20 dB per decade, among the frequencies where |h21| is at least 2. A run whose closest slope is more than 2 dB per decade away from -20 fails, and so does one whose unity crossing of |h21| lies more than a factor of 2 from fT, because the slope then only passed -20 dB per decade in a bend between two poles. The unity crossing is recorded beside fT. In 25 of the 225 fT runs, mostly at 70 degC, ngspice needs gmin stepping to converge at its highest currents, after a note that its temperature limiting received NaN. Every point is therefore checked to hold the forced emitter current within 0.2 % and VCE within 1 mV.
 
 | file | contents |
 | --- | --- |
 | `build/char/ft_<corner>.csv` | one row per bias point: `ic_ma`, `jc_ma_per_um` (per um of emitter length), `ft_ghz`, the frequency and slope that it was taken at, `f_unity_ghz`, `vbe_v`, `gm_ms`, `cbe_ff`, `cbc_ff`, `ccs_ff`, `rb_ohm`, `beta` and the self-heating rise `rise_k` |
 | `build/char/ft_<corner>.png` | fT against current density, one curve per Nx, one panel per temperature and VCE |
-| `build/char/mos_<corner>.csv` | drain current in uA per um of width against VGS and VDS, as magnitudes for the PMOS, per device, length and finger width |
+| `build/char/mos_tt.csv` (one file per MOS corner) | drain current in uA per um of width against VGS and VDS, as magnitudes for the PMOS, per device, length and finger width |
 
 Cbe holds the model's intrinsic, extrinsic and overlap base-emitter capacitance. Cbc holds the intrinsic, extrinsic and overlap base-collector capacitance with the base-collector part of the parasitic PNP, and Ccs the collector-substrate junction. rb is rbx at the device's temperature plus the intrinsic base resistance at its bias. Every table ends in a line that gives its row count, and a table that is missing, truncated or garbled is an error.
 
@@ -59,7 +59,7 @@ The sizer reads the tables through `tupcml.tables`.
 | `load_mos(corner).diode_vgs(device, l_um, finger_w_um, temp, current_ua, width_um)` | gate voltage of a diode-connected device |
 | `load_mos(corner).mirror_width(device, l_um, finger_w_um, temp, reference_ua, reference_width_um, current_ua, vds)` | output width of a mirror for a current at a VDS |
 
-Temperature, VCE and Nx are interpolated linearly inside the swept range, with currents, conductances and capacitances scaled to the wanted Nx first. The collector current is interpolated on a log scale. The peak between swept values is interpolated from the peaks of the swept curves, because blending two curves moves their peak. Nx must be a whole number. A value outside the swept range is an error, and so is a peak at the first or last current of a sweep, because the true peak may then lie outside it. The MOS table is read only at a device, length, finger width and temperature that were swept, because current per um changes with finger width (by about a fifth from 2 to 12 um fingers at L = 2 um).
+Temperature, VCE and Nx are interpolated linearly inside the swept range, with currents, conductances and capacitances scaled to the wanted Nx first. The collector current is interpolated on a log scale, and may lie up to 1 % past either end of a sweep, because the collector carries beta / (beta + 1) of the swept emitter current. Between two swept VCE values a current past the fT peak is an error, because fT falls steeply there and the peak moves with VCE. Blending the two sweeps there put fT 47 % off a fresh sweep at hbt_typ, 27 degC, Nx = 4 and VCE 0.55 V. The peak between swept values is interpolated from the peaks of the swept curves, because blending two curves moves their peak. Nx must be a whole number. A value outside the swept range is an error, and so is a peak at the first or last current of a sweep, because the true peak may then lie outside it. The MOS table is read only at a device, length, finger width and temperature that were swept, because current per um changes with finger width (by about a fifth from 2 to 12 um fingers at L = 2 um). Below about 0.15 V of VDS the bilinear reading is up to 4 % low. A width is never sized from less than 0.01 uA per um, because the device is then off.
 
 The current density at peak fT, from `make char` at this commit (27 degC, VCE 0.8 V):
 
