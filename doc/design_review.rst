@@ -111,7 +111,7 @@ Findings of the first review
      - At the same bias fT was 0.42 THz from the unity crossing of h21 and 0.35 THz from extrapolation at 20 GHz.
      - fT is extrapolated from the -20 dB per decade region, and the crossing is printed beside it.
      - A characterisation test that compares one point with gm / (2 pi (Cbe + Cbc)) at the same operating point.
-     - ``make char`` takes fT where |h21| falls closest to -20 dB per decade and records the unity crossing beside it, 4 to 32 % higher over every table. ``tests/test_characterise.py`` compares the lowest-current point (0.11 mA/um, Nx = 1, 27 degC, VCE 0.8 V, hbt_typ) with gm / (2 pi (Cbe + Cbc)), 94.9 against 103.9 GHz, within 20 %. Near the peak the quasi-static sum is about 1.5 times the table's fT, because re and rc act on Cbc and the collector is in quasi-saturation, so the test holds only the low-current point.
+     - ``make char`` takes fT where |h21| falls closest to -20 dB per decade and records the unity crossing beside it, 4 to 32 % higher over every table of ``make char`` at commit 3d859f0. ``tests/test_characterise.py`` compares the lowest-current point (0.11 mA/um, Nx = 1, 27 degC, VCE 0.8 V, hbt_typ) with gm / (2 pi (Cbe + Cbc)), 94.9 against 103.9 GHz, within 20 %. Near the peak the quasi-static sum is about 1.5 times the table's fT, because re and rc act on Cbc and the collector is in quasi-saturation, so the test holds only the low-current point.
    * - DR-12
      - low
      - The predriver's output at zero input clips near 0.45 V in most samples, because the chain's DC gain is about 50. It is therefore no input-referred offset.

@@ -38,7 +38,7 @@ UNITY_RATIO = 2.0
 MOS_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 # 2 um is the length of the driver's own mirror
 MOS_LENGTHS_UM = (0.5, 1.0, 2.0)
-# Current per um grows by about a fifth from 2 um to 12 um fingers at L = 2 um, so finger width is swept too
+# Current per um grows by 14 % from 2 um to 12 um fingers at L = 2 um, so finger width is swept too
 MOS_FINGER_WIDTHS_UM = (2.0, 5.0, 12.0)
 MOS_FINGERS = 4
 VGS_MAX, VGS_STEP = 1.3, 0.01

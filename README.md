@@ -26,7 +26,7 @@ You need the machine's EDA tools on `PATH` (ngspice, KLayout, Magic, Netgen), th
 
 ## Characterisation
 
-`make char` runs `python -m tupcml.characterise`, which writes its decks from `templates/char_ft.sp.j2` and `templates/char_mos.sp.j2`. Every deck runs in its own folder under `build/char/runs/` with the kit's `.spiceinit` and one ngspice thread, and the decks are spread over the cores that the process may use. The tables and plots are generated on every clean build and never committed. On the 8-core development machine `make char` took 21 s, and 48 s under `taskset -c 0,1`.
+`make char` runs `python -m tupcml.characterise`, which writes its decks from `templates/char_ft.sp.j2` and `templates/char_mos.sp.j2`. Every deck runs in its own folder under `build/char/runs/` with the kit's `.spiceinit` and one ngspice thread, and the decks are spread over the cores that the process may use. The tables and plots are generated on every clean build and never committed. `make char` at commit 3d859f0 took 21 s on the 8-core development machine and 48 s under `taskset -c 0,1`, and 49 s inside the two-core CI run of commit 32ef678.
 
 | sweep | values |
 | --- | --- |
@@ -39,7 +39,7 @@ You need the machine's EDA tools on `PATH` (ngspice, KLayout, Magic, Netgen), th
 | MOS devices | sg13_lv_nmos and sg13_lv_pmos, four fingers of 2, 5 or 12 um, L = 0.5, 1 and 2 um |
 | MOS bias | VGS 0 to 1.3 V in 10 mV, VDS 0 to 1.3 V in 50 mV |
 
-The fT bench forces the emitter current from a source and holds the collector at VCE above the emitter, so the collector is an AC short. The substrate sits at the emitter. |h21| is swept from 100 MHz to 3 THz, and fT is |h21| x f at the frequency where |h21| falls closest to -20 dB per decade, among the frequencies where |h21| is at least 2. A run whose closest slope is more than 2 dB per decade away from -20 fails, and so does one whose unity crossing of |h21| lies more than a factor of 2 from fT, because the slope then only passed -20 dB per decade in a bend between two poles. The unity crossing is recorded beside fT. In 25 of the 225 fT runs, mostly at 70 degC, ngspice needs gmin stepping to converge at its highest currents, after a note that its temperature limiting received NaN. Every point is therefore checked to hold the forced emitter current within 0.2 % and VCE within 1 mV.
+The fT bench forces the emitter current from a source and holds the collector at VCE above the emitter, so the collector is an AC short. The substrate sits at the emitter. |h21| is swept from 100 MHz to 3 THz, and fT is |h21| x f at the frequency where |h21| falls closest to -20 dB per decade, among the frequencies where |h21| is at least 2. A run whose closest slope is more than 2 dB per decade away from -20 fails, and so does one whose unity crossing of |h21| lies more than a factor of 2 from fT, because the slope then only passed -20 dB per decade in a bend between two poles. The unity crossing is recorded beside fT. In 25 of the 225 fT runs of `make char` at commit 32ef678, mostly at 70 degC, ngspice needed gmin stepping to converge at its highest currents, after a note that its temperature limiting received NaN. Every point is therefore checked to hold the forced emitter current within 0.2 % and VCE within 1 mV.
 
 | file | contents |
 | --- | --- |
@@ -59,9 +59,9 @@ The sizer reads the tables through `tupcml.tables`.
 | `load_mos(corner).diode_vgs(device, l_um, finger_w_um, temp, current_ua, width_um)` | gate voltage of a diode-connected device |
 | `load_mos(corner).mirror_width(device, l_um, finger_w_um, temp, reference_ua, reference_width_um, current_ua, vds)` | output width of a mirror for a current at a VDS |
 
-Temperature, VCE and Nx are interpolated linearly inside the swept range, with currents, conductances and capacitances scaled to the wanted Nx first. The collector current is interpolated on a log scale, and may lie up to 1 % past either end of a sweep, because the collector carries beta / (beta + 1) of the swept emitter current. Between two swept VCE values a current past the fT peak is an error, because fT falls steeply there and the peak moves with VCE. Blending the two sweeps there put fT 47 % off a fresh sweep at hbt_typ, 27 degC, Nx = 4 and VCE 0.55 V. The peak between swept values is interpolated from the peaks of the swept curves, because blending two curves moves their peak. Nx must be a whole number. A value outside the swept range is an error, and so is a peak at the first or last current of a sweep, because the true peak may then lie outside it. The MOS table is read only at a device, length, finger width and temperature that were swept, because current per um changes with finger width (by about a fifth from 2 to 12 um fingers at L = 2 um). Below about 0.15 V of VDS the bilinear reading is up to 4 % low. A width is never sized from less than 0.01 uA per um, because the device is then off.
+Temperature, VCE and Nx are interpolated linearly inside the swept range, with currents, conductances and capacitances scaled to the wanted Nx first. The collector current is interpolated on a log scale, and may lie up to 1 % past either end of a sweep, because the collector carries beta / (beta + 1) of the swept emitter current. Between two swept VCE values a current past the fT peak is an error, because fT falls steeply there and the peak moves with VCE. In a review run at commit 3d859f0, blending the two sweeps there put fT 47 % off a fresh sweep at hbt_typ, 27 degC, Nx = 4 and VCE 0.55 V. The peak between swept values is interpolated from the peaks of the swept curves, because blending two curves moves their peak. Nx must be a whole number. A value outside the swept range is an error, and so is a peak at the first or last current of a sweep, because the true peak may then lie outside it. The MOS table is read only at a device, length, finger width and temperature that were swept, because current per um changes with finger width. Single ngspice operating points of sg13_lv_nmos at mos_tt, L = 2 um, |VGS| 0.905 V and |VDS| 0.615 V gave 14 % more current per um with 12 um fingers than with 2 um fingers. In the same review run, the bilinear reading was up to 4 % low below about 0.15 V of VDS. A width is never sized from less than 0.01 uA per um, because the device is then off.
 
-The current density at peak fT, from `make char` at this commit (27 degC, VCE 0.8 V):
+The current density at peak fT at 27 degC and VCE 0.8 V, from `make char` at commit 3d859f0 (`tests/test_characterise.py` holds the built tables to these figures):
 
 | corner | Nx = 1 | Nx = 8 |
 | --- | --- | --- |
