@@ -6,7 +6,7 @@ DESIGN ?= cml_driver
 RECORD := designs/$(DESIGN).json
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv char netlist layout views test unit signoff signoff-slicer clean
+.PHONY: all venv char resize netlist layout views test unit signoff signoff-slicer clean
 
 all: char views
 
@@ -25,6 +25,10 @@ char: $(CHAR)
 $(CHAR): $(VENV)/.installed tupcml/characterise.py tupcml/simulate.py templates/char_ft.sp.j2 templates/char_mos.sp.j2
 	$(PY) -m tupcml.characterise --out build/char
 	touch $@
+
+# Writes the committed design record; make and make test never run it
+resize: $(CHAR)
+	$(PY) -m tupcml size configs/$(DESIGN).toml --record $(RECORD)
 
 netlist: venv
 	$(PY) -m tupcml.netlist $(RECORD)

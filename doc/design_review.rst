@@ -51,19 +51,19 @@ Findings of the first review
      - The off predriver transistor had 1.50 V across it at typical (collector 2.15 V, emitter 0.65 V). With the kit's VBE this rose to 1.55 V in DC and 1.61 V on PRBS7 peaks at slow_cold and fast_cold, over the 1.5 V row. The budget had named the output follower (1.3 V) as the highest.
      - The predriver pair gets a cascode with its base near 2.2 V, the shared common-mode drop is 0.25 V, and each output follower gets a collector resistor of about 150 ohm. With PRBS7 at all five corners the highest VCE fell to 1.39 V. The sizer aims at 1.4 V, the minimum breakdown.
      - The ``vce_max`` row at every corner. A sizer test over every npn13G2 of the driver, the predriver pair included, with a case just over 1.5 V.
-     - The predriver pair is cascoded, with its cascode base on a divider tap near 2.2 V, and each output follower has a 150 ohm collector resistor. The worst VCE on PRBS7 over the five corners is 1.34 V at slow_cold, on an output follower (row ``vce_max`` on the schematic). The first schematic reached 1.64 V there (R4-1). The sizer test is not built yet.
+     - The predriver pair is cascoded, with its cascode base on a divider tap near 2.2 V, and each output follower has a 150 ohm collector resistor. With the record that ``make resize`` writes, the worst VCE on PRBS7 over the five corners is 1.27 V at slow_cold (row ``vce_max`` on the schematic, in a ``signoff run`` on that record). The first schematic reached 1.64 V (R4-1). The sizer judges the DC VCE of every npn13G2 of the driver, the predriver pair included, at every corner and both rppd tolerance ends, against 1.4 V by design and 1.5 V as the limit. Its highest DC VCE is 1.21 V, on an input follower at slow_cold. ``tests/test_sizer.py`` checks that every npn13G2 and lv MOS of the rendered netlists has headroom rows, and that the predriver pair at 1.501 V is refused under the limit and at 1.401 V under the design rule.
    * - DR-2
      - high
      - The closed loop ran inside the build. With R_BT halved it raised I_MOD from 14 to 18.7 mA and restored 0.93 Vppd at a supply current of 28.3 mA, so the fault went unseen. A cut mirror ratio was undone the same way. A patch to the netlist template alone failed LVS instead of the swing row.
      - The loop writes the committed design record ``designs/<design>.json``. ``make`` renders the netlist and the layout from the record and never runs the loop. Both faults patch the record.
      - The fault entries for the halved load (spec:swing) and the cut mirror ratio (spec:swing and spec:eye). A test that ``make`` runs no loop pass.
-     - ``make`` renders from the record and runs no loop, since none exists. Both fault entries and the test are not built yet.
+     - ``make`` renders from the record and runs no loop, since none exists. The fault entries ``rppd_halved``, ``mirror_cut_swing`` and ``mirror_cut_eye`` patch the record that ``make resize`` writes, and are caught. The test that ``make`` runs no loop pass waits for the loop.
    * - DR-3
      - high
      - The netlist was written before the loop ran. When the loop moved the tail ratio from 140 to 152, a layout from the corrected sizing differed from the netlist by 9 % in LVS. A layout from the first sizing lost the correction and gave 0.78 Vppd at slow_cold.
      - The record is the last thing the loop writes, and the netlist, the layout and the views are all rendered from it.
      - signoff's lvs on the driver. A test that runs ``resize`` into ``build/`` and gets the committed record back.
-     - lvs runs in CI on ``driver_output``, whose netlist and layout come from the same record. lvs on the whole driver and the ``resize`` test are not built yet.
+     - lvs runs in CI on ``driver_output``, whose netlist and layout come from the same record. ``tests/test_sizer.py`` sizes both configurations again into a temporary folder and requires the committed records back. lvs on the whole driver is not built yet.
    * - DR-4
      - high
      - The views step read ``report.json`` before ``signoff run`` had written it, and wrote the committed LEF. On a clean tree the datasheet step failed, on a used tree it printed the previous run's figures, and [[rebuilt]] compared the LEF with itself.
@@ -87,13 +87,13 @@ Findings of the first review
      - At 14 mA with R_BT 10 % high (rsh 286 ohm/sq) the low side dropped 1.011 V and the output low level was 1.489 V. The conducting cascode then had VBC = 0.42 V at 70 degC, over the 0.4 V rule.
      - I_MOD must lie between 12.4 mA (swing with R_BT 10 % low) and 13.7 mA (VBC with R_BT 10 % high at 70 degC), and is set to 13.1 mA. The output cascode's base tracks the R_BT drop through a scaled replica resistor. The sizer evaluates both ends of every tolerance.
      - A sizer test at both ends of the rppd tolerance, with a case just over the VBC rule. The swing row at fast_cold and low_swing.
-     - The record holds 13.1 mA. The hand check compares the DC levels at typical with 2.5 V - I x 66.7 ohm and 2.5 V - I x 33.3 ohm, but covers neither tolerance end. The sizer test and the swing row are not built yet.
+     - The sizer evaluates every corner at its own rppd sheet and at both ends of the tolerance. Its I_MOD window is 13.13 mA (the swing plus 3 % for the mirror's mismatch, at slow_cold with low rppd) to 13.91 mA (the last tail ratio for which a replica still holds the output cascode's and the switch's VBC), and the record holds 13.52 mA. The conducting output cascode then has 0.382 V of VBC at fast_cold with high rppd. ``tests/test_sizer.py`` raises the tail ratio past the window and finds that rule broken first at high rppd, and refuses 0.401 V where 0.399 V passes. On the schematic the swing row gives 0.868 V at low_swing and 0.881 V at fast_cold.
    * - DR-8
      - medium
      - At slow_cold the tail node sat at 0.16 V in DC and 0.03 V at the data crossings. The 140:1 mirror lost 11 % of its current there (11.7 mA at 0.17 V against 13.2 mA at 0.3 V).
      - The cascoded predriver makes room for the 0.25 V common-mode drop, which gives a tail VDS of 0.28 V (slow_cold) to 0.42 V. The sizer holds the tail VDS as a headroom term at slow_cold.
      - The sizer's headroom report at slow_cold. The swing and supply-current rows at slow_cold.
-     - The PRBS bench prints the least tail VDS over the measured period as ``tail_vds_min_v``: 0.28 V at slow_cold, 0.36 V to 0.42 V at the other corners, against 0.35 V at slow_cold in DC. The swing and supply-current rows hold at slow_cold on the schematic (0.879 V and 22.6 mA). The sizer's headroom report is not built yet.
+     - The sizer holds the VDS of every mirror output, the tail's included, to at least 0.25 V at every case. Its least tail VDS is 0.377 V in DC at slow_cold, and the PRBS bench's ``tail_vds_min_v`` is 0.30 V there. ``tests/test_sizer.py`` refuses a tail VDS of 0.249 V at slow_cold and passes 0.251 V. The swing and supply-current rows hold at slow_cold on the schematic (0.894 V and 22.9 mA).
    * - DR-9
      - low
      - The series resistor under the predriver tail protected nothing, because that node sits near 0.6 V. A 147 ohm unit left 0.16 V across the NMOS and pulled the predriver current under 3 mA.
@@ -105,7 +105,7 @@ Findings of the first review
      - The kit spreads the emitter area of every npn13G2 instance by 10 %, whatever its Nx. A pair of single instances had a VBE-difference sigma of 4.3 mV at Nx 1 and at Nx 4, so the slicer's 10 mV 3-sigma row fails before the ladder and latch add to it.
      - The sizer splits each matched HBT pair into parallel instances placed in common centroid. Four instances a side at 1 mA each gave 3.4 mV. Note that three times 3.4 mV is still 10.2 mV, so four instances alone do not meet the row.
      - The slicer's threshold-offset row with 40 samples. A sizer test of the instance count.
-     - Not built yet.
+     - ``sizer.matched_instances`` gives the instance count a side from a VT x sqrt(2) x 10 % sigma for a single-instance pair, divided by the root of the count. On 40 seeds of the kit's mismatch models at 27 degC a pair gave 3.77 mV with one instance a side (3.66 mV by the formula) and 1.73 mV with four (1.83 mV), in ``tests/test_sizer.py``. The review's 3.4 mV for four instances came from decks that are not in this repository and is not reproduced. No pair of the driver has a matching requirement, so every instance count is 1. The slicer is not built yet.
    * - DR-11
      - low
      - At the same bias fT was 0.42 THz from the unity crossing of h21 and 0.35 THz from extrapolation at 20 GHz.
@@ -143,7 +143,7 @@ signoff/cml_driver.toml`` on the extracted stage unless they say otherwise.
      - With VCC up and no reference current, nothing flows in the sinks, so their drains rise towards the followers' emitters. On the output stage, driven by unbiased followers, the tail node sat at 1.35 V to 1.56 V over the five corners (``stage_unbiased`` on the schematic), past the 1.32 V limit of the tail NMOS. The row was measured only with bias present.
      - A bleed rppd of about 2 kohm from the tail node to VSS. It keeps the tail node at 1.03 V to 1.19 V with no reference, and it adds about 0.19 mA in operation (a schematic study at the five corners), so the mirror ratio went from 137 to 135. The follower sinks need the same rule: each sink's drain stays at or below 1.32 V with no bias current.
      - The row ``stage_mos_unbiased`` at all five corners on the extracted stage.
-     - Each follower sink sits under an npn13G2 cascode whose base is on a divider tap from VCC (about 1.45 V for the input followers and 1.26 V for the output followers), the output and predriver tails have bleeds, and the replica cascode's emitter has a 20 kohm bleed. With IBIAS open the highest MOS voltage is 1.18 V at slow_hot and the highest VCE 1.34 V at slow_cold, both on the replica branch (rows ``mos_voltage_unbiased`` and ``vce_max_unbiased`` on the schematic). ``stage_mos_unbiased`` holds on the extracted stage (1.19 V at slow_hot).
+     - Each follower sink sits under an npn13G2 cascode whose base is on a divider tap from VCC (about 1.45 V for the input followers and 1.26 V for the output followers), the output and predriver tails have bleeds, and the replica cascode's emitter has a 20 kohm bleed. With IBIAS open the highest MOS voltage is 1.17 V at slow_hot and the highest VCE 1.34 V at slow_cold, both on the replica branch (rows ``mos_voltage_unbiased`` and ``vce_max_unbiased`` on the schematic). ``stage_mos_unbiased`` holds on the extracted stage (1.20 V at slow_hot).
    * - R2-2
      - high
      - In an A B over B A grid each net has units on both sides of the axis, so it must cross the axis. Its exact mirror image crosses at the same height on the same layer, which shorts OUTP to OUTN.
@@ -155,7 +155,7 @@ signoff/cml_driver.toml`` on the extracted stage unless they say otherwise.
      - With R_BT 10 % low, 13.1 mA leaves only 5 % for I_MOD to fall before the swing misses 0.8 V, and the tail mirror's random error comes mostly from the small reference device. Swing was judged without mismatch, and offset, where the tail error cancels, with it.
      - The stage's swing is measured on 40 mismatch samples at every corner and its lower 3-sigma value is held to 0.8 V. With the 6 x 1 um reference the worst case is 0.815 V at low_swing after extraction, with a sigma of about 6 mV, 0.8 % to 1.0 % of it from the MOS mismatch. A 12 x 2 um reference would halve that sigma (a schematic study), at four times the mirror area.
      - The row ``stage_swing``, 40 samples at all five corners on the extracted stage.
-     - The tail mirror's fingers are 12 x 2 um, four times the area of the first 6 x 1 um, which took the stage's lower 3-sigma swing after extraction from 0.815 V to 0.825 V at low_swing (``stage_swing``). The whole driver's row ``swing_mismatch`` gives a lower 3 sigma of 0.843 V at low_swing on the schematic. The sizer's mismatch-aware I_MOD window is not built yet.
+     - The tail mirror's fingers are 12 x 2 um, four times the area of the first 6 x 1 um, which took the stage's lower 3-sigma swing after extraction from 0.815 V to 0.825 V at low_swing (``stage_swing``). With the record from ``make resize`` (13.52 mA) the extracted stage gives 0.840 V and the whole driver's row ``swing_mismatch`` 0.855 V on the schematic, both at low_swing. The sizer's I_MOD window sets aside a fixed 3 % for the mirror's mismatch. Sizing the reference device for it is not built yet.
 
 Findings of the review of the changed plan
 ------------------------------------------
@@ -175,13 +175,13 @@ Findings of the review of the changed plan
      - With the output follower at 2 mA and slow_cold, its low emitter sat at 0.939 V. The sink cascode's base then had to lie between 1.246 V (sink VDS of 0.28 V) and 1.339 V (cascode VBC of 0.4 V), a window of 90 mV. With DR-9's series resistor kept under the sink, no base voltage was left, and the follower current fell by 25 % to 31 %.
      - No series resistor under any sink. The stack of follower, cascode and sink is a headroom term of the sizer at every corner and both ends of the rppd tolerance, and the divider ratio is derived again after the loop's last pass.
      - A sizer test with the base just past each end of the window. The rows ``vce_max``, ``mos_voltage`` and ``swing`` at slow_cold.
-     - No series resistor under any sink. The dc bench puts the switch bases at 1.31 V to 1.39 V high and 0.98 V to 1.12 V low, above the plan's 1.0 V, so the window at the 1.26 V tap is wider than the review's. At slow_cold the rows hold on the schematic (VCE 1.34 V, MOS 1.04 V, swing 0.879 V). The sizer test is not built yet.
+     - No series resistor under any sink. The dc bench puts the switch bases at 1.31 V to 1.39 V high and 0.98 V to 1.12 V low, above the plan's 1.0 V, so the window at the 1.26 V tap is wider than the review's. The sizer evaluates the stack of follower, cascode and sink at every case and both rppd ends. Its window for the output followers' tap runs from 1.165 V (sink VDS 0.25 V at slow_cold) to 1.417 V (cascode VBC 0.4 V at slow_cold), and the tap sits at 1.247 V. ``tests/test_sizer.py`` moves the tap 5 mV past either end and both are refused. The taps come from the configuration and are checked, not derived, and the unbiased state is not part of the sizer yet.
    * - R3-2
      - medium
      - The replica branch that sets the output cascode's base sits at 1.88 V to 2.04 V biased and 2.50 V with IBIAS open, so an NMOS directly under it sees 2.0 V to 2.5 V. An npn13G2 cascode on the follower tap puts 1.60 V to 1.76 V across that npn13G2. The predriver cascode base near 2.2 V had the same problem.
      - The replica sink gets its own npn13G2 cascode on a second divider tap, near 1.9 V in this design. Its emitter has a 20 kohm bleed, so that it sits near 1.1 V with IBIAS open instead of floating. The predriver cascode base is taken from a divider tap and needs no sink.
      - The rows ``mos_voltage_unbiased`` and ``vce_max_unbiased``, and ``mos_voltage`` and ``vce_max`` on PRBS7, at every corner.
-     - Met on the schematic. With IBIAS open the replica sink sees 1.18 V at slow_hot and its cascode 1.34 V at slow_cold, and on PRBS7 the replica sink is the highest MOS voltage, 1.08 V at slow_hot. The rows stay pending until the predriver and bias cells are drawn and extracted.
+     - Met on the schematic. With IBIAS open the replica sink sees 1.17 V at slow_hot and its cascode 1.34 V at slow_cold, and on PRBS7 the replica sink is the highest MOS voltage, 1.08 V at slow_hot. The replica's five units now have their own length (4.73 um against the load's 4.35 um), which the sizer chooses to balance the output cascode's and the switch's VBC. The rows stay pending until the predriver and bias cells are drawn and extracted.
 
 Findings of the driver's first schematic
 ----------------------------------------
@@ -204,7 +204,7 @@ changed the circuit before any row was signed.
      - The output followers reached a VCE of 1.41 V to 1.64 V on PRBS7 (1.64 V at fast_cold, ``signoff sim prbs --schematic`` on the first schematic), against 1.17 V to 1.22 V in DC. At each crossing the predriver's tail dips, and the current that recharges the tail and sink capacitance pulled both load nodes down through the common-mode resistor. The falling load node undershot by up to 0.25 V, the follower briefly cut off, and its collector rose towards VCC through the 150 ohm resistor.
      - A MIM capacitor of about 0.9 pF across the common-mode resistor, and one of about 0.6 pF from each follower collector to VCC. A 50 ohm rppd between each follower and its switch base damps the follower's ringing. Three milliamps in the followers alone left 1.58 V at fast_cold, and 100 ohm of series resistance halved the bandwidth.
      - The row ``vce_max`` at every corner.
-     - 1.20 V to 1.34 V over the five corners on the schematic, with the bandwidth at 16.0 GHz at slow_hot.
+     - 1.16 V to 1.27 V over the five corners on the schematic, with the bandwidth at 13.9 GHz at slow_hot, with the record from ``make resize``.
    * - R4-2
      - medium
      - The PRBS7 transient aborted with a timestep of 1.25e-24 s at the corner of a PWL voltage source (12.2884 ns, the start of bit 139's ramp) once the step limit was 1 ps. A tighter reltol, Gear integration, a larger iteration limit and a minimum breakpoint interval did not help, and 0.5 ps and 0.8 ps limits passed by chance.
@@ -244,13 +244,13 @@ mismatch.
      - With the inputs held at 2.4 V and 2.2 V while VCC rose from 0 V, the input followers' emitters stayed near 1.5 V while the 1.26 V tap fell with VCC. The input follower sink cascode then reached 1.49 V to 1.51 V of VCE near VCC = 1.65 V (1.507 V at fast_cold, the reviewer's decks), and 1.58 V to 1.74 V on a 1 ns supply ramp.
      - The input followers' sink cascodes get a tap of their own near 1.45 V, made by splitting the divider's third resistor.
      - ``tests/test_driver.py``, a supply sweep from 0 V to 2.5 V with the inputs driven, at the five corners.
-     - 1.35 V to 1.38 V in that sweep, against 1.48 V to 1.52 V with the old tap in the same test. The 1 ns ramp was 1.50 V to 1.52 V with the new tap in the reviewer's decks, and no test here covers ramps.
+     - 1.33 V to 1.37 V in that sweep with the record from ``make resize``, against 1.48 V to 1.52 V with the old tap in the same test. The 1 ns ramp was 1.50 V to 1.52 V with the new tap in the reviewer's decks, and no test here covers ramps.
    * - R5-2
      - medium
      - With IBIAS present and the inputs undriven, the input followers' bases floated while their sinks pulled the emitters down, and the followers settled in open-base avalanche at 1.74 V to 2.01 V of VCE. With the inputs at 0 V the predriver pair reached 1.73 V (the reviewer's decks).
      - A 20 kohm rppd from each input to the 2.2 V tap holds an undriven input near the common mode. A driven input loses under 1 mV to it.
      - ``tests/test_driver.py``, both inputs open with the reference flowing, at the five corners.
-     - 1.20 V to 1.27 V, against 1.74 V to 2.01 V without the holds in the same test. Inputs held at 0 V are outside the specification and are not tested.
+     - 1.20 V to 1.28 V with the record from ``make resize``, against 1.74 V to 2.01 V without the holds in the same test. Inputs held at 0 V are outside the specification and are not tested.
    * - R5-3
      - low
      - The input range is narrow and nowhere stated. On PRBS7 a common mode of 2.0 V gave 1.48 V to 1.51 V on an input follower, and 800 mVppd gave 1.42 V to 1.46 V on the output followers (the reviewer's decks).
@@ -274,11 +274,11 @@ mismatch.
      - The ac bench took its reference at 10 MHz, where the npn13G2's self-heating holds the gain 1.1 dB to 1.8 dB under the mid-band plateau, so the bandwidth read 19.3 GHz at slow_hot instead of 16.0 GHz.
      - The reference is the gain at 1 GHz.
      - The row ``bandwidth``. ``tests/test_driver.py`` checks the bench against one pole by hand with that reference.
-     - 16.0 GHz at slow_hot on the schematic.
+     - 13.9 GHz at slow_hot on the schematic with the record from ``make resize`` (9 emitters on the switches and cascodes), against 16.0 GHz with the earlier hand-written record (7 emitters).
    * - R5-7
      - low
      - On PRBS7 the switches' VBC reached +0.45 V at slow_hot and +0.43 V at slow_cold, and in DC the output cascode reached +0.42 V at a crossed corner (slow devices with fast HBTs at 70 degC), past the plan's 0.4 V rule (the reviewer's decks).
      - The 0.4 V rule is a DC sizing rule. The transient excursions last a fraction of a bit and no row fails, so nothing was changed.
      - The sizer's headroom report.
-     - Not built yet.
+     - The sizer holds VBC to 0.4 V in DC at the five corners of the limits, each at both rppd tolerance ends. The highest is 0.382 V, on the conducting output cascode and switch. The crossed corner of the finding is not a corner of the limits and is not evaluated, and the transient excursions are not part of the sizer.
 

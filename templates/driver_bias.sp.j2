@@ -10,9 +10,9 @@ XRD3 VTR VTI VSS rppd w={{ divider.w_um }}u l={{ divider.l_um[2] }}u
 XRD4 VTI VTF VSS rppd w={{ divider.w_um }}u l={{ divider.l_um[3] }}u
 XRD5 VTF VSS VSS rppd w={{ divider.w_um }}u l={{ divider.l_um[4] }}u
 
-* output cascode base: {{ replica.units }} R_BT units in series carry the mirrored replica current
+* output cascode base: {{ replica.units }} rppd units in series, scaled from the R_BT units, carry the mirrored replica current
 {%- for unit in range(replica.units) %}
-XRR{{ unit }} {{ "VCC" if loop.first else "RR%d" % unit }} {{ "VCAS" if loop.last else "RR%d" % (unit + 1) }} VSS rppd w={{ load.w_um }}u l={{ load.l_um }}u
+XRR{{ unit }} {{ "VCC" if loop.first else "RR%d" % unit }} {{ "VCAS" if loop.last else "RR%d" % (unit + 1) }} VSS rppd w={{ replica.unit.w_um }}u l={{ replica.unit.l_um }}u
 {%- endfor %}
 XQKR VCAS VTR SR VSS npn13G2 Nx={{ replica.cascode_nx }}
 XMKR SR IREF VSS VSS sg13_lv_nmos w={{ mirror.finger_w_um * replica.sink_fingers }}u l={{ mirror.l_um }}u ng={{ replica.sink_fingers }}

@@ -209,7 +209,8 @@ def test_every_sink_is_cascoded():
 
 def test_bias_divider_and_replica_follow_record():
     design = committed()
-    bias, load = design["bias"], design["output_stage"]["load"]
+    bias = design["bias"]
+    unit = bias["replica"]["unit"]
     found = devices(netlist.render("driver_bias", design))
     lengths = [microns(found[f"XRD{index}"]["parameters"]["l"]) for index in range(1, 6)]
     assert lengths == pytest.approx(bias["divider"]["l_um"])
@@ -217,8 +218,8 @@ def test_bias_divider_and_replica_follow_record():
     print(f"divider {lengths}, replica units {units}")
     assert len(units) == bias["replica"]["units"]
     for name in units:
-        assert microns(found[name]["parameters"]["l"]) == pytest.approx(load["l_um"])
-        assert microns(found[name]["parameters"]["w"]) == pytest.approx(load["w_um"])
+        assert microns(found[name]["parameters"]["l"]) == pytest.approx(unit["l_um"])
+        assert microns(found[name]["parameters"]["w"]) == pytest.approx(unit["w_um"])
     assert int(found["XMKR"]["parameters"]["ng"]) == bias["replica"]["sink_fingers"]
 
 

@@ -26,7 +26,7 @@ def render(cell, design):
     if cell == "driver_predriver":
         context = dict(design["predriver"], mirror=stage["tail"])
     elif cell == "driver_bias":
-        context = dict(design["bias"], mirror=stage["tail"], load=stage["load"])
+        context = dict(design["bias"], mirror=stage["tail"])
     template = environment().get_template(f"{cell}.sp.j2")
     return template.render(design=design["design"], **context)
 

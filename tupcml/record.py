@@ -36,7 +36,7 @@ PREDRIVER = {
 }
 BIAS = {
     "divider": DIVIDER,
-    "replica": {"units": UNITS, "cascode_nx": EMITTERS, "sink_fingers": FINGERS, "bleed": RESISTOR},
+    "replica": {"units": UNITS, "unit": RESISTOR, "cascode_nx": EMITTERS, "sink_fingers": FINGERS, "bleed": RESISTOR},
 }
 
 

@@ -1,0 +1,443 @@
+"""Driver sizer against hand values and ngspice"""
+
+import copy
+import json
+import math
+import re
+
+import pytest
+
+from tupcml import ROOT, netlist, record as records, simulate, sizer
+from tupcml import levels as kit
+from tupcml.__main__ import main
+
+CONFIG = ROOT / "configs" / "cml_driver.toml"
+CELLS = ("driver_output", "driver_predriver", "driver_bias", "cml_driver")
+
+
+@pytest.fixture(scope="module")
+def devices():
+    return kit.Devices()
+
+
+@pytest.fixture(scope="module")
+def sized(devices):
+    config = sizer.load_config(CONFIG)
+    engine = sizer.Sizer(config, devices)
+    return engine, engine.size()
+
+
+# Levels against a DC run of the rendered netlists
+
+LEVELS_DECK = """sizer levels against ngspice
+{models}{cells}
+xdut inp inn outp outn ibias vcc 0 cml_driver
+vramp ramp 0 1
+ecc vcc 0 ramp 0 {vcc}
+gbias vcc ibias ramp 0 100u
+edatap datap 0 ramp 0 {inp}
+edatan datan 0 ramp 0 {inn}
+rsp datap inp 50
+rsn datan inn 50
+rl outp outn 100
+.control
+set num_threads=1
+dc vramp 0 1 0.1
+let last = length(v(outp)) - 1
+{prints}
+let supply = -i(ecc)[last]
+print supply
+.endc
+.end
+"""
+NODES = {
+    "SWP": "xdut.swp", "SWN": "xdut.swn", "TAIL": "xdut.xout.tail", "VCAS": "xdut.vcas", "CN": "xdut.xout.cn",
+    "OUTP": "outp", "OUTN": "outn", "PTAIL": "xdut.xpre.ptail", "LN": "xdut.xpre.ln", "LP": "xdut.xpre.lp",
+    "EIP": "xdut.xpre.eip", "EOP": "xdut.xpre.eop", "FCP": "xdut.xpre.fcp", "VCP": "xdut.vcp",
+    "VTR": "xdut.xbias.vtr", "VTI": "xdut.vti", "VTF": "xdut.vtf",
+}
+CORNER_LINES = {
+    "typical": ("mos_tt", "res_typ", "cap_typ", "hbt_typ", 27),
+    "slow_cold/rppd_low": ("mos_ss", "res_bcs", "cap_wcs", "hbt_wcs", 0),
+    "fast_cold/rppd_high": ("mos_ff", "res_wcs", "cap_bcs", "hbt_bcs", 0),
+}
+
+
+@pytest.mark.parametrize("name", CORNER_LINES)
+def test_levels_match_ngspice(tmp_path, sized, name):
+    engine, sizing = sized
+    levels = sizing.levels[name]
+    cells = "".join(netlist.render(cell, sizing.design) for cell in CELLS)
+    prints = "\n".join(f"let {node.lower()}_v = v({path})[last]\nprint {node.lower()}_v" for node, path in NODES.items())
+    deck = LEVELS_DECK.format(models=simulate.corner_lines(*CORNER_LINES[name]), cells=cells, vcc=levels.case.vcc,
+                              inp=levels.nodes["INP"], inn=levels.nodes["INN"], prints=prints)
+    found = simulate.run("levels", deck, [f"{node.lower()}_v" for node in NODES] + ["supply"], tmp_path)
+    for node in NODES:
+        print(f"{name} {node}: sizer {levels.nodes[node]:.4f} V, ngspice {found[f'{node.lower()}_v']:.4f} V")
+        assert levels.nodes[node] == pytest.approx(found[f"{node.lower()}_v"], abs=0.015), node
+    half_swing = found["outp_v"] - found["outn_v"]
+    print(f"{name}: swing {levels.figures['swing_vppd']:.4f} against 2 x {half_swing:.4f} Vppd, supply "
+          f"{levels.currents['supply_a'] * 1e3:.3f} against {found['supply'] * 1e3:.3f} mA")
+    assert levels.figures["swing_vppd"] == pytest.approx(2 * half_swing, rel=0.02)
+    assert levels.currents["supply_a"] == pytest.approx(found["supply"], rel=0.02)
+
+
+# Kit resistors and capacitors
+
+RPPD_DECK = """rppd against its formula
+{models}
+v1 a 0 1
+xr a 0 0 rppd w={w}u l={l}u
+.control
+set num_threads=1
+op
+let ohm = -1 / i(v1)
+print ohm
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("section, temp, w_um, l_um", [
+    ("res_typ", 27, 6.0, 4.35), ("res_wcs", 70, 6.0, 4.35), ("res_bcs", 0, 1.0, 77.11), ("res_typ", 70, 1.0, 7.47)])
+def test_rppd_formula_matches_ngspice(tmp_path, section, temp, w_um, l_um):
+    sheet = kit.rppd_sheets()[section]
+    deck = RPPD_DECK.format(models=simulate.corner_lines(None, section, None, None, temp), w=w_um, l=l_um)
+    found = simulate.run("rppd", deck, ["ohm"], tmp_path)["ohm"]
+    expected = kit.rppd_ohm(w_um, l_um, sheet, temp)
+    print(f"rppd {w_um} x {l_um} um, {section} at {temp} degC: {expected:.2f} ohm by formula, {found:.2f} by ngspice")
+    assert expected == pytest.approx(found, rel=0.003)
+
+
+def test_rppd_length_inverts_the_formula():
+    length = kit.rppd_length(200.0, 6.0, 260.0)
+    print(f"200 ohm on 6 um: {length} um, back to {kit.rppd_ohm(6.0, length, 260.0):.2f} ohm")
+    assert length == pytest.approx(4.35)
+    assert kit.rppd_length(200.0, 6.0, 260.0, up=True) >= length
+    with pytest.raises(kit.LevelError, match="heads"):
+        kit.rppd_length(10.0, 6.0, 260.0)
+
+
+CMIM_DECK = """cap_cmim against its plate formula
+{models}
+v1 a 0 dc 0 ac 1
+xc a 0 cap_cmim w={side}u l={side}u
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+let farad = imag(-i(v1)) / (2 * 3.141592653589793 * 1e6)
+print farad
+.endc
+.end
+"""
+
+
+def test_cmim_plate_matches_ngspice(tmp_path):
+    side = kit.cmim_side(940.0)
+    deck = CMIM_DECK.format(models=simulate.corner_lines(None, None, "cap_typ", None, 27), side=side)
+    found = simulate.run("cmim", deck, ["farad"], tmp_path)["farad"] * 1e15
+    print(f"940 fF asks for a {side} um plate; ngspice gives {found:.1f} fF")
+    assert side == pytest.approx(25.0)
+    assert found == pytest.approx(940.0, rel=0.01)
+
+
+# Full switching of the output pair
+
+SWITCH_DECK = """output pair off-side share
+{models}
+xq1 c1 b1 e 0 npn13G2 Nx={nx}
+xq2 c2 b2 e 0 npn13G2 Nx={nx}
+vc1 c1 0 2.0
+vc2 c2 0 2.0
+vb1 b1 0 1.4
+vb2 b2 0 {low}
+itail e 0 {tail}
+.control
+set num_threads=1
+op
+let share = i(vc2) / i(vc1)
+print share
+.endc
+.end
+"""
+
+
+def test_switch_drive_leaves_the_off_fraction(tmp_path, sized):
+    engine, sizing = sized
+    levels = sizing.levels["typical"]
+    nx = sizing.design["output_stage"]["switch"]["nx"]
+    drive = levels.figures["switch_drive_min_v"]
+    deck = SWITCH_DECK.format(models=simulate.corner_lines(None, None, None, "hbt_typ", 27), nx=nx,
+                              low=1.4 - drive, tail=levels.currents["tail_a"])
+    share = simulate.run("switch", deck, ["share"], tmp_path)["share"]
+    print(f"{drive * 1e3:.1f} mV of drive leaves {share:.2e} of the tail in the off switch, against "
+          f"{engine.flat['rules.off_fraction']:g}")
+    assert share == pytest.approx(engine.flat["rules.off_fraction"], rel=0.3)
+
+
+# Rules, each just past its limit
+
+def rules_at(engine, sizing, name, device, quantity, value):
+    levels = copy.deepcopy(sizing.levels[name])
+    part = levels.npn.get(device) or levels.mos[device]
+    part[quantity] = value
+    return [sizer.describe(row) for row in sizer.failures(sizer.headroom_rows([levels], engine.config))]
+
+
+@pytest.mark.parametrize("device, quantity, rule, name, inside, outside", [
+    ("XPRE.XQ1", "vce", "VCE limit", "slow_cold", 1.499, 1.501),
+    ("XPRE.XQ1", "vce", "VCE", "slow_cold", 1.399, 1.401),
+    ("XOUT.XQC2", "vbc", "VBC", "fast_cold/rppd_high", 0.399, 0.401),
+    ("XOUT.XMT", "vds", "VDS min", "slow_cold", 0.251, 0.249),
+    ("XPRE.XMKIP", "vds", "VDS", "slow_hot", 1.319, 1.321),
+])
+def test_rule_just_past_its_limit_is_infeasible(sized, device, quantity, rule, name, inside, outside):
+    engine, sizing = sized
+    words = f"{device} {rule} {outside:.3f} at {name},"
+    passing = rules_at(engine, sizing, name, device, quantity, inside)
+    failing = rules_at(engine, sizing, name, device, quantity, outside)
+    print(f"{device} {quantity} {inside}: {passing or 'feasible'}; {outside}: {failing}")
+    assert not [line for line in passing if line.startswith(f"{device} {rule} ")]
+    assert any(line.startswith(words) for line in failing)
+
+
+def test_vce_past_design_but_inside_limit_fails_only_the_design_rule(sized):
+    engine, sizing = sized
+    failing = rules_at(engine, sizing, "slow_cold", "XPRE.XQ1", "vce", 1.45)
+    print(failing)
+    assert any(line.startswith("XPRE.XQ1 VCE 1.450") for line in failing)
+    assert not any(line.startswith("XPRE.XQ1 VCE limit") for line in failing)
+
+
+def test_raised_i_mod_first_breaks_the_cascode_vbc_at_high_rppd(sized):
+    """DR-7: with the replica held, more tail current first takes the conducting output cascode past 0.4 V."""
+    engine, sizing = sized
+    design = copy.deepcopy(sizing.design)
+    tail = design["output_stage"]["tail"]
+    for ratio in range(tail["ratio"] + 1, tail["ratio"] + 20):
+        tail["ratio"], tail["rows"] = ratio, sizer._rows(ratio, len(tail["rows"]))
+        rows = sizer.failures(sizer.headroom_rows(engine.evaluate(design), engine.config))
+        if rows:
+            break
+    first = min(rows, key=lambda row: row.margin)
+    print(f"ratio {ratio}: {[sizer.describe(row) for row in rows]}")
+    assert first.device == "XOUT.XQC2" and first.quantity == "VBC" and first.case.endswith("rppd_high")
+    assert -0.01 < first.margin < 0
+
+
+def test_worst_takes_the_least_margin_in_either_order():
+    rows = [sizer.Row("XQ", "VCE", 1.2, 1.4, "max", "typical"), sizer.Row("XQ", "VCE", 1.3, 1.4, "max", "slow_cold"),
+            sizer.Row("XM", "VDS min", 0.40, 0.25, "min", "typical"), sizer.Row("XM", "VDS min", 0.30, 0.25, "min",
+                                                                               "slow_cold")]
+    for order in (rows, rows[::-1]):
+        found = {(row.device, row.quantity): row.case for row in sizer.worst(order)}
+        print(found)
+        assert found == {("XQ", "VCE"): "slow_cold", ("XM", "VDS min"): "slow_cold"}
+
+
+def test_every_driver_device_has_headroom_rows(sized):
+    """DR-1: every npn13G2 and lv MOS of the rendered driver is judged, the predriver pair among them."""
+    engine, sizing = sized
+    prefixes = {"driver_output": "XOUT", "driver_predriver": "XPRE", "driver_bias": "XBIAS"}
+    drawn = set()
+    for cell, prefix in prefixes.items():
+        for line in netlist.render(cell, sizing.design).splitlines():
+            words = line.split()
+            if words and words[0].startswith(("XQ", "XM")):
+                drawn.add(f"{prefix}.{words[0]}")
+    judged = {row.device for row in sizing.rows if row.device.startswith("X")}
+    print(f"{len(drawn)} drawn, {len(judged)} judged")
+    tail_rows = {name for name in drawn if re.fullmatch(r"XOUT\.XMT\d+", name)}
+    assert tail_rows and "XOUT.XMT" in judged
+    assert (drawn - tail_rows) | {"XOUT.XMT"} == judged
+    assert {"XPRE.XQ1", "XPRE.XQ2"} <= judged
+
+
+# Sizing choices
+
+def test_emitter_counts_are_the_least_below_peak_ft(sized):
+    engine, sizing = sized
+    for role, (path, names) in sizer.ROLES.items():
+        nx = sizer._get(sizing.design, path)
+        worst_share = max(levels.npn[name]["ic_a"] / levels.npn[name]["peak_a"]
+                          for levels in sizing.levels.values() for name in names)
+        print(f"{role}: Nx {nx}, highest Ic over peak-fT Ic {worst_share:.3f}")
+        assert worst_share <= 1
+        if nx > 1:
+            smaller = max(levels.npn[name]["ic_a"] / engine.devices.peak_current_a(levels.case, nx - 1,
+                                                                                   levels.npn[name]["vce"])
+                          for levels in sizing.levels.values() for name in names)
+            assert smaller > 1, f"{role} would fit {nx - 1} emitters"
+
+
+def test_i_mod_lies_inside_its_window(sized):
+    engine, sizing = sized
+    window = sizing.window
+    ratio = sizing.design["output_stage"]["tail"]["ratio"]
+    print(f"ratio {window['low_ratio']} < {ratio} < {window['high_ratio']}")
+    assert window["low_ratio"] < ratio < window["high_ratio"]
+    design = copy.deepcopy(sizing.design)
+    tail = design["output_stage"]["tail"]
+    tail["ratio"] = window["low_ratio"] - 1
+    tail["rows"] = sizer._rows(tail["ratio"], len(tail["rows"]))
+    least = min(levels.figures["swing_vppd"] for levels in engine.evaluate(design))
+    print(f"one finger under the window: {least:.4f} Vppd against {engine.swing_min:.4f}")
+    assert least < engine.swing_min
+
+
+# Configurations
+
+def garbled(text):
+    return {
+        "missing swing": re.sub(r"(?m)^swing_vppd = 0.8\n", "", text),
+        "negative swing": text.replace("swing_vppd = 0.8", "swing_vppd = -0.8"),
+        "unknown configuration": text.replace('configuration = "differential_dc"', 'configuration = "quadrature"'),
+        "kit nokit": text.replace('kit = "ihp-sg13g2"', 'kit = "nokit"'),
+        "boolean units": text.replace("units = 2\n", "units = true\n"),
+        "taps rising": text.replace("taps_v = [2.2, 1.9, 1.45, 1.26]", "taps_v = [2.2, 1.45, 1.9, 1.26]"),
+    }
+
+
+EXPECTED = {
+    "missing swing": "missing output.swing_vppd", "negative swing": "output.swing_vppd must be positive",
+    "unknown configuration": "unknown output configuration 'quadrature'", "kit nokit": "kit 'nokit'",
+    "boolean units": "load.units must be a whole number", "taps rising": "must fall from VCC down",
+}
+
+
+@pytest.mark.parametrize("name", EXPECTED)
+def test_garbled_configuration_fails_and_writes_nothing(tmp_path, capsys, name):
+    path = tmp_path / "config.toml"
+    path.write_text(garbled(CONFIG.read_text())[name])
+    record = tmp_path / "record.json"
+    status = main(["size", str(path), "--record", str(record), "--runs", str(tmp_path / "runs")])
+    message = capsys.readouterr().err
+    print(f"{name}: status {status}, {message.strip()}")
+    assert status == 2 and EXPECTED[name] in message
+    assert not record.exists()
+
+
+@pytest.mark.parametrize("case", ["size_not_toml.toml", "size_missing.toml"])
+def test_unreadable_configuration_fails(tmp_path, capsys, case):
+    record = tmp_path / "record.json"
+    status = main(["size", str(ROOT / "tests" / "cases" / case), "--record", str(record)])
+    message = capsys.readouterr().err
+    print(message.strip())
+    assert status == 2 and ("not valid TOML" in message or "is missing" in message)
+    assert not record.exists()
+
+
+def test_single_ended_configuration_is_not_sized_into_a_record(devices):
+    text = CONFIG.read_text().replace('configuration = "differential_dc"', 'configuration = "single_ended_dc"')
+    config = sizer.load_config_text(text, "single-ended case")
+    with pytest.raises(sizer.SizingError, match="only differential_dc and differential_ac"):
+        sizer.Sizer(config, devices)
+
+
+def test_infeasible_sizing_names_device_and_case_and_writes_nothing(tmp_path, capsys):
+    path = tmp_path / "config.toml"
+    path.write_text(CONFIG.read_text().replace("sink_vds_min_v = 0.25", "sink_vds_min_v = 0.33"))
+    record = tmp_path / "record.json"
+    status = main(["size", str(path), "--record", str(record), "--runs", str(tmp_path / "runs")])
+    message = capsys.readouterr().err
+    print(message.strip())
+    assert status == 1 and not record.exists()
+    assert re.search(r"XPRE\.XMKO[PN] VDS min 0\.3\d\d at slow_cold/rppd_low, at least 0\.330", message)
+
+
+def test_ac_case_without_a_window_names_the_rule(tmp_path, capsys):
+    path = tmp_path / "config.toml"
+    text = (ROOT / "configs" / "driver_ac_0p6.toml").read_text()
+    path.write_text(re.sub(r"(?m)^common_drop_v = .*$", "common_drop_v = 0.25", text))
+    status = main(["size", str(path), "--record", str(tmp_path / "record.json"), "--runs", str(tmp_path / "runs")])
+    message = capsys.readouterr().err
+    print(message.strip())
+    assert status == 2 and "I_MOD has no window" in message and re.search(r"XOUT\.XQ[SC]2 VBC at \w+", message)
+
+
+# Records
+
+@pytest.mark.parametrize("design", ["cml_driver", "driver_ac_0p6"])
+def test_resize_writes_the_committed_record(tmp_path, design):
+    record = tmp_path / f"{design}.json"
+    status = main(["size", str(ROOT / "configs" / f"{design}.toml"), "--record", str(record),
+                   "--runs", str(tmp_path / "runs")])
+    committed = json.loads((ROOT / "designs" / f"{design}.json").read_text())
+    written = json.loads(record.read_text())
+    changed = sorted(key for key in set(committed) | set(written) if committed.get(key) != written.get(key))
+    print(f"{design}: status {status}, fields that differ: {changed or 'none'}")
+    assert status == 0 and not changed
+    assert written["generated_by"] == f"make resize DESIGN={design}"
+    records.check(written)
+    for cell in CELLS:
+        netlist.render(cell, written)
+
+
+# Matched pairs (DR-10)
+
+PAIR_DECK = """npn13G2 pair with {count} instances a side
+{models}
+{instances}
+vb b 0 0.9
+vc1 c1 0 1.5
+vc2 c2 0 1.5
+itail e 0 {tail}
+.control
+set num_threads=1
+op
+let ratio = i(vc1) / i(vc2)
+print ratio
+.endc
+.end
+"""
+
+
+def test_instance_count_for_a_pair_sigma():
+    single = sizer.pair_sigma_v(1, 70)
+    print(f"one instance a side: {single * 1e3:.2f} mV at 70 degC; 2 mV needs {sizer.matched_instances(2e-3, 70)}")
+    assert single == pytest.approx(4.18e-3, rel=0.01)
+    assert sizer.matched_instances(single * 1.001, 70) == 1
+    assert sizer.matched_instances(single / 2, 70) == 4
+    assert sizer.matched_instances(single / 2 * 1.001, 70) == 4
+    assert sizer.matched_instances(single / 2 * 0.999, 70) == 5
+    for bad in (0, -1e-3, True, "2 mV"):
+        with pytest.raises(sizer.SizingError):
+            sizer.matched_instances(bad, 70)
+
+
+@pytest.mark.parametrize("count", [1, 4])
+def test_pair_sigma_matches_mismatch_samples(tmp_path, count):
+    """Forty fixed seeds of the kit's npn13G2 mismatch against the sigma that sets the instance count."""
+    lines = []
+    for side in (1, 2):
+        lines += [f"xq{side}_{index} c{side} b e 0 npn13G2 Nx=1" for index in range(count)]
+    deck = PAIR_DECK.format(count=count, models=simulate.corner_lines(None, None, None, "hbt_typ_mismatch", 27),
+                            instances="\n".join(lines), tail=2e-3 * count)
+    jobs = [simulate.Job(f"pair{seed}", deck, ("ratio",), tmp_path / f"pair{seed}", seed) for seed in range(1, 41)]
+    offsets = [kit.thermal_voltage(27) * math.log(found["ratio"]) for found in simulate.run_all(jobs, processes=2)]
+    mean = sum(offsets) / len(offsets)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in offsets) / (len(offsets) - 1))
+    print(f"{count} a side: sigma {sigma * 1e3:.2f} mV over 40 seeds, {sizer.pair_sigma_v(count, 27) * 1e3:.2f} mV "
+          "expected")
+    assert sigma == pytest.approx(sizer.pair_sigma_v(count, 27), rel=0.35)
+
+
+@pytest.mark.parametrize("edge", ["low", "high"])
+def test_follower_sink_tap_just_past_its_window_is_refused(sized, edge):
+    """R3-1: the output followers' sink tap moved 5 mV past either end of its window over every case."""
+    engine, sizing = sized
+    window = sizing.window["taps"]["VTF"]
+    typical = sizing.levels["typical"].nodes["VTF"]
+    taps = list(engine.flat["bias.taps_v"])
+    shift = window["low_v"] - typical - 0.005 if edge == "low" else window["high_v"] - typical + 0.005
+    taps[3] += shift
+    if edge == "high":
+        # the input followers' tap stays above, inside its own window
+        taps[2] += 0.1
+    design = copy.deepcopy(sizing.design)
+    design["bias"]["divider"] = engine.divider(taps)
+    failing = sizer.failures(sizer.headroom_rows(engine.evaluate(design), engine.config))
+    named = window[f"{edge}_set_by"]
+    print(f"VTF moved by {shift * 1e3:+.1f} mV past {named}: {[sizer.describe(row) for row in failing]}")
+    assert any(f"{row.device} {row.quantity.split()[0]} at {row.case}" == named for row in failing)
+    assert all(row.device.startswith(("XPRE.XQKO", "XPRE.XMKO")) for row in failing)

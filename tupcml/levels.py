@@ -1,0 +1,459 @@
+"""DC levels of the driver from the characterisation tables"""
+
+import math
+import re
+import tomllib
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+
+from . import tables
+from .characterise import EMITTER_LENGTH_UM, VCE_VALUES
+from .configurations import solve_dc
+from .simulate import CORNER_FILES, models_folder
+
+BOLTZMANN_OVER_Q = 8.617333e-5
+
+# rppd as the kit's resistors_mod.lib draws it: width offset, head resistance per um of width,
+# and the temperature coefficients of the sheet and of the heads about 27 degC. The subcircuit widens
+# the body by 6 nm and the r3_cmc model (xw) by 6 nm more
+RPPD_WIDTH_OFFSET_UM = 0.012
+RPPD_HEAD_OHM_UM = 35.0
+RPPD_TC1, RPPD_TC2 = 170e-6, 0.4e-6
+RPPD_HEAD_TC1 = -950e-6
+RPPD_TNOM = 27.0
+
+# cap_cmim: area and perimeter capacitance of the kit's cmim_core at cap_typ
+CMIM_FF_PER_UM2 = 1.5
+CMIM_FF_PER_UM = 0.04
+
+MOS_DEVICE = "sg13_lv_nmos"
+
+
+class LevelError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    corner: str
+    mos: str
+    hbt: str
+    rsh: float
+    temp: float
+    vcc: float
+
+
+def thermal_voltage(temp):
+    return BOLTZMANN_OVER_Q * (temp + 273.15)
+
+
+# Kit resistors and capacitors
+
+def rppd_sheets():
+    """Sheet resistance of rppd in each cornerRES section, read from the kit."""
+    text = (models_folder() / CORNER_FILES["res"]).read_text()
+    sheets = {}
+    section = None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".lib":
+            section = words[1].lower()
+        match = re.match(r"\s*\.param\s+rsh_rppd\s*=\s*([0-9.eE+-]+)", line)
+        if match and section:
+            sheets[section] = float(match.group(1))
+    for wanted in ("res_typ", "res_bcs", "res_wcs"):
+        if wanted not in sheets:
+            raise LevelError(f"{CORNER_FILES['res']} gives no rsh_rppd for {wanted}")
+    return sheets
+
+
+def rppd_ohm(w_um, l_um, rsh, temp=RPPD_TNOM):
+    delta = temp - RPPD_TNOM
+    body = rsh * l_um / (w_um + RPPD_WIDTH_OFFSET_UM) * (1 + RPPD_TC1 * delta + RPPD_TC2 * delta ** 2)
+    heads = 2 * RPPD_HEAD_OHM_UM / w_um * (1 + RPPD_HEAD_TC1 * delta)
+    return body + heads
+
+
+def rppd_length(ohm, w_um, rsh, up=False):
+    """Body length in um that gives a resistance at 27 degC, to 0.01 um."""
+    body = ohm - 2 * RPPD_HEAD_OHM_UM / w_um
+    if body <= 0:
+        raise LevelError(f"{ohm:.4g} ohm is below the two heads of a {w_um:g} um rppd")
+    length = body * (w_um + RPPD_WIDTH_OFFSET_UM) / rsh * 100
+    return (math.ceil(length - 1e-6) if up else round(length)) / 100
+
+
+def cmim_side(capacitance_ff):
+    """Side in um of a square cap_cmim plate, to 0.05 um."""
+    area, perimeter = CMIM_FF_PER_UM2, 4 * CMIM_FF_PER_UM
+    side = (-perimeter + math.sqrt(perimeter ** 2 + 4 * area * capacitance_ff)) / (2 * area)
+    return round(round(side / 0.05) * 0.05, 2)
+
+
+# Devices read from the tables
+
+class Devices:
+    def __init__(self, folder=None):
+        self.folder = folder
+        self._ft = {}
+        self._mos = {}
+
+    def ft(self, corner):
+        if corner not in self._ft:
+            self._ft[corner] = tables.load_ft(corner, self.folder)
+        return self._ft[corner]
+
+    def mos(self, corner):
+        if corner not in self._mos:
+            self._mos[corner] = tables.load_mos(corner, self.folder)
+        return self._mos[corner]
+
+    def npn(self, case, nx, ic_a, vce):
+        """VBE and beta of an npn13G2 at a collector current."""
+        return _npn(self, case.hbt, case.temp, nx, round(ic_a, 12), round(vce, 4))
+
+    def peak_current_a(self, case, nx, vce):
+        """Collector current at peak fT, read at the nearest swept VCE at or below the device's."""
+        swept = _vce_at_or_below(vce)
+        return self.ft(case.hbt).peak(case.temp, swept, nx).density_ma_per_um * nx * EMITTER_LENGTH_UM * 1e-3
+
+    def reference_vgs(self, case, mirror, current_a):
+        return _reference_vgs(self, case.mos, case.temp, mirror["l_um"], mirror["finger_w_um"],
+                              mirror["ref_fingers"], round(current_a, 12))
+
+    def sink_a(self, case, mirror, fingers, vgs, vds):
+        """Drain current of a mirror output of some fingers."""
+        if vds <= 0:
+            return 0.0
+        table = self.mos(case.mos)
+        vds = min(vds, table._grid(MOS_DEVICE, mirror["l_um"], mirror["finger_w_um"], case.temp)[1][-1])
+        density = table.current_per_um(MOS_DEVICE, mirror["l_um"], mirror["finger_w_um"], case.temp, vgs, vds)
+        return density * 1e-6 * mirror["finger_w_um"] * fingers
+
+
+def _vce_at_or_below(vce):
+    below = [value for value in VCE_VALUES if value <= vce + 1e-9]
+    return below[-1] if below else VCE_VALUES[0]
+
+
+@lru_cache(maxsize=200000)
+def _npn(devices, hbt, temp, nx, ic_a, vce):
+    # Outside the swept VCE the nearest sweep is read, because VBE moves only by the Early effect
+    vce = min(max(vce, VCE_VALUES[0]), VCE_VALUES[-1])
+    lower = _vce_at_or_below(vce)
+    upper = min((value for value in VCE_VALUES if value >= vce - 1e-9), default=lower)
+    if upper == lower:
+        return _npn_at(devices, hbt, temp, nx, ic_a, lower)
+
+    # Blend VBE and beta read at the two swept VCE values; the tables refuse a blended read past the
+    # fT peak, which holds for fT and the capacitances but not for these two
+    fraction = (vce - lower) / (upper - lower)
+    low, high = _npn_at(devices, hbt, temp, nx, ic_a, lower), _npn_at(devices, hbt, temp, nx, ic_a, upper)
+    return tuple(first + fraction * (second - first) for first, second in zip(low, high))
+
+
+def _npn_at(devices, hbt, temp, nx, ic_a, vce):
+    currents, vbes, betas = _sweep(devices, hbt, temp, nx, vce)
+    if ic_a <= 0:
+        raise LevelError(f"an npn13G2 current of {ic_a:g} A has no VBE")
+    if ic_a < currents[0]:
+        # Below the sweep the device follows its ideal exponential from the sweep's lowest point
+        return float(vbes[0]) + thermal_voltage(temp) * math.log(ic_a / currents[0]), float(betas[0])
+    if ic_a > currents[-1] * tables.END_MARGIN:
+        raise LevelError(f"{ic_a * 1e3:.4g} mA lies past the sweep's {currents[-1] * 1e3:.4g} mA at Nx={nx}")
+    position = np.log(ic_a)
+    return float(np.interp(position, np.log(currents), vbes)), float(np.interp(position, np.log(currents), betas))
+
+
+@lru_cache(maxsize=4096)
+def _sweep(devices, hbt, temp, nx, vce):
+    """Collector current, VBE and beta along one swept VCE, interpolated in temperature and Nx."""
+    curve = devices.ft(hbt).curve(temp, vce, nx)
+    return curve["ic_ma"] * 1e-3, curve["vbe_v"], curve["beta"]
+
+
+@lru_cache(maxsize=4096)
+def _reference_vgs(devices, mos, temp, l_um, finger_w_um, fingers, current_a):
+    table = devices.mos(mos)
+    return table.diode_vgs(MOS_DEVICE, l_um, finger_w_um, temp, current_a * 1e6, finger_w_um * fingers)
+
+
+# Corners
+
+def cases(limits_path, sheets=None):
+    """Every corner of the locked limits at its own rppd sheet and at both ends of the tolerance."""
+    try:
+        limits = tomllib.loads(Path(limits_path).read_text())
+    except FileNotFoundError:
+        raise LevelError(f"limits file {limits_path} is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise LevelError(f"limits file {limits_path} is not valid TOML: {error}") from None
+    corners = limits.get("corner")
+    if not isinstance(corners, list) or not corners:
+        raise LevelError(f"limits file {limits_path} names no corners")
+    sheets = sheets or rppd_sheets()
+    found = []
+    for corner in corners:
+        try:
+            name, process, vcc, temp = corner["name"], corner["process"], float(corner["vdd"]), float(corner["temp"])
+        except (KeyError, TypeError, ValueError):
+            raise LevelError(f"limits file {limits_path} has a garbled corner {corner!r}") from None
+        hbt = f"hbt_{corner.get('hbt', 'typ')}"
+        own = sheets.get(f"res_{corner.get('res', 'typ')}")
+        if own is None:
+            raise LevelError(f"corner {name} names an rppd section the kit does not have")
+        for suffix, sheet in (("", own), ("/rppd_low", sheets["res_bcs"]), ("/rppd_high", sheets["res_wcs"])):
+            if suffix and math.isclose(sheet, own):
+                continue
+            found.append(Case(name + suffix, name, f"mos_{process}", hbt, sheet, temp, vcc))
+    return found
+
+
+# The driver, one input state
+
+PASSES = 30
+SETTLED_V = 1e-5
+
+
+@dataclass
+class Levels:
+    case: Case
+    nodes: dict = field(default_factory=dict)
+    npn: dict = field(default_factory=dict)
+    mos: dict = field(default_factory=dict)
+    currents: dict = field(default_factory=dict)
+    figures: dict = field(default_factory=dict)
+
+
+def _resistor(case, part):
+    return rppd_ohm(part["w_um"], part["l_um"], case.rsh, case.temp)
+
+
+class Driver:
+    """DC levels of the driver with INP high, from a design record's sizes."""
+
+    def __init__(self, devices, design, configuration):
+        self.devices = devices
+        self.design = design
+        self.config = configuration
+
+    @property
+    def coupling(self):
+        return "AC" if self.design["configuration"].endswith("_ac") else "DC"
+
+    def evaluate(self, case, passes=PASSES):
+        """Repeat the levels until every node settles; base currents and VCE come from the pass before."""
+        previous = None
+        for _ in range(passes):
+            levels = self._once(case, previous)
+            if previous is not None and all(
+                    abs(value - previous.nodes.get(name, math.inf)) < SETTLED_V for name, value in levels.nodes.items()):
+                return levels
+            previous = levels
+        raise LevelError(f"{case.name}: the driver's levels did not settle in {passes} passes")
+
+    def _once(self, case, previous):
+        design, config = self.design, self.config
+        stage, pre, bias = design["output_stage"], design["predriver"], design["bias"]
+        mirror = stage["tail"]
+        levels = Levels(case)
+        nodes, currents = levels.nodes, levels.currents
+        earlier = previous or Levels(case)
+        vcc = case.vcc
+
+        def hbt(name, nx, ic, vc_guess):
+            """VBE and beta, at the VCE of the pass before."""
+            vce = earlier.npn.get(name, {}).get("vce", vc_guess)
+            return self.devices.npn(case, nx, ic, vce)
+
+        def npn(name, vc, vb, ve, ic, beta):
+            levels.npn[name] = {"vc": vc, "vb": vb, "ve": ve, "ic_a": ic, "beta": beta, "vce": vc - ve, "vbc": vb - vc}
+
+        # reference and divider taps
+        half = config["input_swing_vppd"] / 4
+        inp, inn = config["input_cm_v"] + half, config["input_cm_v"] - half
+        vgs = self.devices.reference_vgs(case, mirror, design["i_ref_a"])
+        nodes.update(VCC=vcc, INP=inp, INN=inn, IREF=vgs)
+        levels.mos["XOUT.XMR"] = _mos(vgs, vgs)
+        taps = self._divider(case, earlier.currents.get("tap_base_a", {}), inp, inn)
+        nodes.update(taps)
+        tap_base = dict.fromkeys(taps, 0.0)
+
+        # sink stacks: an npn13G2 cascode on a tap over an NMOS sink
+        def sink_stack(cascode, sink_name, fingers, tap, nx, bleed_ohm=None):
+            ie = earlier.currents.get(f"{sink_name}_a", self.devices.sink_a(case, mirror, fingers, vgs, 0.4))
+            vbe, beta = hbt(cascode, nx, ie * _alpha(200.0), 0.7)
+            emitter = nodes[tap] - vbe
+            ie = self.devices.sink_a(case, mirror, fingers, vgs, emitter) + (emitter / bleed_ohm if bleed_ohm else 0.0)
+            currents[f"{sink_name}_a"] = ie
+            levels.mos[sink_name] = _mos(vgs, emitter)
+            tap_base[tap] += ie / (beta + 1)
+            return emitter, ie * _alpha(beta), beta
+
+        # input followers
+        follower_in = {}
+        for side, vin in (("P", inp), ("N", inn)):
+            emitter_k, ic_k, beta_k = sink_stack(f"XPRE.XQKI{side}", f"XPRE.XMKI{side}",
+                                                 pre["input_follower"]["sink_fingers"], "VTI", pre["sink_cascode"]["nx"])
+            pair_base = earlier.currents.get(f"pair_base_{side}_a", 0.0)
+            ie = ic_k + pair_base
+            vbe, beta = hbt(f"XPRE.XQI{side}", pre["input_follower"]["nx"], ie * _alpha(200.0), 1.0)
+            emitter = vin - vbe
+            npn(f"XPRE.XQI{side}", vcc, vin, emitter, ie * _alpha(beta), beta)
+            npn(f"XPRE.XQKI{side}", emitter, nodes["VTI"], emitter_k, ic_k, beta_k)
+            nodes[f"EI{side}"] = emitter
+
+        # predriver pair, INP high steers its tail into XQ1
+        ie_pair = earlier.currents.get("pair_tail_a", config["pair_a"])
+        vbe_on, beta_on = hbt("XPRE.XQ1", pre["pair"]["nx"], ie_pair * _alpha(200.0), 0.8)
+        ptail = nodes["EIP"] - vbe_on
+        ie_pair = self.devices.sink_a(case, mirror, pre["pair"]["sink_fingers"], vgs, ptail) \
+            + ptail / _resistor(case, pre["pair"]["bleed"])
+        currents["pair_tail_a"] = ie_pair
+        levels.mos["XPRE.XMT"] = _mos(vgs, ptail)
+        nodes["PTAIL"] = ptail
+        ic_on = ie_pair * _alpha(beta_on)
+        ic_off = _off_current(self.devices, case, pre["pair"]["nx"], nodes["EIN"] - ptail)
+        currents["pair_base_P_a"], currents["pair_base_N_a"] = ic_on / beta_on, ic_off / beta_on
+
+        # predriver cascodes on VCP
+        vcp = nodes["VCP"]
+        vbe_c1, beta_c1 = hbt("XPRE.XQC1", pre["cascode"]["nx"], ic_on, 0.8)
+        vbe_c2, beta_c2 = self.devices.npn(case, pre["cascode"]["nx"], ic_off, 0.8)
+        ca1, ca2 = vcp - vbe_c1, vcp - vbe_c2
+        ic_c1, ic_c2 = ic_on * _alpha(beta_c1), ic_off * _alpha(beta_c2)
+        tap_base["VCP"] += ic_on / (beta_c1 + 1) + ic_off / (beta_c2 + 1)
+
+        # loads under the shared common-mode drop
+        follower_base = {side: earlier.currents.get(f"follower_base_{side}_a", 0.0) for side in "PN"}
+        loads = solve_dc(
+            [("VCC", "CM", _resistor(case, pre["common"])), ("CM", "LP", _resistor(case, pre["load"])),
+             ("CM", "LN", _resistor(case, pre["load"]))],
+            [("LN", "0", ic_c1 + follower_base["N"]), ("LP", "0", ic_c2 + follower_base["P"])],
+            {"VCC": vcc, "0": 0.0})
+        nodes.update(CM=loads["CM"], LP=loads["LP"], LN=loads["LN"], CA1=ca1, CA2=ca2)
+        npn("XPRE.XQ1", ca1, nodes["EIP"], ptail, ic_on, beta_on)
+        npn("XPRE.XQ2", ca2, nodes["EIN"], ptail, ic_off, beta_on)
+        npn("XPRE.XQC1", loads["LN"], vcp, ca1, ic_c1, beta_c1)
+        npn("XPRE.XQC2", loads["LP"], vcp, ca2, ic_c2, beta_c2)
+        currents["common_a"] = (vcc - loads["CM"]) / _resistor(case, pre["common"])
+
+        # output followers drive the switch bases through the series resistors
+        series = _resistor(case, pre["series"])
+        collector = _resistor(case, pre["collector"])
+        switch_base = {"P": earlier.currents.get("switch_base_on_a", 0.0), "N": 0.0}
+        for side, load in (("P", "LP"), ("N", "LN")):
+            emitter_k, ic_k, beta_k = sink_stack(f"XPRE.XQKO{side}", f"XPRE.XMKO{side}",
+                                                 pre["output_follower"]["sink_fingers"], "VTF", pre["sink_cascode"]["nx"])
+            ie = ic_k + switch_base[side]
+            vbe, beta = hbt(f"XPRE.XQF{side}", pre["output_follower"]["nx"], ie * _alpha(200.0), 1.2)
+            ic = ie * _alpha(beta)
+            emitter = nodes[load] - vbe
+            fc = vcc - collector * ic
+            npn(f"XPRE.XQF{side}", fc, nodes[load], emitter, ic, beta)
+            npn(f"XPRE.XQKO{side}", emitter, nodes["VTF"], emitter_k, ic_k, beta_k)
+            nodes[f"EO{side}"], nodes[f"FC{side}"] = emitter, fc
+            nodes[f"SW{side}"] = emitter - series * switch_base[side]
+            currents[f"follower_base_{side}_a"] = ic / beta
+            currents[f"follower_{side}_a"] = ic
+
+        # output stage, SWP high steers the tail into XQS2 and OUTN
+        ie_tail = earlier.currents.get("tail_a", design["i_mod_a"])
+        vbe_s, beta_s = hbt("XOUT.XQS2", stage["switch"]["nx"], ie_tail * _alpha(200.0), 0.8)
+        tail = nodes["SWP"] - vbe_s
+        mirror_a = self.devices.sink_a(case, mirror, sum(mirror["rows"]), vgs, tail)
+        ie_tail = mirror_a + tail / _resistor(case, stage["bleed"])
+        currents.update(tail_a=ie_tail, tail_mirror_a=mirror_a, switch_base_on_a=ie_tail / (beta_s + 1))
+        levels.mos["XOUT.XMT"] = _mos(vgs, tail)
+        nodes["TAIL"] = tail
+        ic_s2 = ie_tail * _alpha(beta_s)
+        ic_s1 = _off_current(self.devices, case, stage["switch"]["nx"], nodes["SWN"] - tail)
+        vcas = earlier.nodes.get("VCAS", vcc - 0.5)
+        vbe_k2, beta_k2 = hbt("XOUT.XQC2", stage["cascode"]["nx"], ic_s2, 0.6)
+        vbe_k1, beta_k1 = self.devices.npn(case, stage["cascode"]["nx"], ic_s1, 0.6)
+        cn, cp = vcas - vbe_k2, vcas - vbe_k1
+        ic_k2, ic_k1 = ic_s2 * _alpha(beta_k2), ic_s1 * _alpha(beta_k1)
+        outputs = self.output_network(case, {"OUTN": ic_k2, "OUTP": ic_k1})
+        nodes.update(outputs, CP=cp, CN=cn)
+        npn("XOUT.XQS2", cn, nodes["SWP"], tail, ic_s2, beta_s)
+        npn("XOUT.XQS1", cp, nodes["SWN"], tail, ic_s1, beta_s)
+        npn("XOUT.XQC2", outputs["OUTN"], vcas, cn, ic_k2, beta_k2)
+        npn("XOUT.XQC1", outputs["OUTP"], vcas, cp, ic_k1, beta_k1)
+        cascode_base = ic_s2 / (beta_k2 + 1) + ic_s1 / (beta_k1 + 1)
+
+        # replica string sets the output cascode base
+        replica = bias["replica"]
+        emitter_r, ic_r, beta_r = sink_stack("XBIAS.XQKR", "XBIAS.XMKR", replica["sink_fingers"], "VTR",
+                                             replica["cascode_nx"], _resistor(case, replica["bleed"]))
+        string = replica["units"] * _resistor(case, replica["unit"])
+        currents["replica_a"] = ic_r + cascode_base
+        nodes["VCAS"] = vcc - string * currents["replica_a"]
+        npn("XBIAS.XQKR", nodes["VCAS"], nodes["VTR"], emitter_r, ic_r, beta_r)
+        currents["tap_base_a"] = tap_base
+
+        # figures
+        divider = _resistor_list(case, bias["divider"])
+        currents["divider_a"] = (vcc - nodes["VCP"]) / divider[0]
+        currents["supply_a"] = (
+            levels.npn["XPRE.XQIP"]["ic_a"] + levels.npn["XPRE.XQIN"]["ic_a"] + currents["common_a"]
+            + currents["follower_P_a"] + currents["follower_N_a"] + ic_k1 + ic_k2 + currents["replica_a"]
+            + currents["divider_a"] + design["i_ref_a"])
+        r_bt = _resistor(case, stage["load"]) / stage["load"]["units"]
+        r_l = design["r_l_ohm"]
+        levels.figures["swing_vppd"] = 2 * (ic_k2 - ic_k1) * r_bt * r_l / (2 * r_bt + r_l)
+        levels.figures["switch_drive_v"] = nodes["SWP"] - nodes["SWN"]
+        levels.figures["switch_drive_min_v"] = _full_switching(
+            self.devices, case, stage["switch"]["nx"], ic_s2, config["off_fraction"])
+        levels.figures["supply_ma"] = currents["supply_a"] * 1e3
+        return levels
+
+    def output_network(self, case, sinks):
+        """Output nodes with the collector currents drawn; an AC-coupled load carries no DC."""
+        stage = self.design["output_stage"]
+        r_bt = _resistor(case, stage["load"]) / stage["load"]["units"]
+        resistors = [("VCC", "OUTP", r_bt), ("VCC", "OUTN", r_bt)]
+        if self.coupling == "DC":
+            resistors.append(("OUTP", "OUTN", self.design["r_l_ohm"]))
+        found = solve_dc(resistors, [(node, "0", current) for node, current in sinks.items()],
+                         {"VCC": case.vcc, "0": 0.0})
+        return {"OUTP": found["OUTP"], "OUTN": found["OUTN"]}
+
+    def _divider(self, case, base, inp, inn):
+        bias, pre = self.design["bias"], self.design["predriver"]
+        names = ["VCC", "VCP", "VTR", "VTI", "VTF", "0"]
+        resistors = [(upper, lower, ohm) for upper, lower, ohm
+                     in zip(names, names[1:], _resistor_list(case, bias["divider"]))]
+        hold = _resistor(case, pre["hold"])
+        resistors += [("INP", "VCP", hold), ("INN", "VCP", hold)]
+        sinks = [(node, "0", current) for node, current in base.items()]
+        found = solve_dc(resistors, sinks, {"VCC": case.vcc, "0": 0.0, "INP": inp, "INN": inn})
+        return {name: found[name] for name in names[1:-1]}
+
+
+def _resistor_list(case, divider):
+    return [rppd_ohm(divider["w_um"], length, case.rsh, case.temp) for length in divider["l_um"]]
+
+
+def _alpha(beta):
+    return beta / (beta + 1)
+
+
+def _mos(vgs, vds):
+    return {"vgs": vgs, "vds": vds, "vgd": vgs - vds}
+
+
+def _off_current(devices, case, nx, vbe):
+    """Collector current of a device held off by a base-emitter voltage, from its exponential."""
+    vbe_low, _ = devices.npn(case, nx, 1e-9 * nx, 0.8)
+    return 1e-9 * nx * math.exp((vbe - vbe_low) / thermal_voltage(case.temp))
+
+
+def _full_switching(devices, case, nx, ic_on, off_fraction):
+    """Base swing at which the off switch carries off_fraction of the on switch's current."""
+    vbe_on, _ = devices.npn(case, nx, ic_on, 0.8)
+    vbe_off, _ = devices.npn(case, nx, ic_on * off_fraction, 0.8)
+    return vbe_on - vbe_off

@@ -1,0 +1,719 @@
+"""Driver sizing"""
+
+import copy
+import json
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import ROOT, configurations, levels as kit, record as records, tables
+from .simulate import KIT
+
+# npn13G2 mismatch in the kit's model: a 10 % spread of emitter area on every instance, whatever its Nx
+HBT_AREA_SIGMA = 0.1
+MAX_NX = 10
+SIZING_PASSES = 8
+TAIL_STEPS = 40
+REPLICA_LONGEST_UM = 100.0
+REPLICA_STEPS = 40
+
+FIELDS = {
+    "design": str, "kit": str, "configuration": str, "limits": str, "typical": str,
+    "output.swing_vppd": "positive", "output.r_l_ohm": "positive", "output.r_bt_ohm": "positive",
+    "output.v_bias_v": "not_negative", "output.rate_gbps": "positive", "output.supply_v": "positive",
+    "output.v_x_v": "positive",
+    "rules.vce_design_v": "positive", "rules.vce_limit_v": "positive", "rules.vbc_max_v": "positive",
+    "rules.mos_max_v": "positive", "rules.sink_vds_min_v": "positive", "rules.off_fraction": "fraction",
+    "rules.tail_mismatch_3sigma": "fraction",
+    "inputs.cm_v": "positive", "inputs.swing_vppd": "positive",
+    "reference.current_a": "positive",
+    "tail.l_um": "positive", "tail.finger_w_um": "positive", "tail.ref_fingers": "whole", "tail.rows": "whole",
+    "tail.bleed_ohm": "positive", "tail.bleed_w_um": "positive",
+    "load.units": "whole", "load.w_um": "positive",
+    "predriver.input_follower_a": "positive", "predriver.pair_a": "positive",
+    "predriver.output_follower_a": "positive", "predriver.common_drop_v": "positive",
+    "predriver.load_w_um": "positive", "predriver.common_w_um": "positive",
+    "predriver.collector_ohm": "positive", "predriver.collector_w_um": "positive",
+    "predriver.series_ohm": "positive", "predriver.series_w_um": "positive",
+    "predriver.hold_ohm": "positive", "predriver.hold_w_um": "positive",
+    "predriver.pair_bleed_ohm": "positive", "predriver.pair_bleed_w_um": "positive",
+    "predriver.bypass_ff": "positive", "predriver.collector_bypass_ff": "positive",
+    "bias.taps_v": "taps", "bias.divider_a": "positive", "bias.divider_w_um": "positive",
+    "bias.replica_units": "whole", "bias.replica_fingers": "whole", "bias.replica_w_um": "positive",
+    "bias.replica_bleed_ohm": "positive", "bias.replica_bleed_w_um": "positive",
+}
+DIFFERENTIAL = ("differential_dc", "differential_ac")
+
+# npn13G2 roles: the record field that holds the emitter count, and the instances that carry it
+ROLES = {
+    "output switch": (("output_stage", "switch", "nx"), ("XOUT.XQS1", "XOUT.XQS2")),
+    "output cascode": (("output_stage", "cascode", "nx"), ("XOUT.XQC1", "XOUT.XQC2")),
+    "predriver pair": (("predriver", "pair", "nx"), ("XPRE.XQ1", "XPRE.XQ2")),
+    "predriver cascode": (("predriver", "cascode", "nx"), ("XPRE.XQC1", "XPRE.XQC2")),
+    "input follower": (("predriver", "input_follower", "nx"), ("XPRE.XQIP", "XPRE.XQIN")),
+    "output follower": (("predriver", "output_follower", "nx"), ("XPRE.XQFP", "XPRE.XQFN")),
+    "sink cascode": (("predriver", "sink_cascode", "nx"),
+                     ("XPRE.XQKIP", "XPRE.XQKIN", "XPRE.XQKOP", "XPRE.XQKON")),
+    "replica cascode": (("bias", "replica", "cascode_nx"), ("XBIAS.XQKR",)),
+}
+SINKS = ("XOUT.XMT", "XPRE.XMT", "XPRE.XMKIP", "XPRE.XMKIN", "XPRE.XMKOP", "XPRE.XMKON", "XBIAS.XMKR")
+TAPS = ("VCP", "VTR", "VTI", "VTF")
+
+# Devices whose terminals follow a divider tap one to one: (device, quantity, sense)
+TAP_DEVICES = {
+    "VCP": [("XPRE.XQC1", "vbc", 1), ("XPRE.XQC2", "vbc", 1), ("XPRE.XQC1", "vce", -1), ("XPRE.XQC2", "vce", -1),
+            ("XPRE.XQ1", "vbc", -1), ("XPRE.XQ2", "vbc", -1), ("XPRE.XQ1", "vce", 1), ("XPRE.XQ2", "vce", 1)],
+    "VTR": [("XBIAS.XQKR", "vbc", 1), ("XBIAS.XQKR", "vce", -1), ("XBIAS.XMKR", "vds", 1)],
+    "VTI": [(f"XPRE.XQKI{side}", quantity, sense) for side in "PN" for quantity, sense in (("vbc", 1), ("vce", -1))]
+           + [("XPRE.XMKIP", "vds", 1), ("XPRE.XMKIN", "vds", 1)],
+    "VTF": [(f"XPRE.XQKO{side}", quantity, sense) for side in "PN" for quantity, sense in (("vbc", 1), ("vce", -1))]
+           + [("XPRE.XMKOP", "vds", 1), ("XPRE.XMKON", "vds", 1)],
+}
+
+
+class SizingError(ValueError):
+    pass
+
+
+# Configuration
+
+def load_config(path):
+    """Read a sizing configuration; a missing key, a bad value or an unknown name is an error."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise SizingError(f"configuration {path} is missing") from None
+    return load_config_text(text, str(path))
+
+
+def load_config_text(text, path):
+    try:
+        config = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"configuration {path} is not valid TOML: {error}") from None
+    flat = {}
+    for key, kind in FIELDS.items():
+        value = config
+        for part in key.split("."):
+            if not isinstance(value, dict) or part not in value:
+                raise SizingError(f"configuration {path}: missing {key}")
+            value = value[part]
+        flat[key] = _checked(path, key, kind, value)
+    if flat["kit"] != KIT:
+        raise SizingError(f"configuration {path}: kit {flat['kit']!r} is not on this machine; the sizer reads {KIT}")
+    try:
+        configurations.known(flat["configuration"])
+    except configurations.ConfigurationError as error:
+        raise SizingError(f"configuration {path}: {error}") from None
+    if flat["rules.vce_design_v"] > flat["rules.vce_limit_v"]:
+        raise SizingError(f"configuration {path}: the design VCE lies above the VCE limit")
+    config["_flat"] = flat
+    config["_path"] = path
+    return config
+
+
+def _checked(path, key, kind, value):
+    if kind is str:
+        if not isinstance(value, str) or not value:
+            raise SizingError(f"configuration {path}: {key} must be a name, not {value!r}")
+        return value
+    if kind == "taps":
+        if not isinstance(value, list) or len(value) != len(TAPS):
+            raise SizingError(f"configuration {path}: {key} must list the {len(TAPS)} tap voltages from VCC down")
+        values = [_checked(path, f"{key}[{index}]", "positive", item) for index, item in enumerate(value)]
+        if any(upper <= lower for upper, lower in zip(values, values[1:])):
+            raise SizingError(f"configuration {path}: {key} must fall from VCC down")
+        return values
+    if kind == "whole":
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise SizingError(f"configuration {path}: {key} must be a whole number of 1 or more, not {value!r}")
+        return value
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"configuration {path}: {key} must be a number, not {value!r}")
+    if kind == "positive" and value <= 0:
+        raise SizingError(f"configuration {path}: {key} must be positive, not {value!r}")
+    if kind == "not_negative" and value < 0:
+        raise SizingError(f"configuration {path}: {key} must not be negative, not {value!r}")
+    if kind == "fraction" and not 0 < value < 1:
+        raise SizingError(f"configuration {path}: {key} must lie between 0 and 1, not {value!r}")
+    return float(value)
+
+
+def equations(config):
+    """The configuration's own equations from thesis section 3.2."""
+    flat = config["_flat"]
+    try:
+        return configurations.operating(
+            flat["configuration"], flat["output.swing_vppd"], flat["output.r_l_ohm"], flat["output.r_bt_ohm"],
+            flat["output.v_bias_v"], flat["output.v_x_v"])
+    except configurations.ConfigurationError as error:
+        raise SizingError(f"configuration {config['_path']}: {error}") from None
+
+
+# Headroom
+
+@dataclass(frozen=True)
+class Row:
+    device: str
+    quantity: str
+    value: float
+    limit: float
+    kind: str
+    case: str
+
+    @property
+    def margin(self):
+        return self.limit - self.value if self.kind == "max" else self.value - self.limit
+
+
+@dataclass
+class Sizing:
+    config: dict
+    design: dict
+    operating: object
+    levels: dict
+    rows: list
+    infeasible: list = field(default_factory=list)
+    window: dict = field(default_factory=dict)
+    passes: int = 0
+
+
+def headroom_rows(all_levels, config):
+    """Every rule at every case, as rows with their margins."""
+    flat = config["_flat"]
+    rows = []
+    for levels in all_levels:
+        name = levels.case.name
+        for device, values in levels.npn.items():
+            rows.append(Row(device, "VCE", values["vce"], flat["rules.vce_design_v"], "max", name))
+            rows.append(Row(device, "VCE limit", values["vce"], flat["rules.vce_limit_v"], "max", name))
+            rows.append(Row(device, "VBC", values["vbc"], flat["rules.vbc_max_v"], "max", name))
+            if "peak_a" in values:
+                rows.append(Row(device, "Ic at peak fT", values["ic_a"] * 1e3, values["peak_a"] * 1e3, "max", name))
+        for device, values in levels.mos.items():
+            for quantity in ("vgs", "vds", "vgd"):
+                rows.append(Row(device, quantity.upper(), abs(values[quantity]), flat["rules.mos_max_v"], "max", name))
+            if device in SINKS:
+                rows.append(Row(device, "VDS min", values["vds"], flat["rules.sink_vds_min_v"], "min", name))
+        figures = levels.figures
+        rows.append(Row("OUTP/OUTN", "swing", figures["swing_vppd"], figures["swing_min_vppd"], "min", name))
+        rows.append(Row("SWP/SWN", "switch drive", figures["switch_drive_v"], figures["switch_drive_min_v"], "min",
+                        name))
+    return rows
+
+
+def worst(rows):
+    """The least margin of each device and quantity; the first case wins a tie."""
+    found = {}
+    for row in rows:
+        key = (row.device, row.quantity)
+        if key not in found or row.margin < found[key].margin:
+            found[key] = row
+    return list(found.values())
+
+
+def failures(rows):
+    return [row for row in rows if row.margin < 0]
+
+
+def describe(row):
+    sense = "at most" if row.kind == "max" else "at least"
+    return f"{row.device} {row.quantity} {row.value:.3f} at {row.case}, {sense} {row.limit:.3f}"
+
+
+# Sizing steps
+
+class Sizer:
+    def __init__(self, config, devices=None, cases=None):
+        self.config = config
+        self.flat = config["_flat"]
+        if self.flat["configuration"] not in DIFFERENTIAL:
+            raise SizingError(
+                f"{self.flat['configuration']}: the driver's cells are differential, so only "
+                f"{' and '.join(DIFFERENTIAL)} are sized into a record; the single-ended configurations are "
+                "given by their equations alone")
+        self.devices = devices or kit.Devices()
+        limits = Path(self.flat["limits"])
+        self.cases = cases or kit.cases(limits if limits.is_absolute() else ROOT / limits)
+        typical = [case for case in self.cases if case.name == self.flat["typical"]]
+        if not typical:
+            raise SizingError(f"the limits name no corner {self.flat['typical']!r}")
+        self.typical = typical[0]
+        self.sheet = self.typical.rsh
+        self.swing_min = self.flat["output.swing_vppd"] * (1 + self.flat["rules.tail_mismatch_3sigma"])
+        self.level_config = {
+            "input_swing_vppd": self.flat["inputs.swing_vppd"], "input_cm_v": self.flat["inputs.cm_v"],
+            "pair_a": self.flat["predriver.pair_a"], "off_fraction": self.flat["rules.off_fraction"],
+        }
+
+    # evaluation
+
+    def evaluate(self, design, cases=None):
+        driver = kit.Driver(self.devices, design, self.level_config)
+        found = []
+        for case in cases or self.cases:
+            levels = driver.evaluate(case)
+            levels.figures["swing_min_vppd"] = self.swing_min
+            for role, (_, names) in ROLES.items():
+                nx = _get(design, ROLES[role][0])
+                for name in names:
+                    values = levels.npn[name]
+                    values["peak_a"] = self.devices.peak_current_a(case, nx, values["vce"])
+            found.append(levels)
+        return found
+
+    def resistor(self, ohm, w_um, up=False):
+        length = kit.rppd_length(ohm, w_um, self.sheet, up)
+        return {"w_um": w_um, "l_um": length}
+
+    def ohm(self, part):
+        return kit.rppd_ohm(part["w_um"], part["l_um"], self.sheet)
+
+    # first design from the configuration
+
+    def start(self):
+        flat = self.flat
+        r_bt = flat["output.r_bt_ohm"]
+        units = flat["load.units"]
+        unit_ohm = r_bt * units
+        load = self.resistor(unit_ohm, flat["load.w_um"])
+        load.update(device="rppd", units=units, connection="parallel", unit_ohm=round(unit_ohm, 3))
+        equation = equations(self.config)
+        ratio = max(1, round(equation.i_mod_a / flat["reference.current_a"]))
+        tail = {"device": "sg13_lv_nmos", "l_um": flat["tail.l_um"], "finger_w_um": flat["tail.finger_w_um"],
+                "ref_fingers": flat["tail.ref_fingers"], "ratio": ratio}
+        tail["rows"] = _rows(ratio * tail["ref_fingers"], flat["tail.rows"])
+        per_finger = flat["reference.current_a"] / flat["tail.ref_fingers"]
+        pre = {
+            "input_follower": {"nx": 1, "sink_fingers": _fingers(flat["predriver.input_follower_a"], per_finger)},
+            "pair": {"nx": 1, "sink_fingers": _fingers(flat["predriver.pair_a"], per_finger),
+                     "bleed": self.resistor(flat["predriver.pair_bleed_ohm"], flat["predriver.pair_bleed_w_um"])},
+            "cascode": {"nx": 1},
+            "sink_cascode": {"nx": 1},
+            "output_follower": {"nx": 1, "sink_fingers": _fingers(flat["predriver.output_follower_a"], per_finger)},
+            "load": self.resistor(0.3 / flat["predriver.pair_a"], flat["predriver.load_w_um"]),
+            "common": self.resistor(flat["predriver.common_drop_v"] / flat["predriver.pair_a"],
+                                    flat["predriver.common_w_um"]),
+            "collector": self.resistor(flat["predriver.collector_ohm"], flat["predriver.collector_w_um"]),
+            "series": self.resistor(flat["predriver.series_ohm"], flat["predriver.series_w_um"]),
+            "hold": self.resistor(flat["predriver.hold_ohm"], flat["predriver.hold_w_um"]),
+            "bypass": _plate(flat["predriver.bypass_ff"]),
+            "collector_bypass": _plate(flat["predriver.collector_bypass_ff"]),
+        }
+        bias = {
+            "divider": self.divider(flat["bias.taps_v"]),
+            "replica": {"units": flat["bias.replica_units"], "cascode_nx": 1, "sink_fingers": flat["bias.replica_fingers"],
+                        "unit": {"w_um": flat["bias.replica_w_um"], "l_um": load["l_um"]},
+                        "bleed": self.resistor(flat["bias.replica_bleed_ohm"], flat["bias.replica_bleed_w_um"])},
+        }
+        design = {
+            "design": flat["design"], "configuration": flat["configuration"], "supply_v": flat["output.supply_v"],
+            "r_l_ohm": flat["output.r_l_ohm"], "r_bt_ohm": r_bt, "i_mod_a": equation.i_mod_a,
+            "i_ref_a": flat["reference.current_a"],
+            "output_stage": {
+                "switch": {"device": "npn13G2", "nx": 1, "instances": 1},
+                "cascode": {"device": "npn13G2", "nx": 1, "instances": 1},
+                "load": load, "tail": tail,
+                "bleed": {"device": "rppd", **self.resistor(flat["tail.bleed_ohm"], flat["tail.bleed_w_um"])},
+            },
+            "predriver": pre, "bias": bias,
+        }
+
+        # first emitter counts at the lowest swept VCE, which has the lowest peak-fT current
+        currents = {
+            "output switch": equation.i_mod_a, "output cascode": equation.i_mod_a,
+            "predriver pair": flat["predriver.pair_a"], "predriver cascode": flat["predriver.pair_a"],
+            "input follower": flat["predriver.input_follower_a"],
+            "output follower": flat["predriver.output_follower_a"],
+            "sink cascode": max(flat["predriver.input_follower_a"], flat["predriver.output_follower_a"]),
+            "replica cascode": per_finger * flat["bias.replica_fingers"],
+        }
+        for role, (path, _) in ROLES.items():
+            nx = next((nx for nx in range(1, MAX_NX + 1)
+                       if all(currents[role] <= self.devices.peak_current_a(case, nx, 0.0) for case in self.cases)),
+                      MAX_NX)
+            _set(design, path, nx)
+        return design
+
+    def divider(self, taps):
+        """Divider lengths from VCC down for the wanted taps, at the configured current."""
+        flat = self.flat
+        vcc = flat["output.supply_v"]
+        total = vcc / flat["bias.divider_a"]
+        points = [vcc] + list(taps) + [0.0]
+        lengths = [kit.rppd_length(total * (upper - lower) / vcc, flat["bias.divider_w_um"], self.sheet)
+                   for upper, lower in zip(points, points[1:])]
+        return {"w_um": flat["bias.divider_w_um"], "l_um": lengths}
+
+    # steps
+
+    def size_sinks(self, design, typical):
+        """Finger counts of the follower and predriver sinks for their currents at typical."""
+        flat, pre = self.flat, design["predriver"]
+        mirror = design["output_stage"]["tail"]
+        vgs = self.devices.reference_vgs(self.typical, mirror, design["i_ref_a"])
+        per_finger = lambda device: self.devices.sink_a(self.typical, mirror, 1, vgs, typical.mos[device]["vds"])
+        pre["input_follower"]["sink_fingers"] = _fingers(flat["predriver.input_follower_a"], per_finger("XPRE.XMKIP"))
+        pre["output_follower"]["sink_fingers"] = _fingers(flat["predriver.output_follower_a"],
+                                                          per_finger("XPRE.XMKOP"))
+        bleed = typical.nodes["PTAIL"] / self.ohm(pre["pair"]["bleed"])
+        pre["pair"]["sink_fingers"] = _fingers(flat["predriver.pair_a"] - bleed, per_finger("XPRE.XMT"))
+
+    def size_predriver_loads(self, design, all_levels, typical):
+        """Load resistors that fully switch the output pair at every case, and the shared drop at typical."""
+        pre = design["predriver"]
+        shortfall = max(levels.figures["switch_drive_min_v"] / levels.figures["switch_drive_v"]
+                        for levels in all_levels)
+        pre["load"] = self.resistor(self.ohm(pre["load"]) * shortfall, pre["load"]["w_um"], up=True)
+        common = self.flat["predriver.common_drop_v"] / typical.currents["common_a"]
+        pre["common"] = self.resistor(common, pre["common"]["w_um"])
+
+    def choose_tail(self, design):
+        """I_MOD in the middle of its window: swing at the low rppd end, VBC at the high end."""
+        tail = design["output_stage"]["tail"]
+
+        def set_ratio(ratio):
+            tail["ratio"] = ratio
+            tail["rows"] = _rows(ratio * tail["ref_fingers"], self.flat["tail.rows"])
+
+        def swing_ok(ratio):
+            set_ratio(ratio)
+            return min(levels.figures["swing_vppd"] for levels in self.evaluate(design)) >= self.swing_min
+
+        def vbc_ok(ratio):
+            set_ratio(ratio)
+            try:
+                return self.choose_replica(design, self.evaluate(design))[0] >= 0
+            except (kit.LevelError, tables.TableError):
+                return False
+
+        # least ratio for the swing: scale from the present one, then step to the edge
+        set_ratio(tail["ratio"])
+        least = min(levels.figures["swing_vppd"] for levels in self.evaluate(design))
+        low = max(1, round(tail["ratio"] * self.swing_min / least))
+        while low > 1 and swing_ok(low - 1):
+            low -= 1
+        for _ in range(TAIL_STEPS):
+            if swing_ok(low):
+                break
+            low += 1
+        else:
+            raise SizingError(f"no tail ratio near {low} gives {self.swing_min:.3f} Vppd at every case")
+        if not vbc_ok(low):
+            set_ratio(low)
+            _, detail = self.choose_replica(design, self.evaluate(design))
+            self.window = {"low_ratio": low, "high_ratio": None}
+            raise SizingError(
+                f"I_MOD has no window: the least ratio for the swing ({low}) already leaves no cascode base "
+                f"that holds the VBC and VCE rules ({detail})")
+
+        # greatest ratio that a replica can still hold within the VBC and VCE rules
+        high = low
+        for _ in range(TAIL_STEPS):
+            if not vbc_ok(high + 1):
+                break
+            high += 1
+        else:
+            raise SizingError(f"the I_MOD window's upper end lies more than {TAIL_STEPS} fingers above {low}")
+        ratio = round((low + high) / 2)
+        set_ratio(ratio)
+        all_levels = self.evaluate(design)
+        self.choose_replica(design, all_levels)
+        window = {}
+        for name, value in (("low", low), ("high", high)):
+            set_ratio(value)
+            window[f"{name}_ratio"] = value
+            window[f"{name}_i_mod_a"] = self.evaluate(design, [self.typical])[0].currents["tail_a"]
+        set_ratio(ratio)
+        self.window = window
+        return ratio
+
+    def choose_replica(self, design, all_levels):
+        """Replica unit length that balances the margins of the rules that the output cascode base sets."""
+        replica = design["bias"]["replica"]
+        width = replica["unit"]["w_um"]
+        shortest = kit.rppd_length(2 * kit.RPPD_HEAD_OHM_UM / width * 1.05, width, self.sheet, up=True)
+        low, high = shortest, REPLICA_LONGEST_UM
+
+        # A longer string lowers the cascode base; bisect on which side the binding rule lies
+        for _ in range(REPLICA_STEPS):
+            middle = (low + high) / 2
+            margin, detail, wants_lower = self.replica_margin(design, all_levels, middle)
+            if wants_lower:
+                low = middle
+            else:
+                high = middle
+        replica["unit"]["l_um"] = round((low + high) / 2, 2)
+        margin, detail, _ = self.replica_margin(design, all_levels, replica["unit"]["l_um"])
+        return margin, detail
+
+    def replica_margin(self, design, all_levels, length):
+        """Least margin of the rules that the output cascode base sets, for one replica unit length."""
+        flat = self.flat
+        stage = design["output_stage"]
+        replica = design["bias"]["replica"]
+        vbc, vce = flat["rules.vbc_max_v"], flat["rules.vce_design_v"]
+        least = (math.inf, "", False)
+        for levels in all_levels:
+            case = levels.case
+            nodes, npn = levels.nodes, levels.npn
+            unit = kit.rppd_ohm(replica["unit"]["w_um"], length, case.rsh, case.temp)
+            shift = case.vcc - replica["units"] * unit * levels.currents["replica_a"] - nodes["VCAS"]
+
+            # rule, margin, and whether a lower cascode base helps it
+            checks = (
+                ("XOUT.XQC2 VBC", vbc - (npn["XOUT.XQC2"]["vbc"] + shift), True),
+                ("XOUT.XQC1 VBC", vbc - (npn["XOUT.XQC1"]["vbc"] + shift), True),
+                ("XOUT.XQS2 VBC", vbc - (npn["XOUT.XQS2"]["vbc"] - shift), False),
+                ("XOUT.XQC2 VCE", vce - (npn["XOUT.XQC2"]["vce"] - shift), False),
+                ("XOUT.XQC1 VCE", vce - (npn["XOUT.XQC1"]["vce"] - shift), False),
+                ("XOUT.XQS2 VCE", vce - (npn["XOUT.XQS2"]["vce"] + shift), True),
+                ("XOUT.XQS1 VCE", vce - (npn["XOUT.XQS1"]["vce"] + shift), True),
+                ("XBIAS.XQKR VBC", vbc - (npn["XBIAS.XQKR"]["vbc"] - shift), False),
+                ("XBIAS.XQKR VCE", vce - (npn["XBIAS.XQKR"]["vce"] + shift), True),
+            )
+            for name, margin, lower in checks:
+                if margin < least[0]:
+                    least = (margin, f"{name} at {case.name} with {length:.2f} um replica units", lower)
+        return least
+
+    def tap_windows(self, all_levels):
+        """Window of each divider tap over every case, from the devices that follow it one to one."""
+        flat = self.flat
+        limits = {"vbc": [("max", flat["rules.vbc_max_v"])], "vce": [("max", flat["rules.vce_design_v"])],
+                  "vds": [("max", flat["rules.mos_max_v"]), ("min", flat["rules.sink_vds_min_v"])]}
+        windows = {}
+        for tap in TAPS:
+            low, high = (-math.inf, "nothing"), (math.inf, "nothing")
+            for levels in all_levels:
+                for device, quantity, sense in TAP_DEVICES[tap]:
+                    present = (levels.npn.get(device) or levels.mos[device])[quantity]
+                    for kind, limit in limits[quantity]:
+                        room = (limit - present) if kind == "max" else (present - limit)
+                        where = f"{device} {quantity.upper()} at {levels.case.name}"
+                        # A ceiling on a quantity that rises with the tap caps the tap; otherwise it floors it
+                        if (kind == "max") == (sense > 0):
+                            high = min(high, (levels.nodes[tap] + room, where))
+                        else:
+                            low = max(low, (levels.nodes[tap] - room, where))
+            windows[tap] = {"low_v": low[0], "low_set_by": low[1], "high_v": high[0], "high_set_by": high[1]}
+        return windows
+
+    def choose_emitters(self, design, all_levels):
+        """Least emitter count that keeps each role at or below its peak-fT current at every case."""
+        changed = False
+        for role, (path, names) in ROLES.items():
+            need = 1
+            for levels in all_levels:
+                for name in names:
+                    values = levels.npn[name]
+                    for nx in range(need, MAX_NX + 1):
+                        if values["ic_a"] <= self.devices.peak_current_a(levels.case, nx, values["vce"]):
+                            break
+                    else:
+                        raise SizingError(
+                            f"{role} ({name}) carries {values['ic_a'] * 1e3:.2f} mA at {levels.case.name}, past the "
+                            f"peak-fT current of {MAX_NX} emitters; it must be split into parallel instances")
+                    need = max(need, nx)
+            if _get(design, path) != need:
+                _set(design, path, need)
+                changed = True
+        return changed
+
+    # whole sizing
+
+    def size(self):
+        design = self.start()
+        self.window = {}
+        for passes in range(1, SIZING_PASSES + 1):
+            before = json.dumps(design, sort_keys=True)
+            all_levels = self.evaluate(design)
+            typical = self._typical(all_levels)
+            self.size_sinks(design, typical)
+            self.size_predriver_loads(design, all_levels, typical)
+            self.choose_emitters(design, self.evaluate(design))
+            self.choose_tail(design)
+            if json.dumps(design, sort_keys=True) == before:
+                break
+        else:
+            raise SizingError(f"the sizing did not settle in {SIZING_PASSES} passes")
+        all_levels = self.evaluate(design)
+        typical = self._typical(all_levels)
+        design["i_mod_a"] = round(typical.currents["tail_a"], 7)
+        rows = headroom_rows(all_levels, self.config)
+        windows = self.tap_windows(all_levels)
+        infeasible = [describe(row) for row in failures(rows)]
+        result = Sizing(self.config, design, equations(self.config), {lv.case.name: lv for lv in all_levels}, rows,
+                        infeasible, dict(self.window, taps=windows), passes)
+        return result
+
+    def _typical(self, all_levels):
+        return next(levels for levels in all_levels if levels.case == self.typical)
+
+
+def matched_instances(sigma_max_v, temp_c):
+    """Parallel instances a side that hold a pair's VBE-difference sigma, from the kit's emitter-area spread."""
+    if isinstance(sigma_max_v, bool) or not isinstance(sigma_max_v, (int, float)) or not sigma_max_v > 0:
+        raise SizingError(f"a matched pair's sigma must be a positive voltage, not {sigma_max_v!r}")
+    single = pair_sigma_v(1, temp_c)
+    return max(1, math.ceil((single / sigma_max_v) ** 2 - 1e-9))
+
+
+def pair_sigma_v(instances, temp_c):
+    """Sigma of the VBE difference of a pair with some parallel instances a side."""
+    return kit.thermal_voltage(temp_c) * math.sqrt(2) * HBT_AREA_SIGMA / math.sqrt(instances)
+
+
+# Helpers
+
+def _rows(total, count):
+    count = min(count, total)
+    base, extra = divmod(total, count)
+    return [base + 1 if index < extra else base for index in range(count)]
+
+
+def _fingers(current, per_finger):
+    if per_finger <= 0:
+        raise SizingError("a sink finger carries no current")
+    return max(1, round(current / per_finger))
+
+
+def _plate(capacitance_ff):
+    side = kit.cmim_side(capacitance_ff)
+    return {"w_um": side, "l_um": side}
+
+
+def _get(design, path):
+    value = design
+    for part in path:
+        value = value[part]
+    return value
+
+
+def _set(design, path, value):
+    for part in path[:-1]:
+        design = design[part]
+    design[path[-1]] = value
+
+
+# Record and report
+
+def _rounded(value, digits=5):
+    if isinstance(value, float):
+        return float(f"{value:.{digits}g}") if value else 0.0
+    if isinstance(value, dict):
+        return {key: _rounded(item, digits) for key, item in value.items()}
+    if isinstance(value, list):
+        return [_rounded(item, digits) for item in value]
+    return value
+
+
+def record(sizing, command):
+    """The design record: the sizes the netlist and layout read, and the sizer's figures."""
+    flat = sizing.config["_flat"]
+    design = copy.deepcopy(sizing.design)
+    typical = sizing.levels[flat["typical"]]
+    supply = typical.currents["supply_a"]
+    source = Path(sizing.config["_path"]).resolve()
+    source = str(source.relative_to(ROOT)) if source.is_relative_to(ROOT) else str(source)
+    found = {
+        "about": (f"Design record of {flat['design']}, generated by `{command}` from {source} and "
+                  "the characterisation tables; change the configuration and run it again rather than editing this "
+                  "file. The closed loop has not run on it, so passes is 0."),
+        "generated_by": command,
+        "config": source,
+    }
+    found.update(design)
+    found.update({
+        "i_bias_a": _rounded(sizing.operating.i_bias_a),
+        "r_dummy_ohm": None,
+        "power_w": _rounded(supply * flat["output.supply_v"]),
+        "passes": 0,
+        "sizing": _rounded({
+            "equations": {"i_mod_a": sizing.operating.i_mod_a, "i_bias_a": sizing.operating.i_bias_a,
+                          "vcc_min_v": sizing.operating.vcc_min_v, "p_dc_w": sizing.operating.p_dc_w},
+            "i_mod_window_a": [sizing.window["low_i_mod_a"], sizing.window["high_i_mod_a"]],
+            "ratio_window": [sizing.window["low_ratio"], sizing.window["high_ratio"]],
+            "supply_current_a": supply,
+            "emitters": {role: {"nx": _get(design, path), "instances": 1} for role, (path, _) in ROLES.items()},
+            "taps": sizing.window["taps"],
+            "levels_typical": {name: value for name, value in sorted(typical.nodes.items())},
+            "sizing_passes": sizing.passes,
+        }),
+        "headroom": [_rounded({"device": row.device, "quantity": row.quantity, "value": row.value,
+                               "limit": row.limit, "margin": row.margin, "case": row.case})
+                     for row in sorted(worst(sizing.rows), key=lambda row: (row.device, row.quantity))],
+    })
+    records.check(found, "sized record")
+    return found
+
+
+def report(sizing):
+    """Lines that print the sizing and the headroom table."""
+    flat = sizing.config["_flat"]
+    design = sizing.design
+    typical = sizing.levels[flat["typical"]]
+    operating = sizing.operating
+    stage, pre, bias = design["output_stage"], design["predriver"], design["bias"]
+    lines = [
+        f"equations ({flat['configuration']}): I_MOD {operating.i_mod_a * 1e3:.2f} mA, "
+        f"I_BIAS {operating.i_bias_a * 1e3:.2f} mA, least VCC {operating.vcc_min_v:.3f} V at V_x "
+        f"{flat['output.v_x_v']:.2f} V, P_DC {operating.p_dc_w * 1e3:.1f} mW",
+        f"I_MOD window {sizing.window['low_i_mod_a'] * 1e3:.2f} to {sizing.window['high_i_mod_a'] * 1e3:.2f} mA "
+        f"(tail ratio {sizing.window['low_ratio']} to {sizing.window['high_ratio']}); chosen ratio "
+        f"{stage['tail']['ratio']}, I_MOD {design['i_mod_a'] * 1e3:.2f} mA at {flat['typical']}",
+        f"supply current {typical.currents['supply_a'] * 1e3:.2f} mA, power "
+        f"{typical.currents['supply_a'] * flat['output.supply_v'] * 1e3:.1f} mW at {flat['typical']}",
+        f"loads: R_BT {stage['load']['units']} x {stage['load']['unit_ohm']:g} ohm rppd in parallel "
+        f"({stage['load']['w_um']:g} x {stage['load']['l_um']:g} um); predriver loads "
+        f"{pre['load']['w_um']:g} x {pre['load']['l_um']:g} um, shared drop {pre['common']['w_um']:g} x "
+        f"{pre['common']['l_um']:g} um; replica {bias['replica']['units']} x {bias['replica']['unit']['w_um']:g} x "
+        f"{bias['replica']['unit']['l_um']:g} um on {bias['replica']['sink_fingers']} fingers",
+        f"sinks: tail {stage['tail']['ratio']} x {stage['tail']['finger_w_um']:g}/{stage['tail']['l_um']:g} um "
+        f"fingers in rows {stage['tail']['rows']}; input followers {pre['input_follower']['sink_fingers']}, pair "
+        f"{pre['pair']['sink_fingers']}, output followers {pre['output_follower']['sink_fingers']} fingers",
+        "",
+        f"{'npn13G2 role':<18} {'Nx':>3} {'inst':>4} {'Ic (mA)':>8} {'peak-fT Ic (mA)':>16}  case",
+    ]
+    for role, (path, names) in ROLES.items():
+        current = max(((levels.npn[name]["ic_a"], levels.npn[name]["peak_a"], levels.case.name)
+                       for levels in sizing.levels.values() for name in names),
+                      key=lambda item: item[0] / item[1])
+        lines.append(f"{role:<18} {_get(design, path):>3} {1:>4} {current[0] * 1e3:>8.3f} {current[1] * 1e3:>16.3f}"
+                     f"  {current[2]}")
+    lines += ["", f"{'device':<12} {'quantity':<14} {'worst':>8} {'limit':>8} {'margin':>8}  case"]
+    for row in sorted(worst(sizing.rows), key=lambda row: (row.device, row.quantity)):
+        sense = "<=" if row.kind == "max" else ">="
+        lines.append(f"{row.device:<12} {row.quantity:<14} {row.value:>8.3f} {sense}{row.limit:>6.3f} "
+                     f"{row.margin:>8.3f}  {row.case}")
+    tightest = min(sizing.rows, key=lambda row: row.margin)
+    lines.append(f"tightest margin: {describe(tightest)} (margin {tightest.margin:.3f})")
+    lines += ["", "output stack at each case: VCC = R_BT drop + cascode VCE + switch VCE + tail VDS"]
+    for levels in sizing.levels.values():
+        nodes, npn = levels.nodes, levels.npn
+        drop = nodes["VCC"] - nodes["OUTN"]
+        terms = (drop, npn["XOUT.XQC2"]["vce"], npn["XOUT.XQS2"]["vce"], nodes["TAIL"])
+        lines.append(f"  {levels.case.name:<22} {levels.case.vcc:.3f} = " + " + ".join(f"{term:.3f}" for term in terms)
+                     + f"  (tail VDS margin {nodes['TAIL'] - flat['rules.sink_vds_min_v']:+.3f})")
+    lines += ["", "divider taps and their windows over every case"]
+    for tap, window in sizing.window["taps"].items():
+        lines.append(f"  {tap:<4} {typical.nodes[tap]:.3f} V in {window['low_v']:.3f} ({window['low_set_by']}) to "
+                     f"{window['high_v']:.3f} V ({window['high_set_by']})")
+    return lines
+
+
+def dumps(value, indent=0):
+    """JSON with every short object or list of plain values kept on one line."""
+    one_line = json.dumps(value)
+    plain = lambda item: not isinstance(item, (dict, list))
+    items = value.values() if isinstance(value, dict) else value if isinstance(value, list) else ()
+    if not isinstance(value, (dict, list)) or (all(plain(item) for item in items) and len(one_line) + indent <= 110):
+        return one_line
+    pad, inner = " " * indent, " " * (indent + 2)
+    if isinstance(value, dict):
+        body = [f'{inner}{json.dumps(key)}: {dumps(item, indent + 2)}' for key, item in value.items()]
+        return "{\n" + ",\n".join(body) + f"\n{pad}}}"
+    body = [f"{inner}{dumps(item, indent + 2)}" for item in value]
+    return "[\n" + ",\n".join(body) + f"\n{pad}]"
