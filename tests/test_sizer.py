@@ -42,7 +42,7 @@ rsn datan inn 50
 rl outp outn 100
 .control
 set num_threads=1
-dc vramp 0 1 0.1
+dc vramp 0.2 1 0.1
 let last = length(v(outp)) - 1
 {prints}
 let supply = -i(ecc)[last]
@@ -143,36 +143,33 @@ def test_cmim_plate_matches_ngspice(tmp_path):
 
 # Full switching of the output pair
 
-SWITCH_DECK = """output pair off-side share
-{models}
-xq1 c1 b1 e 0 npn13G2 Nx={nx}
-xq2 c2 b2 e 0 npn13G2 Nx={nx}
-vc1 c1 0 2.0
-vc2 c2 0 2.0
-vb1 b1 0 1.4
-vb2 b2 0 {low}
-itail e 0 {tail}
-.control
-set num_threads=1
-op
-let share = i(vc2) / i(vc1)
-print share
-.endc
-.end
-"""
+SHARE_PRINTS = """let on_a = i(v.xdut.xout.vsense2)[last]
+let off_a = i(v.xdut.xout.vsense1)[last]
+let share = off_a / on_a
+print share"""
 
 
-def test_switch_drive_leaves_the_off_fraction(tmp_path, sized):
+@pytest.mark.parametrize("name", ["slow_hot/rppd_low", "low_swing", "typical"])
+def test_switch_drive_leaves_the_off_fraction(tmp_path, sized, name):
+    """The whole driver in ngspice, with 0 V sources in the switch collectors of a copy of its netlist."""
     engine, sizing = sized
-    levels = sizing.levels["typical"]
-    nx = sizing.design["output_stage"]["switch"]["nx"]
-    drive = levels.figures["switch_drive_min_v"]
-    deck = SWITCH_DECK.format(models=simulate.corner_lines(None, None, None, "hbt_typ", 27), nx=nx,
-                              low=1.4 - drive, tail=levels.currents["tail_a"])
-    share = simulate.run("switch", deck, ["share"], tmp_path)["share"]
-    print(f"{drive * 1e3:.1f} mV of drive leaves {share:.2e} of the tail in the off switch, against "
-          f"{engine.flat['rules.off_fraction']:g}")
-    assert share == pytest.approx(engine.flat["rules.off_fraction"], rel=0.3)
+    levels = sizing.levels[name]
+    cells = "".join(netlist.render(cell, sizing.design) for cell in CELLS)
+    cells = cells.replace("XQS1 CP INN TAIL", "VSENSE1 CP CPS 0\nXQS1 CPS INN TAIL")
+    cells = cells.replace("XQS2 CN INP TAIL", "VSENSE2 CN CNS 0\nXQS2 CNS INP TAIL")
+    sheets = {sheet: section for section, sheet in kit.rppd_sheets().items()}
+    case = levels.case
+    models = simulate.corner_lines(case.mos, sheets[case.rsh], "cap_typ", case.hbt, case.temp)
+    deck = LEVELS_DECK.format(models=models, cells=cells, vcc=case.vcc, inp=levels.nodes["INP"],
+                              inn=levels.nodes["INN"], prints=SHARE_PRINTS)
+    share = simulate.run("share", deck, ["share"], tmp_path)["share"]
+    wanted = engine.flat["rules.off_fraction"]
+    margin = levels.figures["switch_drive_v"] - levels.figures["switch_drive_min_v"]
+    print(f"{name}: drive margin {margin * 1e3:.1f} mV, off switch carries {share:.3e} of the on switch "
+          f"against {wanted:g}")
+    assert share <= wanted * 1.15
+    if margin < 0.003:
+        assert share >= wanted * 0.5
 
 
 # Rules, each just past its limit
@@ -295,6 +292,14 @@ def garbled(text):
         "kit nokit": text.replace('kit = "ihp-sg13g2"', 'kit = "nokit"'),
         "boolean units": text.replace("units = 2\n", "units = true\n"),
         "taps rising": text.replace("taps_v = [2.2, 1.9, 1.45, 1.26]", "taps_v = [2.2, 1.45, 1.9, 1.26]"),
+        "misspelled key": text.replace("vce_design_v = 1.4\n", "vce_design_v = 1.4\nvce_desing_v = 1.4\n"),
+        "design VCE above limit": text.replace("vce_design_v = 1.4", "vce_design_v = 1.55"),
+        "recompute not a list": text.replace("v_bias_v = [0.0, 0.5, 1.0]", "v_bias_v = 0.5"),
+        "bias on the load": text.replace("v_bias_v = 0.0", "v_bias_v = 0.5"),
+        "supply off the limits": text.replace("supply_v = 2.5", "supply_v = 2.4"),
+        "missing limits": text.replace('limits = "signoff/cml_driver.limits.toml"', 'limits = "signoff/none.limits.toml"'),
+        "corner key misspelled": text.replace('limits = "signoff/cml_driver.limits.toml"',
+                                              f'limits = "{ROOT / "tests" / "cases" / "size_corner_key.limits.toml"}"'),
     }
 
 
@@ -302,6 +307,10 @@ EXPECTED = {
     "missing swing": "missing output.swing_vppd", "negative swing": "output.swing_vppd must be positive",
     "unknown configuration": "unknown output configuration 'quadrature'", "kit nokit": "kit 'nokit'",
     "boolean units": "load.units must be a whole number", "taps rising": "must fall from VCC down",
+    "misspelled key": "unknown key rules.vce_desing_v", "design VCE above limit": "design VCE lies above",
+    "recompute not a list": "recompute.v_bias_v must list", "bias on the load": "needs a bias current source",
+    "supply off the limits": "differs from the limits' corners", "missing limits": "is missing",
+    "corner key misspelled": "unknown key hbt_corner",
 }
 
 
@@ -343,6 +352,36 @@ def test_infeasible_sizing_names_device_and_case_and_writes_nothing(tmp_path, ca
     print(message.strip())
     assert status == 1 and not record.exists()
     assert re.search(r"XPRE\.XMKO[PN] VDS min 0\.3\d\d at slow_cold/rppd_low, at least 0\.330", message)
+
+
+def test_headroom_left_by_the_equations_is_checked(tmp_path, capsys):
+    path = tmp_path / "config.toml"
+    path.write_text(CONFIG.read_text().replace("v_x_v = 1.35", "v_x_v = 2.0"))
+    record = tmp_path / "record.json"
+    status = main(["size", str(path), "--record", str(record), "--runs", str(tmp_path / "runs")])
+    message = capsys.readouterr().err
+    print(message.strip())
+    assert status == 1 and not record.exists() and "least VCC of 2.800 V" in message
+
+
+def test_replica_balances_the_output_cascode_and_switch(sized):
+    """A replica unit 0.1 um longer or shorter than chosen leaves less VBC margin on the output stage."""
+    engine, sizing = sized
+
+    def least(length):
+        design = copy.deepcopy(sizing.design)
+        design["bias"]["replica"]["unit"]["l_um"] = length
+        rows = [row for row in sizer.headroom_rows(engine.evaluate(design), engine.config)
+                if row.device.startswith("XOUT.") and row.quantity == "VBC"]
+        worst = min(rows, key=lambda row: row.margin)
+        return worst.margin, f"{worst.device} at {worst.case}"
+
+    chosen = sizing.design["bias"]["replica"]["unit"]["l_um"]
+    found = {length: least(length) for length in (chosen - 0.1, chosen, chosen + 0.1)}
+    for length, (margin, where) in found.items():
+        print(f"replica unit {length:.2f} um: least output-stage VBC margin {margin * 1e3:.1f} mV on {where}")
+    assert found[chosen][0] > found[chosen - 0.1][0] and found[chosen][0] > found[chosen + 0.1][0]
+    assert found[chosen - 0.1][1].startswith("XOUT.XQC") and found[chosen + 0.1][1].startswith("XOUT.XQS")
 
 
 def test_ac_case_without_a_window_names_the_rule(tmp_path, capsys):
@@ -422,22 +461,26 @@ def test_pair_sigma_matches_mismatch_samples(tmp_path, count):
     assert sigma == pytest.approx(sizer.pair_sigma_v(count, 27), rel=0.35)
 
 
-@pytest.mark.parametrize("edge", ["low", "high"])
-def test_follower_sink_tap_just_past_its_window_is_refused(sized, edge):
-    """R3-1: the output followers' sink tap moved 5 mV past either end of its window over every case."""
+@pytest.mark.parametrize("tap, edge", [
+    ("VCP", "low"), ("VCP", "high"), ("VTR", "low"), ("VTR", "high"), ("VTI", "high"), ("VTF", "low")])
+def test_tap_just_inside_its_window_holds_and_just_past_is_refused(sized, tap, edge):
+    """R3-1 and R3-2: a divider tap 5 mV inside and 5 mV past either end of its window."""
     engine, sizing = sized
-    window = sizing.window["taps"]["VTF"]
-    typical = sizing.levels["typical"].nodes["VTF"]
-    taps = list(engine.flat["bias.taps_v"])
-    shift = window["low_v"] - typical - 0.005 if edge == "low" else window["high_v"] - typical + 0.005
-    taps[3] += shift
-    if edge == "high":
-        # the input followers' tap stays above, inside its own window
-        taps[2] += 0.1
-    design = copy.deepcopy(sizing.design)
-    design["bias"]["divider"] = engine.divider(taps)
-    failing = sizer.failures(sizer.headroom_rows(engine.evaluate(design), engine.config))
+    window = sizing.window["taps"][tap]
+    index = sizer.TAPS.index(tap)
+    sense = -1 if edge == "low" else 1
     named = window[f"{edge}_set_by"]
-    print(f"VTF moved by {shift * 1e3:+.1f} mV past {named}: {[sizer.describe(row) for row in failing]}")
-    assert any(f"{row.device} {row.quantity.split()[0]} at {row.case}" == named for row in failing)
-    assert all(row.device.startswith(("XPRE.XQKO", "XPRE.XMKO")) for row in failing)
+    found = {}
+    for where, offset in (("inside", -0.005), ("past", 0.005)):
+        taps = list(engine.flat["bias.taps_v"])
+        taps[index] = window[f"{edge}_v"] + sense * offset
+        design = copy.deepcopy(sizing.design)
+        design["bias"]["divider"] = engine.divider(taps)
+        found[where] = sizer.failures(sizer.headroom_rows(engine.evaluate(design), engine.config))
+        print(f"{tap} at {taps[index]:.4f} V, {where} the {edge} end set by {named}: "
+              f"{[sizer.describe(row) for row in found[where]] or 'feasible'}")
+    assert named != "the neighbouring tap"
+    assert not found["inside"]
+    assert any(f"{row.device} {row.quantity} at {row.case}" == named for row in found["past"])
+
+

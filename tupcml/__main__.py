@@ -18,8 +18,8 @@ def size(args):
 
     # recompute the two claims of thesis section 3.2.3
     folder = Path(args.runs) / flat["design"]
-    biases = config.get("recompute", {}).get("v_bias_v", [flat["output.v_bias_v"]])
-    for line in recompute.report_lines(flat["output.r_l_ohm"], flat["output.r_bt_ohm"], biases, folder):
+    for line in recompute.report_lines(flat["output.r_l_ohm"], flat["output.r_bt_ohm"], flat["recompute.v_bias_v"],
+                                       folder):
         print(f"  {line}", flush=True)
 
     # size and report

@@ -30,6 +30,9 @@ CMIM_FF_PER_UM2 = 1.5
 CMIM_FF_PER_UM = 0.04
 
 MOS_DEVICE = "sg13_lv_nmos"
+CORNER_KEYS = {"name", "process", "vdd", "temp", "res", "cap", "hbt"}
+LOW_FIT_POINTS = 8
+OFF_STEPS = 50
 
 
 class LevelError(RuntimeError):
@@ -114,7 +117,7 @@ class Devices:
 
     def npn(self, case, nx, ic_a, vce):
         """VBE and beta of an npn13G2 at a collector current."""
-        return _npn(self, case.hbt, case.temp, nx, round(ic_a, 12), round(vce, 4))
+        return _npn(self, case.hbt, case.temp, nx, float(f"{ic_a:.9g}"), round(vce, 4))
 
     def peak_current_a(self, case, nx, vce):
         """Collector current at peak fT, read at the nearest swept VCE at or below the device's."""
@@ -157,12 +160,12 @@ def _npn(devices, hbt, temp, nx, ic_a, vce):
 
 
 def _npn_at(devices, hbt, temp, nx, ic_a, vce):
-    currents, vbes, betas = _sweep(devices, hbt, temp, nx, vce)
+    currents, vbes, betas, low_end = _sweep(devices, hbt, temp, nx, vce)
     if ic_a <= 0:
         raise LevelError(f"an npn13G2 current of {ic_a:g} A has no VBE")
     if ic_a < currents[0]:
-        # Below the sweep the device follows its ideal exponential from the sweep's lowest point
-        return float(vbes[0]) + thermal_voltage(temp) * math.log(ic_a / currents[0]), float(betas[0])
+        slope, offset, ohmic = low_end
+        return float(slope * thermal_voltage(temp) * math.log(ic_a) + offset + ohmic * ic_a), float(betas[0])
     if ic_a > currents[-1] * tables.END_MARGIN:
         raise LevelError(f"{ic_a * 1e3:.4g} mA lies past the sweep's {currents[-1] * 1e3:.4g} mA at Nx={nx}")
     position = np.log(ic_a)
@@ -171,9 +174,18 @@ def _npn_at(devices, hbt, temp, nx, ic_a, vce):
 
 @lru_cache(maxsize=4096)
 def _sweep(devices, hbt, temp, nx, vce):
-    """Collector current, VBE and beta along one swept VCE, interpolated in temperature and Nx."""
+    """Collector current, VBE and beta along one swept VCE, interpolated in temperature and Nx, and the
+    low-current fit."""
     curve = devices.ft(hbt).curve(temp, vce, nx)
-    return curve["ic_ma"] * 1e-3, curve["vbe_v"], curve["beta"]
+    currents, vbes = curve["ic_ma"] * 1e-3, curve["vbe_v"]
+
+    # Below the sweep VBE follows n VT ln(I) + offset + R I fitted to its lowest points; the ohmic term
+    # matters, because the lowest point already carries a few mV across the emitter and base resistance
+    points = slice(0, LOW_FIT_POINTS)
+    matrix = np.vstack([thermal_voltage(temp) * np.log(currents[points]), np.ones(LOW_FIT_POINTS),
+                        currents[points]]).T
+    fit = np.linalg.lstsq(matrix, vbes[points], rcond=None)[0]
+    return currents, vbes, curve["beta"], tuple(float(value) for value in fit)
 
 
 @lru_cache(maxsize=4096)
@@ -198,6 +210,9 @@ def cases(limits_path, sheets=None):
     sheets = sheets or rppd_sheets()
     found = []
     for corner in corners:
+        unknown = sorted(set(corner) - CORNER_KEYS) if isinstance(corner, dict) else ["(not a table)"]
+        if unknown:
+            raise LevelError(f"limits file {limits_path} has a corner with an unknown key {unknown[0]}")
         try:
             name, process, vcc, temp = corner["name"], corner["process"], float(corner["vdd"]), float(corner["temp"])
         except (KeyError, TypeError, ValueError):
@@ -407,7 +422,8 @@ class Driver:
         levels.figures["swing_vppd"] = 2 * (ic_k2 - ic_k1) * r_bt * r_l / (2 * r_bt + r_l)
         levels.figures["switch_drive_v"] = nodes["SWP"] - nodes["SWN"]
         levels.figures["switch_drive_min_v"] = _full_switching(
-            self.devices, case, stage["switch"]["nx"], ic_s2, config["off_fraction"])
+            self.devices, case, stage["switch"]["nx"], ic_s2, levels.npn["XOUT.XQS2"]["vce"],
+            levels.npn["XOUT.XQS1"]["vce"], config["off_fraction"])
         levels.figures["supply_ma"] = currents["supply_a"] * 1e3
         return levels
 
@@ -446,14 +462,20 @@ def _mos(vgs, vds):
     return {"vgs": vgs, "vds": vds, "vgd": vgs - vds}
 
 
-def _off_current(devices, case, nx, vbe):
-    """Collector current of a device held off by a base-emitter voltage, from its exponential."""
-    vbe_low, _ = devices.npn(case, nx, 1e-9 * nx, 0.8)
-    return 1e-9 * nx * math.exp((vbe - vbe_low) / thermal_voltage(case.temp))
+def _off_current(devices, case, nx, vbe, vce=0.8):
+    """Collector current of a device held near or below its threshold by a base-emitter voltage."""
+    low, high = math.log(1e-18), math.log(1e-1)
+    for _ in range(OFF_STEPS):
+        middle = (low + high) / 2
+        if devices.npn(case, nx, math.exp(middle), vce)[0] < vbe:
+            low = middle
+        else:
+            high = middle
+    return math.exp((low + high) / 2)
 
 
-def _full_switching(devices, case, nx, ic_on, off_fraction):
+def _full_switching(devices, case, nx, ic_on, vce_on, vce_off, off_fraction):
     """Base swing at which the off switch carries off_fraction of the on switch's current."""
-    vbe_on, _ = devices.npn(case, nx, ic_on, 0.8)
-    vbe_off, _ = devices.npn(case, nx, ic_on * off_fraction, 0.8)
+    vbe_on, _ = devices.npn(case, nx, ic_on, vce_on)
+    vbe_off, _ = devices.npn(case, nx, ic_on * off_fraction, vce_off)
     return vbe_on - vbe_off

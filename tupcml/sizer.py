@@ -17,6 +17,13 @@ SIZING_PASSES = 8
 TAIL_STEPS = 40
 REPLICA_LONGEST_UM = 100.0
 REPLICA_STEPS = 40
+# tap windows: probe step, a row follows a tap when its margin moves this much, steps and bisections
+TAP_PROBE_V = 0.01
+TAP_FOLLOW_V = 1e-4
+TAP_GAP_V = 0.05
+TAP_STEP_V = 0.05
+TAP_STEPS = 30
+TAP_BISECTIONS = 7
 
 FIELDS = {
     "design": str, "kit": str, "configuration": str, "limits": str, "typical": str,
@@ -43,6 +50,7 @@ FIELDS = {
     "bias.replica_units": "whole", "bias.replica_fingers": "whole", "bias.replica_w_um": "positive",
     "bias.replica_bleed_ohm": "positive", "bias.replica_bleed_w_um": "positive",
 }
+OPTIONAL = ("recompute.v_bias_v",)
 DIFFERENTIAL = ("differential_dc", "differential_ac")
 
 # npn13G2 roles: the record field that holds the emitter count, and the instances that carry it
@@ -59,18 +67,6 @@ ROLES = {
 }
 SINKS = ("XOUT.XMT", "XPRE.XMT", "XPRE.XMKIP", "XPRE.XMKIN", "XPRE.XMKOP", "XPRE.XMKON", "XBIAS.XMKR")
 TAPS = ("VCP", "VTR", "VTI", "VTF")
-
-# Devices whose terminals follow a divider tap one to one: (device, quantity, sense)
-TAP_DEVICES = {
-    "VCP": [("XPRE.XQC1", "vbc", 1), ("XPRE.XQC2", "vbc", 1), ("XPRE.XQC1", "vce", -1), ("XPRE.XQC2", "vce", -1),
-            ("XPRE.XQ1", "vbc", -1), ("XPRE.XQ2", "vbc", -1), ("XPRE.XQ1", "vce", 1), ("XPRE.XQ2", "vce", 1)],
-    "VTR": [("XBIAS.XQKR", "vbc", 1), ("XBIAS.XQKR", "vce", -1), ("XBIAS.XMKR", "vds", 1)],
-    "VTI": [(f"XPRE.XQKI{side}", quantity, sense) for side in "PN" for quantity, sense in (("vbc", 1), ("vce", -1))]
-           + [("XPRE.XMKIP", "vds", 1), ("XPRE.XMKIN", "vds", 1)],
-    "VTF": [(f"XPRE.XQKO{side}", quantity, sense) for side in "PN" for quantity, sense in (("vbc", 1), ("vce", -1))]
-           + [("XPRE.XMKOP", "vds", 1), ("XPRE.XMKON", "vds", 1)],
-}
-
 
 class SizingError(ValueError):
     pass
@@ -109,9 +105,24 @@ def load_config_text(text, path):
         raise SizingError(f"configuration {path}: {error}") from None
     if flat["rules.vce_design_v"] > flat["rules.vce_limit_v"]:
         raise SizingError(f"configuration {path}: the design VCE lies above the VCE limit")
+    unknown = sorted(set(_keys(config)) - set(FIELDS) - set(OPTIONAL))
+    if unknown:
+        raise SizingError(f"configuration {path}: unknown key {unknown[0]}")
+    biases = config.get("recompute", {}).get("v_bias_v", [flat["output.v_bias_v"]])
+    if not isinstance(biases, list) or not biases:
+        raise SizingError(f"configuration {path}: recompute.v_bias_v must list reverse biases in V")
+    flat["recompute.v_bias_v"] = [_checked(path, "recompute.v_bias_v", "not_negative", value) for value in biases]
     config["_flat"] = flat
     config["_path"] = path
     return config
+
+
+def _keys(table, prefix=""):
+    for key, value in table.items():
+        if isinstance(value, dict):
+            yield from _keys(value, f"{prefix}{key}.")
+        else:
+            yield f"{prefix}{key}"
 
 
 def _checked(path, key, kind, value):
@@ -237,6 +248,13 @@ class Sizer:
         self.devices = devices or kit.Devices()
         limits = Path(self.flat["limits"])
         self.cases = cases or kit.cases(limits if limits.is_absolute() else ROOT / limits)
+        supplies = sorted({case.vcc for case in self.cases})
+        if supplies != [self.flat["output.supply_v"]]:
+            raise SizingError(f"the configuration's supply of {self.flat['output.supply_v']:g} V differs from the "
+                              f"limits' corners ({', '.join(f'{value:g}' for value in supplies)} V)")
+        if self.flat["output.v_bias_v"] != 0:
+            raise SizingError(f"V_BIAS of {self.flat['output.v_bias_v']:g} V needs a bias current source that the "
+                              "driver's cells do not have; size it with V_BIAS = 0")
         typical = [case for case in self.cases if case.name == self.flat["typical"]]
         if not typical:
             raise SizingError(f"the limits name no corner {self.flat['typical']!r}")
@@ -479,27 +497,64 @@ class Sizer:
                     least = (margin, f"{name} at {case.name} with {length:.2f} um replica units", lower)
         return least
 
-    def tap_windows(self, all_levels):
-        """Window of each divider tap over every case, from the devices that follow it one to one."""
-        flat = self.flat
-        limits = {"vbc": [("max", flat["rules.vbc_max_v"])], "vce": [("max", flat["rules.vce_design_v"])],
-                  "vds": [("max", flat["rules.mos_max_v"]), ("min", flat["rules.sink_vds_min_v"])]}
+    def tap_windows(self, design, all_levels):
+        """Range of each configured divider tap, the others held, over which the rules that follow it hold."""
+        taps = list(self.flat["bias.taps_v"])
+        present = {(row.device, row.quantity, row.case): row.margin for row in headroom_rows(all_levels, self.config)}
         windows = {}
-        for tap in TAPS:
-            low, high = (-math.inf, "nothing"), (math.inf, "nothing")
-            for levels in all_levels:
-                for device, quantity, sense in TAP_DEVICES[tap]:
-                    present = (levels.npn.get(device) or levels.mos[device])[quantity]
-                    for kind, limit in limits[quantity]:
-                        room = (limit - present) if kind == "max" else (present - limit)
-                        where = f"{device} {quantity.upper()} at {levels.case.name}"
-                        # A ceiling on a quantity that rises with the tap caps the tap; otherwise it floors it
-                        if (kind == "max") == (sense > 0):
-                            high = min(high, (levels.nodes[tap] + room, where))
-                        else:
-                            low = max(low, (levels.nodes[tap] - room, where))
-            windows[tap] = {"low_v": low[0], "low_set_by": low[1], "high_v": high[0], "high_set_by": high[1]}
+        for index, tap in enumerate(TAPS):
+            # rows that move when the tap moves
+            moved = self._tap_rows(design, taps, index, taps[index] - TAP_PROBE_V)
+            following = {key for key, margin in moved.items() if abs(margin - present[key]) > TAP_FOLLOW_V}
+            upper_neighbour = self.flat["output.supply_v"] if index == 0 else taps[index - 1]
+            lower_neighbour = 0.0 if index == len(taps) - 1 else taps[index + 1]
+            window = {"tap_v": taps[index]}
+            for side, limit, sense in (("low", lower_neighbour + TAP_GAP_V, -1), ("high", upper_neighbour - TAP_GAP_V, 1)):
+                edge, reason = self._tap_edge(design, taps, index, following, limit, sense)
+                window[f"{side}_v"], window[f"{side}_set_by"] = edge, reason
+            windows[tap] = window
         return windows
+
+    def _tap_rows(self, design, taps, index, value):
+        moved = list(taps)
+        moved[index] = value
+        trial = copy.deepcopy(design)
+        trial["bias"]["divider"] = self.divider(moved)
+        rows = headroom_rows(self.evaluate(trial), self.config)
+        return {(row.device, row.quantity, row.case): row.margin for row in rows}
+
+    def _tap_edge(self, design, taps, index, following, limit, sense):
+        """Bracket and bisect the tap voltage at which the least margin of the following rows reaches zero."""
+
+        def least(value):
+            margins = self._tap_rows(design, taps, index, value)
+            key = min(following, key=lambda item: margins[item])
+            return margins[key], key
+
+        inside = taps[index]
+        outside = inside
+        for _ in range(TAP_STEPS):
+            outside = inside + sense * TAP_STEP_V if abs(outside - inside) < 1e-12 else outside + sense * TAP_STEP_V
+            if sense * (outside - limit) >= 0:
+                outside = limit
+                margin, key = least(outside)
+                if margin >= 0:
+                    return outside, "the neighbouring tap"
+                break
+            margin, key = least(outside)
+            if margin < 0:
+                break
+            inside = outside
+        else:
+            raise SizingError(f"no edge of tap {TAPS[index]} within {TAP_STEPS} steps")
+        for _ in range(TAP_BISECTIONS):
+            middle = (inside + outside) / 2
+            margin, found = least(middle)
+            if margin < 0:
+                outside, key = middle, found
+            else:
+                inside = middle
+        return inside, f"{key[0]} {key[1]} at {key[2]}"
 
     def choose_emitters(self, design, all_levels):
         """Least emitter count that keeps each role at or below its peak-fT current at every case."""
@@ -543,8 +598,12 @@ class Sizer:
         typical = self._typical(all_levels)
         design["i_mod_a"] = round(typical.currents["tail_a"], 7)
         rows = headroom_rows(all_levels, self.config)
-        windows = self.tap_windows(all_levels)
+        windows = self.tap_windows(design, all_levels)
         infeasible = [describe(row) for row in failures(rows)]
+        operating = equations(self.config)
+        if operating.vcc_min_v > self.flat["output.supply_v"]:
+            infeasible.append(f"the equations' least VCC of {operating.vcc_min_v:.3f} V at V_x "
+                              f"{self.flat['output.v_x_v']:g} V lies above the {self.flat['output.supply_v']:g} V supply")
         result = Sizing(self.config, design, equations(self.config), {lv.case.name: lv for lv in all_levels}, rows,
                         infeasible, dict(self.window, taps=windows), passes)
         return result
@@ -697,10 +756,11 @@ def report(sizing):
         terms = (drop, npn["XOUT.XQC2"]["vce"], npn["XOUT.XQS2"]["vce"], nodes["TAIL"])
         lines.append(f"  {levels.case.name:<22} {levels.case.vcc:.3f} = " + " + ".join(f"{term:.3f}" for term in terms)
                      + f"  (tail VDS margin {nodes['TAIL'] - flat['rules.sink_vds_min_v']:+.3f})")
-    lines += ["", "divider taps and their windows over every case"]
+    lines += ["", "divider taps as configured, and the range of each over which the rules that follow it hold"]
     for tap, window in sizing.window["taps"].items():
-        lines.append(f"  {tap:<4} {typical.nodes[tap]:.3f} V in {window['low_v']:.3f} ({window['low_set_by']}) to "
-                     f"{window['high_v']:.3f} V ({window['high_set_by']})")
+        lines.append(f"  {tap:<4} {window['tap_v']:.3f} V ({typical.nodes[tap]:.3f} V loaded at {flat['typical']}) in "
+                     f"{window['low_v']:.3f} ({window['low_set_by']}) to {window['high_v']:.3f} V "
+                     f"({window['high_set_by']})")
     return lines
 
 

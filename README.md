@@ -83,10 +83,10 @@ A configuration gives the output stage (configuration name, swing, R_L, R_BT, V_
 
 The sizer then works on the driver's own cells. It evaluates the DC levels of every node with INP high (`tupcml/levels.py`), using VBE and beta of every npn13G2 from the fT tables and the current of every sink from the mirror table. It does this at every corner of the limits file, each at its own rppd sheet resistance and at both ends of the rppd tolerance (res_bcs and res_wcs), 11 cases in all. The steps below repeat until the record stops changing.
 
-1. The predriver loads are sized so that the switch bases differ by enough to leave at most 0.1 % of the tail in the off switch at every case. The shared common-mode resistor gives the configured drop at typical.
+1. The predriver loads are sized so that the switch bases differ by enough to leave at most 0.1 % of the tail in the off switch at every case. The drive is taken from the tables at each switch's own VCE. Below the lowest swept current, VBE is fitted as n VT ln(I) plus an offset and an ohmic term to the eight lowest points of the sweep. The shared common-mode resistor gives the configured drop at typical.
 2. Every follower and predriver sink gets the finger count that carries its configured current at typical.
-3. Every npn13G2 gets the least emitter count whose peak-fT current, read at its own VCE, covers its collector current at every case.
-4. The tail ratio is set in the middle of the I_MOD window. The low end is the least ratio that gives the swing plus 3 % for the mirror's mismatch at every case. The high end is the largest ratio at which a replica still holds every output cascode and switch within the VBC and VCE rules.
+3. Every npn13G2 gets the least emitter count whose peak-fT current covers its collector current at every case. The peak is read at the nearest swept VCE at or below the device's own, which gives the lower peak current.
+4. The tail ratio is set in the middle of the I_MOD window. The low end is the least ratio that gives the swing plus 3 % for the mirror's mismatch at every case. The high end is the largest ratio at which a replica still holds every output cascode and switch within the VBC and VCE rules. The predriver loads are sized again for the chosen ratio in step 1, so the switch drive does not bound the window. With the loads of the chosen ratio, the drive falls a few mV short at the window's ends.
 5. The replica unit length is chosen so that the conducting output cascode's VBC margin and the switch's VBC margin are balanced over the cases.
 
 The rules are checked at every case, and a configuration that breaks one is reported as infeasible, with the device and the case, and no record is written.
@@ -101,9 +101,11 @@ The rules are checked at every case, and a configuration that breaks one is repo
 | differential swing | at least the configured swing plus 3 % |
 | switch base drive | at least the drive that leaves 0.1 % in the off switch |
 
-The command prints the emitter count and worst current of every npn13G2 role, the worst value of every rule for every device with its case, the output stack (VCC as the R_BT drop plus the cascode and switch VCE plus the tail VDS) at every case, and the window of each divider tap. In the `make resize` run that wrote the committed `cml_driver` record (the record that `tests/test_sizer.py` regenerates and compares), the I_MOD window is 13.13 mA to 13.91 mA (tail ratio 130 to 138), the switches and cascodes have 9 emitters, the supply current is 23.58 mA at typical, and the least device margin is 18 mV of VBC on the conducting output cascode at fast_cold with high rppd and on the conducting switch at low_swing with high rppd. The drive margin is about 1 mV, because the predriver loads are sized to that drive.
+The command prints the emitter count and worst current of every npn13G2 role, the worst value of every rule for every device with its case, the output stack (VCC as the R_BT drop plus the cascode and switch VCE plus the tail VDS) at every case, and the window of each divider tap. In the `make resize` run that wrote the committed `cml_driver` record (the record that `tests/test_sizer.py` regenerates and compares), the I_MOD window is 13.13 mA to 13.91 mA (tail ratio 130 to 138), the switches and cascodes have 9 emitters, the supply current is 23.58 mA at typical, and the least device margin is 18 mV of VBC on the conducting output cascode at fast_cold with high rppd, with 19 mV on the conducting switch at low_swing with high rppd. The switch drive has about 2 mV to spare at slow_hot with low rppd, because the predriver loads are sized to that drive.
 
-The levels agree with a DC ngspice run of the rendered netlists within 2 mV at typical and at two tolerance ends, and the supply current within 0.1 % (`tests/test_sizer.py`). Some parts of the sizing are not built yet. The unbiased state (IBIAS open) is not evaluated, so the divider taps come from the configuration and are only checked against their windows. The bandwidth estimate and the closed loop are not built. The instance count of a matched pair follows from the kit's 10 % emitter-area spread (`sizer.matched_instances`), but no pair of the driver has a matching requirement, so every device is one instance.
+The rules are checked on DC levels with INP high, and the other input state is its mirror image. In a run of `tests/test_sizer.py` on the committed record, 17 nodes of the rendered netlists in a DC ngspice run at typical, at slow_cold with low rppd and at fast_cold with high rppd agreed with the sizer within 1.9 mV (the test allows 15 mV), the swing within 0.1 % and the supply current within 0.05 %. In a full ngspice run at the two cases that set the switch drive, the off switch carried 1.00e-3 and 1.03e-3 of the on switch (the test allows 15 % over 1e-3). The divider taps come from the configuration. For each tap the sizer finds, by moving that tap alone and evaluating every case again, the range over which the rules that follow it hold, and prints it beside the tap.
+
+Some parts of the sizing are not built yet. The unbiased state (IBIAS open) is not evaluated, so the taps are checked but not derived. The bandwidth estimate and the closed loop are not built, and the data rate is only printed. The instance count of a matched pair follows from the kit's 10 % emitter-area spread (`sizer.matched_instances`), but no pair of the driver has a matching requirement, so every device is one instance. A configuration with V_BIAS other than 0 is refused, because the driver's cells have no bias current source.
 
 ## Sign-off
 
