@@ -107,6 +107,33 @@ The rules are checked on DC levels with INP high, and the other input state is i
 
 Some parts of the sizing are not built yet. The unbiased state (IBIAS open) is not evaluated, so the taps are checked but not derived. The bandwidth estimate and the closed loop are not built, and the data rate is only printed. The instance count of a matched pair follows from the kit's 10 % emitter-area spread (`sizer.matched_instances`), but no pair of the driver has a matching requirement, so every device is one instance. A configuration with V_BIAS other than 0 is refused, because the driver's cells have no bias current source.
 
+### Tail mirror mismatch
+
+The random error of the output tail mirror is estimated by `tupcml/mismatch.py` from the kit's own lv MOS mismatch parameters. The Pelgrom coefficients of VT and mobility and the W and L spreads are read from the kit's models folder. Their use in the kit's sg13_lv_nmos subcircuit is checked too, because the estimate assumes that VT and mobility spread over the whole area of an instance and that W and L spread once per instance. A missing or unreadable parameter, or a use in another form, is an error.
+
+Every instance of the mirror contributes, the reference and each row of the tail. Each contributes its VT spread times its gm/ID, its mobility spread and its W and L spreads. gm/ID is read from the mirror table at the instance's own operating point. An error in the reference moves the shared gate, so its terms reach the output scaled by the rows' gm/ID over the diode's own slope. `mismatch.reference_fingers` returns the least reference finger count, with the ratio held, whose 3 sigma holds a limit at every case, with the worst 3 sigma and its case. The sizer does not call it yet and still widens the swing it sizes for by the configured 3 % (`rules.tail_mismatch_3sigma`).
+
+In a run of `tests/test_mismatch.py` at commit c69a5a3, the committed 1 x 12 x 2 um reference gave these figures at the driver's own tail VDS. The rppd ends moved 3 sigma by at most 0.004 %, and the worst case was fast_cold with high rppd (1.737 %). For a limit of 3 % the function picks one finger.
+
+| corner | tail VDS | reference gm/ID | 3 sigma |
+| --- | --- | --- | --- |
+| typical | 0.464 V | 6.45 /V | 1.572 % |
+| slow_hot | 0.466 V | 5.59 /V | 1.383 % |
+| slow_cold | 0.377 V | 6.96 /V | 1.700 % |
+| fast_cold | 0.475 V | 7.19 /V | 1.733 % |
+| low_swing | 0.507 V | 5.64 /V | 1.388 % |
+
+The same run compared the 1-sigma estimate with 40 fixed-seed samples of a mirror deck in ngspice (the kit's mismatch sections, 100 uA into the reference, the tail drain held at 0.4 V). The test allows 35 %.
+
+| reference | corner | ngspice | estimate |
+| --- | --- | --- | --- |
+| 1 x 12 x 2 um | typical | 0.480 % | 0.525 % |
+| 1 x 12 x 1 um | typical | 0.870 % | 0.989 % |
+| 4 x 12 x 2 um | typical | 0.441 % | 0.463 % |
+| 1 x 12 x 2 um | fast_cold | 0.523 % | 0.580 % |
+
+More reference fingers with the ratio held gain little, because the whole mirror then runs at a lower current density and its gm/ID rises (11.6 /V with four fingers against 6.5 /V with one at typical). The length is the effective size, as the halved L shows, but the mirror table stops at L = 2 um. The kit's L spread is 2 nm on every instance whatever its width, so no finger count takes 3 sigma below about 0.34 %.
+
 ## Sign-off
 
 The project needs the `signoff` command, which judges what the project has built and builds nothing. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which CI prints at the end of every run. The specification's limits and the pending list are locked copies of the shared lock, so this project can only drop or narrow pending rows.
@@ -162,6 +189,7 @@ The Python packages are numpy, scipy, jinja2, klayout (the `klayout.db` module f
 | `tupcml/tables.py` | reading the tables: peak fT, values at a current, mirror widths |
 | `tupcml/configurations.py`, `tupcml/recompute.py` | the output-stage equations of thesis section 3.2 and the recomputations of section 3.2.3 |
 | `tupcml/levels.py`, `tupcml/sizer.py` | the driver's DC levels from the tables, and the sizer |
+| `tupcml/mismatch.py` | the tail mirror's random error from the kit's lv MOS mismatch parameters |
 | `tupcml/netlist.py` | netlist rendering |
 | `tupcml/simulate.py` | batch ngspice, one folder and one thread a run |
 | `tupcml/measure/` | raw-file reader, PRBS7 sources, eye and edges, device voltages, and the benches' post command |
