@@ -6,7 +6,7 @@ DESIGN ?= cml_driver
 RECORD := designs/$(DESIGN).json
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv char resize netlist layout views test unit signoff signoff-slicer clean
+.PHONY: all venv char resize bench-loop netlist layout views test unit signoff signoff-slicer clean
 
 all: char views
 
@@ -26,9 +26,13 @@ $(CHAR): $(VENV)/.installed tupcml/characterise.py tupcml/simulate.py templates/
 	$(PY) -m tupcml.characterise --out build/char
 	touch $@
 
-# Writes the committed design record; make and make test never run it
+# Sizes, closes the loop in ngspice and writes the committed design record; make and make test never run it
 resize: $(CHAR)
-	$(PY) -m tupcml size configs/$(DESIGN).toml --record $(RECORD)
+	$(PY) -m tupcml resize configs/$(DESIGN).toml --record $(RECORD)
+
+# The loop against differential evolution over the same variables; a benchmark, never part of make test
+bench-loop: $(CHAR)
+	$(PY) -m tupcml.bench_loop configs/$(DESIGN).toml
 
 netlist: venv
 	$(PY) -m tupcml.netlist $(RECORD)

@@ -204,3 +204,39 @@ def test_replica_bleed_not_object_fails():
     design = good()
     design["bias"]["replica"]["bleed"] = 20000
     expect(design, False, r"bias\.replica\.bleed must be an object")
+
+
+# Loop fields
+def loop_cases():
+    cases = {}
+    design = good()
+    design["passes"] += 1
+    cases["count off by one"] = (design, r"passes is \d+, but the loop lists \d+")
+    design = good()
+    del design["loop"]["passes"][0]["measured"]["bandwidth_ghz"]
+    cases["figure missing"] = (design, r"loop\.passes\[0\]\.measured must give")
+    design = good()
+    design["loop"]["passes"][-1]["predicted"]["swing_vppd"] = -0.9
+    cases["negative figure"] = (design, r"swing_vppd must be a positive number, not -0\.9")
+    design = good()
+    design["prediction"]["supply_ma"] = "23 mA"
+    cases["figure as text"] = (design, r"prediction\.supply_ma must be a positive number")
+    design = good()
+    design["loop"]["passes"] = []
+    cases["no passes"] = (design, r"loop\.passes must list")
+    return cases
+
+
+@pytest.mark.parametrize("name", ["count off by one", "figure missing", "negative figure", "figure as text",
+                                  "no passes"])
+def test_garbled_loop_fields_fail(name):
+    design, message = loop_cases()[name]
+    with pytest.raises(records.RecordError, match=message) as caught:
+        records.check(design)
+    print(f"{name}: {caught.value}")
+
+
+def test_committed_record_has_its_loop():
+    design = good()
+    print(f"passes {design['passes']}, prediction {design['prediction']}")
+    assert design["passes"] == len(design["loop"]["passes"]) >= 1

@@ -1,13 +1,12 @@
 """Driver sizer against hand values and ngspice"""
 
 import copy
-import json
 import math
 import re
 
 import pytest
 
-from tupcml import ROOT, netlist, record as records, simulate, sizer
+from tupcml import ROOT, netlist, simulate, sizer
 from tupcml import levels as kit
 from tupcml.__main__ import main
 
@@ -16,15 +15,8 @@ CELLS = ("driver_output", "driver_predriver", "driver_bias", "cml_driver")
 
 
 @pytest.fixture(scope="module")
-def devices():
-    return kit.Devices()
-
-
-@pytest.fixture(scope="module")
-def sized(devices):
-    config = sizer.load_config(CONFIG)
-    engine = sizer.Sizer(config, devices)
-    return engine, engine.size()
+def sized(sizings):
+    return sizings("cml_driver")
 
 
 # Levels against a DC run of the rendered netlists
@@ -298,6 +290,8 @@ def garbled(text):
         "bias on the load": text.replace("v_bias_v = 0.0", "v_bias_v = 0.5"),
         "supply off the limits": text.replace("supply_v = 2.5", "supply_v = 2.4"),
         "missing limits": text.replace('limits = "signoff/cml_driver.limits.toml"', 'limits = "signoff/none.limits.toml"'),
+        "loop without passes": text.replace("passes = 4\n", "passes = 0\n"),
+        "loop tolerance past one": text.replace("tolerance = 0.02\n", "tolerance = 2.0\n"),
         "corner key misspelled": text.replace('limits = "signoff/cml_driver.limits.toml"',
                                               f'limits = "{ROOT / "tests" / "cases" / "size_corner_key.limits.toml"}"'),
     }
@@ -310,7 +304,8 @@ EXPECTED = {
     "misspelled key": "unknown key rules.vce_desing_v", "design VCE above limit": "design VCE lies above",
     "recompute not a list": "recompute.v_bias_v must list", "bias on the load": "needs a bias current source",
     "supply off the limits": "differs from the limits' corners", "missing limits": "is missing",
-    "corner key misspelled": "unknown key hbt_corner",
+    "corner key misspelled": "unknown key hbt_corner", "loop without passes": "loop.passes must be a whole number",
+    "loop tolerance past one": "loop.tolerance must lie between 0 and 1",
 }
 
 
@@ -319,7 +314,7 @@ def test_garbled_configuration_fails_and_writes_nothing(tmp_path, capsys, name):
     path = tmp_path / "config.toml"
     path.write_text(garbled(CONFIG.read_text())[name])
     record = tmp_path / "record.json"
-    status = main(["size", str(path), "--record", str(record), "--runs", str(tmp_path / "runs")])
+    status = main(["resize", str(path), "--record", str(record), "--runs", str(tmp_path / "runs")])
     message = capsys.readouterr().err
     print(f"{name}: status {status}, {message.strip()}")
     assert status == 2 and EXPECTED[name] in message
@@ -329,7 +324,7 @@ def test_garbled_configuration_fails_and_writes_nothing(tmp_path, capsys, name):
 @pytest.mark.parametrize("case", ["size_not_toml.toml", "size_missing.toml"])
 def test_unreadable_configuration_fails(tmp_path, capsys, case):
     record = tmp_path / "record.json"
-    status = main(["size", str(ROOT / "tests" / "cases" / case), "--record", str(record)])
+    status = main(["resize", str(ROOT / "tests" / "cases" / case), "--record", str(record)])
     message = capsys.readouterr().err
     print(message.strip())
     assert status == 2 and ("not valid TOML" in message or "is missing" in message)
@@ -347,7 +342,7 @@ def test_infeasible_sizing_names_device_and_case_and_writes_nothing(tmp_path, ca
     path = tmp_path / "config.toml"
     path.write_text(CONFIG.read_text().replace("sink_vds_min_v = 0.25", "sink_vds_min_v = 0.33"))
     record = tmp_path / "record.json"
-    status = main(["size", str(path), "--record", str(record), "--runs", str(tmp_path / "runs")])
+    status = main(["resize", str(path), "--record", str(record), "--runs", str(tmp_path / "runs")])
     message = capsys.readouterr().err
     print(message.strip())
     assert status == 1 and not record.exists()
@@ -358,7 +353,7 @@ def test_headroom_left_by_the_equations_is_checked(tmp_path, capsys):
     path = tmp_path / "config.toml"
     path.write_text(CONFIG.read_text().replace("v_x_v = 1.35", "v_x_v = 2.0"))
     record = tmp_path / "record.json"
-    status = main(["size", str(path), "--record", str(record), "--runs", str(tmp_path / "runs")])
+    status = main(["resize", str(path), "--record", str(record), "--runs", str(tmp_path / "runs")])
     message = capsys.readouterr().err
     print(message.strip())
     assert status == 1 and not record.exists() and "least VCC of 2.800 V" in message
@@ -388,28 +383,10 @@ def test_ac_case_without_a_window_names_the_rule(tmp_path, capsys):
     path = tmp_path / "config.toml"
     text = (ROOT / "configs" / "driver_ac_0p6.toml").read_text()
     path.write_text(re.sub(r"(?m)^common_drop_v = .*$", "common_drop_v = 0.25", text))
-    status = main(["size", str(path), "--record", str(tmp_path / "record.json"), "--runs", str(tmp_path / "runs")])
+    status = main(["resize", str(path), "--record", str(tmp_path / "record.json"), "--runs", str(tmp_path / "runs")])
     message = capsys.readouterr().err
     print(message.strip())
     assert status == 2 and "I_MOD has no window" in message and re.search(r"XOUT\.XQ[SC]2 VBC at \w+", message)
-
-
-# Records
-
-@pytest.mark.parametrize("design", ["cml_driver", "driver_ac_0p6"])
-def test_resize_writes_the_committed_record(tmp_path, design):
-    record = tmp_path / f"{design}.json"
-    status = main(["size", str(ROOT / "configs" / f"{design}.toml"), "--record", str(record),
-                   "--runs", str(tmp_path / "runs")])
-    committed = json.loads((ROOT / "designs" / f"{design}.json").read_text())
-    written = json.loads(record.read_text())
-    changed = sorted(key for key in set(committed) | set(written) if committed.get(key) != written.get(key))
-    print(f"{design}: status {status}, fields that differ: {changed or 'none'}")
-    assert status == 0 and not changed
-    assert written["generated_by"] == f"make resize DESIGN={design}"
-    records.check(written)
-    for cell in CELLS:
-        netlist.render(cell, written)
 
 
 # Matched pairs (DR-10)

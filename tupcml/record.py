@@ -14,6 +14,7 @@ REQUIRED = {
     "design": str, "supply_v": float, "r_l_ohm": float, "r_bt_ohm": float, "i_mod_a": float, "i_ref_a": float,
 }
 STAGE_PARTS = ("switch", "cascode", "load", "tail", "bleed")
+LOOP_FIGURES = ("swing_vppd", "supply_ma", "bandwidth_ghz")
 
 # Kinds of field in the predriver and bias sections
 EMITTERS, FINGERS, UNITS, RESISTOR, CAPACITOR, DIVIDER = "emitters", "fingers", "units", "resistor", "capacitor", "divider"
@@ -107,7 +108,28 @@ def check(record, where="record"):
         raise RecordError(f"{where}: tail rows hold {sum(rows)} fingers, not ratio x reference fingers")
     for section, shape in (("predriver", PREDRIVER), ("bias", BIAS)):
         _check_part(record.get(section), shape, section, where)
+    if "loop" in record:
+        _check_loop(record, where)
     return record
+
+
+def _check_loop(record, where):
+    """The loop's passes: a count that matches the list, and three positive figures in each."""
+    loop = record["loop"]
+    passes = loop.get("passes") if isinstance(loop, dict) else None
+    if not isinstance(passes, list) or not passes:
+        raise RecordError(f"{where}: loop.passes must list the loop's passes")
+    if record.get("passes") != len(passes):
+        raise RecordError(f"{where}: passes is {record.get('passes')!r}, but the loop lists {len(passes)}")
+    figures = [("prediction", record.get("prediction")), ("loop.measured", loop.get("measured"))]
+    figures += [(f"loop.passes[{index}].{kind}", item.get(kind) if isinstance(item, dict) else None)
+                for index, item in enumerate(passes) for kind in ("predicted", "measured")]
+    for name, values in figures:
+        if not isinstance(values, dict) or set(values) != set(LOOP_FIGURES):
+            raise RecordError(f"{where}: {name} must give {', '.join(LOOP_FIGURES)}")
+        for key, value in values.items():
+            if not (_number(value) and value > 0):
+                raise RecordError(f"{where}: {name}.{key} must be a positive number, not {value!r}")
 
 
 def _check_part(value, shape, name, where):

@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ROOT, configurations, levels as kit, record as records, tables
+from . import ROOT, bandwidth, configurations, levels as kit, mismatch, record as records, tables
 from .simulate import KIT
 
 # npn13G2 mismatch in the kit's model: a 10 % spread of emitter area on every instance, whatever its Nx
@@ -16,6 +16,11 @@ MAX_NX = 10
 SIZING_PASSES = 8
 TAIL_STEPS = 40
 REPLICA_LONGEST_UM = 100.0
+# output follower current raised in these steps while the bandwidth falls short of the specification
+FOLLOWER_STEP = 1.1
+FOLLOWER_STEPS = 8
+BANDWIDTH_FIGURE = "ac.bw_ghz"
+CALIBRATED = ("swing_vppd", "supply_ma", "bandwidth_ghz")
 REPLICA_STEPS = 40
 # tap windows: probe step, a row follows a tap when its margin moves this much, steps and bisections
 TAP_PROBE_V = 0.01
@@ -49,6 +54,7 @@ FIELDS = {
     "bias.taps_v": "taps", "bias.divider_a": "positive", "bias.divider_w_um": "positive",
     "bias.replica_units": "whole", "bias.replica_fingers": "whole", "bias.replica_w_um": "positive",
     "bias.replica_bleed_ohm": "positive", "bias.replica_bleed_w_um": "positive",
+    "loop.passes": "whole", "loop.tolerance": "fraction",
 }
 OPTIONAL = ("recompute.v_bias_v",)
 DIFFERENTIAL = ("differential_dc", "differential_ac")
@@ -189,6 +195,8 @@ class Sizing:
     infeasible: list = field(default_factory=list)
     window: dict = field(default_factory=dict)
     passes: int = 0
+    follower_a: float = 0.0
+    calibration: dict = field(default_factory=dict)
 
 
 def headroom_rows(all_levels, config):
@@ -212,6 +220,9 @@ def headroom_rows(all_levels, config):
         rows.append(Row("OUTP/OUTN", "swing", figures["swing_vppd"], figures["swing_min_vppd"], "min", name))
         rows.append(Row("SWP/SWN", "switch drive", figures["switch_drive_v"], figures["switch_drive_min_v"], "min",
                         name))
+        if "bandwidth_ghz" in figures:
+            rows.append(Row("OUTP/OUTN", "bandwidth", figures["bandwidth_ghz"], figures["bandwidth_min_ghz"], "min",
+                            name))
     return rows
 
 
@@ -261,6 +272,10 @@ class Sizer:
         self.typical = typical[0]
         self.sheet = self.typical.rsh
         self.swing_min = self.flat["output.swing_vppd"] * (1 + self.flat["rules.tail_mismatch_3sigma"])
+        self.bandwidth_min_ghz = _spec_min(limits if limits.is_absolute() else ROOT / limits, BANDWIDTH_FIGURE)
+        self.follower_a = self.flat["predriver.output_follower_a"]
+        # ngspice over the model at typical, set by the closed loop
+        self.calibration = dict.fromkeys(CALIBRATED, 1.0)
         self.level_config = {
             "input_swing_vppd": self.flat["inputs.swing_vppd"], "input_cm_v": self.flat["inputs.cm_v"],
             "pair_a": self.flat["predriver.pair_a"], "off_fraction": self.flat["rules.off_fraction"],
@@ -273,6 +288,8 @@ class Sizer:
         found = []
         for case in cases or self.cases:
             levels = driver.evaluate(case)
+            levels.figures["swing_model_vppd"] = levels.figures["swing_vppd"]
+            levels.figures["swing_vppd"] *= self.calibration["swing_vppd"]
             levels.figures["swing_min_vppd"] = self.swing_min
             for role, (_, names) in ROLES.items():
                 nx = _get(design, ROLES[role][0])
@@ -281,6 +298,14 @@ class Sizer:
                     values["peak_a"] = self.devices.peak_current_a(case, nx, values["vce"])
             found.append(levels)
         return found
+
+    def bandwidths(self, design, all_levels):
+        """Bandwidth in GHz at each case from the half-circuit estimate, with the loop's calibration."""
+        try:
+            return {levels.case.name: bandwidth.estimate(self.devices, design, levels).bandwidth_hz / 1e9
+                    * self.calibration["bandwidth_ghz"] for levels in all_levels}
+        except bandwidth.BandwidthError as error:
+            raise SizingError(f"bandwidth estimate: {error}") from None
 
     def resistor(self, ohm, w_um, up=False):
         length = kit.rppd_length(ohm, w_um, self.sheet, up)
@@ -372,12 +397,25 @@ class Sizer:
         flat, pre = self.flat, design["predriver"]
         mirror = design["output_stage"]["tail"]
         vgs = self.devices.reference_vgs(self.typical, mirror, design["i_ref_a"])
-        per_finger = lambda device: self.devices.sink_a(self.typical, mirror, 1, vgs, typical.mos[device]["vds"])
+        scale = self.calibration["supply_ma"]
+        per_finger = lambda device: scale * self.devices.sink_a(self.typical, mirror, 1, vgs,
+                                                                typical.mos[device]["vds"])
         pre["input_follower"]["sink_fingers"] = _fingers(flat["predriver.input_follower_a"], per_finger("XPRE.XMKIP"))
-        pre["output_follower"]["sink_fingers"] = _fingers(flat["predriver.output_follower_a"],
-                                                          per_finger("XPRE.XMKOP"))
+        pre["output_follower"]["sink_fingers"] = _fingers(self.follower_a, per_finger("XPRE.XMKOP"))
         bleed = typical.nodes["PTAIL"] / self.ohm(pre["pair"]["bleed"])
         pre["pair"]["sink_fingers"] = _fingers(flat["predriver.pair_a"] - bleed, per_finger("XPRE.XMT"))
+
+    def choose_followers(self, design, all_levels):
+        """Raise the output followers' current while the bandwidth falls short at any case."""
+        found = self.bandwidths(design, all_levels)
+        case = min(found, key=found.get)
+        if found[case] >= self.bandwidth_min_ghz:
+            return False
+        if self.follower_a >= self.flat["predriver.output_follower_a"] * FOLLOWER_STEP ** FOLLOWER_STEPS:
+            raise SizingError(f"the bandwidth at {case} is {found[case]:.2f} GHz, under {self.bandwidth_min_ghz:g} GHz, "
+                              f"with the output followers at {self.follower_a * 1e3:.2f} mA")
+        self.follower_a *= FOLLOWER_STEP
+        return True
 
     def size_predriver_loads(self, design, all_levels, typical):
         """Load resistors that fully switch the output pair at every case, and the shared drop at typical."""
@@ -387,6 +425,21 @@ class Sizer:
         pre["load"] = self.resistor(self.ohm(pre["load"]) * shortfall, pre["load"]["w_um"], up=True)
         common = self.flat["predriver.common_drop_v"] / typical.currents["common_a"]
         pre["common"] = self.resistor(common, pre["common"]["w_um"])
+
+    def size_reference(self, design, all_levels):
+        """Least reference fingers for the mirror's 3-sigma limit; the window's low end adds that 3 sigma."""
+        tail = design["output_stage"]["tail"]
+        try:
+            found = mismatch.reference_fingers(
+                self.devices, [levels.case for levels in all_levels], tail, design["i_ref_a"],
+                self.flat["rules.tail_mismatch_3sigma"], {levels.case.name: levels.nodes["TAIL"] for levels in all_levels})
+        except mismatch.MismatchError as error:
+            raise SizingError(f"tail mirror: {error}") from None
+        if found.fingers != tail["ref_fingers"]:
+            tail["ref_fingers"] = found.fingers
+            tail["rows"] = _rows(tail["ratio"] * found.fingers, self.flat["tail.rows"])
+        self.mirror = found
+        self.swing_min = self.flat["output.swing_vppd"] * (1 + found.three_sigma)
 
     def choose_tail(self, design):
         """I_MOD in the middle of its window: swing at the low rppd end, VBC at the high end."""
@@ -580,6 +633,7 @@ class Sizer:
     # whole sizing
 
     def size(self):
+        self.follower_a = self.flat["predriver.output_follower_a"]
         design = self.start()
         self.window = {}
         for passes in range(1, SIZING_PASSES + 1):
@@ -589,12 +643,21 @@ class Sizer:
             self.size_sinks(design, typical)
             self.size_predriver_loads(design, all_levels, typical)
             self.choose_emitters(design, self.evaluate(design))
+            self.size_reference(design, self.evaluate(design))
             self.choose_tail(design)
+            self.choose_followers(design, self.evaluate(design))
             if json.dumps(design, sort_keys=True) == before:
                 break
         else:
             raise SizingError(f"the sizing did not settle in {SIZING_PASSES} passes")
+        return self.conclude(design, passes)
+
+    def conclude(self, design, passes=0):
+        """Levels, rules and tap windows of a finished design."""
         all_levels = self.evaluate(design)
+        for levels in all_levels:
+            levels.figures["bandwidth_ghz"] = self.bandwidths(design, [levels])[levels.case.name]
+            levels.figures["bandwidth_min_ghz"] = self.bandwidth_min_ghz
         typical = self._typical(all_levels)
         design["i_mod_a"] = round(typical.currents["tail_a"], 7)
         rows = headroom_rows(all_levels, self.config)
@@ -604,9 +667,9 @@ class Sizer:
         if operating.vcc_min_v > self.flat["output.supply_v"]:
             infeasible.append(f"the equations' least VCC of {operating.vcc_min_v:.3f} V at V_x "
                               f"{self.flat['output.v_x_v']:g} V lies above the {self.flat['output.supply_v']:g} V supply")
-        result = Sizing(self.config, design, equations(self.config), {lv.case.name: lv for lv in all_levels}, rows,
-                        infeasible, dict(self.window, taps=windows), passes)
-        return result
+        window = dict(self.window, taps=windows, mirror_3sigma=self.mirror.three_sigma, mirror_case=self.mirror.case)
+        return Sizing(self.config, design, operating, {lv.case.name: lv for lv in all_levels}, rows,
+                      infeasible, window, passes, self.follower_a, dict(self.calibration))
 
     def _typical(self, all_levels):
         return next(levels for levels in all_levels if levels.case == self.typical)
@@ -626,6 +689,19 @@ def pair_sigma_v(instances, temp_c):
 
 
 # Helpers
+
+def _spec_min(limits, figure):
+    """The least value that the limits' rows without mismatch allow a figure."""
+    try:
+        rows = tomllib.loads(Path(limits).read_text()).get("spec", [])
+    except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"limits file {limits} cannot be read: {error}") from None
+    found = [row["min"] for row in rows if isinstance(row, dict) and row.get("figure") == figure
+             and "min" in row and "samples" not in row]
+    if not found:
+        raise SizingError(f"limits file {limits} has no row that holds {figure} to a least value")
+    return max(float(value) for value in found)
+
 
 def _rows(total, count):
     count = min(count, total)
@@ -669,8 +745,8 @@ def _rounded(value, digits=5):
     return value
 
 
-def record(sizing, command):
-    """The design record: the sizes the netlist and layout read, and the sizer's figures."""
+def record(sizing, command, closed=None):
+    """The design record: the sizes the netlist and layout read, the sizer's figures and the loop's."""
     flat = sizing.config["_flat"]
     design = copy.deepcopy(sizing.design)
     typical = sizing.levels[flat["typical"]]
@@ -680,7 +756,9 @@ def record(sizing, command):
     found = {
         "about": (f"Design record of {flat['design']}, generated by `{command}` from {source} and "
                   "the characterisation tables; change the configuration and run it again rather than editing this "
-                  "file. The closed loop has not run on it, so passes is 0."),
+                  "file. " + (f"The closed loop held it to its first prediction in {closed['passes']} ngspice "
+                              "passes at the typical corner." if closed else
+                              "The closed loop has not run on it, so passes is 0.")),
         "generated_by": command,
         "config": source,
     }
@@ -694,8 +772,13 @@ def record(sizing, command):
             "equations": {"i_mod_a": sizing.operating.i_mod_a, "i_bias_a": sizing.operating.i_bias_a,
                           "vcc_min_v": sizing.operating.vcc_min_v, "p_dc_w": sizing.operating.p_dc_w},
             "i_mod_window_a": [sizing.window["low_i_mod_a"], sizing.window["high_i_mod_a"]],
+            "mirror_3sigma": {"value": sizing.window["mirror_3sigma"], "case": sizing.window["mirror_case"],
+                              "limit": flat["rules.tail_mismatch_3sigma"]},
             "ratio_window": [sizing.window["low_ratio"], sizing.window["high_ratio"]],
             "supply_current_a": supply,
+            "bandwidth_hz": {levels.case.name: levels.figures["bandwidth_ghz"] * 1e9 for levels in sizing.levels.values()},
+            "output_follower_a": sizing.follower_a,
+            "calibration": sizing.calibration,
             "emitters": {role: {"nx": _get(design, path), "instances": 1} for role, (path, _) in ROLES.items()},
             "taps": sizing.window["taps"],
             "levels_typical": {name: value for name, value in sorted(typical.nodes.items())},
@@ -705,6 +788,8 @@ def record(sizing, command):
                                "limit": row.limit, "margin": row.margin, "case": row.case})
                      for row in sorted(worst(sizing.rows), key=lambda row: (row.device, row.quantity))],
     })
+    if closed:
+        found.update(closed)
     records.check(found, "sized record")
     return found
 
@@ -720,9 +805,15 @@ def report(sizing):
         f"equations ({flat['configuration']}): I_MOD {operating.i_mod_a * 1e3:.2f} mA, "
         f"I_BIAS {operating.i_bias_a * 1e3:.2f} mA, least VCC {operating.vcc_min_v:.3f} V at V_x "
         f"{flat['output.v_x_v']:.2f} V, P_DC {operating.p_dc_w * 1e3:.1f} mW",
+        f"tail mirror 3 sigma {sizing.window['mirror_3sigma']:.2%} at {sizing.window['mirror_case']} with "
+        f"{stage['tail']['ref_fingers']} reference finger(s), at most {flat['rules.tail_mismatch_3sigma']:.0%}",
         f"I_MOD window {sizing.window['low_i_mod_a'] * 1e3:.2f} to {sizing.window['high_i_mod_a'] * 1e3:.2f} mA "
         f"(tail ratio {sizing.window['low_ratio']} to {sizing.window['high_ratio']}); chosen ratio "
         f"{stage['tail']['ratio']}, I_MOD {design['i_mod_a'] * 1e3:.2f} mA at {flat['typical']}",
+        f"bandwidth {min(levels.figures['bandwidth_ghz'] for levels in sizing.levels.values()):.2f} GHz at least "
+        f"(at least {sizing.levels[flat['typical']].figures['bandwidth_min_ghz']:g}), "
+        f"{typical.figures['bandwidth_ghz']:.2f} GHz at {flat['typical']}; output followers "
+        f"{sizing.follower_a * 1e3:.2f} mA",
         f"supply current {typical.currents['supply_a'] * 1e3:.2f} mA, power "
         f"{typical.currents['supply_a'] * flat['output.supply_v'] * 1e3:.1f} mW at {flat['typical']}",
         f"loads: R_BT {stage['load']['units']} x {stage['load']['unit_ohm']:g} ohm rppd in parallel "
