@@ -124,9 +124,10 @@ def test_calibrated_swing_moves_i_mod(fresh):
 
 
 def test_calibrated_bandwidth_raises_the_followers(fresh):
-    """A bandwidth that ngspice finds at half the estimate raises the output followers' current and sinks."""
+    """A bandwidth that ngspice finds just short of the specification raises the output followers' current."""
     engine, sizing = fresh
-    engine.calibration = dict(engine.calibration, bandwidth_ghz=0.5)
+    least = min(levels.figures["bandwidth_ghz"] for levels in sizing.levels.values())
+    engine.calibration = dict(engine.calibration, bandwidth_ghz=0.99 * engine.bandwidth_min_ghz / least)
     resized = engine.size()
     before, after = (found.design["predriver"]["output_follower"]["sink_fingers"] for found in (sizing, resized))
     least = min(levels.figures["bandwidth_ghz"] for levels in resized.levels.values())

@@ -269,9 +269,36 @@ def test_i_mod_lies_inside_its_window(sized):
     tail = design["output_stage"]["tail"]
     tail["ratio"] = window["low_ratio"] - 1
     tail["rows"] = sizer._rows(tail["ratio"], len(tail["rows"]))
-    least = min(levels.figures["swing_vppd"] for levels in engine.evaluate(design))
-    print(f"one finger under the window: {least:.4f} Vppd against {engine.swing_min:.4f}")
+    found = engine.evaluate(design)
+    least = min(levels.figures["swing_vppd"] for levels in found)
+    refused = [sizer.describe(row) for row in sizer.failures(sizer.headroom_rows(found, engine.config))]
+    print(f"one finger under the window: {least:.4f} Vppd against {engine.swing_min:.4f}; {refused}")
     assert least < engine.swing_min
+    assert any(line.startswith("OUTP/OUTN swing ") for line in refused)
+
+
+def test_window_low_end_holds_the_mirror_3sigma(sized):
+    """R2-3: the window's low end asks for the swing plus the tail mirror's own 3 sigma."""
+    engine, sizing = sized
+    three_sigma = sizing.window["mirror_3sigma"]
+    print(f"mirror 3 sigma {three_sigma:.4%} at {sizing.window['mirror_case']}; least swing asked "
+          f"{engine.swing_min:.4f} Vppd")
+    assert 0 < three_sigma <= engine.flat["rules.tail_mismatch_3sigma"]
+    assert engine.swing_min == pytest.approx(engine.flat["output.swing_vppd"] * (1 + three_sigma))
+
+
+@pytest.mark.parametrize("limit, fingers", [(1.001, 1), (0.999, 2)])
+def test_reference_device_is_the_least_for_the_limit(sized, limit, fingers):
+    """A 3-sigma limit just above the one-finger figure keeps one reference finger; just below takes two."""
+    engine, sizing = sized
+    strict = sizer.Sizer(engine.config, engine.devices)
+    strict.flat = dict(engine.flat, **{"rules.tail_mismatch_3sigma": sizing.window["mirror_3sigma"] * limit})
+    design = copy.deepcopy(sizing.design)
+    strict.size_reference(design, engine.evaluate(design))
+    tail = design["output_stage"]["tail"]
+    print(f"limit {strict.flat['rules.tail_mismatch_3sigma']:.4%}: {tail['ref_fingers']} reference finger(s), "
+          f"3 sigma {strict.mirror.three_sigma:.4%}, {sum(tail['rows'])} tail fingers")
+    assert tail["ref_fingers"] == fingers and sum(tail["rows"]) == tail["ratio"] * fingers
 
 
 # Configurations

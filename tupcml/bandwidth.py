@@ -54,8 +54,10 @@ HALF = (
 )
 NODES = ("VCC", "IREF", "INP", "INN", "VCP", "VCAS", "LP", "LN", "FCP", "FCN", "OUTP", "OUTN")
 PLACEMENTS = 20
-SETTLED_V = 1e-6
-SETTLED_SHARE = 1e-6
+# The table reads step between swept VCE values, so a placement can cycle a few uV apart; 10 uV is the
+# settling step of the sizer's own levels
+SETTLED_V = 1e-5
+SETTLED_SHARE = 1e-5
 PARTS = ("hold", "load", "collector", "series", "collector_bypass")
 
 
