@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from tupcml import ROOT, netlist, record as records, simulate, sizer
+from tupcml import ROOT, netlist, record as records, simulate, sizer, tables
 from tupcml import levels as kit
 from tupcml.__main__ import main
 
@@ -344,14 +344,16 @@ def test_single_ended_configuration_is_not_sized_into_a_record(devices):
 
 
 def test_infeasible_sizing_names_device_and_case_and_writes_nothing(tmp_path, capsys):
+    """At 0.5 V of sink VDS the output follower sink tap has no range left below the sink cascode's VBC rule."""
     path = tmp_path / "config.toml"
-    path.write_text(CONFIG.read_text().replace("sink_vds_min_v = 0.25", "sink_vds_min_v = 0.33"))
+    path.write_text(CONFIG.read_text().replace("sink_vds_min_v = 0.25", "sink_vds_min_v = 0.5"))
     record = tmp_path / "record.json"
     status = main(["size", str(path), "--record", str(record), "--runs", str(tmp_path / "runs")])
     message = capsys.readouterr().err
     print(message.strip())
     assert status == 1 and not record.exists()
-    assert re.search(r"XPRE\.XMKO[PN] VDS min 0\.3\d\d at slow_cold/rppd_low, at least 0\.330", message)
+    assert re.search(r"XPRE\.XMKO[PN] VDS min 0\.4\d\d at slow_cold/rppd_low, at least 0\.500", message)
+    assert re.search(r"XOUT\.XMT VDS min 0\.3\d\d at slow_cold, at least 0\.500", message)
 
 
 def test_headroom_left_by_the_equations_is_checked(tmp_path, capsys):
@@ -461,26 +463,396 @@ def test_pair_sigma_matches_mismatch_samples(tmp_path, count):
     assert sigma == pytest.approx(sizer.pair_sigma_v(count, 27), rel=0.35)
 
 
-@pytest.mark.parametrize("tap, edge", [
-    ("VCP", "low"), ("VCP", "high"), ("VTR", "low"), ("VTR", "high"), ("VTI", "high"), ("VTF", "low")])
+# Divider taps (R3-1, R3-2)
+
+def derived_taps(sizing):
+    return [sizing.window["taps"][tap]["tap_v"] for tap in sizer.TAPS]
+
+
+def rows_with_tap(engine, design, index, value, cases=None):
+    taps = engine.tap_voltages(design["bias"]["divider"])
+    taps[index] = value
+    trial = copy.deepcopy(design)
+    trial["bias"]["divider"] = engine.divider(taps)
+    levels = engine.evaluate(trial, cases) + engine.evaluate_unbiased(trial, cases)
+    return sizer.failures(sizer.headroom_rows(levels, engine.config))
+
+
+def test_taps_sit_in_the_middle_of_their_windows_and_stay_there(sized):
+    """The derived taps are settled: deriving them again on the sized design moves none."""
+    engine, sizing = sized
+    design = copy.deepcopy(sizing.design)
+    again = engine.derive_taps(design)
+    for tap, window in sizing.window["taps"].items():
+        middle = (window["low_v"] + window["high_v"]) / 2
+        print(f"{tap}: {window['tap_v']:.4f} V, window {window['low_v']:.4f} to {window['high_v']:.4f} V, middle "
+              f"{middle:.4f} V; derived again {again[tap]['tap_v']:.4f} V")
+        assert window["low_v"] < window["tap_v"] < window["high_v"]
+        assert abs(window["tap_v"] - middle) <= sizer.TAP_SETTLED_V
+    assert design["bias"]["divider"] == sizing.design["bias"]["divider"]
+    for tap, window in again.items():
+        for key, value in window.items():
+            if key.endswith("_v"):
+                assert value == pytest.approx(sizing.window["taps"][tap][key], abs=1e-4), (tap, key)
+            else:
+                assert value == sizing.window["taps"][tap][key], (tap, key)
+
+
+@pytest.mark.parametrize("tap, edge", [(tap, edge) for tap in sizer.TAPS for edge in ("low", "high")])
 def test_tap_just_inside_its_window_holds_and_just_past_is_refused(sized, tap, edge):
-    """R3-1 and R3-2: a divider tap 5 mV inside and 5 mV past either end of its window."""
+    """A derived tap 5 mV inside and 5 mV past either end of its window over every case, in both states."""
     engine, sizing = sized
     window = sizing.window["taps"][tap]
     index = sizer.TAPS.index(tap)
     sense = -1 if edge == "low" else 1
     named = window[f"{edge}_set_by"]
+    if named == sizer.NEIGHBOUR:
+        taps = derived_taps(sizing)
+        neighbour = taps[index + 1] + sizer.TAP_GAP_V if edge == "low" else taps[index - 1] - sizer.TAP_GAP_V
+        print(f"{tap} {edge} end {window[f'{edge}_v']:.4f} V is set by the neighbouring tap ({neighbour:.4f} V)")
+        assert (tap, edge) == ("VTI", "low")
+        assert window[f"{edge}_v"] == pytest.approx(neighbour, abs=1e-6)
+        return
     found = {}
     for where, offset in (("inside", -0.005), ("past", 0.005)):
-        taps = list(engine.flat["bias.taps_v"])
-        taps[index] = window[f"{edge}_v"] + sense * offset
-        design = copy.deepcopy(sizing.design)
-        design["bias"]["divider"] = engine.divider(taps)
-        found[where] = sizer.failures(sizer.headroom_rows(engine.evaluate(design), engine.config))
-        print(f"{tap} at {taps[index]:.4f} V, {where} the {edge} end set by {named}: "
+        value = window[f"{edge}_v"] + sense * offset
+        found[where] = rows_with_tap(engine, sizing.design, index, value)
+        print(f"{tap} at {value:.4f} V, {where} the {edge} end set by {named}: "
               f"{[sizer.describe(row) for row in found[where]] or 'feasible'}")
-    assert named != "the neighbouring tap"
     assert not found["inside"]
     assert any(f"{row.device} {row.quantity} at {row.case}" == named for row in found["past"])
 
 
+@pytest.fixture(scope="module")
+def cold_windows(sized):
+    engine, sizing = sized
+    cases = [case for case in engine.cases if case.corner == "slow_cold"]
+    return cases, engine.tap_windows(copy.deepcopy(sizing.design), cases)
+
+
+# Ends that the neighbouring tap sets over the slow_cold cases, so no rule of slow_cold reaches them
+COLD_NEIGHBOUR_ENDS = {("VTR", "high"), ("VTI", "low")}
+
+
+@pytest.mark.parametrize("tap, edge", [(tap, edge) for tap in sizer.TAPS for edge in ("low", "high")])
+def test_tap_window_at_slow_cold(sized, cold_windows, tap, edge):
+    """R3-1 and R3-2: each tap 5 mV past an end of its window over slow_cold at both rppd ends, biased and unbiased,
+    is refused by the rule that set that end at a slow_cold case, and 5 mV inside holds there."""
+    engine, sizing = sized
+    cases, windows = cold_windows
+    window = windows[tap]
+    index = sizer.TAPS.index(tap)
+    named = window[f"{edge}_set_by"]
+    print(f"{tap} over {', '.join(case.name for case in cases)}: {window['low_v']:.4f} V ({window['low_set_by']}) to "
+          f"{window['high_v']:.4f} V ({window['high_set_by']})")
+    if (tap, edge) in COLD_NEIGHBOUR_ENDS:
+        taps = derived_taps(sizing)
+        neighbour = taps[index + 1] + sizer.TAP_GAP_V if edge == "low" else taps[index - 1] - sizer.TAP_GAP_V
+        print(f"{tap} {edge} end is set by the neighbouring tap at {neighbour:.4f} V, not by a rule")
+        assert named == sizer.NEIGHBOUR and window[f"{edge}_v"] == pytest.approx(neighbour, abs=1e-6)
+        return
+    assert named != sizer.NEIGHBOUR and " at slow_cold" in named
+    sense = -1 if edge == "low" else 1
+    found = {}
+    for where, offset in (("inside", -0.005), ("past", 0.005)):
+        value = window[f"{edge}_v"] + sense * offset
+        found[where] = rows_with_tap(engine, sizing.design, index, value, cases)
+        print(f"  {tap} at {value:.4f} V, {where}: {[sizer.describe(row) for row in found[where]] or 'feasible'}")
+    assert not found["inside"]
+    assert any(f"{row.device} {row.quantity} at {row.case}" == named for row in found["past"])
+
+
+def synthetic(engine, index, rows):
+    """A copy of the sizer whose margins are straight lines in one tap: rows maps a name to (zero, slope)."""
+    fake = copy.copy(engine)
+    fake._margin_cache = {}
+
+    def margins(design, cases=None):
+        value = fake.tap_voltages(design["bias"]["divider"])[index]
+        return {(name, "rule", "case"): slope * (value - zero) for name, (zero, slope) in rows.items()}
+
+    fake.margins = margins
+    return fake
+
+
+@pytest.mark.parametrize("order", ["as given", "reversed"])
+def test_tap_window_search_finds_the_nearest_zero_in_either_order(sized, order):
+    engine, sizing = sized
+    index = sizer.TAPS.index("VTI")
+    rows = {"far high": (1.640, -1.0), "near high": (1.600, -2.0), "near low": (1.420, 1.0), "far low": (1.380, 0.5),
+            "flat": (5.0, 0.02)}
+    if order == "reversed":
+        rows = dict(reversed(list(rows.items())))
+    fake = synthetic(engine, index, rows)
+    taps = fake.tap_voltages(sizing.design["bias"]["divider"])
+    taps[index] = 1.5
+    design = copy.deepcopy(sizing.design)
+    design["bias"]["divider"] = fake.divider(taps)
+    window = fake._tap_window(design, fake.tap_voltages(design["bias"]["divider"]), index)
+    print(f"{order}: {window}")
+    assert window["low_v"] == pytest.approx(1.420, abs=0.001) and window["low_set_by"] == "near low rule at case"
+    assert window["high_v"] == pytest.approx(1.600, abs=0.001) and window["high_set_by"] == "near high rule at case"
+
+
+@pytest.mark.parametrize("order", ["as given", "reversed"])
+def test_tap_that_breaks_a_rule_moves_into_its_window_or_reports_none(sized, order):
+    engine, sizing = sized
+    index = sizer.TAPS.index("VTI")
+    cases = {
+        "window above the tap": ({"low": (1.55, 1.0), "high": (1.65, -1.0)}, (1.55, 1.65)),
+        "no window": ({"low": (1.62, 1.0), "high": (1.58, -1.0)}, (1.62, 1.58)),
+    }
+    for name, (rows, (low, high)) in cases.items():
+        if order == "reversed":
+            rows = dict(reversed(list(rows.items())))
+        fake = synthetic(engine, index, rows)
+        taps = fake.tap_voltages(sizing.design["bias"]["divider"])
+        taps[index] = 1.5
+        design = copy.deepcopy(sizing.design)
+        design["bias"]["divider"] = fake.divider(taps)
+        window = fake._tap_window(design, fake.tap_voltages(design["bias"]["divider"]), index)
+        print(f"{order}, {name}: {window}")
+        assert window["low_v"] == pytest.approx(low, abs=0.001) and window["low_set_by"] == "low rule at case"
+        assert window["high_v"] == pytest.approx(high, abs=0.001) and window["high_set_by"] == "high rule at case"
+
+
+# The unbiased state (IBIAS open)
+
+UNBIASED_DECK = """sizer unbiased levels against ngspice
+{models}{cells}
+xdut inp inn outp outn ibias vcc 0 cml_driver
+vramp ramp 0 1
+ecc vcc 0 ramp 0 {vcc}
+edatap datap 0 ramp 0 {common}
+edatan datan 0 ramp 0 {common}
+rsp datap inp 50
+rsn datan inn 50
+rl outp outn 100
+.control
+set num_threads=1
+dc vramp 0.2 1 0.1
+let last = length(v(outp)) - 1
+{prints}
+let supply = -i(ecc)[last]
+print supply
+.endc
+.end
+"""
+UNBIASED_NODES = {
+    "VCC": "vcc", "INP": "inp", "INN": "inn", "IREF": "ibias", "VCP": "xdut.vcp", "VTR": "xdut.xbias.vtr",
+    "VTI": "xdut.vti", "VTF": "xdut.vtf", "SIP": "xdut.xpre.sip", "SIN": "xdut.xpre.sin", "EIP": "xdut.xpre.eip",
+    "EIN": "xdut.xpre.ein", "PTAIL": "xdut.xpre.ptail", "CA1": "xdut.xpre.ca1", "CA2": "xdut.xpre.ca2",
+    "CM": "xdut.xpre.cm", "LP": "xdut.xpre.lp", "LN": "xdut.xpre.ln", "SOP": "xdut.xpre.sop", "SON": "xdut.xpre.son",
+    "EOP": "xdut.xpre.eop", "EON": "xdut.xpre.eon", "FCP": "xdut.xpre.fcp", "FCN": "xdut.xpre.fcn",
+    "SWP": "xdut.swp", "SWN": "xdut.swn", "TAIL": "xdut.xout.tail", "CP": "xdut.xout.cp", "CN": "xdut.xout.cn",
+    "OUTP": "outp", "OUTN": "outn", "SR": "xdut.xbias.sr", "VCAS": "xdut.vcas",
+}
+SINK_DRAINS = ("SIP", "SIN", "SOP", "SON", "SR")
+UNBIASED_CORNERS = {
+    "typical": ("mos_tt", "res_typ", "cap_typ", "hbt_typ", 27),
+    "slow_cold/rppd_low": ("mos_ss", "res_bcs", "cap_wcs", "hbt_wcs", 0),
+    "slow_hot": ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", 70),
+}
+
+
+class GateAt(kit.Devices):
+    """The tables, with every sink's gate at a given voltage where the sizer takes the reference as off."""
+
+    def __init__(self, devices, gate):
+        super().__init__(devices.folder)
+        self._ft, self._mos, self.gate = devices._ft, devices._mos, gate
+
+    def sink_a(self, case, mirror, fingers, vgs, vds):
+        return super().sink_a(case, mirror, fingers, vgs or self.gate, vds)
+
+
+@pytest.mark.parametrize("name", UNBIASED_CORNERS)
+def test_unbiased_levels_match_ngspice(tmp_path, sized, name):
+    """Every node of the unbiased state against a DC sweep of the rendered netlists with IBIAS open.
+
+    In ngspice the reference gate settles 3 to 15 mV above VSS, where the off diode carries the gate leakage of the
+    sinks, which no table holds. Each sink then leaks up to 1.6 times what the sizer reads at VGS 0, and its cascode's
+    VBE is up to 12 mV larger at 0 degC, so the sizer puts the sinks' drains that much high, which is the safe side of
+    the 1.32 V rule. Every node must agree within 15 mV, and within 2 mV once the sizer reads the sinks at ngspice's
+    reference voltage (the 50 ohm input drop of 0.4 mV and the low-current VBE fit are all that is left then)."""
+    engine, sizing = sized
+    levels = sizing.unbiased[name]
+    assert set(levels.nodes) == set(UNBIASED_NODES)
+    cells = "".join(netlist.render(cell, sizing.design) for cell in CELLS)
+    prints = "\n".join(f"let {node.lower()}_v = v({path})[last]\nprint {node.lower()}_v"
+                       for node, path in UNBIASED_NODES.items())
+    deck = UNBIASED_DECK.format(models=simulate.corner_lines(*UNBIASED_CORNERS[name]), cells=cells,
+                                vcc=levels.case.vcc, common=engine.flat["inputs.cm_v"], prints=prints)
+    found = simulate.run("unbiased", deck, [f"{node.lower()}_v" for node in UNBIASED_NODES] + ["supply"], tmp_path)
+    gate = found["iref_v"]
+    at_gate = kit.Driver(GateAt(engine.devices, gate), sizing.design, engine.level_config).evaluate(
+        levels.case, biased=False)
+    for node in UNBIASED_NODES:
+        simulated = found[f"{node.lower()}_v"]
+        print(f"{name} unbiased {node}: sizer {levels.nodes[node]:.4f} V, at ngspice's IREF {at_gate.nodes[node]:.4f} V,"
+              f" ngspice {simulated:.4f} V")
+    print(f"{name} unbiased: supply {levels.currents['supply_a'] * 1e3:.4f} mA against {found['supply'] * 1e3:.4f} mA")
+    assert 0 <= gate < 0.02
+    for node in UNBIASED_NODES:
+        simulated = found[f"{node.lower()}_v"]
+        if node == "IREF":
+            continue
+        assert levels.nodes[node] == pytest.approx(simulated, abs=0.015), node
+        assert at_gate.nodes[node] == pytest.approx(simulated, abs=0.002), node
+        if node in SINK_DRAINS:
+            assert levels.nodes[node] > simulated - 0.001, node
+    assert levels.currents["supply_a"] == pytest.approx(found["supply"], rel=0.01)
+
+
+VBE_DECK = """npn13G2 VBE at low current
+{models}
+xq c b 0 0 npn13G2 Nx={nx}
+vb b 0 0.5
+vc c 0 {vce}
+.control
+set num_threads=1
+{points}
+.endc
+.end
+"""
+VBE_POINTS = [0.50, 0.55, 0.60, 0.65, 0.70, 0.75]
+
+
+@pytest.mark.parametrize("hbt, temp", [("hbt_typ", 27), ("hbt_wcs", 0), ("hbt_wcs", 70), ("hbt_bcs", 0)])
+def test_low_current_vbe_fit_matches_ngspice(tmp_path, sized, hbt, temp):
+    """The fit below the swept currents against ngspice, down past the least current of the unbiased state."""
+    engine, sizing = sized
+    cases = [levels for levels in sizing.unbiased.values() if levels.case.hbt == hbt and levels.case.temp == temp]
+    least = min(values["ic_a"] for levels in cases for values in levels.npn.values())
+    counts = sorted({sizer._get(sizing.design, path) for role, (path, _) in sizer.ROLES.items()
+                     if role in ("input follower", "output follower", "sink cascode")})
+    points = "\n".join(f"alter vb dc = {vbe:.3f}\nop\nlet ic{index} = -i(vc)\nprint ic{index}"
+                       for index, vbe in enumerate(VBE_POINTS))
+    lowest = math.inf
+    for nx in counts:
+        deck = VBE_DECK.format(models=simulate.corner_lines(None, None, None, hbt, temp), nx=nx, vce=0.8, points=points)
+        found = simulate.run("vbe", deck, [f"ic{index}" for index in range(len(VBE_POINTS))], tmp_path / f"nx{nx}")
+        case = kit.Case(hbt, hbt, "mos_tt", hbt, 0.0, temp, 2.5)
+        for index, vbe in enumerate(VBE_POINTS):
+            current = found[f"ic{index}"]
+            lowest = min(lowest, current)
+            fitted = engine.devices.npn(case, nx, current, 0.8)[0]
+            print(f"{hbt} {temp} degC Nx={nx}: Ic {current:.3e} A at VBE {vbe:.3f} V in ngspice, {fitted:.4f} V "
+                  "from the tables")
+            assert fitted == pytest.approx(vbe, abs=0.001)
+    print(f"least npn13G2 current of the unbiased state at {hbt} {temp} degC: {least:.3e} A, checked down to "
+          f"{lowest:.3e} A")
+    assert lowest < least
+
+
+@pytest.mark.parametrize("device, quantity, rule, name, inside, outside", [
+    ("XBIAS.XQKR", "vce", "VCE limit", "slow_cold/rppd_low", 1.499, 1.501),
+    ("XBIAS.XQKR", "vce", "VCE", "slow_cold/rppd_low", 1.399, 1.401),
+    ("XPRE.XQKOP", "vce", "VCE limit", "fast_cold", 1.499, 1.501),
+    ("XBIAS.XMKR", "vds", "VDS", "slow_hot", 1.319, 1.321),
+    ("XPRE.XMKIP", "vds", "VDS", "slow_hot", 1.319, 1.321),
+    ("XOUT.XMT", "vgd", "VGD", "slow_hot", -1.319, -1.321),
+])
+def test_unbiased_rule_just_past_its_limit_is_infeasible(sized, device, quantity, rule, name, inside, outside):
+    engine, sizing = sized
+    words = f"{device} {rule} {abs(outside):.3f} at {name}/unbiased,"
+    found = {}
+    for value in (inside, outside):
+        levels = copy.deepcopy(sizing.unbiased[name])
+        (levels.npn.get(device) or levels.mos[device])[quantity] = value
+        found[value] = [sizer.describe(row) for row in sizer.failures(sizer.headroom_rows([levels], engine.config))]
+        print(f"{device} {quantity} {value} at {name}/unbiased: {found[value] or 'feasible'}")
+    assert not [line for line in found[inside] if line.startswith(f"{device} {rule} ")]
+    assert any(line.startswith(words) for line in found[outside])
+
+
+def test_unbiased_state_judges_every_device_on_the_breakdown_rules(sized):
+    engine, sizing = sized
+    biased = {row.device for row in sizer.biased_rows(sizing.rows) if row.device.startswith("X")}
+    rows = sizer.unbiased_rows(sizing.rows)
+    quantities = {row.quantity for row in rows}
+    print(f"{len({row.device for row in rows})} devices judged unbiased on {sorted(quantities)}, "
+          f"{len({row.case for row in rows})} cases")
+    assert {row.device for row in rows} == biased
+    assert quantities == {"VCE", "VCE limit", "VGS", "VDS", "VGD"}
+    assert {row.case for row in rows} == {f"{case.name}/unbiased" for case in engine.cases}
+    levels = copy.deepcopy(sizing.unbiased["slow_cold"])
+    levels.npn["XOUT.XQC2"]["vbc"] = 0.5
+    assert not sizer.failures(sizer.headroom_rows([levels], engine.config))
+
+
+def test_infeasible_in_the_unbiased_state_names_device_and_case(tmp_path, capsys):
+    """With the lv MOS rule at 1.15 V the output tail, whose bleed holds it near 1.16 V at slow_hot, breaks it."""
+    path = tmp_path / "config.toml"
+    path.write_text(CONFIG.read_text().replace("mos_max_v = 1.32", "mos_max_v = 1.15"))
+    record = tmp_path / "record.json"
+    status = main(["size", str(path), "--record", str(record), "--runs", str(tmp_path / "runs")])
+    message = capsys.readouterr().err
+    print(message.strip())
+    assert status == 1 and not record.exists()
+    assert re.search(r"XOUT\.XMT VDS 1\.1\d\d at slow_hot/unbiased, at most 1\.150", message)
+
+
+class NoLeakage(kit.Devices):
+    def sink_a(self, case, mirror, fingers, vgs, vds):
+        return 0.0 if vgs == 0 else super().sink_a(case, mirror, fingers, vgs, vds)
+
+
+def test_unbiased_state_needs_the_mos_table_at_vgs_0(sized):
+    engine, sizing = sized
+    case = engine.typical
+    rows = []
+    for gate, drain, current in ((0.01, 0.0, 0.0), (0.01, 1.3, 1.0), (1.3, 0.0, 0.0), (1.3, 1.3, 10.0)):
+        rows.append({"corner": case.mos, "temp_c": case.temp, "device": kit.MOS_DEVICE, "l_um": 2.0,
+                     "finger_w_um": 12.0, "vgs_v": gate, "vds_v": drain, "id_ua_per_um": current})
+    devices = kit.Devices()
+    devices._ft = engine.devices._ft
+    devices._mos = {case.mos: tables.MosTable(case.mos, rows)}
+    with pytest.raises(tables.TableError, match="outside the table") as error:
+        kit.Driver(devices, sizing.design, engine.level_config).evaluate(case, biased=False)
+    print(f"table from 10 mV of VGS: {error.value}")
+    leakless = NoLeakage(engine.devices.folder)
+    leakless._ft, leakless._mos = engine.devices._ft, engine.devices._mos
+    with pytest.raises(kit.LevelError, match="no VBE") as error:
+        kit.Driver(leakless, sizing.design, engine.level_config).evaluate(case, biased=False)
+    print(f"sinks without leakage: {error.value}")
+
+
+TAP_ENDS_IN_NGSPICE = {
+    "VTR low": ("VTR", "low", False, "v(xdut.vcas)[last] - v(xdut.xbias.sr)[last]", "XBIAS.XQKR VCE", 1.4),
+    "VTF low": ("VTF", "low", True, "v(xdut.xpre.son)[last]", "XPRE.XMKON VDS", 0.25),
+}
+
+
+@pytest.mark.parametrize("name", TAP_ENDS_IN_NGSPICE)
+def test_tap_end_holds_in_ngspice(tmp_path, sized, name):
+    """A tap 5 mV inside and 5 mV past the end of its window that a rule sets at slow_cold with low rppd, in ngspice."""
+    engine, sizing = sized
+    tap, edge, biased, expression, quantity, limit = TAP_ENDS_IN_NGSPICE[name]
+    window = sizing.window["taps"][tap]
+    case = next(case for case in engine.cases if case.name == "slow_cold/rppd_low")
+    assert window[f"{edge}_set_by"].startswith(quantity) and window[f"{edge}_set_by"].endswith(
+        "slow_cold/rppd_low" + ("" if biased else "/unbiased"))
+    sense = -1 if edge == "low" else 1
+    found = {}
+    for where, offset in (("inside", -0.005), ("past", 0.005)):
+        taps = derived_taps(sizing)
+        taps[sizer.TAPS.index(tap)] = window[f"{edge}_v"] + sense * offset
+        design = copy.deepcopy(sizing.design)
+        design["bias"]["divider"] = engine.divider(taps)
+        cells = "".join(netlist.render(cell, design) for cell in CELLS)
+        prints = f"let quantity = {expression}\nprint quantity"
+        if biased:
+            deck = LEVELS_DECK.format(models=simulate.corner_lines(*CORNER_LINES[case.name]), cells=cells,
+                                      vcc=case.vcc, inp=sizing.levels[case.name].nodes["INP"],
+                                      inn=sizing.levels[case.name].nodes["INN"], prints=prints)
+        else:
+            deck = UNBIASED_DECK.format(models=simulate.corner_lines(*CORNER_LINES[case.name]), cells=cells,
+                                        vcc=case.vcc, common=engine.flat["inputs.cm_v"], prints=prints)
+        found[where] = simulate.run("tap", deck, ["quantity"], tmp_path / where)["quantity"]
+        print(f"{tap} at {taps[sizer.TAPS.index(tap)]:.4f} V, {where} the {edge} end: {quantity} {found[where]:.4f} V "
+              f"in ngspice at {case.name}{'' if biased else '/unbiased'}, limit {limit} V")
+    if quantity.endswith("VCE"):
+        assert found["inside"] < limit < found["past"]
+    else:
+        assert found["inside"] > limit > found["past"]

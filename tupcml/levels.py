@@ -121,8 +121,7 @@ class Devices:
 
     def peak_current_a(self, case, nx, vce):
         """Collector current at peak fT, read at the nearest swept VCE at or below the device's."""
-        swept = _vce_at_or_below(vce)
-        return self.ft(case.hbt).peak(case.temp, swept, nx).density_ma_per_um * nx * EMITTER_LENGTH_UM * 1e-3
+        return _peak_current_a(self, case.hbt, case.temp, nx, _vce_at_or_below(vce))
 
     def reference_vgs(self, case, mirror, current_a):
         return _reference_vgs(self, case.mos, case.temp, mirror["l_um"], mirror["finger_w_um"],
@@ -136,6 +135,11 @@ class Devices:
         vds = min(vds, table._grid(MOS_DEVICE, mirror["l_um"], mirror["finger_w_um"], case.temp)[1][-1])
         density = table.current_per_um(MOS_DEVICE, mirror["l_um"], mirror["finger_w_um"], case.temp, vgs, vds)
         return density * 1e-6 * mirror["finger_w_um"] * fingers
+
+
+@lru_cache(maxsize=4096)
+def _peak_current_a(devices, hbt, temp, nx, vce):
+    return devices.ft(hbt).peak(temp, vce, nx).density_ma_per_um * nx * EMITTER_LENGTH_UM * 1e-3
 
 
 def _vce_at_or_below(vce):
@@ -232,6 +236,7 @@ def cases(limits_path, sheets=None):
 
 PASSES = 30
 SETTLED_V = 1e-5
+UNBIASED = "unbiased"
 
 
 @dataclass
@@ -242,6 +247,12 @@ class Levels:
     mos: dict = field(default_factory=dict)
     currents: dict = field(default_factory=dict)
     figures: dict = field(default_factory=dict)
+    biased: bool = True
+
+    @property
+    def label(self):
+        """The case's name, with the state appended while no reference current flows."""
+        return self.case.name if self.biased else f"{self.case.name}/{UNBIASED}"
 
 
 def _resistor(case, part):
@@ -260,16 +271,17 @@ class Driver:
     def coupling(self):
         return "AC" if self.design["configuration"].endswith("_ac") else "DC"
 
-    def evaluate(self, case, passes=PASSES):
+    def evaluate(self, case, passes=PASSES, biased=True):
         """Repeat the levels until every node settles; base currents and VCE come from the pass before."""
+        once = self._once if biased else self._once_unbiased
         previous = None
         for _ in range(passes):
-            levels = self._once(case, previous)
+            levels = once(case, previous)
             if previous is not None and all(
                     abs(value - previous.nodes.get(name, math.inf)) < SETTLED_V for name, value in levels.nodes.items()):
                 return levels
             previous = levels
-        raise LevelError(f"{case.name}: the driver's levels did not settle in {passes} passes")
+        raise LevelError(f"{levels.label}: the driver's levels did not settle in {passes} passes")
 
     def _once(self, case, previous):
         design, config = self.design, self.config
@@ -424,6 +436,153 @@ class Driver:
         levels.figures["switch_drive_min_v"] = _full_switching(
             self.devices, case, stage["switch"]["nx"], ic_s2, levels.npn["XOUT.XQS2"]["vce"],
             levels.npn["XOUT.XQS1"]["vce"], config["off_fraction"])
+        levels.figures["supply_ma"] = currents["supply_a"] * 1e3
+        return levels
+
+    def _once_unbiased(self, case, previous):
+        """One pass with IBIAS open: every sink leaks at VGS 0, the bleeds carry the tails, and both inputs sit at
+        the common mode, so both sides of every pair conduct."""
+        design, config = self.design, self.config
+        stage, pre, bias = design["output_stage"], design["predriver"], design["bias"]
+        mirror = stage["tail"]
+        levels = Levels(case, biased=False)
+        nodes, currents = levels.nodes, levels.currents
+        earlier = previous or Levels(case, biased=False)
+        vcc = case.vcc
+
+        def hbt(name, nx, ic, vc_guess):
+            vce = earlier.npn.get(name, {}).get("vce", vc_guess)
+            return self.devices.npn(case, nx, ic, vce)
+
+        def npn(name, vc, vb, ve, ic, beta):
+            levels.npn[name] = {"vc": vc, "vb": vb, "ve": ve, "ic_a": ic, "beta": beta, "vce": vc - ve, "vbc": vb - vc}
+
+        def leak(fingers, vds):
+            return self.devices.sink_a(case, mirror, fingers, 0.0, vds)
+
+        # reference off, inputs at the common mode, divider taps nearly unloaded
+        common = config["input_cm_v"]
+        nodes.update(VCC=vcc, INP=common, INN=common, IREF=0.0)
+        levels.mos["XOUT.XMR"] = _mos(0.0, 0.0)
+        taps = self._divider(case, earlier.currents.get("tap_base_a", {}), common, common)
+        nodes.update(taps)
+        tap_base = dict.fromkeys(taps, 0.0)
+
+        # sink stacks: the cascode carries the sink's leakage and any bleed
+        def sink_stack(cascode, sink_name, node, fingers, tap, nx, bleed_ohm=None):
+            ie = earlier.currents.get(f"{sink_name}_a")
+            if ie is None:
+                ie = leak(fingers, 0.5) + (0.5 / bleed_ohm if bleed_ohm else 0.0)
+            vbe, beta = hbt(cascode, nx, ie * _alpha(200.0), 0.7)
+            emitter = nodes[tap] - vbe
+            ie = leak(fingers, emitter) + (emitter / bleed_ohm if bleed_ohm else 0.0)
+            currents[f"{sink_name}_a"] = ie
+            levels.mos[sink_name] = _mos(0.0, emitter)
+            nodes[node] = emitter
+            tap_base[tap] += ie / (beta + 1)
+            return emitter, ie * _alpha(beta), beta
+
+        # input followers
+        for side in "PN":
+            emitter_k, ic_k, beta_k = sink_stack(f"XPRE.XQKI{side}", f"XPRE.XMKI{side}", f"SI{side}",
+                                                 pre["input_follower"]["sink_fingers"], "VTI", pre["sink_cascode"]["nx"])
+            ie = ic_k + earlier.currents.get(f"pair_base_{side}_a", 0.0)
+            vbe, beta = hbt(f"XPRE.XQI{side}", pre["input_follower"]["nx"], ie * _alpha(200.0), 1.0)
+            emitter = common - vbe
+            npn(f"XPRE.XQI{side}", vcc, common, emitter, ie * _alpha(beta), beta)
+            npn(f"XPRE.XQKI{side}", emitter, nodes["VTI"], emitter_k, ic_k, beta_k)
+            nodes[f"EI{side}"] = emitter
+
+        # predriver pair, each side half of the bleed
+        bleed = _resistor(case, pre["pair"]["bleed"])
+        ie_pair = earlier.currents.get("pair_tail_a", (nodes["EIP"] - 0.8) / bleed)
+        vbe_pair, beta_pair = hbt("XPRE.XQ1", pre["pair"]["nx"], ie_pair / 2 * _alpha(200.0), 0.6)
+        ptail = nodes["EIP"] - vbe_pair
+        ie_pair = leak(pre["pair"]["sink_fingers"], ptail) + ptail / bleed
+        currents["pair_tail_a"] = ie_pair
+        levels.mos["XPRE.XMT"] = _mos(0.0, ptail)
+        nodes["PTAIL"] = ptail
+        ic_pair = ie_pair / 2 * _alpha(beta_pair)
+        currents["pair_base_P_a"] = currents["pair_base_N_a"] = ic_pair / beta_pair
+
+        # predriver cascodes on VCP
+        vbe_c, beta_c = hbt("XPRE.XQC1", pre["cascode"]["nx"], ic_pair, 1.0)
+        cascode_emitter = nodes["VCP"] - vbe_c
+        ic_c = ic_pair * _alpha(beta_c)
+        tap_base["VCP"] += 2 * ic_pair / (beta_c + 1)
+
+        # loads under the shared common-mode drop
+        follower_base = {side: earlier.currents.get(f"follower_base_{side}_a", 0.0) for side in "PN"}
+        loads = solve_dc(
+            [("VCC", "CM", _resistor(case, pre["common"])), ("CM", "LP", _resistor(case, pre["load"])),
+             ("CM", "LN", _resistor(case, pre["load"]))],
+            [("LN", "0", ic_c + follower_base["N"]), ("LP", "0", ic_c + follower_base["P"])],
+            {"VCC": vcc, "0": 0.0})
+        nodes.update(CM=loads["CM"], LP=loads["LP"], LN=loads["LN"], CA1=cascode_emitter, CA2=cascode_emitter)
+        npn("XPRE.XQ1", cascode_emitter, nodes["EIP"], ptail, ic_pair, beta_pair)
+        npn("XPRE.XQ2", cascode_emitter, nodes["EIN"], ptail, ic_pair, beta_pair)
+        npn("XPRE.XQC1", loads["LN"], nodes["VCP"], cascode_emitter, ic_c, beta_c)
+        npn("XPRE.XQC2", loads["LP"], nodes["VCP"], cascode_emitter, ic_c, beta_c)
+        currents["common_a"] = (vcc - loads["CM"]) / _resistor(case, pre["common"])
+
+        # output followers carry the switches' base current and their sink stacks' leakage
+        series = _resistor(case, pre["series"])
+        collector = _resistor(case, pre["collector"])
+        switch_base = earlier.currents.get("switch_base_a", 0.0)
+        for side, load in (("P", "LP"), ("N", "LN")):
+            emitter_k, ic_k, beta_k = sink_stack(f"XPRE.XQKO{side}", f"XPRE.XMKO{side}", f"SO{side}",
+                                                 pre["output_follower"]["sink_fingers"], "VTF", pre["sink_cascode"]["nx"])
+            ie = ic_k + switch_base
+            vbe, beta = hbt(f"XPRE.XQF{side}", pre["output_follower"]["nx"], ie * _alpha(200.0), 0.7)
+            ic = ie * _alpha(beta)
+            emitter = nodes[load] - vbe
+            fc = vcc - collector * ic
+            npn(f"XPRE.XQF{side}", fc, nodes[load], emitter, ic, beta)
+            npn(f"XPRE.XQKO{side}", emitter, nodes["VTF"], emitter_k, ic_k, beta_k)
+            nodes[f"EO{side}"], nodes[f"FC{side}"] = emitter, fc
+            nodes[f"SW{side}"] = emitter - series * switch_base
+            currents[f"follower_base_{side}_a"] = ic / beta
+            currents[f"follower_{side}_a"] = ic
+
+        # output pair shares the bleed, cascodes on the replica's VCAS
+        bleed = _resistor(case, stage["bleed"])
+        ie_tail = earlier.currents.get("tail_a", (nodes["SWP"] - 0.8) / bleed)
+        vbe_s, beta_s = hbt("XOUT.XQS2", stage["switch"]["nx"], ie_tail / 2 * _alpha(200.0), 0.6)
+        tail = nodes["SWP"] - vbe_s
+        mirror_a = leak(sum(mirror["rows"]), tail)
+        ie_tail = mirror_a + tail / bleed
+        currents.update(tail_a=ie_tail, tail_mirror_a=mirror_a, switch_base_a=ie_tail / 2 / (beta_s + 1))
+        levels.mos["XOUT.XMT"] = _mos(0.0, tail)
+        nodes["TAIL"] = tail
+        ic_s = ie_tail / 2 * _alpha(beta_s)
+        vcas = earlier.nodes.get("VCAS", vcc - 0.1)
+        vbe_k, beta_k = hbt("XOUT.XQC2", stage["cascode"]["nx"], ic_s, 0.8)
+        cascode_emitter = vcas - vbe_k
+        ic_k = ic_s * _alpha(beta_k)
+        outputs = self.output_network(case, {"OUTN": ic_k, "OUTP": ic_k})
+        nodes.update(outputs, CP=cascode_emitter, CN=cascode_emitter)
+        npn("XOUT.XQS1", cascode_emitter, nodes["SWN"], tail, ic_s, beta_s)
+        npn("XOUT.XQS2", cascode_emitter, nodes["SWP"], tail, ic_s, beta_s)
+        npn("XOUT.XQC1", outputs["OUTP"], vcas, cascode_emitter, ic_k, beta_k)
+        npn("XOUT.XQC2", outputs["OUTN"], vcas, cascode_emitter, ic_k, beta_k)
+
+        # replica string, carrying the replica bleed
+        replica = bias["replica"]
+        emitter_r, ic_r, beta_r = sink_stack("XBIAS.XQKR", "XBIAS.XMKR", "SR", replica["sink_fingers"], "VTR",
+                                             replica["cascode_nx"], _resistor(case, replica["bleed"]))
+        string = replica["units"] * _resistor(case, replica["unit"])
+        currents["replica_a"] = ic_r + 2 * ic_s / (beta_k + 1)
+        nodes["VCAS"] = vcc - string * currents["replica_a"]
+        npn("XBIAS.XQKR", nodes["VCAS"], nodes["VTR"], emitter_r, ic_r, beta_r)
+        currents["tap_base_a"] = tap_base
+
+        # supply current
+        divider = _resistor_list(case, bias["divider"])
+        currents["divider_a"] = (vcc - nodes["VCP"]) / divider[0]
+        currents["supply_a"] = (
+            levels.npn["XPRE.XQIP"]["ic_a"] + levels.npn["XPRE.XQIN"]["ic_a"] + currents["common_a"]
+            + currents["follower_P_a"] + currents["follower_N_a"] + 2 * ic_k + currents["replica_a"]
+            + currents["divider_a"])
         levels.figures["supply_ma"] = currents["supply_a"] * 1e3
         return levels
 

@@ -17,13 +17,20 @@ SIZING_PASSES = 8
 TAIL_STEPS = 40
 REPLICA_LONGEST_UM = 100.0
 REPLICA_STEPS = 40
-# tap windows: probe step, a row follows a tap when its margin moves this much, steps and bisections
+# tap windows: probe step, a row follows a tap when its margin moves this much, least gap to a neighbouring tap,
+# resolution and step count of an edge search, and the passes and settling of the derived taps
 TAP_PROBE_V = 0.01
 TAP_FOLLOW_V = 1e-4
 TAP_GAP_V = 0.05
 TAP_STEP_V = 0.05
-TAP_STEPS = 30
-TAP_BISECTIONS = 7
+TAP_RESOLUTION_V = 5e-4
+TAP_SEARCH_STEPS = 16
+TAP_SETTLED_V = 0.002
+TAP_PASSES = 8
+# A failing row that moves by less than half of the tap's step follows it only through a sink's output
+# conductance, so it does not set the tap
+TAP_DRIVEN = 0.5
+NEIGHBOUR = "the neighbouring tap"
 
 FIELDS = {
     "design": str, "kit": str, "configuration": str, "limits": str, "typical": str,
@@ -189,14 +196,18 @@ class Sizing:
     infeasible: list = field(default_factory=list)
     window: dict = field(default_factory=dict)
     passes: int = 0
+    unbiased: dict = field(default_factory=dict)
 
 
 def headroom_rows(all_levels, config):
-    """Every rule at every case, as rows with their margins."""
+    """Every rule at every case, as rows with their margins; unbiased levels give only the breakdown rules."""
     flat = config["_flat"]
     rows = []
     for levels in all_levels:
-        name = levels.case.name
+        name = levels.label
+        if not levels.biased:
+            rows += _open_rows(levels, flat)
+            continue
         for device, values in levels.npn.items():
             rows.append(Row(device, "VCE", values["vce"], flat["rules.vce_design_v"], "max", name))
             rows.append(Row(device, "VCE limit", values["vce"], flat["rules.vce_limit_v"], "max", name))
@@ -213,6 +224,27 @@ def headroom_rows(all_levels, config):
         rows.append(Row("SWP/SWN", "switch drive", figures["switch_drive_v"], figures["switch_drive_min_v"], "min",
                         name))
     return rows
+
+
+def _open_rows(levels, flat):
+    """VCE of every npn13G2 and the voltages of every lv MOS while no reference current flows."""
+    name = levels.label
+    rows = []
+    for device, values in levels.npn.items():
+        rows.append(Row(device, "VCE", values["vce"], flat["rules.vce_design_v"], "max", name))
+        rows.append(Row(device, "VCE limit", values["vce"], flat["rules.vce_limit_v"], "max", name))
+    for device, values in levels.mos.items():
+        for quantity in ("vgs", "vds", "vgd"):
+            rows.append(Row(device, quantity.upper(), abs(values[quantity]), flat["rules.mos_max_v"], "max", name))
+    return rows
+
+
+def unbiased_rows(rows):
+    return [row for row in rows if row.case.endswith(f"/{kit.UNBIASED}")]
+
+
+def biased_rows(rows):
+    return [row for row in rows if not row.case.endswith(f"/{kit.UNBIASED}")]
 
 
 def worst(rows):
@@ -265,6 +297,7 @@ class Sizer:
             "input_swing_vppd": self.flat["inputs.swing_vppd"], "input_cm_v": self.flat["inputs.cm_v"],
             "pair_a": self.flat["predriver.pair_a"], "off_fraction": self.flat["rules.off_fraction"],
         }
+        self._margin_cache = {}
 
     # evaluation
 
@@ -281,6 +314,15 @@ class Sizer:
                     values["peak_a"] = self.devices.peak_current_a(case, nx, values["vce"])
             found.append(levels)
         return found
+
+    def evaluate_unbiased(self, design, cases=None):
+        driver = kit.Driver(self.devices, design, self.level_config)
+        return [driver.evaluate(case, biased=False) for case in cases or self.cases]
+
+    def margins(self, design, cases=None):
+        """Margin of every rule in both states, by device, quantity and case."""
+        all_levels = self.evaluate(design, cases) + self.evaluate_unbiased(design, cases)
+        return {(row.device, row.quantity, row.case): row.margin for row in headroom_rows(all_levels, self.config)}
 
     def resistor(self, ohm, w_um, up=False):
         length = kit.rppd_length(ohm, w_um, self.sheet, up)
@@ -497,64 +539,162 @@ class Sizer:
                     least = (margin, f"{name} at {case.name} with {length:.2f} um replica units", lower)
         return least
 
-    def tap_windows(self, design, all_levels):
-        """Range of each configured divider tap, the others held, over which the rules that follow it hold."""
-        taps = list(self.flat["bias.taps_v"])
-        present = {(row.device, row.quantity, row.case): row.margin for row in headroom_rows(all_levels, self.config)}
-        windows = {}
-        for index, tap in enumerate(TAPS):
-            # rows that move when the tap moves
-            moved = self._tap_rows(design, taps, index, taps[index] - TAP_PROBE_V)
-            following = {key for key, margin in moved.items() if abs(margin - present[key]) > TAP_FOLLOW_V}
-            upper_neighbour = self.flat["output.supply_v"] if index == 0 else taps[index - 1]
-            lower_neighbour = 0.0 if index == len(taps) - 1 else taps[index + 1]
-            window = {"tap_v": taps[index]}
-            for side, limit, sense in (("low", lower_neighbour + TAP_GAP_V, -1), ("high", upper_neighbour - TAP_GAP_V, 1)):
-                edge, reason = self._tap_edge(design, taps, index, following, limit, sense)
-                window[f"{side}_v"], window[f"{side}_set_by"] = edge, reason
-            windows[tap] = window
+    def tap_voltages(self, divider):
+        """Unloaded tap voltages of a divider at the typical sheet and 27 degC, from VCC down."""
+        ohms = [kit.rppd_ohm(divider["w_um"], length, self.sheet) for length in divider["l_um"]]
+        return [self.flat["output.supply_v"] * sum(ohms[index + 1:]) / sum(ohms) for index in range(len(TAPS))]
+
+    def derive_taps(self, design):
+        """Set each divider tap to the middle of its window, the others held, until no tap moves."""
+        self._margin_cache = {}
+        for _ in range(TAP_PASSES):
+            windows, moved = {}, False
+            for index, tap in enumerate(TAPS):
+                taps = self.tap_voltages(design["bias"]["divider"])
+                window = self._tap_window(design, taps, index)
+                windows[tap] = window
+                middle = (window["low_v"] + window["high_v"]) / 2
+                if abs(middle - taps[index]) > TAP_SETTLED_V:
+                    taps[index] = middle
+                    design["bias"]["divider"] = self.divider(taps)
+                    moved = True
+            if not moved:
+                self._margin_cache = {}
+                return windows
+        raise SizingError(f"the divider taps did not settle within {TAP_SETTLED_V * 1e3:g} mV in {TAP_PASSES} passes")
+
+    def settle_taps(self, design):
+        """Derive the taps, then balance the replica and size the predriver loads again on them, until neither
+        moves. The tail ratio and every finger and emitter count are held."""
+        for _ in range(TAP_PASSES):
+            before = json.dumps(design, sort_keys=True)
+            windows = self.derive_taps(design)
+            all_levels = self.evaluate(design)
+            self.size_predriver_loads(design, all_levels, self._typical(all_levels))
+            self.choose_replica(design, self.evaluate(design))
+            if json.dumps(design, sort_keys=True) == before:
+                return windows
+        raise SizingError(f"the taps, the replica and the predriver loads did not settle in {TAP_PASSES} passes")
+
+    def tap_windows(self, design, cases=None):
+        """Range of each divider tap, the others held, over which the rules that follow it hold in both states."""
+        self._margin_cache = {}
+        taps = self.tap_voltages(design["bias"]["divider"])
+        windows = {tap: self._tap_window(design, taps, index, cases) for index, tap in enumerate(TAPS)}
+        self._margin_cache = {}
         return windows
 
-    def _tap_rows(self, design, taps, index, value):
-        moved = list(taps)
-        moved[index] = value
-        trial = copy.deepcopy(design)
-        trial["bias"]["divider"] = self.divider(moved)
-        rows = headroom_rows(self.evaluate(trial), self.config)
-        return {(row.device, row.quantity, row.case): row.margin for row in rows}
+    def _tap_window(self, design, taps, index, cases=None):
+        """Window of one tap with the others held, and the rule or neighbour that sets each end."""
 
-    def _tap_edge(self, design, taps, index, following, limit, sense):
-        """Bracket and bisect the tap voltage at which the least margin of the following rows reaches zero."""
+        def margins_at(value):
+            """Margins with the tap moved; None where the levels have no solution, which breaks every rule."""
+            moved = list(taps)
+            moved[index] = value
+            trial = copy.deepcopy(design)
+            trial["bias"]["divider"] = self.divider(moved)
+            key = (json.dumps(trial, sort_keys=True), tuple(case.name for case in cases or self.cases))
+            if key not in self._margin_cache:
+                try:
+                    self._margin_cache[key] = self.margins(trial, cases)
+                except (kit.LevelError, tables.TableError):
+                    self._margin_cache[key] = None
+            return self._margin_cache[key]
 
-        def least(value):
-            margins = self._tap_rows(design, taps, index, value)
-            key = min(following, key=lambda item: margins[item])
-            return margins[key], key
+        # rows that move with the tap, and how fast
+        present = margins_at(taps[index])
+        probe = margins_at(taps[index] - TAP_PROBE_V)
+        if present is None or probe is None:
+            raise SizingError(f"the driver's levels have no solution with {TAPS[index]} at {taps[index]:.3f} V")
+        slopes = {key: (margin - probe[key]) / TAP_PROBE_V for key, margin in present.items()
+                  if abs(margin - probe[key]) > TAP_FOLLOW_V}
+        upper = self.flat["output.supply_v"] if index == 0 else taps[index - 1]
+        lower = 0.0 if index == len(taps) - 1 else taps[index + 1]
+        limits = (lower + TAP_GAP_V, upper - TAP_GAP_V)
+        window = {"tap_v": taps[index]}
 
-        inside = taps[index]
-        outside = inside
-        for _ in range(TAP_STEPS):
-            outside = inside + sense * TAP_STEP_V if abs(outside - inside) < 1e-12 else outside + sense * TAP_STEP_V
-            if sense * (outside - limit) >= 0:
-                outside = limit
-                margin, key = least(outside)
-                if margin >= 0:
-                    return outside, "the neighbouring tap"
+        # A failing rule that the tap cannot mend between its neighbours does not set it, and its own row reports it
+        slopes = {key: slope for key, slope in slopes.items() if present[key] >= 0 or (
+            abs(slope) >= TAP_DRIVEN and max(present[key] + slope * (limit - taps[index]) for limit in limits) >= 0)}
+        if not slopes:
+            window.update(low_v=limits[0], low_set_by=NEIGHBOUR, high_v=limits[1], high_set_by=NEIGHBOUR)
+            return window
+
+        # a tap that breaks a rule first moves to where the rows that follow it hold, if there is such a place
+        start, margins = self._tap_feasible(margins_at, slopes, taps[index], present, limits)
+        least = min(slopes, key=lambda key: margins[key])
+        if margins[least] < 0:
+            for side, sense in (("low", 1), ("high", -1)):
+                pulling = [key for key, slope in slopes.items() if sense * slope > 0]
+                key = min(pulling, key=lambda item: margins[item], default=None)
+                edge = start - margins[key] / slopes[key] if key and margins[key] < 0 else start
+                window[f"{side}_v"] = min(max(edge, limits[0]), limits[1])
+                window[f"{side}_set_by"] = _named(key) if key else NEIGHBOUR
+            return window
+        for side, limit, sense in (("low", limits[0], -1), ("high", limits[1], 1)):
+            window[f"{side}_v"], window[f"{side}_set_by"] = self._tap_edge(margins_at, slopes, start, margins,
+                                                                         limit, sense)
+        return window
+
+    def _tap_feasible(self, margins_at, slopes, start, margins, limits):
+        """Tap voltage nearest to the best of the lines that the following rows give, refined by evaluation."""
+        position = start
+        for _ in range(TAP_SEARCH_STEPS):
+            if min(margins[key] for key in slopes) >= 0:
+                return position, margins
+
+            # candidates: the limits and every crossing of a rising with a falling row
+            lines = [(margins[key], slope) for key, slope in slopes.items()]
+            candidates = [limit - position for limit in limits]
+            for rising_margin, rising in lines:
+                for falling_margin, falling in lines:
+                    if rising > 0 > falling:
+                        candidates.append((falling_margin - rising_margin) / (rising - falling))
+            candidates = [min(max(offset, limits[0] - position), limits[1] - position) for offset in candidates]
+            offset = max(candidates, key=lambda value: min(margin + slope * value for margin, slope in lines))
+            if abs(offset) < TAP_RESOLUTION_V / 2:
                 break
-            margin, key = least(outside)
-            if margin < 0:
+            moved = margins_at(position + offset)
+            if moved is None:
                 break
-            inside = outside
-        else:
-            raise SizingError(f"no edge of tap {TAPS[index]} within {TAP_STEPS} steps")
-        for _ in range(TAP_BISECTIONS):
-            middle = (inside + outside) / 2
-            margin, found = least(middle)
-            if margin < 0:
-                outside, key = middle, found
+            position, margins = position + offset, moved
+        return position, margins
+
+    def _tap_edge(self, margins_at, slopes, start, margins, limit, sense):
+        """Edge of a window, from a tap at which the following rows hold towards a limit, to within the resolution.
+        Each step aims just past or just short of the zero of the binding row's line, and falls back to halving the
+        bracket."""
+        reach = sense * (limit - start)
+        if reach <= 0:
+            return start, NEIGHBOUR
+        falling = [margins[key] / -(sense * slope) for key, slope in slopes.items() if sense * slope < 0]
+        aim = min(falling, default=reach) - 0.4 * TAP_RESOLUTION_V
+        held, broken, found = 0.0, None, None
+        for _ in range(TAP_SEARCH_STEPS):
+            if broken is not None and broken - held <= TAP_RESOLUTION_V:
+                return start + sense * held, _named(found) if found else "no solution of the levels past it"
+            top = reach if broken is None else broken
+            point = min(aim, top)
+            if not held < point <= top or (broken is not None and point >= broken):
+                point = (held + top) / 2
+            values = margins_at(start + sense * point)
+            if values is None:
+                broken, found, aim = point, None, (held + point) / 2
+                continue
+            key = min(slopes, key=lambda item: values[item])
+            margin = values[key]
+            if margin >= 0:
+                held = point
+                if broken is None and point >= reach:
+                    return limit, NEIGHBOUR
             else:
-                inside = middle
-        return inside, f"{key[0]} {key[1]} at {key[2]}"
+                broken, found = point, key
+            rate = -sense * slopes[key]
+            if rate > 0:
+                aim = point + margin / rate + (0.4 if margin >= 0 else -0.4) * TAP_RESOLUTION_V
+            else:
+                aim = point + TAP_STEP_V if margin >= 0 else (held + point) / 2
+        raise SizingError(f"no edge of a divider tap within {TAP_SEARCH_STEPS} steps from {start:.4f} V")
 
     def choose_emitters(self, design, all_levels):
         """Least emitter count that keeps each role at or below its peak-fT current at every case."""
@@ -594,18 +734,20 @@ class Sizer:
                 break
         else:
             raise SizingError(f"the sizing did not settle in {SIZING_PASSES} passes")
+        windows = self.settle_taps(design)
         all_levels = self.evaluate(design)
         typical = self._typical(all_levels)
         design["i_mod_a"] = round(typical.currents["tail_a"], 7)
-        rows = headroom_rows(all_levels, self.config)
-        windows = self.tap_windows(design, all_levels)
+        open_levels = self.evaluate_unbiased(design)
+        rows = headroom_rows(all_levels + open_levels, self.config)
         infeasible = [describe(row) for row in failures(rows)]
         operating = equations(self.config)
         if operating.vcc_min_v > self.flat["output.supply_v"]:
             infeasible.append(f"the equations' least VCC of {operating.vcc_min_v:.3f} V at V_x "
                               f"{self.flat['output.v_x_v']:g} V lies above the {self.flat['output.supply_v']:g} V supply")
         result = Sizing(self.config, design, equations(self.config), {lv.case.name: lv for lv in all_levels}, rows,
-                        infeasible, dict(self.window, taps=windows), passes)
+                        infeasible, dict(self.window, taps=windows), passes,
+                        {lv.case.name: lv for lv in open_levels})
         return result
 
     def _typical(self, all_levels):
@@ -642,6 +784,10 @@ def _fingers(current, per_finger):
 def _plate(capacitance_ff):
     side = kit.cmim_side(capacitance_ff)
     return {"w_um": side, "l_um": side}
+
+
+def _named(key):
+    return f"{key[0]} {key[1]} at {key[2]}"
 
 
 def _get(design, path):
@@ -703,7 +849,11 @@ def record(sizing, command):
         }),
         "headroom": [_rounded({"device": row.device, "quantity": row.quantity, "value": row.value,
                                "limit": row.limit, "margin": row.margin, "case": row.case})
-                     for row in sorted(worst(sizing.rows), key=lambda row: (row.device, row.quantity))],
+                     for row in sorted(worst(biased_rows(sizing.rows)), key=lambda row: (row.device, row.quantity))],
+        "headroom_unbiased": [_rounded({"device": row.device, "quantity": row.quantity, "value": row.value,
+                                        "limit": row.limit, "margin": row.margin, "case": row.case})
+                              for row in sorted(worst(unbiased_rows(sizing.rows)),
+                                                key=lambda row: (row.device, row.quantity))],
     })
     records.check(found, "sized record")
     return found
@@ -742,11 +892,13 @@ def report(sizing):
                       key=lambda item: item[0] / item[1])
         lines.append(f"{role:<18} {_get(design, path):>3} {1:>4} {current[0] * 1e3:>8.3f} {current[1] * 1e3:>16.3f}"
                      f"  {current[2]}")
-    lines += ["", f"{'device':<12} {'quantity':<14} {'worst':>8} {'limit':>8} {'margin':>8}  case"]
-    for row in sorted(worst(sizing.rows), key=lambda row: (row.device, row.quantity)):
-        sense = "<=" if row.kind == "max" else ">="
-        lines.append(f"{row.device:<12} {row.quantity:<14} {row.value:>8.3f} {sense}{row.limit:>6.3f} "
-                     f"{row.margin:>8.3f}  {row.case}")
+    for title, rows in (("with the reference current", biased_rows(sizing.rows)),
+                        ("with IBIAS open (unbiased)", unbiased_rows(sizing.rows))):
+        lines += ["", f"{'device':<12} {'quantity':<14} {'worst':>8} {'limit':>8} {'margin':>8}  case, {title}"]
+        for row in sorted(worst(rows), key=lambda row: (row.device, row.quantity)):
+            sense = "<=" if row.kind == "max" else ">="
+            lines.append(f"{row.device:<12} {row.quantity:<14} {row.value:>8.3f} {sense}{row.limit:>6.3f} "
+                         f"{row.margin:>8.3f}  {row.case}")
     tightest = min(sizing.rows, key=lambda row: row.margin)
     lines.append(f"tightest margin: {describe(tightest)} (margin {tightest.margin:.3f})")
     lines += ["", "output stack at each case: VCC = R_BT drop + cascode VCE + switch VCE + tail VDS"]
@@ -756,11 +908,14 @@ def report(sizing):
         terms = (drop, npn["XOUT.XQC2"]["vce"], npn["XOUT.XQS2"]["vce"], nodes["TAIL"])
         lines.append(f"  {levels.case.name:<22} {levels.case.vcc:.3f} = " + " + ".join(f"{term:.3f}" for term in terms)
                      + f"  (tail VDS margin {nodes['TAIL'] - flat['rules.sink_vds_min_v']:+.3f})")
-    lines += ["", "divider taps as configured, and the range of each over which the rules that follow it hold"]
+    lines += ["", "divider taps, each in the middle of the range over which the rules that follow it hold in both "
+              f"states (configured {', '.join(f'{value:.3f}' for value in flat['bias.taps_v'])} V)"]
     for tap, window in sizing.window["taps"].items():
-        lines.append(f"  {tap:<4} {window['tap_v']:.3f} V ({typical.nodes[tap]:.3f} V loaded at {flat['typical']}) in "
-                     f"{window['low_v']:.3f} ({window['low_set_by']}) to {window['high_v']:.3f} V "
-                     f"({window['high_set_by']})")
+        open_level = sizing.unbiased[flat["typical"]].nodes[tap]
+        span = "no range" if window["low_v"] > window["high_v"] else "in"
+        lines.append(f"  {tap:<4} {window['tap_v']:.3f} V ({typical.nodes[tap]:.3f} V loaded, {open_level:.3f} V unbiased "
+                     f"at {flat['typical']}) {span} {window['low_v']:.3f} ({window['low_set_by']}) to "
+                     f"{window['high_v']:.3f} V ({window['high_set_by']})")
     return lines
 
 
