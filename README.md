@@ -77,9 +77,9 @@ The current density at peak fT at 27 degC and VCE 0.8 V, from `make char` at com
 | configuration | output stage | swing | I_MOD at typical |
 | --- | --- | --- | --- |
 | `configs/cml_driver.toml` | differential DC-coupled (thesis section 3.2.3), R_L 100 ohm, R_BT 100 ohm a side | 0.8 Vppd | 13.52 mA |
-| `configs/driver_ac_0p6.toml` | differential AC-coupled (thesis section 3.2.4) on the same cells | 0.6 Vppd | 10.09 mA |
+| `configs/driver_ac_0p6.toml` | differential AC-coupled (thesis section 3.2.4) on the same cells | 0.6 Vppd | 10.08 mA |
 
-A configuration gives the output stage (configuration name, swing, R_L, R_BT, V_BIAS, data rate and supply), the locked limits file whose corners the sizer evaluates, the rules, the predriver and follower currents, the shared common-mode drop, the fixed resistors and capacitors, and the four divider taps. The sizer first prints the configuration's own equations from thesis section 3.2 (`tupcml/configurations.py`) and the two recomputations of section 3.2.3 (`tupcml/recompute.py`). These are V_L of equation 3.19 solved by the equation, by nodal analysis and by a DC ngspice run, and the ratio of I_BIAS in the differential DC-coupled stage to the single-ended AC-coupled one, with a statement of whether it is 3 for the configured resistors. Neither gates anything.
+A configuration gives the output stage (configuration name, swing, R_L, R_BT, V_BIAS, data rate and supply), the locked limits file whose corners the sizer evaluates, the rules, the predriver and follower currents, the shared common-mode drop, the fixed resistors and capacitors, and the four divider taps that the sizer starts from. The sizer first prints the configuration's own equations from thesis section 3.2 (`tupcml/configurations.py`) and the two recomputations of section 3.2.3 (`tupcml/recompute.py`). These are V_L of equation 3.19 solved by the equation, by nodal analysis and by a DC ngspice run, and the ratio of I_BIAS in the differential DC-coupled stage to the single-ended AC-coupled one, with a statement of whether it is 3 for the configured resistors. Neither gates anything.
 
 The sizer then works on the driver's own cells. It evaluates the DC levels of every node with INP high (`tupcml/levels.py`), using VBE and beta of every npn13G2 from the fT tables and the current of every sink from the mirror table. It does this at every corner of the limits file, each at its own rppd sheet resistance and at both ends of the rppd tolerance (res_bcs and res_wcs), 11 cases in all. The steps below repeat until the record stops changing.
 
@@ -89,7 +89,9 @@ The sizer then works on the driver's own cells. It evaluates the DC levels of ev
 4. The tail ratio is set in the middle of the I_MOD window. The low end is the least ratio that gives the swing plus 3 % for the mirror's mismatch at every case. The high end is the largest ratio at which a replica still holds every output cascode and switch within the VBC and VCE rules. The predriver loads are sized again for the chosen ratio in step 1, so the switch drive does not bound the window. With the loads of the chosen ratio, the drive falls a few mV short at the window's ends.
 5. The replica unit length is chosen so that the conducting output cascode's VBC margin and the switch's VBC margin are balanced over the cases.
 
-The rules are checked at every case, and a configuration that breaks one is reported as infeasible, with the device and the case, and no record is written.
+When these steps no longer change the record, the divider taps are derived with every count held (see below). VTR moves VCAS by a few mV through the replica sink's output conductance, so the replica is balanced again and the predriver loads are sized again on the derived taps, and the taps are derived again, until nothing moves.
+
+The rules are checked at every case in both states, and a configuration that breaks one is reported as infeasible, with the device and the case, and no record is written. With IBIAS open only the VCE and lv MOS rules apply.
 
 | rule | limit |
 | --- | --- |
@@ -101,11 +103,41 @@ The rules are checked at every case, and a configuration that breaks one is repo
 | differential swing | at least the configured swing plus 3 % |
 | switch base drive | at least the drive that leaves 0.1 % in the off switch |
 
-The command prints the emitter count and worst current of every npn13G2 role, the worst value of every rule for every device with its case, the output stack (VCC as the R_BT drop plus the cascode and switch VCE plus the tail VDS) at every case, and the window of each divider tap. In the `make resize` run that wrote the committed `cml_driver` record (the record that `tests/test_sizer.py` regenerates and compares), the I_MOD window is 13.13 mA to 13.91 mA (tail ratio 130 to 138), the switches and cascodes have 9 emitters, the supply current is 23.58 mA at typical, and the least device margin is 18 mV of VBC on the conducting output cascode at fast_cold with high rppd, with 19 mV on the conducting switch at low_swing with high rppd. The switch drive has about 2 mV to spare at slow_hot with low rppd, because the predriver loads are sized to that drive.
+The command prints the emitter count and worst current of every npn13G2 role, the worst value of every rule for every device with its case in each state, the output stack (VCC as the R_BT drop plus the cascode and switch VCE plus the tail VDS) at every case, and the window of each divider tap. The record holds the worst rows of the biased state under `headroom` and those of the unbiased state under `headroom_unbiased`. In the `make resize` run that wrote the committed `cml_driver` record (the record that `tests/test_sizer.py` regenerates and compares), the I_MOD window is 13.13 mA to 13.91 mA (tail ratio 130 to 138), the switches and cascodes have 9 emitters, the supply current is 23.65 mA at typical, and the least device margin is 19 mV of VBC on the conducting output cascode at fast_cold with high rppd, with 20 mV on the conducting switch at low_swing with high rppd. The switch drive has 1.5 mV to spare at slow_hot with low rppd, because the predriver loads are sized to that drive. With the unbiased state and the derived taps, `python -m tupcml size configs/cml_driver.toml` takes longer. Two runs of it on one core of the 8-core development machine took 28 s and 32 s, alternated with two runs of the sizer of commit 3a15c0f, which took 22 s and 24 s.
 
-The rules are checked on DC levels with INP high, and the other input state is its mirror image. In a run of `tests/test_sizer.py` on the committed record, 17 nodes of the rendered netlists in a DC ngspice run at typical, at slow_cold with low rppd and at fast_cold with high rppd agreed with the sizer within 1.9 mV (the test allows 15 mV), the swing within 0.1 % and the supply current within 0.05 %. In a full ngspice run at the two cases that set the switch drive, the off switch carried 1.00e-3 and 1.03e-3 of the on switch (the test allows 15 % over 1e-3). The divider taps come from the configuration. For each tap the sizer finds, by moving that tap alone and evaluating every case again, the range over which the rules that follow it hold, and prints it beside the tap.
+The rules are checked on DC levels with INP high, and the other input state is its mirror image. In a run of `tests/test_sizer.py` on the committed record, 17 nodes of the rendered netlists in a DC ngspice run at typical, at slow_cold with low rppd and at fast_cold with high rppd agreed with the sizer within 1.9 mV (the test allows 15 mV), the swing within 0.1 % and the supply current within 0.05 %. In a full ngspice run at the two cases that set the switch drive, the off switch carried 1.02e-3 and 0.99e-3 of the on switch (the test allows 15 % over 1e-3).
 
-Some parts of the sizing are not built yet. The unbiased state (IBIAS open) is not evaluated, so the taps are checked but not derived. The bandwidth estimate and the closed loop are not built, and the data rate is only printed. The instance count of a matched pair follows from the kit's 10 % emitter-area spread (`sizer.matched_instances`), but no pair of the driver has a matching requirement, so every device is one instance. A configuration with V_BIAS other than 0 is refused, because the driver's cells have no bias current source.
+### Unbiased state
+
+The supply can rise before the reference current. The sizer therefore also evaluates every case with VCC at 2.5 V, both inputs at their 2.3 V common mode and IBIAS open, the state of the `unbiased` bench. Its rows carry the case name with `/unbiased` appended (for example `slow_cold/rppd_low/unbiased`). The reference gate is taken at 0 V, so every sg13_lv_nmos sink carries only the leakage that the mirror table gives at VGS = 0. The output tail, the predriver tail and the replica are then held by their bleeds, both sides of each pair conduct, the follower sink stacks carry only leakage, and the divider taps sit close to their unloaded values. VBE below the swept currents comes from the low-current fit of step 1. In a run of `tests/test_sizer.py`, that fit agreed within 0.6 mV with single-device ngspice operating points at VCE 0.8 V and VBE from 0.5 V to 0.75 V (0.16 nA and up), for Nx = 1 and 2 at hbt_typ and 27 degC, hbt_wcs and 0 and 70 degC, and hbt_bcs and 0 degC. That covers the least current of the unbiased state, 5.4 nA in a sink cascode at slow_cold.
+
+In the DC ngspice runs of `tests/test_sizer.py` with IBIAS open, the reference gate settled 3 mV (slow_hot) to 14 mV (slow_cold with low rppd) above VSS, where the off diode carries the gate leakage of the sinks, which the tables do not hold. Each sink then leaks up to 1.6 times what the sizer assumes, and its cascode's VBE is up to 12 mV larger. The sizer therefore puts the follower sinks' drains up to 12 mV above ngspice, which is the safe side of the 1.32 V rule, and puts their cascodes' VCE as much below. In that run, on the committed record, the 32 nodes of the unbiased state agreed with ngspice at typical, at slow_cold with low rppd and at slow_hot within 11.8 mV (the test allows 15 mV), and within 1.0 mV when the sinks were read at ngspice's reference gate voltage (the test allows 2 mV). The largest voltages of the unbiased state in the `make resize` run that wrote the committed record are these.
+
+| device | quantity | worst | limit | case |
+| --- | --- | --- | --- | --- |
+| XBIAS.XMKR (replica sink) | VDS | 1.221 V | 1.32 V | slow_hot |
+| XBIAS.XQKR (replica cascode) | VCE | 1.298 V | 1.4 V | slow_cold, low rppd |
+| XOUT.XMT (output tail) | VDS | 1.164 V | 1.32 V | slow_hot |
+| XPRE.XQKOP, XPRE.XQKON (output follower sink cascodes) | VCE | 1.165 V | 1.4 V | fast_cold |
+
+`signoff sim signoff/cml_driver.toml unbiased dc --schematic` on the committed record gave `unbiased.mos_v_max` 1.221 V at slow_hot and `unbiased.vce_max_v` 1.288 V at slow_cold, and `dc.swing_vppd` 0.869 V at low_swing. Both unbiased figures are set by the replica branch, and at every corner they agree with the sizer within 0.1 mV. The record of commit 3a15c0f, with the configured taps, had 1.17 V and 1.34 V on the same rows and the same swing. Centring VTR traded 51 mV of VDS headroom on the replica sink for 52 mV of VCE headroom on the replica cascode.
+
+### Divider taps
+
+The four taps (VCP, VTR, VTI, VTF) are given as unloaded voltages at the typical rppd sheet and 27 degC. For each tap, with the others held, the sizer finds the range over which the rules that follow it hold at every case in both states, and sets the tap to the middle of that range. It repeats this for all four taps until none moves by more than 2 mV, in at most 8 passes. A rule follows a tap when its margin moves by more than 0.1 mV for a 10 mV step of the tap. Each end is found to 0.5 mV by evaluating every case again, aiming each step at the zero of the binding rule's line. A tap never comes closer than 50 mV to its neighbours, VCC or VSS, because a divider segment must be longer than its two heads, and such an end is reported as set by the neighbouring tap. A tap that breaks a rule first moves to where the rules that follow it hold, and if there is no such place its range is reported empty. A failing rule that moves by less than half of the tap's step follows the tap only through a sink's output conductance, so it does not set the tap, and its own row reports it. `Sizer.derive_taps(design)` moves only the divider and can be called again on any design. `Sizer.settle_taps(design)` also balances the replica and sizes the predriver loads again. The taps of the committed `cml_driver` record, from the `make resize` run that wrote it, are these.
+
+| tap | configured | derived | low end | set by | high end | set by |
+| --- | --- | --- | --- | --- | --- | --- |
+| VCP | 2.200 V | 2.164 V | 2.033 V | XPRE.XQ1 VBC at low_swing/rppd_high | 2.295 V | XPRE.XQC1 VBC at fast_cold/rppd_high |
+| VTR | 1.900 V | 1.947 V | 1.848 V | XBIAS.XQKR VCE at slow_cold/rppd_low/unbiased | 2.047 V | XBIAS.XMKR VDS at slow_hot/unbiased |
+| VTI | 1.450 V | 1.521 V | 1.345 V | the neighbouring tap (VTF) | 1.698 V | XPRE.XQKIN VBC at slow_cold |
+| VTF | 1.260 V | 1.295 V | 1.181 V | XPRE.XMKON VDS min at slow_cold/rppd_low | 1.408 V | XPRE.XQKON VBC at fast_cold/rppd_high |
+
+`tests/test_sizer.py` puts every tap 5 mV inside and 5 mV past each end that a rule sets, and requires that rule to fail past the end and every rule to hold inside. It does the same over the slow_cold cases alone (slow_cold, whose own sheet is the high rppd end, and slow_cold with low rppd, biased and unbiased), where each end must be set by a rule at a slow_cold case. Over those cases the high end of VTR and the low end of VTI are set by the neighbouring tap, so the test checks them against the neighbour instead.
+
+### Not built yet
+
+The bandwidth estimate and the closed loop are not built, and the data rate is only printed. The instance count of a matched pair follows from the kit's 10 % emitter-area spread (`sizer.matched_instances`), but no pair of the driver has a matching requirement, so every device is one instance. A configuration with V_BIAS other than 0 is refused, because the driver's cells have no bias current source.
 
 ## Sign-off
 
