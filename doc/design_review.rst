@@ -28,10 +28,10 @@ drawn, and CI runs signoff's drc, lvs and pex on it. The predriver
 Every row of the specification is simulated on the schematic at all five
 corners by ``signoff run signoff/cml_driver.toml`` in CI, and the figures in
 the state column come from that run unless they say otherwise. The record is
-not generated yet. ``make`` renders netlists and layouts from it and runs no
-loop. The sizer, characterisation, the loop, the layout of the predriver and
-bias cells, the layout check, the router, the views, the datasheet and the
-slicer are not built yet.
+written by ``make resize``, which sizes the driver and closes the loop with
+ngspice at typical. ``make`` renders netlists and layouts from it and runs no
+loop. The layout of the predriver and bias cells, the layout check, the router,
+the views, the datasheet and the slicer are not built yet.
 
 Findings of the first review
 ----------------------------
@@ -51,19 +51,19 @@ Findings of the first review
      - The off predriver transistor had 1.50 V across it at typical (collector 2.15 V, emitter 0.65 V). With the kit's VBE this rose to 1.55 V in DC and 1.61 V on PRBS7 peaks at slow_cold and fast_cold, over the 1.5 V row. The budget had named the output follower (1.3 V) as the highest.
      - The predriver pair gets a cascode with its base near 2.2 V, the shared common-mode drop is 0.25 V, and each output follower gets a collector resistor of about 150 ohm. With PRBS7 at all five corners the highest VCE fell to 1.39 V. The sizer aims at 1.4 V, the minimum breakdown.
      - The ``vce_max`` row at every corner. A sizer test over every npn13G2 of the driver, the predriver pair included, with a case just over 1.5 V.
-     - The predriver pair is cascoded, with its cascode base on a divider tap near 2.2 V, and each output follower has a 150 ohm collector resistor. With the record that ``make resize`` writes, the worst VCE on PRBS7 over the five corners is 1.29 V at slow_cold (row ``vce_max`` on the schematic, in a ``signoff run`` on that record). The first schematic reached 1.64 V (R4-1). The sizer judges the DC VCE of every npn13G2 of the driver, the predriver pair included, at every corner and both rppd tolerance ends, against 1.4 V by design and 1.5 V as the limit. Its highest DC VCE is 1.21 V, on an input follower at slow_cold. ``tests/test_sizer.py`` checks that every npn13G2 and lv MOS of the rendered netlists has headroom rows, and that the predriver pair at 1.501 V is refused under the limit and at 1.401 V under the design rule.
+     - The predriver pair is cascoded, with its cascode base on a divider tap near 2.2 V, and each output follower has a 150 ohm collector resistor. With the record that ``make resize`` wrote at commit ebf9049, the worst VCE on PRBS7 over the five corners is 1.28 V at slow_cold (row ``vce_max`` on the schematic, in the ``signoff run`` of that commit). The first schematic reached 1.64 V (R4-1). The sizer judges the DC VCE of every npn13G2 of the driver, the predriver pair included, at every corner and both rppd tolerance ends, against 1.4 V by design and 1.5 V as the limit. Its highest DC VCE is 1.21 V, on an input follower at slow_cold. ``tests/test_sizer.py`` checks that every npn13G2 and lv MOS of the rendered netlists has headroom rows, and that the predriver pair at 1.501 V is refused under the limit and at 1.401 V under the design rule.
    * - DR-2
      - high
      - The closed loop ran inside the build. With R_BT halved it raised I_MOD from 14 to 18.7 mA and restored 0.93 Vppd at a supply current of 28.3 mA, so the fault went unseen. A cut mirror ratio was undone the same way. A patch to the netlist template alone failed LVS instead of the swing row.
      - The loop writes the committed design record ``designs/<design>.json``. ``make`` renders the netlist and the layout from the record and never runs the loop. Both faults patch the record.
      - The fault entries for the halved load (spec:swing) and the cut mirror ratio (spec:swing and spec:eye). A test that ``make`` runs no loop pass.
-     - ``make`` renders from the record and runs no loop, since none exists. The fault entries ``rppd_halved``, ``mirror_cut_swing`` and ``mirror_cut_eye`` patch the record that ``make resize`` writes, and are caught. The test that ``make`` runs no loop pass waits for the loop.
+     - ``make`` renders from the record and runs no loop, since none exists. The loop runs only in ``make resize``, which writes the record. ``make`` renders from the record and runs no loop. The fault entries ``rppd_halved``, ``mirror_cut_swing`` and ``mirror_cut_eye`` patch the record that ``make resize`` writes, and are caught. ``tests/test_loop.py`` dry-runs ``make all unit signoff`` and finds no ``tupcml resize`` in it, and runs ``make netlist layout`` and finds ``designs/`` unchanged.
    * - DR-3
      - high
      - The netlist was written before the loop ran. When the loop moved the tail ratio from 140 to 152, a layout from the corrected sizing differed from the netlist by 9 % in LVS. A layout from the first sizing lost the correction and gave 0.78 Vppd at slow_cold.
      - The record is the last thing the loop writes, and the netlist, the layout and the views are all rendered from it.
      - signoff's lvs on the driver. A test that runs ``resize`` into ``build/`` and gets the committed record back.
-     - lvs runs in CI on ``driver_output``, whose netlist and layout come from the same record. ``tests/test_sizer.py`` sizes both configurations again into a temporary folder and requires the committed records back. lvs on the whole driver is not built yet.
+     - lvs runs in CI on ``driver_output``, whose netlist and layout come from the same record. ``tests/test_loop.py`` sizes both configurations again, runs the loop into ``build/test_loop/`` and requires both committed records back byte for byte. lvs on the whole driver is not built yet.
    * - DR-4
      - high
      - The views step read ``report.json`` before ``signoff run`` had written it, and wrote the committed LEF. On a clean tree the datasheet step failed, on a used tree it printed the previous run's figures, and [[rebuilt]] compared the LEF with itself.
@@ -155,7 +155,7 @@ signoff/cml_driver.toml`` on the extracted stage unless they say otherwise.
      - With R_BT 10 % low, 13.1 mA leaves only 5 % for I_MOD to fall before the swing misses 0.8 V, and the tail mirror's random error comes mostly from the small reference device. Swing was judged without mismatch, and offset, where the tail error cancels, with it.
      - The stage's swing is measured on 40 mismatch samples at every corner and its lower 3-sigma value is held to 0.8 V. With the 6 x 1 um reference the worst case is 0.815 V at low_swing after extraction, with a sigma of about 6 mV, 0.8 % to 1.0 % of it from the MOS mismatch. A 12 x 2 um reference would halve that sigma (a schematic study), at four times the mirror area.
      - The row ``stage_swing``, 40 samples at all five corners on the extracted stage.
-     - The tail mirror's fingers are 12 x 2 um, four times the area of the first 6 x 1 um, which took the stage's lower 3-sigma swing after extraction from 0.815 V to 0.825 V at low_swing (``stage_swing``). With the record from ``make resize`` (13.52 mA) the extracted stage gives 0.840 V and the whole driver's row ``swing_mismatch`` 0.856 V on the schematic, both at low_swing. The sizer's I_MOD window sets aside a fixed 3 % for the mirror's mismatch. Sizing the reference device for it is not built yet.
+     - The tail mirror's fingers are 12 x 2 um, four times the area of the first 6 x 1 um, which took the stage's lower 3-sigma swing after extraction from 0.815 V to 0.825 V at low_swing (``stage_swing``). With the record from ``make resize`` (13.52 mA) the extracted stage gives 0.840 V and the whole driver's row ``swing_mismatch`` 0.856 V on the schematic, both at low_swing. The sizer now sizes the reference device as the least finger count whose mirror 3 sigma stays under 3 %, from the kit's lv MOS mismatch parameters (one finger, 1.74 % at fast_cold with high rppd), and the I_MOD window's low end adds that 3 sigma. ``tests/test_mismatch.py`` holds the estimate to 40 fixed-seed ngspice samples, and ``tests/test_sizer.py`` refuses a ratio one finger under the window. With the record of commit ebf9049 (ratio 133 against 134 before, because the window sets aside 1.74 % instead of 3 %) the ``signoff run`` of that commit gave 0.850 V for ``swing_mismatch`` and the extracted stage 0.834 V for ``stage_swing``, both at low_swing. The R_BT mismatch is not in the window.
 
 Findings of the review of the changed plan
 ------------------------------------------
@@ -175,13 +175,13 @@ Findings of the review of the changed plan
      - With the output follower at 2 mA and slow_cold, its low emitter sat at 0.939 V. The sink cascode's base then had to lie between 1.246 V (sink VDS of 0.28 V) and 1.339 V (cascode VBC of 0.4 V), a window of 90 mV. With DR-9's series resistor kept under the sink, no base voltage was left, and the follower current fell by 25 % to 31 %.
      - No series resistor under any sink. The stack of follower, cascode and sink is a headroom term of the sizer at every corner and both ends of the rppd tolerance, and the divider ratio is derived again after the loop's last pass.
      - A sizer test with the base just past each end of the window. The rows ``vce_max``, ``mos_voltage`` and ``swing`` at slow_cold.
-     - No series resistor under any sink. The dc bench puts the switch bases at 1.31 V to 1.39 V high and 0.98 V to 1.12 V low, above the plan's 1.0 V, so the window at the 1.26 V tap is wider than the review's. The sizer evaluates the stack of follower, cascode and sink at every case and both rppd ends. The configured output-follower tap of 1.26 V may range from 1.184 V (sink VDS of 0.25 V at slow_cold with low rppd) up to 1.40 V, where it meets the tap above. ``tests/test_sizer.py`` moves taps 5 mV inside and 5 mV past the ends of their windows (both ends of VCP and VTR, the top of VTI and the bottom of VTF). Inside, every rule holds, and past, the rule that set the end is broken. The taps come from the configuration and are checked, not derived, and the unbiased state is not part of the sizer yet.
+     - No series resistor under any sink. The dc bench puts the switch bases at 1.31 V to 1.39 V high and 0.98 V to 1.12 V low, above the plan's 1.0 V, so the window at the 1.26 V tap is wider than the review's. The sizer evaluates the stack of follower, cascode and sink at every case and both rppd ends. The configured output-follower tap of 1.26 V may range from 1.184 V (sink VDS of 0.25 V at slow_cold with low rppd) up to 1.40 V, where it meets the tap above. ``tests/test_sizer.py`` moves taps 5 mV inside and 5 mV past the ends of their windows (both ends of VCP and VTR, the top of VTI and the bottom of VTF). Inside, every rule holds, and past, the rule that set the end is broken. The sizer now also evaluates the unbiased state and derives every tap as the middle of its window in both states, after the sizing and again after each sizing of the closed loop. With the record of commit ebf9049 VTF is 1.296 V in 1.181 V to 1.411 V. ``tests/test_sizer.py`` also moves each tap 5 mV past each end of its window over the slow_cold cases alone, and the rule that set that end at slow_cold refuses it.
    * - R3-2
      - medium
      - The replica branch that sets the output cascode's base sits at 1.88 V to 2.04 V biased and 2.50 V with IBIAS open, so an NMOS directly under it sees 2.0 V to 2.5 V. An npn13G2 cascode on the follower tap puts 1.60 V to 1.76 V across that npn13G2. The predriver cascode base near 2.2 V had the same problem.
      - The replica sink gets its own npn13G2 cascode on a second divider tap, near 1.9 V in this design. Its emitter has a 20 kohm bleed, so that it sits near 1.1 V with IBIAS open instead of floating. The predriver cascode base is taken from a divider tap and needs no sink.
      - The rows ``mos_voltage_unbiased`` and ``vce_max_unbiased``, and ``mos_voltage`` and ``vce_max`` on PRBS7, at every corner.
-     - Met on the schematic. With IBIAS open the replica sink sees 1.17 V at slow_hot and its cascode 1.34 V at slow_cold, and on PRBS7 the replica sink is the highest MOS voltage, 1.08 V at slow_hot. The replica's five units now have their own length (4.73 um against the load's 4.35 um), which the sizer chooses to balance the output cascode's and the switch's VBC. The replica tap of 1.9 V may range from 1.747 V to 2.087 V, bounded by those two VBC rules through the cascode base. The unbiased state that set 1.9 V is not part of the sizer yet. The rows stay pending until the predriver and bias cells are drawn and extracted.
+     - Met on the schematic. The sizer evaluates the unbiased state and derives the replica tap in the middle of its window over both states, 1.947 V in 1.848 V (replica cascode VCE with IBIAS open at slow_cold with low rppd) to 2.047 V (replica sink VDS with IBIAS open at slow_hot). In the ``signoff run`` of commit ebf9049 the replica sink saw 1.221 V at slow_hot and its cascode 1.288 V at slow_cold with IBIAS open, against 1.17 V and 1.34 V with the configured 1.9 V tap, and on PRBS7 the highest MOS voltage was 1.128 V at slow_hot. The replica's five units have their own length, which the sizer chooses to balance the output cascode's and the switch's VBC. The rows stay pending until the predriver and bias cells are drawn and extracted.
 
 Findings of the driver's first schematic
 ----------------------------------------
@@ -204,7 +204,7 @@ changed the circuit before any row was signed.
      - The output followers reached a VCE of 1.41 V to 1.64 V on PRBS7 (1.64 V at fast_cold, ``signoff sim prbs --schematic`` on the first schematic), against 1.17 V to 1.22 V in DC. At each crossing the predriver's tail dips, and the current that recharges the tail and sink capacitance pulled both load nodes down through the common-mode resistor. The falling load node undershot by up to 0.25 V, the follower briefly cut off, and its collector rose towards VCC through the 150 ohm resistor.
      - A MIM capacitor of about 0.9 pF across the common-mode resistor, and one of about 0.6 pF from each follower collector to VCC. A 50 ohm rppd between each follower and its switch base damps the follower's ringing. Three milliamps in the followers alone left 1.58 V at fast_cold, and 100 ohm of series resistance halved the bandwidth.
      - The row ``vce_max`` at every corner.
-     - 1.17 V to 1.29 V over the five corners on the schematic, with the bandwidth at 13.9 GHz at slow_hot, with the record from ``make resize``.
+     - 1.16 V to 1.28 V over the five corners on the schematic, with the bandwidth at 13.96 GHz at slow_hot, with the record of commit ebf9049 in the ``signoff run`` of that commit.
    * - R4-2
      - medium
      - The PRBS7 transient aborted with a timestep of 1.25e-24 s at the corner of a PWL voltage source (12.2884 ns, the start of bit 139's ramp) once the step limit was 1 ps. A tighter reltol, Gear integration, a larger iteration limit and a minimum breakpoint interval did not help, and 0.5 ps and 0.8 ps limits passed by chance.
@@ -274,11 +274,11 @@ mismatch.
      - The ac bench took its reference at 10 MHz, where the npn13G2's self-heating holds the gain 1.1 dB to 1.8 dB under the mid-band plateau, so the bandwidth read 19.3 GHz at slow_hot instead of 16.0 GHz.
      - The reference is the gain at 1 GHz.
      - The row ``bandwidth``. ``tests/test_driver.py`` checks the bench against one pole by hand with that reference.
-     - 13.9 GHz at slow_hot on the schematic with the record from ``make resize`` (9 emitters on the switches and cascodes), against 16.0 GHz with the earlier hand-written record (7 emitters).
+     - 13.96 GHz at slow_hot on the schematic with the record of commit ebf9049 (9 emitters on the switches and cascodes), against 16.0 GHz with the earlier hand-written record (7 emitters).
    * - R5-7
      - low
      - On PRBS7 the switches' VBC reached +0.45 V at slow_hot and +0.43 V at slow_cold, and in DC the output cascode reached +0.42 V at a crossed corner (slow devices with fast HBTs at 70 degC), past the plan's 0.4 V rule (the reviewer's decks).
      - The 0.4 V rule is a DC sizing rule. The transient excursions last a fraction of a bit and no row fails, so nothing was changed.
      - The sizer's headroom report.
-     - The sizer holds VBC to 0.4 V in DC at the five corners of the limits, each at both rppd tolerance ends. The highest is 0.382 V, on the conducting output cascode and switch. The crossed corner of the finding is not a corner of the limits and is not evaluated, and the transient excursions are not part of the sizer.
+     - The sizer holds VBC to 0.4 V in DC at the five corners of the limits, each at both rppd tolerance ends. The highest is 0.377 V, on the conducting output cascode, in the ``make resize`` run of commit ebf9049. The crossed corner of the finding is not a corner of the limits and is not evaluated, and the transient excursions are not part of the sizer.
 

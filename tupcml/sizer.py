@@ -7,6 +7,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from . import ROOT, bandwidth, configurations, levels as kit, mismatch, record as records, tables
 from .simulate import KIT
 
@@ -32,6 +34,7 @@ TAP_RESOLUTION_V = 5e-4
 TAP_SEARCH_STEPS = 16
 TAP_SETTLED_V = 0.002
 TAP_PASSES = 8
+TAP_HALVINGS = 60
 # A failing row that moves by less than half of the tap's step follows it only through a sink's output
 # conductance, so it does not set the tap
 TAP_DRIVEN = 0.5
@@ -696,15 +699,20 @@ class Sizer:
             if min(margins[key] for key in slopes) >= 0:
                 return position, margins
 
-            # candidates: the limits and every crossing of a rising with a falling row
-            lines = [(margins[key], slope) for key, slope in slopes.items()]
-            candidates = [limit - position for limit in limits]
-            for rising_margin, rising in lines:
-                for falling_margin, falling in lines:
-                    if rising > 0 > falling:
-                        candidates.append((falling_margin - rising_margin) / (rising - falling))
-            candidates = [min(max(offset, limits[0] - position), limits[1] - position) for offset in candidates]
-            offset = max(candidates, key=lambda value: min(margin + slope * value for margin, slope in lines))
+            # The least of the rows' lines is concave, so halve towards the side that its binding line rises to;
+            # its top lies on a limit or where a rising row crosses a falling one
+            lines = np.array([(margins[key], slope) for key, slope in slopes.items()])
+            low, high = limits[0] - position, limits[1] - position
+            for _ in range(TAP_HALVINGS):
+                middle = (low + high) / 2
+                binding = lines[np.argmin(lines[:, 0] + lines[:, 1] * middle), 1]
+                if binding == 0:
+                    low = high = middle
+                elif binding > 0:
+                    low = middle
+                else:
+                    high = middle
+            offset = (low + high) / 2
             if abs(offset) < TAP_RESOLUTION_V / 2:
                 break
             moved = margins_at(position + offset)

@@ -73,22 +73,24 @@ The current density at peak fT at 27 degC and VCE 0.8 V, from `make char` at com
 
 ## Sizing
 
-`make resize` runs `python -m tupcml size configs/$(DESIGN).toml --record designs/$(DESIGN).json`. Without `--record` the command only prints. Two configurations are on file, and both records are committed.
+`make resize` runs `python -m tupcml resize configs/$(DESIGN).toml --record designs/$(DESIGN).json`, which sizes the design, closes the loop with ngspice and writes the record. `python -m tupcml size configs/$(DESIGN).toml` only sizes and prints. Two configurations are on file, and both records are committed.
 
 | configuration | output stage | swing | I_MOD at typical |
 | --- | --- | --- | --- |
-| `configs/cml_driver.toml` | differential DC-coupled (thesis section 3.2.3), R_L 100 ohm, R_BT 100 ohm a side | 0.8 Vppd | 13.52 mA |
-| `configs/driver_ac_0p6.toml` | differential AC-coupled (thesis section 3.2.4) on the same cells | 0.6 Vppd | 10.08 mA |
+| `configs/cml_driver.toml` | differential DC-coupled (thesis section 3.2.3), R_L 100 ohm, R_BT 100 ohm a side | 0.8 Vppd | 13.42 mA |
+| `configs/driver_ac_0p6.toml` | differential AC-coupled (thesis section 3.2.4) on the same cells | 0.6 Vppd | 9.99 mA |
 
 A configuration gives the output stage (configuration name, swing, R_L, R_BT, V_BIAS, data rate and supply), the locked limits file whose corners the sizer evaluates, the rules, the predriver and follower currents, the shared common-mode drop, the fixed resistors and capacitors, and the four divider taps that the sizer starts from. The sizer first prints the configuration's own equations from thesis section 3.2 (`tupcml/configurations.py`) and the two recomputations of section 3.2.3 (`tupcml/recompute.py`). These are V_L of equation 3.19 solved by the equation, by nodal analysis and by a DC ngspice run, and the ratio of I_BIAS in the differential DC-coupled stage to the single-ended AC-coupled one, with a statement of whether it is 3 for the configured resistors. Neither gates anything.
 
 The sizer then works on the driver's own cells. It evaluates the DC levels of every node with INP high (`tupcml/levels.py`), using VBE and beta of every npn13G2 from the fT tables and the current of every sink from the mirror table. It does this at every corner of the limits file, each at its own rppd sheet resistance and at both ends of the rppd tolerance (res_bcs and res_wcs), 11 cases in all. The steps below repeat until the record stops changing.
 
 1. The predriver loads are sized so that the switch bases differ by enough to leave at most 0.1 % of the tail in the off switch at every case. The drive is taken from the tables at each switch's own VCE. Below the lowest swept current, VBE is fitted as n VT ln(I) plus an offset and an ohmic term to the eight lowest points of the sweep. The shared common-mode resistor gives the configured drop at typical.
-2. Every follower and predriver sink gets the finger count that carries its configured current at typical.
+2. Every follower and predriver sink gets the finger count that carries its configured current at typical. The output followers' current is the configured one unless step 7 raises it.
 3. Every npn13G2 gets the least emitter count whose peak-fT current covers its collector current at every case. The peak is read at the nearest swept VCE at or below the device's own, which gives the lower peak current.
-4. The tail ratio is set in the middle of the I_MOD window. The low end is the least ratio that gives the swing plus 3 % for the mirror's mismatch at every case. The high end is the largest ratio at which a replica still holds every output cascode and switch within the VBC and VCE rules. The predriver loads are sized again for the chosen ratio in step 1, so the switch drive does not bound the window. With the loads of the chosen ratio, the drive falls a few mV short at the window's ends.
-5. The replica unit length is chosen so that the conducting output cascode's VBC margin and the switch's VBC margin are balanced over the cases.
+4. The tail mirror's reference device gets the least finger count whose 3-sigma mismatch stays at or under `rules.tail_mismatch_3sigma` (3 %) at every case (see below).
+5. The tail ratio is set in the middle of the I_MOD window. The low end is the least ratio that gives the swing plus the 3 sigma that the reference of step 4 leaves at every case. The high end is the largest ratio at which a replica still holds every output cascode and switch within the VBC and VCE rules. The predriver loads are sized again for the chosen ratio in step 1, so the switch drive does not bound the window. With the loads of the chosen ratio, the drive falls a few mV short at the window's ends.
+6. The replica unit length is chosen so that the conducting output cascode's VBC margin and the switch's VBC margin are balanced over the cases.
+7. The output followers' current is raised in steps of 10 % while the bandwidth (see below) falls short of the specification's `ac.bw_ghz` row, 8 GHz, at any case. With both committed configurations it never does.
 
 When these steps no longer change the record, the divider taps are derived with every count held (see below). VTR moves VCAS by a few mV through the replica sink's output conductance, so the replica is balanced again and the predriver loads are sized again on the derived taps, and the taps are derived again, until nothing moves.
 
@@ -101,50 +103,72 @@ The rules are checked at every case in both states, and a configuration that bre
 | npn13G2 collector current | at most the peak-fT current at its VCE |
 | lv MOS \|VGS\|, \|VDS\|, \|VGD\| | 1.32 V |
 | VDS of every mirror output, the tail included | at least 0.25 V |
-| differential swing | at least the configured swing plus 3 % |
+| differential swing | at least the configured swing plus the tail mirror's 3 sigma |
+| bandwidth | at least the least value of the specification's `ac.bw_ghz` row, 8 GHz |
 | switch base drive | at least the drive that leaves 0.1 % in the off switch |
 
-The command prints the emitter count and worst current of every npn13G2 role, the worst value of every rule for every device with its case in each state, the output stack (VCC as the R_BT drop plus the cascode and switch VCE plus the tail VDS) at every case, and the window of each divider tap. The record holds the worst rows of the biased state under `headroom` and those of the unbiased state under `headroom_unbiased`. In the `make resize` run that wrote the committed `cml_driver` record (the record that `tests/test_sizer.py` regenerates and compares), the I_MOD window is 13.13 mA to 13.91 mA (tail ratio 130 to 138), the switches and cascodes have 9 emitters, the supply current is 23.65 mA at typical, and the least device margin is 19 mV of VBC on the conducting output cascode at fast_cold with high rppd, with 20 mV on the conducting switch at low_swing with high rppd. The switch drive has 1.5 mV to spare at slow_hot with low rppd, because the predriver loads are sized to that drive. With the unbiased state and the derived taps, `python -m tupcml size configs/cml_driver.toml` takes longer. Two runs of it on one core of the 8-core development machine took 28 s and 32 s, alternated with two runs of the sizer of commit 3a15c0f, which took 22 s and 24 s.
+The command prints the emitter count and worst current of every npn13G2 role, the worst value of every rule for every device with its case in each state, the output stack (VCC as the R_BT drop plus the cascode and switch VCE plus the tail VDS) at every case, and the window of each divider tap. The record holds the worst rows of the biased state under `headroom` and those of the unbiased state under `headroom_unbiased`. In the `make resize` run that wrote the committed `cml_driver` record at commit ebf9049 (the record that `tests/test_loop.py` regenerates and compares), the I_MOD window is 12.94 mA to 13.91 mA (tail ratio 128 to 138) and the ratio is 133, the switches and cascodes have 9 emitters, the supply current is 23.55 mA at typical, and the least device margin is 23 mV of VBC on the conducting output cascode at fast_cold with high rppd, with 24 mV on the conducting switch at low_swing with high rppd. The switch drive has 0.3 mV to spare at slow_hot with low rppd, because the predriver loads are sized to that drive. With the unbiased state and the derived taps, `python -m tupcml size configs/cml_driver.toml` takes longer. Two runs of it on one core of the 8-core development machine took 28 s and 32 s, alternated with two runs of the sizer of commit 3a15c0f, which took 22 s and 24 s.
 
-The rules are checked on DC levels with INP high, and the other input state is its mirror image. In a run of `tests/test_sizer.py` on the committed record, 17 nodes of the rendered netlists in a DC ngspice run at typical, at slow_cold with low rppd and at fast_cold with high rppd agreed with the sizer within 1.9 mV (the test allows 15 mV), the swing within 0.1 % and the supply current within 0.05 %. In a full ngspice run at the two cases that set the switch drive, the off switch carried 1.02e-3 and 0.99e-3 of the on switch (the test allows 15 % over 1e-3).
+The rules are checked on DC levels with INP high, and the other input state is its mirror image. In a run of `tests/test_sizer.py` on the record of commit df5c2cb, 17 nodes of the rendered netlists in a DC ngspice run at typical, at slow_cold with low rppd and at fast_cold with high rppd agreed with the sizer within 1.9 mV (the test allows 15 mV), the swing within 0.1 % and the supply current within 0.05 %. In a full ngspice run at the two cases that set the switch drive, the off switch carried 1.02e-3 and 0.99e-3 of the on switch (the test allows 15 % over 1e-3).
 
 ### Unbiased state
 
 The supply can rise before the reference current. The sizer therefore also evaluates every case with VCC at 2.5 V, both inputs at their 2.3 V common mode and IBIAS open, the state of the `unbiased` bench. Its rows carry the case name with `/unbiased` appended (for example `slow_cold/rppd_low/unbiased`). The reference gate is taken at 0 V, so every sg13_lv_nmos sink carries only the leakage that the mirror table gives at VGS = 0. The output tail, the predriver tail and the replica are then held by their bleeds, both sides of each pair conduct, the follower sink stacks carry only leakage, and the divider taps sit close to their unloaded values. VBE below the swept currents comes from the low-current fit of step 1. In a run of `tests/test_sizer.py`, that fit agreed within 0.6 mV with single-device ngspice operating points at VCE 0.8 V and VBE from 0.5 V to 0.75 V (0.16 nA and up), for Nx = 1 and 2 at hbt_typ and 27 degC, hbt_wcs and 0 and 70 degC, and hbt_bcs and 0 degC. That covers the least current of the unbiased state, 5.4 nA in a sink cascode at slow_cold.
 
-In the DC ngspice runs of `tests/test_sizer.py` with IBIAS open, the reference gate settled 3 mV (slow_hot) to 14 mV (slow_cold with low rppd) above VSS, where the off diode carries the gate leakage of the sinks, which the tables do not hold. Each sink then leaks up to 1.6 times what the sizer assumes, and its cascode's VBE is up to 12 mV larger. The sizer therefore puts the follower sinks' drains up to 12 mV above ngspice, which is the safe side of the 1.32 V rule, and puts their cascodes' VCE as much below. In that run, on the committed record, the 32 nodes of the unbiased state agreed with ngspice at typical, at slow_cold with low rppd and at slow_hot within 11.8 mV (the test allows 15 mV), and within 1.0 mV when the sinks were read at ngspice's reference gate voltage (the test allows 2 mV). The largest voltages of the unbiased state in the `make resize` run that wrote the committed record are these.
+In the DC ngspice runs of `tests/test_sizer.py` with IBIAS open, the reference gate settled 3 mV (slow_hot) to 14 mV (slow_cold with low rppd) above VSS, where the off diode carries the gate leakage of the sinks, which the tables do not hold. Each sink then leaks up to 1.6 times what the sizer assumes, and its cascode's VBE is up to 12 mV larger. The sizer therefore puts the follower sinks' drains up to 12 mV above ngspice, which is the safe side of the 1.32 V rule, and puts their cascodes' VCE as much below. In that run, on the committed record, the 32 nodes of the unbiased state agreed with ngspice at typical, at slow_cold with low rppd and at slow_hot within 11.8 mV (the test allows 15 mV), and within 1.0 mV when the sinks were read at ngspice's reference gate voltage (the test allows 2 mV). The largest voltages of the unbiased state in the `make resize` run of commit ebf9049 are these.
 
 | device | quantity | worst | limit | case |
 | --- | --- | --- | --- | --- |
 | XBIAS.XMKR (replica sink) | VDS | 1.221 V | 1.32 V | slow_hot |
 | XBIAS.XQKR (replica cascode) | VCE | 1.298 V | 1.4 V | slow_cold, low rppd |
 | XOUT.XMT (output tail) | VDS | 1.164 V | 1.32 V | slow_hot |
-| XPRE.XQKOP, XPRE.XQKON (output follower sink cascodes) | VCE | 1.165 V | 1.4 V | fast_cold |
+| XPRE.XQKOP, XPRE.XQKON (output follower sink cascodes) | VCE | 1.164 V | 1.4 V | fast_cold |
 
-`signoff sim signoff/cml_driver.toml unbiased dc --schematic` on the committed record gave `unbiased.mos_v_max` 1.221 V at slow_hot and `unbiased.vce_max_v` 1.288 V at slow_cold, and `dc.swing_vppd` 0.869 V at low_swing. Both unbiased figures are set by the replica branch, and at every corner they agree with the sizer within 0.1 mV. The record of commit 3a15c0f, with the configured taps, had 1.17 V and 1.34 V on the same rows and the same swing. Centring VTR traded 51 mV of VDS headroom on the replica sink for 52 mV of VCE headroom on the replica cascode.
+`signoff sim signoff/cml_driver.toml unbiased dc --schematic` on the record of commit df5c2cb gave `unbiased.mos_v_max` 1.221 V at slow_hot and `unbiased.vce_max_v` 1.288 V at slow_cold, and `dc.swing_vppd` 0.869 V at low_swing. Both unbiased figures are set by the replica branch, and at every corner they agree with the sizer within 0.1 mV. The record of commit 3a15c0f, with the configured taps, had 1.17 V and 1.34 V on the same rows and the same swing. Centring VTR traded 51 mV of VDS headroom on the replica sink for 52 mV of VCE headroom on the replica cascode.
 
 ### Divider taps
 
-The four taps (VCP, VTR, VTI, VTF) are given as unloaded voltages at the typical rppd sheet and 27 degC. For each tap, with the others held, the sizer finds the range over which the rules that follow it hold at every case in both states, and sets the tap to the middle of that range. It repeats this for all four taps until none moves by more than 2 mV, in at most 8 passes. A rule follows a tap when its margin moves by more than 0.1 mV for a 10 mV step of the tap. Each end is found to 0.5 mV by evaluating every case again, aiming each step at the zero of the binding rule's line. A tap never comes closer than 50 mV to its neighbours, VCC or VSS, because a divider segment must be longer than its two heads, and such an end is reported as set by the neighbouring tap. A tap that breaks a rule first moves to where the rules that follow it hold, and if there is no such place its range is reported empty. A failing rule that moves by less than half of the tap's step follows the tap only through a sink's output conductance, so it does not set the tap, and its own row reports it. `Sizer.derive_taps(design)` moves only the divider and can be called again on any design. `Sizer.settle_taps(design)` also balances the replica and sizes the predriver loads again. The taps of the committed `cml_driver` record, from the `make resize` run that wrote it, are these.
+The four taps (VCP, VTR, VTI, VTF) are given as unloaded voltages at the typical rppd sheet and 27 degC. For each tap, with the others held, the sizer finds the range over which the rules that follow it hold at every case in both states, and sets the tap to the middle of that range. It repeats this for all four taps until none moves by more than 2 mV, in at most 8 passes. A rule follows a tap when its margin moves by more than 0.1 mV for a 10 mV step of the tap. Each end is found to 0.5 mV by evaluating every case again, aiming each step at the zero of the binding rule's line. A tap never comes closer than 50 mV to its neighbours, VCC or VSS, because a divider segment must be longer than its two heads, and such an end is reported as set by the neighbouring tap. A tap that breaks a rule first moves to where the rules that follow it hold, and if there is no such place its range is reported empty. A failing rule that moves by less than half of the tap's step follows the tap only through a sink's output conductance, so it does not set the tap, and its own row reports it. `Sizer.derive_taps(design)` moves only the divider and can be called again on any design. `Sizer.settle_taps(design)` also balances the replica and sizes the predriver loads again. The taps of the committed `cml_driver` record, from the `make resize` run of commit ebf9049, are these.
 
 | tap | configured | derived | low end | set by | high end | set by |
 | --- | --- | --- | --- | --- | --- | --- |
-| VCP | 2.200 V | 2.164 V | 2.033 V | XPRE.XQ1 VBC at low_swing/rppd_high | 2.295 V | XPRE.XQC1 VBC at fast_cold/rppd_high |
+| VCP | 2.200 V | 2.165 V | 2.033 V | XPRE.XQ1 VBC at low_swing/rppd_high | 2.297 V | XPRE.XQC1 VBC at fast_cold/rppd_high |
 | VTR | 1.900 V | 1.947 V | 1.848 V | XBIAS.XQKR VCE at slow_cold/rppd_low/unbiased | 2.047 V | XBIAS.XMKR VDS at slow_hot/unbiased |
-| VTI | 1.450 V | 1.521 V | 1.345 V | the neighbouring tap (VTF) | 1.698 V | XPRE.XQKIN VBC at slow_cold |
-| VTF | 1.260 V | 1.295 V | 1.181 V | XPRE.XMKON VDS min at slow_cold/rppd_low | 1.408 V | XPRE.XQKON VBC at fast_cold/rppd_high |
+| VTI | 1.450 V | 1.522 V | 1.346 V | the neighbouring tap (VTF) | 1.698 V | XPRE.XQKIN VBC at slow_cold |
+| VTF | 1.260 V | 1.296 V | 1.181 V | XPRE.XMKON VDS min at slow_cold/rppd_low | 1.411 V | XPRE.XQKON VBC at fast_cold/rppd_high |
 
 `tests/test_sizer.py` puts every tap 5 mV inside and 5 mV past each end that a rule sets, and requires that rule to fail past the end and every rule to hold inside. It does the same over the slow_cold cases alone (slow_cold, whose own sheet is the high rppd end, and slow_cold with low rppd, biased and unbiased), where each end must be set by a rule at a slow_cold case. Over those cases the high end of VTR and the low end of VTI are set by the neighbouring tap, so the test checks them against the neighbour instead.
 
+### Bandwidth
+
+The sizer predicts the -3 dB bandwidth of the small-signal differential gain at the balanced point, as the `ac` bench measures it against the gain at 1 GHz (`tupcml/bandwidth.py`). The balanced operating point is worked out from the sizer's own levels, with both tails evaluated again at their balanced emitter nodes. The differential half circuit along the INP path is then solved by nodal analysis over frequency. Every npn13G2 on the path is a hybrid-pi with gm, beta, rb, Cbe, Cbc and Ccs from the characterisation table at its operating point, and with its emitter resistance from the kit's model card, which the table does not hold. The rppd loads with their body capacitance, the series and collector resistors, the collector MIM bypass, the 50 ohm source, R_BT, R_L / 2 and the 100 fF pad complete it. The schematic has no wiring capacitance. The zero-value time constants of the same network are kept beside the result, and at typical the switch base dominates them. Their sum alone gives about half of the bandwidth, because the emitter followers peak.
+
+In a run of `tests/test_bandwidth.py` at commit a375ce3, on the record of commit 3a15c0f, the estimate was 17.50 GHz against the `ac` bench's 16.61 GHz at typical (1.053) and 14.84 GHz against 13.94 GHz at slow_hot (1.065). In the same run, more output follower current raised both (26 sink fingers instead of 21: 17.84 GHz and 17.00 GHz). A smaller predriver load lowered both slightly, because it lowers the followers' inductive output impedance and with it their peaking, so the load is no bandwidth knob of this driver. That case stays in `tests/test_bandwidth.py` as a listed miss.
+
+### Closed loop
+
+`make resize` closes the loop at the typical corner of the limits file. It runs the `dc` and `ac` benches of the sign-off on the rendered netlists of the sized design, one folder and one ngspice thread a run, and compares the swing, the supply current and the bandwidth with the sizer's prediction. Where a figure differs by more than the configuration's tolerance (`loop.tolerance`, 2 %), the sizer's model is corrected by the ratio that ngspice measured, and the design is sized again. The corrected swing moves I_MOD through the window of step 5, the corrected sink current moves the follower and predriver sink fingers of step 2, and the corrected bandwidth raises the output followers' current in step 7 wherever a case falls short. A sizing that leaves the netlists as they were ends the loop, because its corrected prediction is then what ngspice measured. Otherwise the next pass simulates the new design. A loop that has not agreed after `loop.passes` passes (4) fails with the figures of every pass and writes nothing.
+
+The record holds the first prediction (`prediction`), every pass with its calibration, prediction and ngspice figures (`loop.passes`), the final calibration and the pass count (`passes`). `make` and `make test` never run the loop. `tests/test_loop.py` runs it again into `build/test_loop/` and requires both committed records back, byte for byte. In the `make resize` runs of commit ebf9049 the first prediction and the first pass compared as follows (prediction over ngspice).
+
+| design | swing | supply current | bandwidth | passes | ngspice runs |
+| --- | --- | --- | --- | --- | --- |
+| `cml_driver` | 0.8912 / 0.8911 Vppd (1.000) | 23.55 / 23.54 mA (1.000) | 17.52 / 16.64 GHz (1.053) | 1 | 2 |
+| `driver_ac_0p6` | 0.6634 / 0.6635 Vppd (1.000) | 20.05 / 20.04 mA (1.000) | 20.13 / 19.48 GHz (1.033) | 1 | 2 |
+
+The acceptance of the first prediction is 10 % for swing and supply current and 20 % for bandwidth, and both designs meet it. In both runs only the bandwidth needed correcting, and the corrected estimate still holds 8 GHz at every case by a wide margin, so the design was not changed. The AC-coupled design's swing at typical is 0.6635 Vppd, 10.6 % over its configured 0.6 Vppd, because the low end of its I_MOD window already holds 0.6 Vppd plus the mirror's 3 sigma at slow_cold with low rppd. That is listed as a miss in `tests/test_loop.py` and in `signoff/pending`.
+
+`make bench-loop` compares the loop with differential evolution on the same benches. `doc/performance.md` gives the result.
+
 ### Not built yet
 
-The bandwidth estimate and the closed loop are not built, and the data rate is only printed. The instance count of a matched pair follows from the kit's 10 % emitter-area spread (`sizer.matched_instances`), but no pair of the driver has a matching requirement, so every device is one instance. A configuration with V_BIAS other than 0 is refused, because the driver's cells have no bias current source.
+The data rate is only printed, because the bandwidth is held to the specification's row instead. The instance count of a matched pair follows from the kit's 10 % emitter-area spread (`sizer.matched_instances`), but no pair of the driver has a matching requirement, so every device is one instance. A configuration with V_BIAS other than 0 is refused, because the driver's cells have no bias current source.
 
 ### Tail mirror mismatch
 
 The random error of the output tail mirror is estimated by `tupcml/mismatch.py` from the kit's own lv MOS mismatch parameters. The Pelgrom coefficients of VT and mobility and the W and L spreads are read from the kit's models folder. Their use in the kit's sg13_lv_nmos subcircuit is checked too, because the estimate assumes that VT and mobility spread over the whole area of an instance and that W and L spread once per instance. A missing or unreadable parameter, or a use in another form, is an error.
 
-Every instance of the mirror contributes, the reference and each row of the tail. Each contributes its VT spread times its gm/ID, its mobility spread and its W and L spreads. gm/ID is read from the mirror table at the instance's own operating point. An error in the reference moves the shared gate, so its terms reach the output scaled by the rows' gm/ID over the diode's own slope. `mismatch.reference_fingers` returns the least reference finger count, with the ratio held, whose 3 sigma holds a limit at every case, with the worst 3 sigma and its case. The sizer does not call it yet and still widens the swing it sizes for by the configured 3 % (`rules.tail_mismatch_3sigma`).
+Every instance of the mirror contributes, the reference and each row of the tail. Each contributes its VT spread times its gm/ID, its mobility spread and its W and L spreads. gm/ID is read from the mirror table at the instance's own operating point. An error in the reference moves the shared gate, so its terms reach the output scaled by the rows' gm/ID over the diode's own slope. `mismatch.reference_fingers` returns the least reference finger count, with the ratio held, whose 3 sigma holds a limit at every case, with the worst 3 sigma and its case. The sizer calls it in step 4 with the configured 3 % (`rules.tail_mismatch_3sigma`) as the limit, and the I_MOD window's low end adds the worst 3 sigma that the chosen reference leaves. In the `make resize` run of commit ebf9049 that was one finger and 1.74 % at fast_cold with high rppd, for both configurations.
 
 In a run of `tests/test_mismatch.py` at commit c69a5a3, the committed 1 x 12 x 2 um reference gave these figures at the driver's own tail VDS. The rppd ends moved 3 sigma by at most 0.004 %, and the worst case was fast_cold with high rppd (1.737 %). For a limit of 3 % the function picks one finger.
 
