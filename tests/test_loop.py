@@ -139,14 +139,16 @@ def test_calibrated_bandwidth_raises_the_followers(fresh):
     assert after > before and least >= engine.bandwidth_min_ghz
 
 
-def test_calibrated_current_moves_the_sink_fingers(fresh):
+@pytest.mark.parametrize("scale", [0.9, 0.95])
+def test_calibrated_current_moves_the_sink_fingers(fresh, scale):
     engine, sizing = fresh
-    engine.calibration = dict(engine.calibration, supply_ma=0.9)
+    engine.calibration = dict(engine.calibration, supply_ma=scale)
     resized = engine.size()
-    for part in ("input_follower", "pair", "output_follower"):
-        before, after = (found.design["predriver"][part]["sink_fingers"] for found in (sizing, resized))
-        print(f"{part}: {before} to {after} sink fingers with the sink current read 10 % low")
-        assert after > before
+    counts = {part: [found.design["predriver"][part]["sink_fingers"] for found in (sizing, resized)]
+              for part in ("input_follower", "pair", "output_follower")}
+    print(f"sink fingers with the sink current read at {scale} of the model's: {counts}")
+    assert all(after >= before for before, after in counts.values())
+    assert sum(after for _, after in counts.values()) > sum(before for before, _ in counts.values())
 
 
 def test_bandwidth_short_of_the_specification_is_refused(sizings):

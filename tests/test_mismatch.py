@@ -173,7 +173,7 @@ def test_limit_below_the_length_floor_fails(devices, cases, mirror):
     ({"ref_fingers": 0}, "reference finger count must be a whole number"),
     ({"ref_fingers": True}, "reference finger count must be a whole number"),
     ({"ratio": 0}, "mirror ratio must be a whole number"),
-    ({"rows": [34, 34, 33, 32]}, "tail rows hold 133 fingers"),
+    ({"rows": [1, 1, 1, 1]}, "tail rows hold 4 fingers"),
     ({"rows": []}, "must list the fingers of each row"),
     ({"l_um": -2.0}, "mirror length must be a positive number"),
     ({"device": "sg13_lv_pmos"}, "not 'sg13_lv_pmos'"),

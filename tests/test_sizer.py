@@ -199,12 +199,17 @@ def test_vce_past_design_but_inside_limit_fails_only_the_design_rule(sized):
 
 
 def test_raised_i_mod_first_breaks_the_cascode_vbc_at_high_rppd(sized):
-    """DR-7: with the replica held, more tail current first takes the conducting output cascode past 0.4 V."""
+    """DR-7: with the replica held and the predriver loads sized again, more tail current first takes the conducting
+    output cascode past 0.4 V."""
     engine, sizing = sized
     design = copy.deepcopy(sizing.design)
     tail = design["output_stage"]["tail"]
     for ratio in range(tail["ratio"] + 1, tail["ratio"] + 20):
         tail["ratio"], tail["rows"] = ratio, sizer._rows(ratio, len(tail["rows"]))
+
+        # the predriver loads follow the ratio, as the sizer sizes them for its chosen one
+        found = engine.evaluate(design)
+        engine.size_predriver_loads(design, found, engine._typical(found))
         rows = sizer.failures(sizer.headroom_rows(engine.evaluate(design), engine.config))
         if rows:
             break

@@ -357,11 +357,7 @@ class Driver:
 
         # loads under the shared common-mode drop
         follower_base = {side: earlier.currents.get(f"follower_base_{side}_a", 0.0) for side in "PN"}
-        loads = solve_dc(
-            [("VCC", "CM", _resistor(case, pre["common"])), ("CM", "LP", _resistor(case, pre["load"])),
-             ("CM", "LN", _resistor(case, pre["load"]))],
-            [("LN", "0", ic_c1 + follower_base["N"]), ("LP", "0", ic_c2 + follower_base["P"])],
-            {"VCC": vcc, "0": 0.0})
+        loads = _predriver_loads(case, pre, vcc, ic_c2 + follower_base["P"], ic_c1 + follower_base["N"])
         nodes.update(CM=loads["CM"], LP=loads["LP"], LN=loads["LN"], CA1=ca1, CA2=ca2)
         npn("XPRE.XQ1", ca1, nodes["EIP"], ptail, ic_on, beta_on)
         npn("XPRE.XQ2", ca2, nodes["EIN"], ptail, ic_off, beta_on)
@@ -513,11 +509,7 @@ class Driver:
 
         # loads under the shared common-mode drop
         follower_base = {side: earlier.currents.get(f"follower_base_{side}_a", 0.0) for side in "PN"}
-        loads = solve_dc(
-            [("VCC", "CM", _resistor(case, pre["common"])), ("CM", "LP", _resistor(case, pre["load"])),
-             ("CM", "LN", _resistor(case, pre["load"]))],
-            [("LN", "0", ic_c + follower_base["N"]), ("LP", "0", ic_c + follower_base["P"])],
-            {"VCC": vcc, "0": 0.0})
+        loads = _predriver_loads(case, pre, vcc, ic_c + follower_base["P"], ic_c + follower_base["N"])
         nodes.update(CM=loads["CM"], LP=loads["LP"], LN=loads["LN"], CA1=cascode_emitter, CA2=cascode_emitter)
         npn("XPRE.XQ1", cascode_emitter, nodes["EIP"], ptail, ic_pair, beta_pair)
         npn("XPRE.XQ2", cascode_emitter, nodes["EIN"], ptail, ic_pair, beta_pair)
@@ -607,6 +599,14 @@ class Driver:
         sinks = [(node, "0", current) for node, current in base.items()]
         found = solve_dc(resistors, sinks, {"VCC": case.vcc, "0": 0.0, "INP": inp, "INN": inn})
         return {name: found[name] for name in names[1:-1]}
+
+
+def _predriver_loads(case, pre, vcc, drawn_p, drawn_n):
+    """Nodes of the predriver loads under the shared common-mode resistor, with the current drawn from each."""
+    return solve_dc(
+        [("VCC", "CM", _resistor(case, pre["common"])), ("CM", "LP", _resistor(case, pre["load"])),
+         ("CM", "LN", _resistor(case, pre["load"]))],
+        [("LN", "0", drawn_n), ("LP", "0", drawn_p)], {"VCC": vcc, "0": 0.0})
 
 
 def _resistor_list(case, divider):

@@ -31,7 +31,7 @@ TAP_FOLLOW_V = 1e-4
 TAP_GAP_V = 0.05
 TAP_STEP_V = 0.05
 TAP_RESOLUTION_V = 5e-4
-TAP_SEARCH_STEPS = 16
+TAP_SEARCH_STEPS = 40
 TAP_SETTLED_V = 0.002
 TAP_PASSES = 8
 TAP_HALVINGS = 60
@@ -622,14 +622,24 @@ class Sizer:
     def settle_taps(self, design):
         """Derive the taps, then balance the replica and size the predriver loads again on them, until neither
         moves. The tail ratio and every finger and emitter count are held."""
+        seen = []
         for _ in range(TAP_PASSES):
-            before = json.dumps(design, sort_keys=True)
+            before = copy.deepcopy(design)
+            seen.append(json.dumps(design, sort_keys=True))
             windows = self.derive_taps(design)
             all_levels = self.evaluate(design)
             self.size_predriver_loads(design, all_levels, self._typical(all_levels))
             self.choose_replica(design, self.evaluate(design))
-            if json.dumps(design, sort_keys=True) == before:
+            after = json.dumps(design, sort_keys=True)
+            if after == seen[-1]:
                 return windows
+
+            # The loads can swap between two lengths 0.01 um apart, one just short of the drive; keep the longer
+            if len(seen) > 1 and after == seen[-2]:
+                if before["predriver"]["load"]["l_um"] > design["predriver"]["load"]["l_um"]:
+                    design.clear()
+                    design.update(before)
+                return self.derive_taps(design)
         raise SizingError(f"the taps, the replica and the predriver loads did not settle in {TAP_PASSES} passes")
 
     def tap_windows(self, design, cases=None):
@@ -738,6 +748,14 @@ class Sizer:
             point = min(aim, top)
             if not held < point <= top or (broken is not None and point >= broken):
                 point = (held + top) / 2
+
+            # A row whose probe slope came from a step in the tables aims far too short, so the search must not
+            # creep. Without a bracket each step at least doubles the ground held, and with one it keeps to the
+            # middle four fifths of the bracket
+            if broken is None:
+                point = min(max(point, 2 * held, held + TAP_RESOLUTION_V), top)
+            elif not held + 0.1 * (broken - held) <= point <= broken - 0.1 * (broken - held):
+                point = (held + broken) / 2
             values = margins_at(start + sense * point)
             if values is None:
                 broken, found, aim = point, None, (held + point) / 2

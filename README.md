@@ -92,7 +92,7 @@ The sizer then works on the driver's own cells. It evaluates the DC levels of ev
 6. The replica unit length is chosen so that the conducting output cascode's VBC margin and the switch's VBC margin are balanced over the cases.
 7. The output followers' current is raised in steps of 10 % while the bandwidth (see below) falls short of the specification's `ac.bw_ghz` row, 8 GHz, at any case. With both committed configurations it never does.
 
-When these steps no longer change the record, the divider taps are derived with every count held (see below). VTR moves VCAS by a few mV through the replica sink's output conductance, so the replica is balanced again and the predriver loads are sized again on the derived taps, and the taps are derived again, until nothing moves.
+When these steps no longer change the record, the divider taps are derived with every count held (see below). VTR moves VCAS by a few mV through the replica sink's output conductance, so the replica is balanced again and the predriver loads are sized again on the derived taps, and the taps are derived again, until nothing moves. Where the loads swap between two lengths 0.01 um apart, the longer is kept.
 
 The rules are checked at every case in both states, and a configuration that breaks one is reported as infeasible, with the device and the case, and no record is written. With IBIAS open only the VCE and lv MOS rules apply.
 
@@ -128,7 +128,7 @@ In the DC ngspice runs of `tests/test_sizer.py` with IBIAS open, the reference g
 
 ### Divider taps
 
-The four taps (VCP, VTR, VTI, VTF) are given as unloaded voltages at the typical rppd sheet and 27 degC. For each tap, with the others held, the sizer finds the range over which the rules that follow it hold at every case in both states, and sets the tap to the middle of that range. It repeats this for all four taps until none moves by more than 2 mV, in at most 8 passes. A rule follows a tap when its margin moves by more than 0.1 mV for a 10 mV step of the tap. Each end is found to 0.5 mV by evaluating every case again, aiming each step at the zero of the binding rule's line. A tap never comes closer than 50 mV to its neighbours, VCC or VSS, because a divider segment must be longer than its two heads, and such an end is reported as set by the neighbouring tap. A tap that breaks a rule first moves to where the rules that follow it hold, and if there is no such place its range is reported empty. A failing rule that moves by less than half of the tap's step follows the tap only through a sink's output conductance, so it does not set the tap, and its own row reports it. `Sizer.derive_taps(design)` moves only the divider and can be called again on any design. `Sizer.settle_taps(design)` also balances the replica and sizes the predriver loads again. The taps of the committed `cml_driver` record, from the `make resize` run of commit ebf9049, are these.
+The four taps (VCP, VTR, VTI, VTF) are given as unloaded voltages at the typical rppd sheet and 27 degC. For each tap, with the others held, the sizer finds the range over which the rules that follow it hold at every case in both states, and sets the tap to the middle of that range. It repeats this for all four taps until none moves by more than 2 mV, in at most 8 passes. A rule follows a tap when its margin moves by more than 0.1 mV for a 10 mV step of the tap. Each end is found to 0.5 mV by evaluating every case again, aiming each step at the zero of the binding rule's line. Until a step breaks a rule each step at least doubles the range held, and after that it stays in the middle four fifths of the bracket, because a row whose probe slope came from a step in the tables would otherwise aim far too short. A tap never comes closer than 50 mV to its neighbours, VCC or VSS, because a divider segment must be longer than its two heads, and such an end is reported as set by the neighbouring tap. A tap that breaks a rule first moves to where the rules that follow it hold, and if there is no such place its range is reported empty. A failing rule that moves by less than half of the tap's step follows the tap only through a sink's output conductance, so it does not set the tap, and its own row reports it. `Sizer.derive_taps(design)` moves only the divider and can be called again on any design. `Sizer.settle_taps(design)` also balances the replica and sizes the predriver loads again. The taps of the committed `cml_driver` record, from the `make resize` run of commit ebf9049, are these.
 
 | tap | configured | derived | low end | set by | high end | set by |
 | --- | --- | --- | --- | --- | --- | --- |
