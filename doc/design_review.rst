@@ -87,7 +87,7 @@ Findings of the first review
      - At 14 mA with R_BT 10 % high (rsh 286 ohm/sq) the low side dropped 1.011 V and the output low level was 1.489 V. The conducting cascode then had VBC = 0.42 V at 70 degC, over the 0.4 V rule.
      - I_MOD must lie between 12.4 mA (swing with R_BT 10 % low) and 13.7 mA (VBC with R_BT 10 % high at 70 degC), and is set to 13.1 mA. The output cascode's base tracks the R_BT drop through a scaled replica resistor. The sizer evaluates both ends of every tolerance.
      - A sizer test at both ends of the rppd tolerance, with a case just over the VBC rule. The swing row at fast_cold and low_swing.
-     - The sizer evaluates every corner at its own rppd sheet and at both ends of the tolerance. Its I_MOD window is 13.13 mA (the swing plus 3 % for the mirror's mismatch, at slow_cold with low rppd) to 13.91 mA (the last tail ratio for which a replica still holds the output cascode's and the switch's VBC), and the record holds 13.52 mA. The conducting output cascode then has 0.382 V of VBC at fast_cold with high rppd. ``tests/test_sizer.py`` raises the tail ratio past the window and finds that rule broken first at high rppd, and refuses 0.401 V where 0.399 V passes. On the schematic the swing row gives 0.869 V at low_swing and 0.881 V at fast_cold.
+     - The sizer evaluates every corner at its own rppd sheet and at both ends of the tolerance. In the ``make resize`` run of commit ebf9049 its I_MOD window is 12.94 mA (the swing plus the tail mirror's 3 sigma of 1.74 %, at slow_cold with low rppd) to 13.91 mA (the last tail ratio for which a replica still holds the output cascode's and the switch's VBC), and the record holds 13.42 mA. The conducting output cascode then has 0.377 V of VBC at fast_cold with high rppd. ``tests/test_sizer.py`` raises the tail ratio past the window, with the predriver loads sized again for each ratio as the sizer sizes them, and finds that rule broken first at high rppd, and refuses 0.401 V where 0.399 V passes. On the schematic the swing row gives 0.863 V at low_swing and 0.874 V at fast_cold in the ``signoff run`` of that commit.
    * - DR-8
      - medium
      - At slow_cold the tail node sat at 0.16 V in DC and 0.03 V at the data crossings. The 140:1 mirror lost 11 % of its current there (11.7 mA at 0.17 V against 13.2 mA at 0.3 V).

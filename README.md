@@ -229,7 +229,7 @@ Each planted fault is a patch under `tests/faults/` that signoff applies to a co
 | `output_short` | a Metal5 bar from OUTP to VCC in the layout generator | lvs |
 | `spacing_cut` | a wire moved under the Metal2 spacing | drc |
 | `rppd_halved` | R_BT unit length halved in the design record | the row `swing` |
-| `mirror_cut_swing`, `mirror_cut_eye` | output tail mirror ratio cut from 134 to 67 in the design record | the rows `swing` and `eye` |
+| `mirror_cut_swing`, `mirror_cut_eye` | output tail mirror ratio cut from 133 to 66 in the design record | the rows `swing` and `eye` |
 
 ## Packages
 
