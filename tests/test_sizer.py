@@ -154,7 +154,7 @@ def test_switch_drive_leaves_the_off_fraction(tmp_path, sized, name):
     models = simulate.corner_lines(case.mos, sheets[case.rsh], "cap_typ", case.hbt, case.temp)
     deck = LEVELS_DECK.format(models=models, cells=cells, vcc=case.vcc, inp=levels.nodes["INP"],
                               inn=levels.nodes["INN"], prints=SHARE_PRINTS)
-    share = simulate.run("share", deck, ["share"], tmp_path)["share"]
+    share = simulate.run("share", deck, ["share"], tmp_path, seed=1)["share"]
     wanted = engine.flat["rules.off_fraction"]
     margin = levels.figures["switch_drive_v"] - levels.figures["switch_drive_min_v"]
     print(f"{name}: drive margin {margin * 1e3:.1f} mV, off switch carries {share:.3e} of the on switch "

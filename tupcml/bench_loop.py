@@ -65,7 +65,8 @@ def evolve(engine, sizing, targets, folder, processes=None, report=print):
         for slot, design in enumerate(designs):
             cells = loop.cells(design)
             jobs += [simulate.Job(name, loop.bench_deck(name, cells, *corner), values,
-                                  Path(folder) / f"slot{slot}" / name) for name, values in loop.BENCHES.items()]
+                                  Path(folder) / f"slot{slot}" / name, loop.SEED)
+                     for name, values in loop.BENCHES.items()]
         found = simulate.run_all(jobs, processes)
         runs[0] += len(jobs)
         result = []

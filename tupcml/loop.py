@@ -9,6 +9,9 @@ from . import ROOT, bandwidth, netlist, simulate, sizer
 FIGURES = sizer.CALIBRATED
 UNITS = {"swing_vppd": "Vppd", "supply_ma": "mA", "bandwidth_ghz": "GHz"}
 BENCHES = {"dc": ("swing_vppd", "icc_ma"), "ac": ("bw_ghz",)}
+# ngspice draws a seed of its own for a run without one, and the driver's operating point then moves by a few
+# parts in a thousand from run to run
+SEED = 1
 
 
 class LoopError(RuntimeError):
@@ -85,7 +88,7 @@ def measure(design, corner, folder, processes=None):
     models, vdd = corner
     text = cells(design)
     folder = Path(folder)
-    jobs = [simulate.Job(name, bench_deck(name, text, models, vdd), values, folder / name)
+    jobs = [simulate.Job(name, bench_deck(name, text, models, vdd), values, folder / name, SEED)
             for name, values in BENCHES.items()]
     return figures(*simulate.run_all(jobs, processes))
 
