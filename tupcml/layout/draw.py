@@ -73,14 +73,51 @@ class Placed:
         return self.shapes(number, tech.PIN_DATATYPE)
 
 
+class Port:
+    """A named landing of a cell: a rectangle on a metal."""
+
+    def __init__(self, layer, shape):
+        self.layer, self.box = layer, shape
+
+    def moved(self, trans):
+        return Port(self.layer, self.box.transformed(trans))
+
+    def __repr__(self):
+        return f"Port({self.layer}, {self.box})"
+
+
 class Canvas:
-    def __init__(self, name):
-        load_kit()
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
+    def __init__(self, name, parent=None):
+        if parent is None:
+            load_kit()
+            self.layout = db.Layout()
+            self.layout.dbu = 0.001
+            self.layout.technology_name = "sg13g2"
+            self.pcells, self.blocks = {}, set()
+        else:
+            self.layout, self.pcells, self.blocks = parent.layout, parent.pcells, parent.blocks
         self.top = self.layout.create_cell(name)
-        self.pcells = {}
+        self.ports = {}
+
+    def child(self, name):
+        """A new cell of the same layout, to be drawn on its own and placed."""
+        block = Canvas(name, parent=self)
+        self.blocks.add(block.top.cell_index())
+        return block
+
+    def place(self, block, x=0.0, y=0.0, mirror=False):
+        """Insert a child cell, mirrored about its x axis if asked, and return its ports where they land."""
+        trans = db.DCplxTrans(1.0, 0, mirror, x, y)
+        self.top.insert(db.DCellInstArray(block.top.cell_index(), trans))
+        return {name: port.moved(trans) for name, port in block.ports.items()}
+
+    def port(self, name, layer, shape):
+        self.ports[name] = Port(layer, shape)
+        return self.ports[name]
+
+    @property
+    def bbox(self):
+        return self.top.dbbox()
 
     def index(self, name, datatype=None):
         number, default = tech.LAYERS[name]
@@ -153,7 +190,22 @@ class Canvas:
         self.top.shapes(self.layout.layer(number, tech.PIN_DATATYPE)).insert(shape)
         self.label(text, metal, shape.center().x, shape.center().y)
 
+    def flatten_blocks(self):
+        """Dissolve the project's own cells into the top, keeping the kit's devices as cells."""
+        while True:
+            nested = [instance for instance in self.top.each_inst() if instance.cell_index in self.blocks]
+            if not nested:
+                break
+            for instance in nested:
+                instance.flatten(1)
+        for index in sorted(self.blocks, reverse=True):
+            if self.layout.is_valid_cell_index(index):
+                self.layout.delete_cell(index)
+        self.blocks.clear()
+
     def write(self, path):
+        # Extraction then sees every device at the top with labelled ports, as before the cells were split.
+        self.flatten_blocks()
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         options = db.SaveLayoutOptions()

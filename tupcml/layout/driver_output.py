@@ -6,8 +6,9 @@ import sys
 from .. import ROOT, record as records
 from . import tech
 from .draw import Canvas, LayoutError, box
-from .loads import draw_load_array, ring_frame
+from .loads import load_array
 from .mirror import draw_tail_mirror
+from .pairs import matched_pair
 
 NPN_GAP = 2.0
 STACK_PITCH = 8.0
@@ -58,89 +59,102 @@ def draw_bleed(canvas, bleed, mirror):
     return {"VSS": low, "bbox": unit.bbox}
 
 
+def tie_ring(canvas, ring, straps):
+    """A Metal1 bar along a ring's bottom side out to both VSS edge straps, stacked up to them."""
+    for strap in straps:
+        tie = box(strap.left, ring.bottom + 0.08, strap.right, ring.bottom + 0.92)
+        canvas.rect("Metal1", box(min(tie.left, ring.left + 0.08), tie.bottom, max(tie.right, ring.right - 0.08), tie.top))
+        canvas.stack(tie, "Metal1", "Metal4")
+
+
+def collector_feed(canvas, landing, cascode, jog, width):
+    """A switch collector's exit up to the jog height on Metal4, across on Metal3 and up into its cascode's emitter."""
+    canvas.rect("Metal4", box(landing.left, landing.bottom, landing.right, jog[1]))
+    canvas.via(box(landing.left, jog[0], landing.right, jog[1]), "Metal3", "Metal4")
+    centre = cascode["emitter"].center().x
+    canvas.rect("Metal3", box(min(landing.left, centre - width / 2), jog[0], max(landing.right, centre + width / 2), jog[1]))
+    canvas.rect("Metal3", box(centre - width / 2, jog[0], centre + width / 2, cascode["emitter"].top))
+
+
 def build(design, name="driver_output"):
     stage = design["output_stage"]
     i_mod_ma = design["i_mod_a"] * 1e3
     r_bt, r_l = design["r_bt_ohm"], design["r_l_ohm"]
     # the conducting side's load carries (R_BT + R_L) / (2 R_BT + R_L) of I_MOD
     out_ma = i_mod_ma * (r_bt + r_l) / (2 * r_bt + r_l)
+    tail_w = tech.em_width("Metal3", i_mod_ma)
     canvas = Canvas(name)
 
-    # tail mirror at the bottom
+    # tail mirror at the bottom, the switch pair above it
     mirror = draw_tail_mirror(canvas, stage["tail"], i_mod_ma, 0.0, 0.0)
     cx = mirror["bbox"].center().x
+    switch = stage["switch"]
+    pair = matched_pair(canvas, switch["nx"], switch["instances"], i_mod_ma)
+    pair_y = mirror["bbox"].top + CLEARANCE
+    ports = canvas.place(pair, cx, pair_y)
 
-    # switching pair and cascodes, the OUTP side on the left
-    probe = canvas.pcell("npn13G2", {"Nx": stage["switch"]["nx"]}, 0.0, -1000.0)
+    # emitter straps down onto the mirror's tail strap
+    for key in ("TAIL_L", "TAIL_R"):
+        strap = ports[key].box
+        if strap.left < mirror["TAIL"].left or strap.right > mirror["TAIL"].right:
+            raise LayoutError(f"the pair's {key} strap misses the mirror's tail strap")
+        canvas.rect("Metal4", box(strap.left, mirror["TAIL"].bottom, strap.right, strap.bottom))
+        canvas.via(box(strap.left, mirror["TAIL"].bottom, strap.right, mirror["TAIL"].top), "Metal3", "Metal4")
+
+    # cascodes above the pair, the OUTP side on the left
+    ring = ports["ring"].box
+    jog = (ring.top + CLEARANCE, ring.top + CLEARANCE + tail_w)
+    probe = canvas.pcell("npn13G2", {"Nx": stage["cascode"]["nx"]}, 0.0, -1000.0)
     npn_box = probe.bbox
     probe.instance.delete()
     half = npn_box.width() / 2 + NPN_GAP / 2
-    y_switch = mirror["bbox"].top + CLEARANCE + (0.0 - (npn_box.bottom + 1000.0))
-    y_cascode = y_switch + STACK_PITCH
-    sides = {}
-    for side, sign in (("P", -1), ("N", 1)):
-        switch = draw_npn(canvas, stage["switch"]["nx"], cx + sign * half, y_switch)
-        cascode = draw_npn(canvas, stage["cascode"]["nx"], cx + sign * half, y_cascode)
-        sides[side] = (switch, cascode)
-
-    tail_w = tech.em_width("Metal3", i_mod_ma)
-    out_w = tech.em_width("Metal4", out_ma)
-    for side, (switch, cascode) in sides.items():
-        centre = switch["emitter"].center().x
-        # emitter down to the tail strap
-        canvas.rect("Metal3", box(centre - tail_w / 2, mirror["TAIL"].bottom, centre + tail_w / 2, switch["emitter"].top))
-        # switch collector up to the cascode emitter
-        canvas.rect("Metal3", box(centre - tail_w / 2, switch["collector"].bottom, centre + tail_w / 2, cascode["emitter"].top))
-        # cascode collector up to Metal4
-        canvas.via(cascode["collector"], "Metal3", "Metal4")
+    y_cascode = jog[1] + CLEARANCE - (npn_box.bottom + 1000.0)
+    cascodes = {side: draw_npn(canvas, stage["cascode"]["nx"], cx + sign * half, y_cascode)
+                for side, sign in (("P", -1), ("N", 1))}
+    for side, key in (("P", "CP"), ("N", "CN")):
+        collector_feed(canvas, ports[key].box, cascodes[side], jog, tail_w)
+        canvas.via(cascodes[side]["collector"], "Metal3", "Metal4")
 
     # cascode bases joined on Metal2
-    left_base, right_base = sides["P"][1]["base"], sides["N"][1]["base"]
+    left_base, right_base = cascodes["P"]["base"], cascodes["N"]["base"]
     vcas = canvas.rect("Metal2", box(left_base.left, left_base.bottom, right_base.right, left_base.top))
 
     # bleed resistor beside the mirror, from the tail strap down to VSS
     bleed = draw_bleed(canvas, stage["bleed"], mirror)
 
-    # switch bases out to the cell's sides
-    outer_left = min(mirror["bbox"].left, sides["P"][0]["bbox"].left) - CLEARANCE - EDGE_STRAP - SPACE
-    outer_right = max(bleed["bbox"].right, sides["N"][0]["bbox"].right) + CLEARANCE + EDGE_STRAP + SPACE
-    inn = sides["P"][0]["base"]
-    inp = sides["N"][0]["base"]
-    inn_pin = canvas.rect("Metal2", box(outer_left, inn.bottom, inn.right, inn.top))
-    inp_pin = canvas.rect("Metal2", box(inp.left, inp.bottom, outer_right, inp.top))
-
     # load array above, its output stems down to the cascode collectors
-    array_y = max(c["bbox"].top for _, c in sides.values()) + CLEARANCE
-    loads = draw_load_array(canvas, stage["load"], out_ma, i_mod_ma, cx, array_y)
-    for side, stem in (("P", loads["OUTP"]), ("N", loads["OUTN"])):
-        collector = sides[side][1]["collector"]
+    array_y = max(c["bbox"].top for c in cascodes.values()) + CLEARANCE
+    loads = canvas.place(load_array(canvas, stage["load"], out_ma, i_mod_ma), cx, array_y)
+    for side in ("P", "N"):
+        stem = loads[f"OUT{side}"].box
+        collector = cascodes[side]["collector"]
         if stem.left < collector.left or stem.right > collector.right:
             raise LayoutError(f"the OUT{side} stem misses its cascode's collector")
-        canvas.rect("Metal4", box(stem.left - 0.0, collector.bottom, stem.right, stem.bottom + 0.5))
+        canvas.rect("Metal4", box(stem.left, collector.bottom, stem.right, stem.bottom + 0.5))
 
-    # VSS: the array's ring down both sides to the mirror's VSS strap on Metal4
+    # VSS: straps down both sides from the array's ring to the mirror's VSS strap on Metal4
+    content = canvas.bbox
+    outer_left = min(content.left, mirror["bbox"].left) - CLEARANCE - EDGE_STRAP - SPACE
+    outer_right = max(content.right, bleed["bbox"].right) + CLEARANCE + EDGE_STRAP + SPACE
+    straps = []
     for x in (outer_left + SPACE / 2, outer_right - SPACE / 2 - EDGE_STRAP):
-        strap = box(x, mirror["VSS"].bottom, x + EDGE_STRAP, loads["ring"].top)
-        canvas.rect("Metal4", strap)
+        strap = canvas.rect("Metal4", box(x, mirror["VSS"].bottom, x + EDGE_STRAP, loads["ring"].box.top))
         canvas.stack(box(strap.left, mirror["VSS"].bottom, strap.right, mirror["VSS"].top), "Metal3", "Metal4")
         canvas.rect("Metal3", box(min(strap.left, mirror["VSS"].left), mirror["VSS"].bottom,
                                   max(strap.right, mirror["VSS"].right), mirror["VSS"].top))
-        if x > cx:
-            # bleed's lower end to this strap
-            canvas.rect("Metal4", box(bleed["VSS"].left, bleed["VSS"].bottom, strap.right, bleed["VSS"].top))
-        ring_side = loads["ring"]
-        tie = box(x, ring_side.bottom + 0.08, x + EDGE_STRAP, ring_side.bottom + 0.92)
-        canvas.rect("Metal1", box(min(tie.left, ring_side.left + 0.08), tie.bottom, max(tie.right, ring_side.right - 0.08), tie.top))
-        canvas.stack(tie, "Metal1", "Metal4")
+        straps.append(strap)
+    canvas.rect("Metal4", box(bleed["VSS"].left, bleed["VSS"].bottom, straps[1].right, bleed["VSS"].top))
+    tie_ring(canvas, loads["ring"].box, straps)
+    tie_ring(canvas, ring, straps)
 
     # ports
-    canvas.pin("INN", "Metal2", box(outer_left, inn.bottom, outer_left + 1.0, inn.top))
-    canvas.pin("INP", "Metal2", box(outer_right - 1.0, inp.bottom, outer_right, inp.top))
+    canvas.pin("INN", "Metal4", ports["INN"].box)
+    canvas.pin("INP", "Metal4", ports["INP"].box)
     canvas.pin("VCAS", "Metal2", box(cx - 0.5, vcas.bottom, cx + 0.5, vcas.top))
     canvas.pin("IREF", "Metal3", mirror["IREF"])
-    canvas.pin("OUTP", "Metal4", loads["OUTP"])
-    canvas.pin("OUTN", "Metal4", loads["OUTN"])
-    canvas.pin("VCC", "Metal5", loads["VCC"])
+    canvas.pin("OUTP", "Metal4", loads["OUTP"].box)
+    canvas.pin("OUTN", "Metal4", loads["OUTN"].box)
+    canvas.pin("VCC", "Metal5", loads["VCC"].box)
     canvas.pin("VSS", "Metal3", mirror["VSS"])
     return canvas
 

@@ -1,6 +1,6 @@
 """Common-centroid back-termination array"""
 
-from . import tech
+from . import router, tech
 from .draw import LayoutError, box
 
 # rppd PCell geometry: contacts below the body and above it, and the implant margin
@@ -24,135 +24,132 @@ def pattern(units):
     return [top, bottom]
 
 
-def draw_load_array(canvas, load, current_ma, supply_ma, cx, y0):
-    """Draw the R_BT array centred on x = cx with its guard ring's outer bottom edge at y0.
-
-    The outputs leave the array as Metal4 stems along its bottom edge and VCC as a Metal5
-    stem on the axis along its top edge. Returns those boxes, the ring and the bounding box.
-    """
-    units = load["units"]
-    if units != 2:
-        raise LayoutError("the load router handles two units a side")
-    rows = pattern(units)
-    width, length = float(load["w_um"]), float(load["l_um"])
-    unit_ma = current_ma / units
-
-    # column centres, dummies at both ends
-    columns = units + 2
-    pitch = width + COLUMN_GAP
-    centres = [cx + (index - (columns - 1) / 2) * pitch for index in range(columns)]
-
-    # wire widths
-    leg = tech.em_width("Metal2", unit_ma)
-    track = tech.em_width("Metal3", current_ma)
+def plan_rows(load, current_ma):
+    """Heights of the array's straps, rows and channel, from the ring's outer bottom edge at y = 0."""
+    length = float(load["l_um"])
     strap = tech.em_width("Metal2", current_ma)
-    stem = tech.em_width("Metal4", current_ma)
-    supply = tech.em_width("Metal5", supply_ma)
-    if leg > width / 2 + COLUMN_GAP / 2 - SPACE:
-        raise LayoutError(f"a {leg} um leg does not fit half a column")
-
-    # vertical plan, bottom up
-    ring_in = y0 + RING_WIDTH
+    track = tech.em_width("Metal3", current_ma)
+    ring_in = RING_WIDTH
     strap_low = (ring_in + RING_CLEARANCE, ring_in + RING_CLEARANCE + strap)
-    row_low = strap_low[1] - CONTACT_BELOW[1]
-    row_low = max(row_low, ring_in + RING_CLEARANCE + IMPLANT_MARGIN)
-    low_out = (row_low + length + CONTACT_ABOVE[0], row_low + length + CONTACT_ABOVE[1])
-    pad_low = (low_out[0], low_out[0] + PAD_HEIGHT)
-    track_n = (pad_low[1] + SPACE, pad_low[1] + SPACE + track)
-    track_p = (track_n[1] + SPACE, track_n[1] + SPACE + track)
-    pad_high = (track_p[1] + SPACE, track_p[1] + SPACE + PAD_HEIGHT)
-    row_high = pad_high[1] - CONTACT_BELOW[1]
-    high_supply = (row_high + length + CONTACT_ABOVE[0], row_high + length + CONTACT_ABOVE[1])
-    strap_high = (high_supply[0], high_supply[0] + strap)
+    row_low = max(strap_low[1] - CONTACT_BELOW[1], ring_in + RING_CLEARANCE + IMPLANT_MARGIN)
+    channel = row_low + length + CONTACT_ABOVE[0] + PAD_HEIGHT
+    row_high = channel + router.channel_height(track) + PAD_HEIGHT - CONTACT_BELOW[1]
+    high_supply = row_high + length + CONTACT_ABOVE[0]
+    strap_high = (high_supply, high_supply + strap)
     top = max(strap_high[1], row_high + length + IMPLANT_MARGIN) + RING_CLEARANCE
-    if row_low - IMPLANT_MARGIN < ring_in + 0.5:
-        raise LayoutError("the lower row overlaps the guard ring")
+    return {"strap_low": strap_low, "row_low": row_low, "channel": channel, "row_high": row_high,
+            "strap_high": strap_high, "ring_top": top + RING_WIDTH, "track": track}
 
-    # units
+
+def place_units(cell, load, plan, centres):
+    """Both rows of units, a dummy at each end; returns {(row, column): (name, placed)} with row 0 on top."""
+    rows = pattern(load["units"])
+    width, length = float(load["w_um"]), float(load["l_um"])
     placed = {}
-    for row_index, (row_y, names) in enumerate(((row_high, rows[0]), (row_low, rows[1]))):
+    for row_index, (row_y, names) in enumerate(((plan["row_high"], rows[0]), (plan["row_low"], rows[1]))):
         for column, centre in enumerate(centres):
-            name = "D" if column in (0, columns - 1) else names[column - 1]
-            unit = canvas.pcell("rppd", {"w": f"{width}u", "l": f"{length}u"}, centre - width / 2, row_y)
+            name = "D" if column in (0, len(centres) - 1) else names[column - 1]
+            unit = cell.pcell("rppd", {"w": f"{width}u", "l": f"{length}u"}, centre - width / 2, row_y)
             placed[row_index, column] = (name, unit)
+    return placed
 
-    # guard ring, closed, in four ptap1 pieces joined by plain p+ active at the corners
-    left = centres[0] - width / 2 - RING_CLEARANCE - RING_WIDTH
-    right = centres[-1] + width / 2 + RING_CLEARANCE + RING_WIDTH
-    ring = box(left, y0, right, top + RING_WIDTH)
-    draw_ring(canvas, ring, RING_WIDTH)
 
-    # dummies: both ends to the ring
-    for (row_index, column), (name, unit) in placed.items():
+def tie_dummies(cell, placed, ring):
+    """Both ends of every dummy to the ring's Metal1."""
+    last = max(column for _, column in placed)
+    for (_, column), (name, unit) in placed.items():
         if name != "D":
             continue
         for contact in unit.pins("Metal1"):
             if column == 0:
-                canvas.rect("Metal1", box(left, contact.bottom, contact.right, contact.top))
+                cell.rect("Metal1", box(ring.left, contact.bottom, contact.right, contact.top))
             else:
-                canvas.rect("Metal1", box(contact.left, contact.bottom, right, contact.top))
+                cell.rect("Metal1", box(contact.left, contact.bottom, ring.right, contact.top))
 
-    # supply straps over the outer contacts, and pads over the channel contacts
-    active = [centres[column] for column in range(1, columns - 1)]
-    span = (active[0] - width / 2, active[-1] + width / 2)
-    pads = {}
+
+def contact_pads(cell, placed):
+    """Vias on both contacts of every active unit; returns the supply contacts and the Metal2 pads of the outputs."""
+    supplies, pads = [], {}
     for (row_index, column), (name, unit) in placed.items():
         if name == "D":
             continue
         low_contact, high_contact = sorted(unit.pins("Metal1"), key=lambda b: b.bottom)
-        outer = high_contact if row_index == 0 else low_contact
-        inner = low_contact if row_index == 0 else high_contact
-        canvas.via(outer, "Metal1", "Metal2")
-        canvas.via(inner, "Metal1", "Metal2")
+        outer, inner = (high_contact, low_contact) if row_index == 0 else (low_contact, high_contact)
+        cell.via(outer, "Metal1", "Metal2")
+        cell.via(inner, "Metal1", "Metal2")
+        supplies.append(outer)
         if row_index == 0:
-            pads[name, "top"] = canvas.rect("Metal2", box(inner.left, inner.top - PAD_HEIGHT, inner.right, inner.top))
+            pads[row_index, column] = cell.rect("Metal2", box(inner.left, inner.top - PAD_HEIGHT, inner.right, inner.top))
         else:
-            pads[name, "bottom"] = canvas.rect("Metal2", box(inner.left, inner.bottom, inner.right, inner.bottom + PAD_HEIGHT))
-    low_strap = canvas.rect("Metal2", box(span[0], strap_low[0], span[1], strap_low[1]))
-    high_strap = canvas.rect("Metal2", box(span[0], strap_high[0], span[1], strap_high[1]))
-    for strap_box in (low_strap, high_strap):
-        canvas.stack(box(cx - supply / 2, strap_box.bottom, cx + supply / 2, strap_box.top), "Metal2", "Metal5")
-    canvas.rect("Metal5", box(cx - supply / 2, low_strap.bottom, cx + supply / 2, ring.top))
+            pads[row_index, column] = cell.rect("Metal2", box(inner.left, inner.bottom, inner.right, inner.bottom + PAD_HEIGHT))
+    return supplies, pads
 
-    # channel: legs down or up to each net's track, tracks crossing the axis at two heights
-    tracks = {"A": track_p, "B": track_n}
-    for (row_index, column), (name, unit) in placed.items():
-        if name == "D":
-            continue
+
+def supply_straps(cell, plan, span, supply_ma, top):
+    """Metal2 straps over both rows' outer contacts, stacked up to one Metal5 spine on the axis."""
+    supply = tech.em_width("Metal5", supply_ma)
+    straps = [cell.rect("Metal2", box(span[0], low, span[1], high)) for low, high in (plan["strap_low"], plan["strap_high"])]
+    for strap in straps:
+        cell.stack(box(-supply / 2, strap.bottom, supply / 2, strap.top), "Metal2", "Metal5")
+    cell.rect("Metal5", box(-supply / 2, straps[0].bottom, supply / 2, top))
+    return box(-supply / 2, top - supply, supply / 2, top)
+
+
+def output_terminals(placed, pads, centres, width):
+    """Each output's pads as router terminals: OUTP's legs in the left half of a column, OUTN's in the right."""
+    terminals = {"A": [], "B": []}
+    for (row_index, column), pad in pads.items():
+        name = placed[row_index, column][0]
         centre = centres[column]
-        half = (centre - width / 2 - COLUMN_GAP / 2 + SPACE / 2, centre - SPACE / 2) if name == "A" else \
-               (centre + SPACE / 2, centre + width / 2 + COLUMN_GAP / 2 - SPACE / 2)
-        low, high = tracks[name]
-        if row_index == 0:
-            leg_box = box(half[0], low, half[1], pads[name, "top"].top)
-        else:
-            leg_box = box(half[0], pads[name, "bottom"].bottom, half[1], high)
-        canvas.rect("Metal2", leg_box)
-        canvas.via(box(half[0], low, half[1], high), "Metal2", "Metal3")
-
-    # tracks out to the stems, P to the left and N to the right
-    stem_x = {"A": centres[1] - pitch / 2, "B": centres[-2] + pitch / 2}
-    stems = {}
-    landing = ((track_n[0] + track_p[1]) / 2 - stem / 2, (track_n[0] + track_p[1]) / 2 + stem / 2)
-    for name in ("A", "B"):
-        low, high = tracks[name]
-        legs_x = [centres[column] for column in range(1, columns - 1)]
         if name == "A":
-            x1, x2 = stem_x["A"] - stem / 2, legs_x[-1] - SPACE / 2
+            span = (centre - width / 2 - COLUMN_GAP / 2 + SPACE / 2, centre - SPACE / 2)
         else:
-            x1, x2 = legs_x[0] + SPACE / 2, stem_x["B"] + stem / 2
-        canvas.rect("Metal3", box(x1, low, x2, high))
-        stem_box = box(stem_x[name] - stem / 2, min(low, landing[0]), stem_x[name] + stem / 2, max(high, landing[1]))
-        canvas.rect("Metal3", stem_box)
-        canvas.via(box(stem_box.left, landing[0], stem_box.right, landing[1]), "Metal3", "Metal4")
-        stems[name] = canvas.rect("Metal4", box(stem_box.left, y0, stem_box.right, landing[1]))
+            span = (centre + SPACE / 2, centre + width / 2 + COLUMN_GAP / 2 - SPACE / 2)
+        terminals[name].append(router.Terminal(pad, *span, "above" if row_index == 0 else "below"))
+    return terminals
 
-    return {
-        "OUTP": stems["A"], "OUTN": stems["B"],
-        "VCC": box(cx - supply / 2, ring.top - supply, cx + supply / 2, ring.top),
-        "ring": ring, "bbox": ring,
-        "units": {key: (name, unit.bbox) for key, (name, unit) in placed.items()},
-    }
+
+def load_array(parent, load, current_ma, supply_ma, name="load_array"):
+    """The R_BT array as a cell centred on x = 0 with its ring's outer bottom edge at y = 0.
+
+    Ports: OUTP and OUTN as Metal4 stems on the bottom edge, VCC as a Metal5 landing on the top
+    edge on the axis, and the ring.
+    """
+    if load["units"] != 2:
+        raise LayoutError("the load array handles two units a side")
+    cell = parent.child(name)
+    width = float(load["w_um"])
+    unit_ma = current_ma / load["units"]
+    leg = tech.em_width("Metal2", unit_ma)
+    stem = tech.em_width("Metal4", current_ma)
+    if leg > width / 2 + COLUMN_GAP / 2 - SPACE:
+        raise LayoutError(f"a {leg} um leg does not fit half a column")
+
+    # plan, units and ring
+    plan = plan_rows(load, current_ma)
+    columns = load["units"] + 2
+    pitch = width + COLUMN_GAP
+    centres = [(index - (columns - 1) / 2) * pitch for index in range(columns)]
+    placed = place_units(cell, load, plan, centres)
+    half = centres[-1] + width / 2 + RING_CLEARANCE + RING_WIDTH
+    ring = draw_ring(cell, box(-half, 0.0, half, plan["ring_top"]), RING_WIDTH)
+    tie_dummies(cell, placed, ring)
+
+    # supply straps and output pads
+    span = (centres[1] - width / 2, centres[-2] + width / 2)
+    _, pads = contact_pads(cell, placed)
+    vcc = supply_straps(cell, plan, span, supply_ma, ring.top)
+
+    # outputs through the channel, OUTP out on the left and OUTN on the right
+    terminals = output_terminals(placed, pads, centres, width)
+    _, landings = router.route_pair(cell, 0.0, [(plan["channel"], terminals)], centres[1] - pitch / 2,
+                                    plan["track"], stem, stem)
+    for port, net in (("OUTP", "A"), ("OUTN", "B")):
+        landing = landings[net][0]
+        cell.port(port, "Metal4", cell.rect("Metal4", box(landing.left, 0.0, landing.right, landing.top)))
+    cell.port("VCC", "Metal5", vcc)
+    cell.port("ring", "Metal1", ring)
+    return cell
 
 
 def draw_ring(canvas, outer, width):

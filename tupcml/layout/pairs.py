@@ -1,0 +1,192 @@
+"""Matched npn13G2 pair in common centroid"""
+
+from . import router, tech
+from .draw import LayoutError, box
+from .loads import RING_CLEARANCE, RING_WIDTH, draw_ring, pattern
+
+GAP = 2.0
+SPACE = tech.WIDE_SPACE
+# The base feed is drawn wider than its current needs, to keep its series resistance low.
+BASE_TRACK = 1.0
+BASE_EXTENSION = 1.28
+BASE_PAD = 0.9
+COLLECTOR_EXTENSION = 1.58
+EXIT_GAP = 1.0
+
+
+def npn_pins(device):
+    """Base and collector Metal1 pins and the emitter's Metal2 strip of a placed npn13G2, as placed."""
+    first, second = sorted(device.pins("Metal1"), key=lambda b: b.bottom)
+    emitter = max(device.shapes(*tech.LAYERS["Metal2"]), key=lambda b: b.width())
+    flipped = device.trans.is_mirror()
+    base, collector = (second, first) if flipped else (first, second)
+    return base, collector, emitter
+
+
+def npn_offset(cell, nx):
+    """x of an npn13G2's outline centre, and its outline, for a device placed at the origin."""
+    probe = cell.pcell("npn13G2", {"Nx": nx}, 0.0, 0.0)
+    outline = probe.bbox
+    probe.instance.delete()
+    return outline.center().x, outline
+
+
+def npn_unit(cell, nx, centre_x, y, flipped=False, dummy=False):
+    """Place one npn13G2 centred on x; an active one gets its base and collector out on Metal2 pads, away from the emitter."""
+    offset, _ = npn_offset(cell, nx)
+    device = cell.pcell("npn13G2", {"Nx": nx}, centre_x - offset, y, mirror=flipped)
+    base, collector, emitter = npn_pins(device)
+    unit = {"device": device, "bbox": device.bbox, "base_pin": base, "collector_pin": collector, "emitter": emitter}
+    if dummy:
+        return unit
+    outward = 1 if flipped else -1
+
+    # base pad on the far side from the collector
+    edge = base.top if not flipped else base.bottom
+    extension = box(base.left, edge, base.right, edge + outward * BASE_EXTENSION)
+    cell.rect("Metal1", extension)
+    far = edge + outward * BASE_EXTENSION
+    pad = box(base.left, far, base.right, far - outward * BASE_PAD)
+    cell.via(pad, "Metal1", "Metal2")
+
+    # collector pad towards the channel
+    edge = collector.bottom if not flipped else collector.top
+    extension = box(collector.left, edge, collector.right, edge - outward * COLLECTOR_EXTENSION)
+    cell.via(extension, "Metal1", "Metal2")
+
+    # emitter up to Metal3
+    cell.via(emitter, "Metal2", "Metal3")
+    unit.update(base=pad, collector=extension)
+    return unit
+
+
+def tie_dummy(cell, unit, ring, left):
+    """Base, collector and the outermost emitter contact of a dummy on the ring's Metal1."""
+    base, collector = unit["base_pin"], unit["collector_pin"]
+    low, high = min(base.bottom, collector.bottom), max(base.top, collector.top)
+    inner = (min(base.top, collector.top), max(base.bottom, collector.bottom))
+    contacts = [shape for shape in unit["device"].shapes(*tech.LAYERS["Metal1"])
+                if shape.bottom > inner[0] - 1e-6 and shape.top < inner[1] + 1e-6]
+    if not contacts:
+        raise LayoutError("a dummy npn13G2 shows no emitter contact on Metal1")
+    if left:
+        reach = min(contacts, key=lambda shape: shape.left).right
+        cell.rect("Metal1", box(ring.left + 0.1, low, reach, high))
+    else:
+        reach = max(contacts, key=lambda shape: shape.right).left
+        cell.rect("Metal1", box(reach, low, ring.right - 0.1, high))
+
+
+def _halves(pin, width):
+    """Leg spans of net A (left of the pin's middle) and net B (right of it)."""
+    middle = pin.center().x
+    if width > pin.width() / 2 - SPACE / 2:
+        raise LayoutError(f"a {width} um leg does not fit half of a {pin.width()} um pin")
+    return {"A": (middle - SPACE / 2 - width, middle - SPACE / 2), "B": (middle + SPACE / 2, middle + SPACE / 2 + width)}
+
+
+def matched_pair(parent, nx, instances, tail_ma, name="switch_pair"):
+    """A differential npn13G2 pair split into parallel instances, A B over B A, centred on x = 0.
+
+    A is the device whose collector leaves on the left (CP, base INN) and B its mirror (CN, base INP).
+    Every row has a dummy at both ends, and one ptap ring encloses the rows, with the ring's outer
+    bottom edge at y = 0. Ports: CP, CN (Metal4, on the collector exits), INN, INP (Metal4 verticals
+    outside the ring), TAIL_L and TAIL_R (Metal4 emitter straps at the bottom) and the ring.
+    """
+    if instances < 2 or instances % 2:
+        raise LayoutError(f"a common-centroid pair needs an even number of instances a side, not {instances}")
+    if nx % instances:
+        raise LayoutError(f"{nx} emitters do not split into {instances} equal instances")
+    per_instance = nx // instances
+    if not 1 <= per_instance <= 10:
+        raise LayoutError(f"an npn13G2 has 1 to 10 emitters, not {per_instance}")
+    cell = parent.child(name)
+    rows = pattern(instances)
+
+    # widths
+    collector_leg = tech.em_width("Metal2", tail_ma / instances)
+    collector_track = tech.em_width("Metal3", tail_ma)
+    collector_exit = tech.em_width("Metal4", tail_ma)
+    emitter_strap = tech.em_width("Metal4", tail_ma / 2)
+
+    # relative geometry of one device
+    offset, outline = npn_offset(cell, per_instance)
+    probe = npn_unit(cell, per_instance, 0.0, -1000.0)
+    for key in ("base", "collector"):
+        probe[key] = box(probe[key].left, probe[key].bottom + 1000.0, probe[key].right, probe[key].top + 1000.0)
+    base_pad_bottom, collector_pad_top = probe["base"].bottom, probe["collector"].top
+    # the probe's pads stay in place far below: take them away with a fresh cell
+    cell.top.clear()
+    pitch = outline.width() + GAP
+    columns = instances + 2
+    centres = [(index - (columns - 1) / 2) * pitch for index in range(columns)]
+
+    # vertical plan, bottom up
+    base_channel = router.channel_height(BASE_TRACK)
+    bottom_channel = RING_WIDTH + RING_CLEARANCE
+    y_bottom = bottom_channel + base_channel - base_pad_bottom
+    middle_channel = y_bottom + collector_pad_top
+    y_top = middle_channel + router.channel_height(collector_track) + collector_pad_top
+    top_channel = y_top - base_pad_bottom
+    ring_top = top_channel + base_channel + RING_CLEARANCE + RING_WIDTH
+
+    # rows: the upper one flipped, so that every collector faces the middle channel
+    units = {}
+    for row_index, (y, flipped) in enumerate(((y_top, True), (y_bottom, False))):
+        for column, centre in enumerate(centres):
+            dummy = column in (0, columns - 1)
+            name_ = "D" if dummy else rows[row_index][column - 1]
+            units[row_index, column] = (name_, npn_unit(cell, per_instance, centre, y, flipped, dummy))
+
+    # ring around both rows, dummies tied to it
+    half = centres[-1] + outline.width() / 2 + RING_CLEARANCE + RING_WIDTH
+    ring = draw_ring(cell, box(-half, 0.0, half, ring_top), RING_WIDTH)
+    for (_, column), (name_, unit) in units.items():
+        if name_ == "D":
+            tie_dummy(cell, unit, ring, column == 0)
+
+    # collectors through the middle channel, out beyond the ring
+    collector_x = -(half + EXIT_GAP + collector_exit / 2)
+    terminals = {"A": [], "B": []}
+    for (row_index, column), (name_, unit) in units.items():
+        if name_ != "D":
+            span = _halves(unit["collector"], collector_leg)[name_]
+            terminals[name_].append(router.Terminal(unit["collector"], *span, "above" if row_index == 0 else "below"))
+    collectors, collector_landings = router.route_pair(
+        cell, 0.0, [(middle_channel, terminals)], collector_x, collector_track, collector_exit, collector_exit)
+
+    # bases through the top and bottom channels, joined outside the collector exits
+    base_x = collector_x - collector_exit / 2 - EXIT_GAP - BASE_TRACK / 2
+    channels = []
+    for row_index, bottom, side in ((0, top_channel, "below"), (1, bottom_channel, "above")):
+        terminals = {"A": [], "B": []}
+        for (row, column), (name_, unit) in units.items():
+            if row == row_index and name_ != "D":
+                span = _halves(unit["base"], BASE_TRACK)[name_]
+                terminals[name_].append(router.Terminal(unit["base"], *span, side))
+        channels.append((bottom, terminals))
+    bases, base_landings = router.route_pair(cell, 0.0, channels, base_x, BASE_TRACK, BASE_TRACK, BASE_TRACK)
+
+    # emitters: one Metal4 strap down each active column
+    straps = []
+    for column in range(1, columns - 1):
+        x = centres[column]
+        strap = cell.rect("Metal4", box(x - emitter_strap / 2, 0.0, x + emitter_strap / 2,
+                                         units[0, column][1]["emitter"].top))
+        for row_index in (0, 1):
+            emitter = units[row_index, column][1]["emitter"]
+            cell.via(box(strap.left, emitter.bottom, strap.right, emitter.top), "Metal3", "Metal4")
+        straps.append(strap)
+
+    # ports
+    for port, net in (("CP", "A"), ("CN", "B")):
+        cell.port(port, "Metal4", collector_landings[net][0])
+    for port, net in (("INN", "A"), ("INP", "B")):
+        landings = base_landings[net]
+        cell.port(port, "Metal4", box(landings[0].left, min(b.bottom for b in landings),
+                                      landings[0].right, max(b.top for b in landings)))
+    cell.port("TAIL_L", "Metal4", straps[0])
+    cell.port("TAIL_R", "Metal4", straps[-1])
+    cell.port("ring", "Metal1", ring)
+    cell.routes = {"collector": collectors, "base": bases}
+    return cell
