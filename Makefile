@@ -6,7 +6,7 @@ DESIGN ?= cml_driver
 RECORD := designs/$(DESIGN).json
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv char resize bench-loop netlist layout views test unit signoff signoff-slicer clean
+.PHONY: all venv char resize bench-loop netlist layout check-layout views test unit signoff signoff-slicer clean
 
 all: char views
 
@@ -39,6 +39,10 @@ netlist: venv
 
 layout: venv
 	$(PY) -m tupcml.layout.driver_output $(RECORD)
+
+# Matched arrays of the drawn output stage, read from its GDS; writes build/check/driver_output.json
+check-layout: layout
+	$(PY) -m tupcml.checks.layout driver_output
 
 # LEF, symbol and Verilog-A views are not built yet
 views: netlist layout

@@ -1,0 +1,611 @@
+"""Matched-array layout check"""
+
+import argparse
+import itertools
+import json
+import math
+import re
+import sys
+from collections import Counter
+from fractions import Fraction
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import ROOT
+
+ACTIV = (1, 0)
+PSD = (14, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+POLYRES = (128, 0)
+EMWIND = (33, 0)
+PIN_DATATYPE = 2
+LABEL_DATATYPE = 25
+METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67}
+VIAS = {"Via1": (19, "Metal1", "Metal2"), "Via2": (29, "Metal2", "Metal3"),
+        "Via3": (49, "Metal3", "Metal4"), "Via4": (66, "Metal4", "Metal5")}
+
+KINDS = ("rppd", "npn13G2", "nmos")
+TAPS = ("ptap1", "ntap1")
+MARKINGS = {"rppd": "PolyRes 128/0", "npn13G2": "EmWind 33/0", "nmos": "a channel (Activ under GatPoly) without pSD"}
+
+CENTROID_LIMIT_UM = Fraction(10, 1000)
+# Activ under pSD is closed by this much before holes are searched again, so a ring with a gap
+# narrower than twice the value still forms an array (whose ring check fails).
+GAP_SEARCH_UM = 0.5
+
+LENGTH_DEFINITION = ("wire length on a metal is half the perimeter of the net's merged shapes on that metal, "
+                     "clipped to the ring's outer outline")
+
+DEFAULT_GDS = str(ROOT / "build" / "gds" / "{cell}.gds")
+DEFAULT_OUT = str(ROOT / "build" / "check")
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+def kind_of(cell_name):
+    return re.fullmatch(r"(.+?)(\$\d+)?", cell_name).group(1)
+
+
+def read_layout(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path} not found")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except Exception as error:
+        raise CheckError(f"{path} is not a readable layout ({str(error).splitlines()[0]})") from None
+    if layout.cells() == 0:
+        raise CheckError(f"{path} holds no cell")
+    return layout
+
+
+def shape_region(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+def pin_boxes(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return []
+    found = set()
+    shapes = cell.begin_shapes_rec(index)
+    while not shapes.at_end():
+        shape = shapes.shape()
+        if shape.is_box() or shape.is_polygon() or shape.is_path():
+            box = shape.bbox().transformed(shapes.trans())
+            found.add((box.left, box.bottom, box.right, box.top))
+        shapes.next()
+    return [db.Box(*corners) for corners in sorted(found)]
+
+
+def um(value, dbu):
+    return round(value * dbu, 5)
+
+
+def box_um(box, dbu):
+    return [um(box.left, dbu), um(box.bottom, dbu), um(box.right, dbu), um(box.top, dbu)]
+
+
+def text_box(box, dbu):
+    left, bottom, right, top = box_um(box, dbu)
+    return f"({left:g}, {bottom:g}; {right:g}, {top:g}) um"
+
+
+class Device:
+    def __init__(self, kind, cell, trans, outline):
+        self.kind, self.cell, self.trans, self.outline = kind, cell, trans, outline
+        self.name = None
+        # (role, label, layer, points); rppd has two terminals of one role, its ends
+        self.terminals = []
+        self.nets = []
+        self.problems = []
+
+    @property
+    def centre2(self):
+        """Outline centre in half database units, so that it stays an integer."""
+        return (self.outline.left + self.outline.right, self.outline.bottom + self.outline.top)
+
+    @property
+    def parsed(self):
+        return not self.problems
+
+    @property
+    def dummy(self):
+        keys = set(self.nets)
+        return len(keys) == 1 and len(next(iter(keys))) == 1
+
+    def signature(self):
+        return (self.kind, tuple(sorted((terminal[0], key) for terminal, key in zip(self.terminals, self.nets))))
+
+
+def describe(layout, child, device):
+    """Confirm the device by its marking and find its terminals in the cell's own coordinates."""
+    kind = device.kind
+    if kind == "rppd":
+        confirmed = not shape_region(layout, child, POLYRES).is_empty()
+    elif kind == "npn13G2":
+        confirmed = not shape_region(layout, child, EMWIND).is_empty()
+    else:
+        channel = shape_region(layout, child, ACTIV) & shape_region(layout, child, GATPOLY)
+        confirmed = not channel.is_empty() and (channel & shape_region(layout, child, PSD)).is_empty()
+    if not confirmed:
+        device.problems.append(f"{child.name} lacks {MARKINGS[kind]}")
+
+    metal1 = sorted(pin_boxes(layout, child, (METALS["Metal1"], PIN_DATATYPE)), key=lambda b: (b.center().y, b.center().x))
+    if kind == "rppd":
+        if len(metal1) != 2:
+            device.problems.append(f"{child.name} has {len(metal1)} Metal1 pins, not 2")
+            return
+        device.terminals = [("end", "lower end", "Metal1", [metal1[0]]), ("end", "upper end", "Metal1", [metal1[1]])]
+    elif kind == "npn13G2":
+        metal2 = pin_boxes(layout, child, (METALS["Metal2"], PIN_DATATYPE))
+        if len(metal1) != 2 or len(metal2) != 1:
+            device.problems.append(f"{child.name} has {len(metal1)} Metal1 and {len(metal2)} Metal2 pins, not 2 and 1")
+            return
+        device.terminals = [("base", "base", "Metal1", [metal1[0]]), ("collector", "collector", "Metal1", [metal1[1]]),
+                            ("emitter", "emitter", "Metal2", metal2)]
+    else:
+        gates = pin_boxes(layout, child, (GATPOLY[0], PIN_DATATYPE))
+        if len(metal1) < 2 or not gates:
+            device.problems.append(f"{child.name} has {len(metal1)} Metal1 and {len(gates)} GatPoly pins")
+            return
+        # strips are ordered across their long side; the kit's PCell starts with a source
+        upright = all(strip.height() > strip.width() for strip in metal1)
+        metal1.sort(key=lambda b: b.center().x if upright else b.center().y)
+        device.terminals = [("source", "source", "Metal1", metal1[0::2]), ("drain", "drain", "Metal1", metal1[1::2]),
+                            ("gate", "gate", "GatPoly", gates)]
+    device.terminals = [(role, label, layer, [device.trans * box.center() for box in boxes])
+                        for role, label, layer, boxes in device.terminals]
+
+
+def collect(layout, cell):
+    """Every device, tap and other leaf instance under the cell, each with its outline in the cell's coordinates."""
+    devices, taps, others = [], [], []
+
+    def walk(parent, trans):
+        for instance in parent.each_inst():
+            child = layout.cell(instance.cell_index)
+            kind = kind_of(child.name)
+            for element in instance.cell_inst.each_cplx_trans():
+                placed = trans * element
+                outline = child.bbox().transformed(placed)
+                if kind in KINDS:
+                    device = Device(kind, child.name, placed, outline)
+                    describe(layout, child, device)
+                    devices.append(device)
+                elif kind in TAPS:
+                    taps.append((child.name, outline))
+                elif child.child_cells() > 0:
+                    walk(child, placed)
+                else:
+                    others.append((child.name, outline))
+
+    walk(cell, db.ICplxTrans())
+
+    # number devices per kind, bottom up and then left to right
+    for kind in KINDS:
+        of_kind = sorted((d for d in devices if d.kind == kind), key=lambda d: (d.centre2[1], d.centre2[0]))
+        for number, device in enumerate(of_kind, 1):
+            device.name = f"{kind} #{number}"
+    devices.sort(key=lambda d: (KINDS.index(d.kind), int(d.name.split("#")[1])))
+    return devices, taps, others
+
+
+class Nets:
+    """Connectivity of a flattened copy of the cell through the metals, vias and MOS gate poly."""
+
+    def __init__(self, layout, cell):
+        flat = db.Layout()
+        flat.dbu = layout.dbu
+        top = flat.create_cell(cell.name)
+        top.copy_tree(cell)
+        top.flatten(-1, True)
+
+        # fold pin shapes into their drawing layers
+        for number in list(METALS.values()) + [GATPOLY[0]]:
+            top.shapes(flat.layer(number, 0)).insert(top.shapes(flat.layer(number, PIN_DATATYPE)))
+
+        self.l2n = l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, top, []))
+        l2n.threads = 1
+        self.layers = {}
+        for name, number in METALS.items():
+            metal = l2n.make_polygon_layer(flat.layer(number, 0), name)
+            labels = l2n.make_text_layer(flat.layer(number, LABEL_DATATYPE), f"{name}.label")
+            l2n.connect(metal)
+            l2n.connect(metal, labels)
+            self.layers[name] = metal
+        for name, (number, lower, upper) in VIAS.items():
+            cut = l2n.make_polygon_layer(flat.layer(number, 0), name)
+            l2n.connect(cut)
+            l2n.connect(self.layers[lower], cut)
+            l2n.connect(cut, self.layers[upper])
+            self.layers[name] = cut
+
+        # Gates are traced through GatPoly and Cont to Metal1. The rppd body under PolyRes is cut out
+        # to keep the resistor's two ends apart.
+        poly = l2n.make_polygon_layer(flat.layer(*GATPOLY), "GatPoly.drawn") - \
+            l2n.make_polygon_layer(flat.layer(*POLYRES), "PolyRes")
+        l2n.register(poly, "GatPoly")
+        contact = l2n.make_polygon_layer(flat.layer(*CONT), "Cont")
+        l2n.connect(poly)
+        l2n.connect(contact)
+        l2n.connect(poly, contact)
+        l2n.connect(contact, self.layers["Metal1"])
+        self.layers["GatPoly"] = poly
+
+        l2n.extract_netlist()
+        self.nets = {}
+        self.names = {}
+
+    def probe(self, layer, point):
+        net = self.l2n.probe_net(self.layers[layer], point)
+        if net is None:
+            return None
+        self.nets[net.cluster_id] = net
+        return net.cluster_id
+
+    def name_all(self, devices):
+        """Name each net by its labels, or else by the first device terminal on it."""
+        names = {}
+        for key, net in self.nets.items():
+            if net.name:
+                names[key] = net.name
+        for device in devices:
+            for (role, label, layer, points), keys in zip(device.terminals, device.nets):
+                for key in keys:
+                    names.setdefault(key, f"{label} of {device.name}")
+        # two nets that carry one label are still two nets
+        seen = Counter()
+        for key in sorted(names):
+            seen[names[key]] += 1
+            if seen[names[key]] > 1:
+                names[key] = f"{names[key]} [{seen[names[key]]}]"
+        self.names = names
+
+    def name(self, keys):
+        return "+".join(self.names.get(key, f"${key}") for key in keys)
+
+    def measure(self, key, outline):
+        """Per metal the merged shapes' perimeter and area, per via layer the cut count, all inside outline (dbu)."""
+        net = self.nets[key]
+        figures = {}
+        for name in METALS:
+            shapes = (self.l2n.shapes_of_net(net, self.layers[name], True) & outline).merged()
+            figures[name] = (shapes.perimeter(), shapes.area())
+        for name in VIAS:
+            cuts = (self.l2n.shapes_of_net(net, self.layers[name], True) & outline).merged()
+            figures[name] = cuts.count()
+        return figures
+
+
+class Ring:
+    def __init__(self, polygon, closed, gaps=()):
+        self.closed, self.gaps = closed, list(gaps)
+        self.hull = db.Polygon(list(polygon.each_point_hull()))
+        self.region = db.Region(polygon)
+        self.hull_region = db.Region(self.hull)
+        self.hole = None
+        self.hole_region = db.Region()
+
+    def with_hole(self, hole):
+        self.hole = hole
+        self.hole_region = db.Region(hole)
+        return self
+
+    def holds(self, box):
+        return (db.Region(box) - self.hole_region).is_empty()
+
+    def touches(self, box):
+        return not (db.Region(box) & self.hole_region).is_empty()
+
+
+def find_rings(layout, cell, devices):
+    """Closed rings from Activ under pSD, and rings that close only when gaps up to the search width are bridged."""
+    region = (shape_region(layout, cell, ACTIV) & shape_region(layout, cell, PSD)).merged()
+
+    def holes_of(polygons):
+        for polygon in polygons.each():
+            # the npn13G2 draws its own ring, which is part of the device
+            if any(polygon.bbox().inside(device.outline) for device in devices):
+                continue
+            for index in range(polygon.holes()):
+                yield polygon, db.Polygon(list(polygon.each_point_hole(index)))
+
+    closed = [Ring(polygon, True).with_hole(hole) for polygon, hole in holes_of(region)]
+
+    step = round(GAP_SEARCH_UM / layout.dbu)
+    bridged = region.sized(step).sized(-step).merged()
+    opened = []
+    for polygon, hole in holes_of(bridged):
+        ring = Ring(polygon, False).with_hole(hole)
+        # a closed ring comes out of the bridging again, with its hole no larger
+        if any((ring.hole_region - other.hole_region).is_empty() and not ring.region.interacting(other.region).is_empty()
+               for other in closed):
+            continue
+        outside = db.Region(ring.hull.bbox().enlarged(1, 1)) - ring.hull_region
+        pieces = (ring.region - region).merged()
+        ring.gaps = [piece.bbox() for piece in pieces.interacting(ring.hole_region).interacting(outside).each()]
+        opened.append(ring)
+    return closed, opened
+
+
+def multiset_pairs(first, second):
+    """Pair the nets of one terminal role that differ between two matched devices."""
+    common = Counter(first) & Counter(second)
+    rest_first = sorted((Counter(first) - common).elements())
+    rest_second = sorted((Counter(second) - common).elements())
+    return list(zip(rest_first, rest_second))
+
+
+class Report:
+    def __init__(self, cell, gds):
+        self.cell, self.gds = cell, str(gds)
+        self.checks = []
+        self.arrays = []
+        self.outside = {}
+        self.dbu = None
+
+    def add(self, check, passed, text, where=None):
+        line = f"{'PASS' if passed else 'FAIL'} {self.cell}{' ' + where if where else ''} {check}: {text}"
+        print(line, flush=True)
+        self.checks.append({"check": check, "where": where, "pass": bool(passed), "line": line})
+        return passed
+
+    @property
+    def passed(self):
+        return bool(self.checks) and all(check["pass"] for check in self.checks)
+
+    def as_dict(self):
+        return {"cell": self.cell, "gds": self.gds, "dbu_um": self.dbu, "length_definition": LENGTH_DEFINITION,
+                "centroid_limit_nm": float(CENTROID_LIMIT_UM * 1000), "arrays": self.arrays, "outside": self.outside,
+                "checks": self.checks, "verdict": "PASS" if self.passed else "FAIL"}
+
+
+def judge_array(report, where, ring, members, crossing, unknown, taps, nets, dbu):
+    data = {"name": where, "devices": [], "rows": [], "matched": [], "pairs": [], "dummies": [], "taps": taps,
+            "ring": {"closed": ring.closed, "outline_um": box_um(ring.hull.bbox(), dbu),
+                     "hole_um": box_um(ring.hole.bbox(), dbu), "gaps_um": [box_um(b, dbu) for b in ring.gaps],
+                     "crossing": [d.name for d in crossing], "unknown": [{"cell": c, "outline_um": box_um(b, dbu)} for c, b in unknown]}}
+    report.arrays.append(data)
+    for device in members:
+        data["devices"].append({
+            "name": device.name, "cell": device.cell, "outline_um": box_um(device.outline, dbu),
+            "centre_um": [um(c / 2, dbu) for c in device.centre2], "dummy": device.parsed and device.dummy,
+            "terminals": {label: nets.name(keys) for (_, label, _, _), keys in zip(device.terminals, device.nets)},
+            "problems": device.problems})
+
+    # devices
+    kinds = Counter(device.kind for device in members)
+    problems = [f"{d.name}: {p}" for d in members for p in d.problems]
+    problems += [f"unknown cell {c} at {text_box(b, dbu)}" for c, b in unknown]
+    summary = ", ".join(f"{count} {kind}" for kind, count in sorted(kinds.items()))
+    report.add("devices", not problems, f"{summary}; " + ("; ".join(problems) if problems else
+               "each confirmed by its marking and its terminals found"), where)
+
+    # matched devices and dummies
+    parsed = [d for d in members if d.parsed]
+    dummies = [d for d in parsed if d.dummy]
+    data["dummies"] = [d.name for d in dummies]
+    groups = {}
+    for device in parsed:
+        if not device.dummy:
+            groups.setdefault(device.signature(), []).append(device)
+    matched = []
+    for index, (signature, units) in enumerate(sorted(groups.items(), key=lambda item: members.index(item[1][0])), 1):
+        first = units[0]
+        roles = {}
+        for role, keys in signature[1]:
+            roles.setdefault(role, []).append(nets.name(keys))
+        terminals = ", ".join(f"{role}{'s' if len(names) > 1 else ''} {' and '.join(names)}" for role, names in roles.items())
+        matched.append({"name": f"M{index}", "kind": first.kind, "units": units, "terminals": terminals})
+        data["matched"].append({"name": f"M{index}", "kind": first.kind, "units": [d.name for d in units],
+                                "cells": sorted({d.cell for d in units}), "terminals": terminals})
+
+    pairs = [(a, b) for a, b in itertools.combinations(matched, 2) if a["kind"] == b["kind"] and len(a["units"]) == len(b["units"])]
+    listing = "; ".join(f"{m['name']} {len(m['units'])} x {m['kind']} ({m['terminals']})" for m in matched) or "none"
+    if not pairs:
+        report.add("pairs", False, f"no two matched devices of one kind with equal unit counts, so matching can't be judged; matched devices: {listing}", where)
+    else:
+        mixed = [f"{a['name']}/{b['name']}" for a, b in pairs if len({d.cell for d in a["units"] + b["units"]}) > 1]
+        text = ", ".join(f"{a['name']}/{b['name']}" for a, b in pairs)
+        report.add("pairs", not mixed, f"{text}; matched devices: {listing}" +
+                   (f"; unit cells differ within {', '.join(mixed)}" if mixed else ""), where)
+
+    # (1) centroids
+    limit = CENTROID_LIMIT_UM / Fraction(str(dbu))
+    for a, b in pairs:
+        count = len(a["units"])
+        sums = [[sum(d.centre2[axis] for d in group["units"]) for axis in (0, 1)] for group in (a, b)]
+        dx, dy = sums[0][0] - sums[1][0], sums[0][1] - sums[1][1]
+        # the difference is (dx, dy) / (2 count) in dbu; compare its square exactly
+        passed = Fraction(dx * dx + dy * dy) <= (2 * count * limit) ** 2
+        difference_nm = math.hypot(dx, dy) / (2 * count) * dbu * 1000
+        centroids = [[um(s / (2 * count), dbu) for s in sums[i]] for i in (0, 1)]
+        entry = {"devices": [a["name"], b["name"]], "units": count, "centroids_um": centroids,
+                 "difference_nm": round(difference_nm, 3), "centroid_pass": passed, "routes": []}
+        data["pairs"].append(entry)
+        report.add("centroid", passed, f"{a['name']} at ({centroids[0][0]:g}, {centroids[0][1]:g}) um, {b['name']} at "
+                   f"({centroids[1][0]:g}, {centroids[1][1]:g}) um, {difference_nm:.1f} nm apart (limit 10 nm)", where)
+
+    # (2) dummies at both ends of every row
+    rows = {}
+    for device in members:
+        rows.setdefault(device.centre2[1], []).append(device)
+    missing = []
+    for y2 in sorted(rows):
+        row = sorted(rows[y2], key=lambda d: d.centre2[0])
+        left, right = row[0], row[-1]
+        ends = {"left": left.parsed and left.dummy, "right": right.parsed and right.dummy}
+        data["rows"].append({"y_um": um(y2 / 2, dbu), "devices": [d.name for d in row],
+                             "left_dummy": ends["left"], "right_dummy": ends["right"]})
+        for side, device in (("left", left), ("right", right)):
+            if not ends[side]:
+                missing.append(f"row at y = {um(y2 / 2, dbu):g} um ends {side} in {device.name}, not a dummy")
+    report.add("dummies", not missing, f"{len(rows)} rows, {len(dummies)} dummies; " +
+               ("; ".join(missing) if missing else "every row has a dummy at both ends"), where)
+
+    # (3) ring
+    outline = text_box(ring.hull.bbox(), dbu)
+    faults = []
+    if not ring.closed:
+        gaps = ", ".join(text_box(b, dbu) for b in ring.gaps) or "not located"
+        faults.append(f"open, gap at {gaps}")
+    if crossing:
+        faults.append("crossed by " + ", ".join(d.name for d in crossing))
+    report.add("ring", not faults, f"outline {outline}, " + ("; ".join(faults) if faults else
+               f"closed around all {len(members)} units"), where)
+
+    # (4) routes of the nets that differ between the two devices of a pair
+    clip = ring.hull_region
+    for (a, b), entry in zip(pairs, data["pairs"]):
+        first, second = a["units"][0], b["units"][0]
+        roles = {}
+        for (role, label, _, _), keys in zip(first.terminals, first.nets):
+            roles.setdefault(role, [[], []])[0].append(keys)
+        for (role, label, _, _), keys in zip(second.terminals, second.nets):
+            roles[role][1].append(keys)
+        for role, (mine, theirs) in roles.items():
+            for net_a, net_b in multiset_pairs(mine, theirs):
+                route = compare_routes(nets, net_a, net_b, clip, dbu)
+                route["terminal"] = role
+                entry["routes"].append(route)
+                report.add("routes", route["pass"], f"{a['name']}/{b['name']} {role} {route['nets'][0]}/{route['nets'][1]}: "
+                           f"{route['text']} (length is half the merged outline per metal, inside the ring)", where)
+    return data
+
+
+def compare_routes(nets, net_a, net_b, clip, dbu):
+    if len(net_a) != 1 or len(net_b) != 1:
+        return {"nets": [nets.name(net_a), nets.name(net_b)], "pass": False, "layers": {}, "vias": {},
+                "text": "a terminal of the pair lies on more than one net"}
+    figures = [nets.measure(net_a[0], clip), nets.measure(net_b[0], clip)]
+    layers, vias, parts, unequal = {}, {}, [], []
+    for name in METALS:
+        (perimeter_a, area_a), (perimeter_b, area_b) = figures[0][name], figures[1][name]
+        layers[name] = {"length_um": [um(perimeter_a / 2, dbu), um(perimeter_b / 2, dbu)],
+                        "area_um2": [round(area_a * dbu * dbu, 6), round(area_b * dbu * dbu, 6)]}
+        if perimeter_a or perimeter_b:
+            parts.append(f"{name} {perimeter_a / 2 * dbu:g}/{perimeter_b / 2 * dbu:g} um "
+                         f"{area_a * dbu * dbu:.4g}/{area_b * dbu * dbu:.4g} um2")
+        if perimeter_a != perimeter_b:
+            unequal.append(f"{name} length")
+        if area_a != area_b:
+            unequal.append(f"{name} area")
+    for name in VIAS:
+        count_a, count_b = figures[0][name], figures[1][name]
+        vias[name] = [count_a, count_b]
+        if count_a or count_b:
+            parts.append(f"{name} {count_a}/{count_b}")
+        if count_a != count_b:
+            unequal.append(f"{name} count")
+    text = ", ".join(parts) or "no wire inside the ring"
+    if unequal:
+        text = f"unequal {', '.join(unequal)}; {text}"
+    return {"nets": [nets.name(net_a), nets.name(net_b)], "pass": not unequal, "layers": layers, "vias": vias, "text": text}
+
+
+def check_outside(report, devices, nets):
+    """A differential npn13G2 pair, emitters on one net and bases on two, that no ring holds."""
+    groups = {}
+    for device in devices:
+        if device.kind == "npn13G2" and device.parsed and not device.dummy:
+            groups.setdefault(device.signature(), []).append(device)
+    found = []
+    for a, b in itertools.combinations(groups.values(), 2):
+        role = {name: [dict(zip((t[0] for t in d.terminals), d.nets))[name] for d in (a[0], b[0])] for name in ("emitter", "base")}
+        if role["emitter"][0] == role["emitter"][1] and role["base"][0] != role["base"][1]:
+            found.append(f"{'+'.join(d.name for d in a)} / {'+'.join(d.name for d in b)} "
+                         f"(bases {nets.name(role['base'][0])}, {nets.name(role['base'][1])})")
+    outside = [d.name for d in devices]
+    report.outside = {"devices": outside, "unringed_npn13G2_pairs": found}
+    report.add("unringed pairs", not found, ("differential npn13G2 pair outside every ring: " + "; ".join(found)) if found else
+               f"no differential npn13G2 pair outside a ring ({len(outside)} devices outside rings)")
+
+
+def check_cell(gds, cell_name):
+    report = Report(cell_name, gds)
+    try:
+        layout = read_layout(gds)
+    except CheckError as error:
+        report.add("gds", False, str(error))
+        return report
+    cell = layout.cell(cell_name)
+    if cell is None:
+        report.add("gds", False, f"{gds} has no cell {cell_name}")
+        return report
+    report.dbu = layout.dbu
+    try:
+        analyse(report, layout, cell)
+    except Exception as error:
+        # a crash is reported as a failure, never as a pass
+        report.add("check", False, f"stopped on {type(error).__name__}: {error}")
+    return report
+
+
+def analyse(report, layout, cell):
+    dbu = layout.dbu
+    devices, taps, others = collect(layout, cell)
+    nets = Nets(layout, cell)
+    for device in devices:
+        device.nets = []
+        for role, label, layer, points in device.terminals:
+            keys = [nets.probe(layer, point) for point in points]
+            if None in keys:
+                device.problems.append(f"its {label} is on no {layer}")
+            device.nets.append(tuple(sorted(set(k for k in keys if k is not None))))
+    nets.name_all(devices)
+
+    closed, opened = find_rings(layout, cell, devices)
+    rings = sorted(closed + opened, key=lambda r: r.hole.area())
+    members = {id(ring): [] for ring in rings}
+    placed = set()
+    for device in devices:
+        for ring in rings:
+            if ring.holds(device.outline):
+                members[id(ring)].append(device)
+                placed.add(id(device))
+                break
+    arrays = [ring for ring in rings if members[id(ring)]]
+    arrays.sort(key=lambda r: (r.hole.bbox().bottom, r.hole.bbox().left))
+    if not arrays:
+        report.add("arrays", False, f"no device inside a guard ring (Activ under pSD with a hole) among {len(devices)} devices")
+    for number, ring in enumerate(arrays, 1):
+        crossing = [d for d in devices if id(d) not in placed and ring.touches(d.outline)]
+        unknown = [(name, box) for name, box in others if ring.holds(box)]
+        ring_taps = [name for name, box in taps if ring.holds(box)]
+        kinds = Counter(d.kind for d in members[id(ring)])
+        where = f"ring {number} ({', '.join(f'{n} {k}' for k, n in sorted(kinds.items()))})"
+        judge_array(report, where, ring, members[id(ring)], crossing, unknown, ring_taps, nets, dbu)
+
+    check_outside(report, [d for d in devices if id(d) not in placed], nets)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Check the matched device arrays of layout cells from their GDS.")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    parser.add_argument("--gds", default=DEFAULT_GDS, help="GDS path, {cell} is replaced by the cell name")
+    parser.add_argument("--out", default=DEFAULT_OUT, help="folder for <cell>.json")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    passed = True
+    for cell in args.cells:
+        report = check_cell(args.gds.format(cell=cell), cell)
+        path = out / f"{cell}.json"
+        path.write_text(json.dumps(report.as_dict(), indent=1) + "\n")
+        print(f"{'PASS' if report.passed else 'FAIL'} {cell}: {path}", flush=True)
+        passed = passed and report.passed
+    print("PASS" if passed else "FAIL", flush=True)
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
