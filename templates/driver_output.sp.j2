@@ -21,9 +21,15 @@ XQS2 CN INP TAIL VSS npn13G2 Nx={{ switch.nx }}
 XRB TAIL VSS VSS rppd w={{ bleed.w_um }}u l={{ bleed.l_um }}u
 
 * tail mirror, ratio {{ tail.ratio }}
+* Each row has a dummy finger at both ends, with its gate and outer diffusion on VSS.
+* The upper dummy of a row with an odd finger count shares that row's drain.
 XMR IREF IREF VSS VSS sg13_lv_nmos w={{ tail.finger_w_um * tail.ref_fingers }}u l={{ tail.l_um }}u ng={{ tail.ref_fingers }}
+XMDR1 VSS VSS VSS VSS sg13_lv_nmos w={{ tail.finger_w_um }}u l={{ tail.l_um }}u ng=1
+XMDR2 {{ 'IREF' if tail.ref_fingers is odd else 'VSS' }} VSS VSS VSS sg13_lv_nmos w={{ tail.finger_w_um }}u l={{ tail.l_um }}u ng=1
 {%- for fingers in tail.rows %}
 XMT{{ loop.index }} TAIL IREF VSS VSS sg13_lv_nmos w={{ tail.finger_w_um * fingers }}u l={{ tail.l_um }}u ng={{ fingers }}
+XMD{{ loop.index }}A VSS VSS VSS VSS sg13_lv_nmos w={{ tail.finger_w_um }}u l={{ tail.l_um }}u ng=1
+XMD{{ loop.index }}B {{ 'TAIL' if fingers is odd else 'VSS' }} VSS VSS VSS sg13_lv_nmos w={{ tail.finger_w_um }}u l={{ tail.l_um }}u ng=1
 {%- endfor %}
 
 .ends driver_output

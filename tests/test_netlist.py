@@ -54,6 +54,9 @@ def expected(design):
     fingers = [("XMR", tail["ref_fingers"])] + [(f"XMT{index}", count) for index, count in enumerate(tail["rows"], 1)]
     for name, count in fingers:
         rows[name] = ("sg13_lv_nmos", {"w": tail["finger_w_um"] * count, "l": tail["l_um"], "ng": count})
+    dummies = ["XMDR1", "XMDR2"] + [f"XMD{index}{end}" for index in range(1, len(tail["rows"]) + 1) for end in "AB"]
+    for name in dummies:
+        rows[name] = ("sg13_lv_nmos", {"w": tail["finger_w_um"], "l": tail["l_um"], "ng": 1})
     return rows
 
 
@@ -89,6 +92,21 @@ def test_record_sizes_reach_netlist(switch_nx, cascode_nx):
 def test_bleed_ties_tail_to_ground():
     found = devices(netlist.render("driver_output", committed()))
     assert found["XRB"]["nodes"] == ["TAIL", "VSS", "VSS"]
+
+
+@pytest.mark.parametrize("design", [committed(), sized(3, 5)], ids=["committed", "even_reference"])
+def test_tail_dummies_follow_row_parity(design):
+    """The upper dummy of a row with an odd finger count sits on that row's drain, every other dummy on VSS."""
+    tail = design["output_stage"]["tail"]
+    found = devices(netlist.render("driver_output", design))
+    ends = [("XMDR", tail["ref_fingers"], "IREF")]
+    ends += [(f"XMD{index}", fingers, "TAIL") for index, fingers in enumerate(tail["rows"], 1)]
+    for prefix, fingers, drain in ends:
+        upper = drain if fingers % 2 else "VSS"
+        lower_name, upper_name = (prefix + "1", prefix + "2") if prefix == "XMDR" else (prefix + "A", prefix + "B")
+        print(f"  {fingers} fingers: {lower_name} {found[lower_name]['nodes']}, {upper_name} {found[upper_name]['nodes']}")
+        assert found[lower_name]["nodes"] == ["VSS"] * 4
+        assert found[upper_name]["nodes"] == [upper, "VSS", "VSS", "VSS"]
 
 
 def test_switch_pair_sense():

@@ -26,6 +26,14 @@ EXTENSION = 0.18
 # The ptap1 PCell draws pSD 0.03 um beyond its Activ.
 TAP_OVERHANG = 0.03
 TAP_METAL_INSET = 0.10
+# Dummy gates are contacted right of the Activ. The Metal1 there starts 0.2 um out, clear of the inner strips.
+DUMMY_POLY = 0.50
+DUMMY_METAL = (0.20, 0.46)
+DUMMY_CUTS = (0.18, 0.48)
+# LU.b wants every N+ Activ within 20 um of a tie, and no tap may stand beside the reference.
+# The reference's lower Activ edge is therefore placed this far below the top ring, and a tap strip
+# runs between every two adjacent rows.
+REFERENCE_REACH = 18.0
 
 
 def _size(value):
@@ -80,9 +88,8 @@ def _strip(strip, width):
     return box(strip.left, tech.snap(middle - width / 2), strip.right, tech.snap(middle + width / 2))
 
 
-def _gate_bar(canvas, transistor, top):
+def _gate_bar(canvas, gates, top):
     """Join the fingers on GatPoly left of the Activ, contact every finger and run Metal1 up to top."""
-    gates = transistor["gates"]
     outer = gates[0].left
     bar = box(outer - GATE_BAR, gates[0].bottom, outer, gates[-1].top)
     canvas.rect("GatPoly", bar)
@@ -94,6 +101,16 @@ def _gate_bar(canvas, transistor, top):
     enclosure = 0.05
     lowest = gates[0].center().y - half - enclosure
     return canvas.rect("Metal1", box(middle - half - enclosure, lowest, middle + half + enclosure, top))
+
+
+def _tie_dummy(canvas, activ, gate, outer):
+    """Contact a dummy gate right of the Activ and join it on Metal1 to its outer strip."""
+    canvas.rect("GatPoly", box(activ.right, gate.bottom, activ.right + DUMMY_POLY, gate.top))
+    canvas.cuts("Cont", box(activ.right + DUMMY_CUTS[0], gate.bottom, activ.right + DUMMY_CUTS[1], gate.top),
+                tech.CONT_SIZE, tech.CONT_SPACE, tech.CONT_ENCLOSURE)
+    left, right = activ.right + DUMMY_METAL[0], activ.right + DUMMY_METAL[1]
+    canvas.rect("Metal1", box(left, min(gate.bottom, outer.bottom), right, max(gate.top, outer.top)))
+    canvas.rect("Metal1", box(outer.right - 0.1, outer.bottom, right, outer.top))
 
 
 def _via_count(current_ma):
@@ -117,8 +134,12 @@ def draw_tail_mirror(canvas, tail, current_ma, x0, y0):
     if bus < widest:
         raise LayoutError(f"fingers of {finger_w} um leave {bus} um for a row bus that needs {widest} um")
 
+    # Check the reference's gate bar carries its own current
+    if tech.CONT_SIZE + 0.1 < tech.em_width("Metal1", reference * finger_ma):
+        raise LayoutError(f"the reference's gate bar is too narrow for {reference * finger_ma:.3f} mA")
+
     # Stack the bottom strap, ring, devices, gate line and top ring
-    length = {n: _measure(canvas, tail, n).height() for n in set(rows + [reference])}
+    length = {n: _measure(canvas, tail, n + 2).height() for n in set(rows + [reference])}
     tallest = max(length[n] for n in rows)
     bottom = tech.snap(y0 + max(strap + STRAP_GAP, TAP_OVERHANG + RING + TAP_GAP))
     top = tech.snap(bottom + tallest)
@@ -128,32 +149,39 @@ def draw_tail_mirror(canvas, tail, current_ma, x0, y0):
     ring_top_low, ring_top_high = line_top + LINE_GAP, line_top + LINE_GAP + RING
     upper = tech.snap(max(top + STRAP_GAP + strap, ring_top_high + TAP_OVERHANG))
 
-    # Place the rows left to right, with the reference in the middle
+    # Place the rows left to right, each with a dummy finger at both ends, and the reference in the middle
     half = len(rows) // 2
     order = rows[:half] + [None] + rows[half:]
     ring_left = box(x0 + TAP_OVERHANG, ring_high, x0 + TAP_OVERHANG + RING, ring_top_low)
     cursor = ring_left.right + TAP_GAP
-    columns = []
-    for fingers in order:
+    columns, strips = [], []
+    for index, fingers in enumerate(order):
+        # Put a tap strip between two rows
+        if index > 0 and fingers is not None and order[index - 1] is not None:
+            cursor += TAP_GAP - DEVICE_GAP
+            strips.append(box(cursor, ring_high, cursor + RING, ring_top_low))
+            cursor = strips[-1].right + TAP_GAP
         left = cursor + GATE_BAR + EXTENSION
-        count = reference if fingers is None else fingers
-        transistor = _transistor(canvas, tail, count, left, tech.snap(centre - length[count] / 2))
-        reach = transistor["activ"].right + EXTENSION
         if fingers is None:
-            transistor["tap"] = box(cursor, ring_high, reach, ring_top_low)
-            cursor = reach + TAP_GAP
+            low = tech.snap(ring_top_low - REFERENCE_REACH)
+            if low + length[reference] > top or low < bottom:
+                raise LayoutError(f"a reference {length[reference]} um long does not fit within "
+                                  f"{REFERENCE_REACH} um of the top ring and beside the rows")
+            transistor = _transistor(canvas, tail, reference + 2, left, low)
         else:
-            cursor = reach + DEVICE_GAP
+            transistor = _transistor(canvas, tail, fingers + 2, left, tech.snap(centre - length[fingers] / 2))
+        transistor["reference"] = fingers is None
+        cursor = transistor["activ"].right + DUMMY_POLY + DEVICE_GAP
         columns.append(transistor)
     cursor += TAP_GAP - DEVICE_GAP
     ring_right = box(cursor, ring_high, cursor + RING, ring_top_low)
     right = tech.snap(ring_right.right + TAP_OVERHANG)
     outline = box(x0, y0, right, upper)
 
-    # Close the guard ring
+    # Close the guard ring and fill the strips between rows
     ring_bottom = box(ring_left.left, ring_low, ring_right.right, ring_high)
     ring_top = box(ring_left.left, ring_top_low, ring_right.right, ring_top_high)
-    taps = [_tap(canvas, piece) for piece in (ring_bottom, ring_top, ring_left, ring_right)]
+    taps = [_tap(canvas, piece) for piece in [ring_bottom, ring_top, ring_left, ring_right] + strips]
 
     # Cover the ring with one Metal1 loop, because the pieces' own Metal1 leaves notches at the corners
     inset = TAP_METAL_INSET
@@ -162,6 +190,8 @@ def draw_tail_mirror(canvas, tail, current_ma, x0, y0):
     canvas.rect("Metal1", box(outer.left, ring_top.bottom + inset, outer.right, outer.top))
     canvas.rect("Metal1", box(outer.left, outer.bottom, ring_left.right - inset, outer.top))
     canvas.rect("Metal1", box(ring_right.left + inset, outer.bottom, outer.right, outer.top))
+    for strip in strips:
+        canvas.rect("Metal1", box(strip.left + inset, outer.bottom, strip.right - inset, outer.top))
 
     # Draw the straps and the IREF landing
     vss = canvas.rect("Metal3", box(x0, y0, right, y0 + strap))
@@ -172,63 +202,52 @@ def draw_tail_mirror(canvas, tail, current_ma, x0, y0):
     tie = box(ring_left.right, ring_bottom.bottom + 0.1, ring_right.left, ring_bottom.top - 0.1)
     canvas.stack(tie, "Metal1", "Metal3")
 
-    # Wire each row to its buses
+    # Wire every column: gates to the IREF line, dummy gates to VSS, S/D strips to their buses
     line_right = iref.right
     for transistor in columns:
-        if "tap" in transistor:
-            continue
-        activ, strips = transistor["activ"], transistor["strips"]
-        gate_x = _gate_bar(canvas, transistor, line_top).center().x
+        activ, strips, gates = transistor["activ"], transistor["strips"], transistor["gates"]
+        wide = [_strip(strip, strip_width) for strip in strips]
+        gate_metal = _gate_bar(canvas, gates[1:-1], line_top)
+        gate_x = gate_metal.center().x
         pad = box(gate_x - PAD / 2, line_bottom, gate_x + PAD / 2, line_top)
         canvas.via(pad, "Metal1", "Metal2")
         line_right = max(line_right, pad.right)
+        _tie_dummy(canvas, activ, gates[0], wide[0])
+        _tie_dummy(canvas, activ, gates[-1], wide[-1])
 
-        for index, strip in enumerate(strips):
-            wide = _strip(strip, strip_width)
-            carried = finger_ma * (1 if index in (0, len(strips) - 1) else 2)
-            if index % 2 == 0:
-                landing = box(activ.left, wide.bottom, activ.left + bus, wide.top)
+        # Strips 0 and last are the dummies' outer diffusion, so they go to VSS with the sources
+        last = len(strips) - 1
+        grounded, drains = [], []
+        for index, strip in enumerate(wide):
+            if index in (0, last):
+                carried = 0.0
             else:
-                landing = box(activ.right - bus, wide.bottom, activ.right, wide.top)
-            first = canvas.via(wide, "Metal1", "Metal2")
+                carried = finger_ma * (1 if index in (1, last - 1) else 2)
+            if index not in (0, last) and index % 2 == 0:
+                drains.append(strip)
+                if transistor["reference"]:
+                    # diode: the reference's drain joins its gate bar on Metal1
+                    canvas.rect("Metal1", strip)
+                    canvas.rect("Metal1", box(gate_metal.left, strip.bottom, strip.left + 0.1, strip.top))
+                    continue
+                landing = box(activ.right - bus, strip.bottom, activ.right, strip.top)
+            else:
+                grounded.append(strip)
+                landing = box(activ.left, strip.bottom, activ.left + bus, strip.top)
+            first = canvas.via(strip, "Metal1", "Metal2")
             second = canvas.via(landing, "Metal2", "Metal3")
             if min(first, second) < _via_count(carried):
-                raise LayoutError(f"an S/D strip at y = {wide.bottom} has too few vias for {carried:.3f} mA")
+                raise LayoutError(f"an S/D strip at y = {strip.bottom} has too few vias for {carried:.3f} mA")
 
-        sources = [_strip(strip, strip_width) for strip in strips[0::2]]
-        drains = [_strip(strip, strip_width) for strip in strips[1::2]]
-        if drains[0].bottom < vss.top + STRAP_GAP - 1e-6 or sources[-1].top > tail_strap.bottom - STRAP_GAP + 1e-6:
+        if drains[0].bottom < vss.top + STRAP_GAP - 1e-6 or grounded[-1].top > tail_strap.bottom - STRAP_GAP + 1e-6:
             raise LayoutError("a row bus would come too close to the other strap")
-        canvas.rect("Metal3", box(activ.left, vss.top - 0.1, activ.left + bus, sources[-1].top))
-        canvas.rect("Metal3", box(activ.right - bus, drains[0].bottom, activ.right, tail_strap.bottom + 0.1))
+        canvas.rect("Metal3", box(activ.left, vss.top - 0.1, activ.left + bus, grounded[-1].top))
+        if not transistor["reference"]:
+            canvas.rect("Metal3", box(activ.right - bus, drains[0].bottom, activ.right, tail_strap.bottom + 0.1))
 
     # Join the gates to IREF
     canvas.via(box(x0 + 0.1, line_bottom, iref.right - 0.1, line_top), "Metal2", "Metal3")
     canvas.rect("Metal2", box(x0 + 0.1, line_bottom, line_right, line_top))
-
-    # Wire the reference as a diode, its source through the tap to VSS
-    for transistor in columns:
-        if "tap" not in transistor:
-            continue
-        activ, strips, tap = transistor["activ"], transistor["strips"], transistor["tap"]
-        source, drain = _strip(strips[0], strip_width), _strip(strips[-1], strip_width)
-        canvas.rect("Metal1", source)
-        canvas.rect("Metal1", drain)
-        gate = _gate_bar(canvas, transistor, drain.top)
-        canvas.rect("Metal1", box(gate.left, drain.bottom, activ.right, drain.top))
-
-        below = box(tap.left, tap.bottom, tap.right, activ.bottom - TAP_GAP)
-        above = box(tap.left, activ.top + TAP_GAP, tap.right, tap.top)
-        taps += [_tap(canvas, below), _tap(canvas, above)]
-        inside = below.enlarged(-TAP_METAL_INSET, -TAP_METAL_INSET)
-        canvas.rect("Metal1", box(inside.left, below.bottom - RING / 2, inside.right, inside.top))
-        inside = above.enlarged(-TAP_METAL_INSET, -TAP_METAL_INSET)
-        canvas.rect("Metal1", box(inside.left, inside.bottom, inside.right, above.top + RING / 2))
-        canvas.rect("Metal1", box(activ.left + 0.5, below.top - 0.4, activ.right - 0.5, source.top))
-
-        middle = activ.center().x
-        canvas.via(box(middle - PAD / 2, drain.bottom, middle + PAD / 2, drain.top), "Metal1", "Metal2")
-        canvas.rect("Metal2", box(middle - PAD / 2, drain.bottom, middle + PAD / 2, line_top))
 
     # Check the outline holds every device
     for placed in [transistor["device"] for transistor in columns] + taps:
