@@ -72,6 +72,8 @@ def terminals(layout, cell, kind):
 
 def draw_case(case, folder):
     """Draw a test array into a GDS of its own and return its path."""
+    if "stacks" in case:
+        return draw_stacks(case, folder)
     load_kit()
     layout = db.Layout()
     layout.dbu = 0.001
@@ -117,26 +119,135 @@ def draw_case(case, folder):
         width = reshaped.get(net, {}).get("width", route["track_width"])
         left, right = reshaped.get(net, {}).get("span", route["span"])
         rect(top, layout, METAL["Metal5"], left, y - width / 2, right, y + width / 2)
-        top.shapes(layout.layer(METAL["Metal5"], 25)).insert(db.DText(net, left + 0.1, y))
+        if net not in case.get("unlabelled", []):
+            top.shapes(layout.layer(METAL["Metal5"], 25)).insert(db.DText(net, left + 0.1, y))
     for extra in case.get("extra_via", []):
         square(top, layout, CUT["Metal4"], extra["x"], route["tracks"][extra["net"]], VIA)
 
     # ring of Activ under pSD, its left side cut by the gap
     ring = case["ring"]
     if ring.get("draw", True):
-        x1, y1, x2, y2 = ring["outer"]
-        band, gap, at = ring["width"], ring["gap"], ring["gap_at"]
-        sides = [(x1, y1, x2, y1 + band), (x1, y2 - band, x2, y2), (x2 - band, y1, x2, y2)]
-        sides += [(x1, y1, x1 + band, at), (x1, at + gap, x1 + band, y2)] if gap else [(x1, y1, x1 + band, y2)]
-        for side in sides:
-            rect(top, layout, 1, *side)
-            rect(top, layout, 14, *side)
+        draw_ring(top, layout, ring, ring["outer"])
+    draw_extra_cells(top, layout, case)
 
+    path = folder / f"{case['cell']}.gds"
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(str(path), options)
+    return path
+
+
+def draw_ring(top, layout, ring, outer):
+    """Activ under pSD around the array, its left side cut by the gap."""
+    x1, y1, x2, y2 = outer
+    band, gap, at = ring["width"], ring.get("gap", 0.0), ring.get("gap_at", 0.0)
+    sides = [(x1, y1, x2, y1 + band), (x1, y2 - band, x2, y2), (x2 - band, y1, x2, y2)]
+    sides += [(x1, y1, x1 + band, at), (x1, at + gap, x1 + band, y2)] if gap else [(x1, y1, x1 + band, y2)]
+    for side in sides:
+        rect(top, layout, 1, *side)
+        rect(top, layout, 14, *side)
+
+
+def draw_extra_cells(top, layout, case):
     for extra in case.get("extra_cell", []):
         other = layout.create_cell(extra["name"])
         for layer, datatype, *corners in extra["shapes"]:
             rect(other, layout, layer, *corners, datatype=datatype)
         top.insert(db.DCellInstArray(other.cell_index(), db.DTrans()))
+
+
+def draw_stacks(case, folder):
+    """Draw nmos finger stacks wired like the tail mirror into a GDS of its own and return its path.
+
+    Each stack is the kit's nmos with ng = active + 2. Its gates join on GatPoly below the Activ,
+    a tied end gate is contacted above the Activ and joined on Metal1 to its outer strip, and an
+    untied end gate joins the others. Every net has a Metal3 trunk left of the stacks, reached by a
+    Metal2 bus across each stack and by the gate bar on Metal1.
+    """
+    load_kit()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(case["cell"])
+    place = db.DCplxTrans(1.0, case.get("rotation", 0), False, *case["origin"])
+    width, length = case["finger_w"], case["l"]
+
+    def put(layer, x1, y1, x2, y2, datatype=0):
+        box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        top.shapes(layout.layer(layer, datatype)).insert(box.transformed(place))
+
+    def cut(layer, x, y, size):
+        put(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    # place one trunk a net left of every stack
+    names = []
+    for stack in case["stacks"]:
+        for name in [stack["gate"], stack["source"], stack["drain"], *stack["outer"]]:
+            if name not in names:
+                names.append(name)
+    trunk = {name: -1.0 - 0.7 * index for index, name in enumerate(names)}
+    reach = {name: [] for name in names}
+
+    for stack in case["stacks"]:
+        active, tie = stack["active"], stack["tie"]
+        params = {"model": "sg13_lv_nmos", "w": f"{round(width * (active + 2), 4):g}u", "l": f"{length:g}u", "ng": active + 2}
+        device = layout.create_cell("nmos", "SG13_dev", params)
+        x0, y0 = stack.get("x", 0.0), stack["y"]
+        top.insert(db.DCellInstArray(device.cell_index(), place * db.DCplxTrans(x0, y0)))
+        gates = sorted((s.dbbox().moved(x0, y0) for s in device.shapes(layout.layer(5, 0)).each()), key=lambda b: b.left)
+        strips = sorted((s.dbbox().moved(x0, y0) for s in device.shapes(layout.layer(8, 0)).each()), key=lambda b: b.left)
+        assert len(gates) == active + 2 and len(strips) == active + 3
+
+        # join every gate but the tied dummies below the Activ
+        joined = [index for index, gate in enumerate(gates)
+                  if not (index == 0 and tie[0]) and not (index == len(gates) - 1 and tie[1])]
+        bar = y0 - 0.38
+        put(5, gates[joined[0]].left, y0 - 0.58, gates[joined[-1]].right, y0 - 0.18)
+        for index in joined:
+            cut(6, gates[index].center().x, bar, 0.16)
+        put(8, trunk[stack["gate"]] - 0.15, bar - 0.13, gates[joined[-1]].center().x + 0.13, bar + 0.13)
+        cut(19, trunk[stack["gate"]], bar, 0.19)
+        cut(10, trunk[stack["gate"]], bar, 0.3)
+        cut(29, trunk[stack["gate"]], bar, 0.19)
+        reach[stack["gate"]].append(bar)
+
+        # contact the tied dummy gates above the Activ and join them to their outer strips
+        for index, outer, tied in ((0, strips[0], tie[0]), (len(gates) - 1, strips[-1], tie[1])):
+            if not tied:
+                continue
+            gate = gates[index]
+            put(5, gate.left, gate.top, gate.right, gate.top + 0.5)
+            cut(6, gate.center().x, gate.top + 0.28, 0.16)
+            put(8, min(outer.left, gate.center().x - 0.13), y0 + width - 0.3,
+                max(outer.right, gate.center().x + 0.13), gate.top + 0.41)
+
+        # wire the end strips to the outer nets, sources on odd and drains on even strips
+        nets = [stack["outer"][0]] + [stack["source"] if index % 2 else stack["drain"] for index in range(1, active + 2)] + [stack["outer"][1]]
+        for name in [name for name in names if name in nets]:
+            y = y0 + 0.35 + 0.6 * names.index(name)
+            mine = [strip for strip, net in zip(strips, nets) if net == name]
+            put(10, trunk[name] - 0.15, y - 0.15, max(strip.center().x for strip in mine) + 0.15, y + 0.15)
+            cut(29, trunk[name], y, 0.19)
+            reach[name].append(y)
+            for strip in mine:
+                cut(8, strip.center().x, y, 0.29)
+                cut(19, strip.center().x, y, 0.19)
+
+    # draw and label the trunks
+    for name, points in reach.items():
+        put(30, trunk[name] - 0.15, min(points) - 0.2, trunk[name] + 0.15, max(points) + 0.2)
+        label = db.DText(name, trunk[name], (min(points) + max(points)) / 2)
+        top.shapes(layout.layer(30, 25)).insert(label.transformed(place))
+
+    # place the tap islands
+    for island in case.get("taps", []):
+        tap = layout.create_cell("ptap1", "SG13_dev", {"w": f"{island['w']:g}u", "l": f"{island['l']:g}u"})
+        top.insert(db.DCellInstArray(tap.cell_index(), place * db.DCplxTrans(island["x"], island["y"])))
+
+    draw_extra_cells(top, layout, case)
+    ring = case["ring"]
+    outline = top.dbbox().enlarged(ring["margin"], ring["margin"])
+    draw_ring(top, layout, ring, (outline.left - ring["width"], outline.bottom - ring["width"],
+                                  outline.right + ring["width"], outline.top + ring["width"]))
 
     path = folder / f"{case['cell']}.gds"
     options = db.SaveLayoutOptions()
@@ -192,6 +303,62 @@ def test_hand_figures(tmp_path):
         assert routes["vias"]["Via4"][side] == 2
 
 
+def test_finger_hand_count(tmp_path):
+    """A row drawn as 4 active fingers and 2 tied dummies: 6 fingers, 4 active, a dummy at both ends."""
+    case, report = run_case("layout_nmos_stack.toml", tmp_path)
+    (stack,) = case["stacks"]
+    drawn = stack["active"] + 2
+    (device,) = report.arrays[0]["devices"]
+    (row,) = report.arrays[0]["rows"]
+    print(device, row)
+    assert (device["fingers"], device["active_fingers"]) == (drawn, stack["active"]) == (6, 4)
+    assert (row["fingers"], row["active"], row["active_gates"]) == (6, 4, ["IREF"])
+    assert [end["dummy"] for end in row["ends"]] == [True, True]
+    assert [end["outer_strip"] for end in row["ends"]] == ["VSS", "VSS"]
+
+
+def test_unequal_centroids_hand(tmp_path):
+    """One A unit at (12, 4) um against B units at (8, 4), (8, 12) and (12, 12) um: printed, not judged."""
+    case, report = run_case("layout_rppd_unequal.toml", tmp_path)
+    (figure,) = report.arrays[0]["centroids"]
+    print(figure)
+    # unit centres follow the case's column pitch and row heights
+    x = [case["x"] + column * case["pitch"] for column in range(4)]
+    a = (x[2], 4.0)
+    b = ((x[1] + x[1] + x[2]) / 3, (4.0 + 12.0 + 12.0) / 3)
+    assert figure["units"] == [3, 1]
+    assert figure["distance_um"] == pytest.approx(((a[0] - b[0]) ** 2 + (a[1] - b[1]) ** 2) ** 0.5, abs=1e-5)
+    assert figure["distance_um"] == pytest.approx(5.96285, abs=1e-5)
+    assert not report.arrays[0]["pairs"]
+    assert "pairs" not in {entry["check"] for entry in report.checks}
+    assert {note["check"] for note in report.notes} == {"pairs", "centroid"}
+    assert report.passed
+
+
+def test_mirror_centroid_hand(tmp_path):
+    """Reference of 1 + 2 fingers between two rows of 4 + 2, all starting on one edge.
+
+    The reference's outline centre sits half of 3 finger pitches (0.88 um for l = 0.5 um in the
+    kit's nmos) short of the rows' along their stacks, so the reference and the rows lie 1.32 um apart.
+    """
+    case, report = run_case("layout_nmos_mirror.toml", tmp_path)
+    (figure,) = report.arrays[0]["centroids"]
+    print(figure)
+    assert figure["units"] == [1, 2]
+    assert figure["distance_um"] == pytest.approx(3 * 0.88 / 2, abs=1e-6)
+    assert figure["centroids_um"][0][0] == pytest.approx(figure["centroids_um"][1][0], abs=1e-6)
+
+
+def test_unlabelled_net_named_inside_the_ring(tmp_path):
+    """VCC reaches rppd #1 below the ring first, but inside the ring it is named after rppd #3."""
+    case, report = run_case("layout_rppd_outside_unit.toml", tmp_path)
+    assert report.outside["devices"] == ["rppd #1"]
+    matched = report.arrays[0]["matched"]
+    print(matched)
+    assert all("upper end of rppd #3" in entry["terminals"] for entry in matched)
+    assert not any("rppd #1" in entry["terminals"] for entry in matched)
+
+
 def test_terminals_follow_the_instance(tmp_path):
     """A turned npn13G2 keeps its base on the pin that is lowest in the cell's own coordinates."""
     case, report = run_case("layout_npn_turned.toml", tmp_path)
@@ -241,17 +408,35 @@ def test_command_line(tmp_path, capsys):
     assert json.loads((tmp_path / "check" / "broken.json").read_text())["verdict"] == "FAIL"
 
 
-def test_driver_output(tmp_path):
-    """The drawn output stage: everything it finds is printed, and its R_BT load array must pass."""
-    path = tmp_path / "driver_output.gds"
-    subprocess.run([sys.executable, "-m", "tupcml.layout.driver_output", str(ROOT / "designs" / "cml_driver.json"),
-                    "--out", str(path)], check=True, cwd=ROOT)
-    report = check.check_cell(path, "driver_output")
+def judge_driver_output(report):
+    """The R_BT load array and the tail mirror must pass, the switch pair's emitters read as its own."""
     loads = [a for a in report.arrays if "rppd" in a["name"]]
     assert len(loads) == 1
     name = loads[0]["name"]
     mine = [entry for entry in report.checks if entry["where"] == name]
-    for entry in report.checks:
-        print(entry["line"])
     assert {entry["check"] for entry in mine} >= {"devices", "pairs", "centroid", "dummies", "ring", "routes"}
     assert all(entry["pass"] for entry in mine)
+
+    # tail mirror: every row and the reference between dummy fingers, the reference against the rows printed only
+    (mirror,) = [a for a in report.arrays if "nmos" in a["name"]]
+    mine = [entry for entry in report.checks if entry["where"] == mirror["name"]]
+    assert {entry["check"] for entry in mine} == {"devices", "dummies", "ring"}
+    assert all(entry["pass"] for entry in mine)
+    assert len(mirror["rows"]) == len(mirror["devices"])
+    assert all(end["dummy"] for row in mirror["rows"] for end in row["ends"])
+    assert [len(entry["units"]) for entry in mirror["matched"]] == [len(mirror["devices"]) - 1, 1]
+    (figure,) = mirror["centroids"]
+    assert figure["distance_um"] > 0
+
+    (switches,) = [a for a in report.arrays if "npn13G2" in a["name"]]
+    emitters = {device["terminals"]["emitter"] for device in switches["devices"] if not device["dummy"]}
+    assert len(emitters) == 1 and emitters.pop().startswith("emitter of npn13G2 #")
+
+
+def test_driver_output(tmp_path):
+    """The drawn output stage: everything it finds is printed, then judged."""
+    path = tmp_path / "driver_output.gds"
+    subprocess.run([sys.executable, "-m", "tupcml.layout.driver_output", str(ROOT / "designs" / "cml_driver.json"),
+                    "--out", str(path)], check=True, cwd=ROOT)
+    report = check.check_cell(path, "driver_output")
+    judge_driver_output(report)

@@ -107,6 +107,13 @@ class Device:
         self.terminals = []
         self.nets = []
         self.problems = []
+        # nmos only: Activ in the top cell's coordinates, fingers and diffusion strips along the stack
+        self.activ = None
+        self.axis = None
+        self.line2 = None
+        self.fingers = []
+        self.strips = []
+        self.active = []
 
     @property
     def centre2(self):
@@ -119,6 +126,8 @@ class Device:
 
     @property
     def dummy(self):
+        if self.kind == "nmos":
+            return not self.active
         keys = set(self.nets)
         return len(keys) == 1 and len(next(iter(keys))) == 1
 
@@ -153,15 +162,9 @@ def describe(layout, child, device):
         device.terminals = [("base", "base", "Metal1", [metal1[0]]), ("collector", "collector", "Metal1", [metal1[1]]),
                             ("emitter", "emitter", "Metal2", metal2)]
     else:
-        gates = pin_boxes(layout, child, (GATPOLY[0], PIN_DATATYPE))
-        if len(metal1) < 2 or not gates:
-            device.problems.append(f"{child.name} has {len(metal1)} Metal1 and {len(gates)} GatPoly pins")
-            return
-        # strips are ordered across their long side; the kit's PCell starts with a source
-        upright = all(strip.height() > strip.width() for strip in metal1)
-        metal1.sort(key=lambda b: b.center().x if upright else b.center().y)
-        device.terminals = [("source", "source", "Metal1", metal1[0::2]), ("drain", "drain", "Metal1", metal1[1::2]),
-                            ("gate", "gate", "GatPoly", gates)]
+        # The nmos terminals are traced finger by finger once the nets are known.
+        device.activ = shape_region(layout, child, ACTIV).transformed(device.trans).merged()
+        return
     device.terminals = [(role, label, layer, [device.trans * box.center() for box in boxes])
                         for role, label, layer, boxes in device.terminals]
 
@@ -286,19 +289,164 @@ class Nets:
         return figures
 
 
+def along(box, axis):
+    return (box.left, box.right) if axis == 0 else (box.bottom, box.top)
+
+
+def trace_fingers(device, nets, poly, contacts):
+    """Find the fingers of an nmos (GatPoly over its Activ) and the diffusion strips between them."""
+    channels = (device.activ & poly).merged()
+    diffusion = (device.activ - poly).merged()
+    if channels.is_empty():
+        device.problems.append("no GatPoly crosses its Activ")
+        return
+
+    # find the stack's axis, where the Activ reaches past the outer fingers
+    outline, hull = device.activ.bbox(), channels.bbox()
+    beyond = (outline.left < hull.left or outline.right > hull.right,
+              outline.bottom < hull.bottom or outline.top > hull.top)
+    if beyond[0] == beyond[1]:
+        device.problems.append("its Activ does not reach past its outer fingers along one axis only")
+        return
+    axis = 0 if beyond[0] else 1
+
+    # check that fingers and strips alternate, a strip at both ends
+    fingers = sorted(channels.each(), key=lambda p: along(p.bbox(), axis))
+    strips = sorted(diffusion.each(), key=lambda p: along(p.bbox(), axis))
+    if len(strips) != len(fingers) + 1:
+        device.problems.append(f"{len(fingers)} fingers but {len(strips)} diffusion strips")
+        return
+    sequence = [strips[0]] + [piece for pair in zip(fingers, strips[1:]) for piece in pair]
+    spans = [along(piece.bbox(), axis) for piece in sequence]
+    if any(first[1] > second[0] for first, second in zip(spans, spans[1:])):
+        device.problems.append("its fingers and diffusion strips do not alternate along the stack")
+        return
+    device.axis = axis
+    device.line2 = hull.bottom + hull.top if axis == 0 else hull.left + hull.right
+
+    # probe the gate of each finger
+    for number, finger in enumerate(fingers, 1):
+        point = finger.bbox().center()
+        key = nets.probe("GatPoly", point) if finger.inside(point) else None
+        if key is None:
+            device.problems.append(f"finger {number} of {len(fingers)}: no gate net found at its centre")
+        device.fingers.append({"gate": key, "point": point})
+
+    # probe each strip through the Metal1 over its contacts
+    cuts = (contacts & device.activ).merged()
+    for number, strip in enumerate(strips, 1):
+        points = [cut.bbox().center() for cut in cuts.interacting(db.Region(strip)).each()]
+        keys = [nets.probe("Metal1", point) for point in points]
+        if not points:
+            device.problems.append(f"diffusion strip {number} of {len(strips)} has no Cont")
+        elif None in keys:
+            device.problems.append(f"a Cont on diffusion strip {number} of {len(strips)} has no Metal1")
+        device.strips.append({"nets": tuple(sorted({key for key in keys if key is not None})), "points": points})
+    if device.problems:
+        device.fingers, device.strips = [], []
+
+
+def blocked(first, second, axis, blockers):
+    """True when a tap or another device stands in the gap between two stacks on one line."""
+    start, end = along(first.activ.bbox(), axis)[1], along(second.activ.bbox(), axis)[0]
+    if start >= end:
+        return False
+    low = max(along(first.activ.bbox(), 1 - axis)[0], along(second.activ.bbox(), 1 - axis)[0])
+    high = min(along(first.activ.bbox(), 1 - axis)[1], along(second.activ.bbox(), 1 - axis)[1])
+    gap = db.Box(start, low, end, high) if axis == 0 else db.Box(low, start, high, end)
+    for owner, box in blockers:
+        if owner is first or owner is second:
+            continue
+        common = box & gap
+        if not common.empty() and common.area() > 0:
+            return True
+    return False
+
+
+def finger_rows(devices, blockers):
+    """Rows of nmos fingers: one device's own stack, joined by stacks that continue it on the same line."""
+    lines = {}
+    for device in devices:
+        if device.kind == "nmos" and device.fingers:
+            lines.setdefault((device.axis, device.line2), []).append(device)
+    rows = []
+    for (axis, _), group in lines.items():
+        group.sort(key=lambda d: along(d.activ.bbox(), axis))
+        rows.append([group[0]])
+        for device in group[1:]:
+            if blocked(rows[-1][-1], device, axis, blockers):
+                rows.append([device])
+            else:
+                rows[-1].append(device)
+    rows.sort(key=lambda row: devices.index(row[0]))
+    return [judge_row(row) for row in rows]
+
+
+def judge_row(row):
+    """Mark the end fingers that are dummies and the active fingers of every device in the row."""
+    entries = [(device, index) for device in row for index in range(len(device.fingers))]
+
+    def gate(entry):
+        return entry[0].fingers[entry[1]]["gate"]
+
+    def strip(entry, side):
+        return entry[0].strips[entry[1] + side]["nets"]
+
+    def shorted(entry):
+        return strip(entry, 0) == (gate(entry),) == strip(entry, 1)
+
+    # An end finger is a dummy when its gate is tied to its outer strip and is no gate of the
+    # active fingers. A diode-connected finger next to its drain is tied but not a dummy.
+    active_gates = {gate(entry) for entry in entries[1:-1] if not shorted(entry)}
+    ends = []
+    for entry, side in ((entries[0], 0), (entries[-1], 1)):
+        tied = strip(entry, side) == (gate(entry),)
+        ends.append({"entry": entry, "gate": gate(entry), "outer": strip(entry, side), "tied": tied,
+                     "dummy": tied and gate(entry) not in active_gates})
+    dummies = {end["entry"] for end in ends if end["dummy"]}
+    for device in row:
+        device.active = [index for index in range(len(device.fingers))
+                         if (device, index) not in dummies and not shorted((device, index))]
+        set_terminals(device)
+    gates = sorted({device.fingers[index]["gate"] for device in row for index in device.active})
+    return {"devices": row, "axis": row[0].axis, "line2": row[0].line2, "fingers": len(entries),
+            "active": sum(len(device.active) for device in row), "gates": gates, "ends": ends}
+
+
+def set_terminals(device):
+    """Gate and the two S/D strip sets of the active fingers; a dummy device keeps every finger."""
+    fingers = device.active or range(len(device.fingers))
+    strips = sorted({index + side for index in fingers for side in (0, 1)})
+    device.terminals = [("gate", "gate", "GatPoly", [device.fingers[index]["point"] for index in fingers])]
+    device.nets = [tuple(sorted({device.fingers[index]["gate"] for index in fingers}))]
+    # source and drain can't be told apart in the layout, so the strips are split by parity only
+    for parity in (0, 1):
+        chosen = [index for index in strips if index % 2 == parity]
+        label = f"S/D strip {chosen[0] + 1}" if chosen else "S/D"
+        device.terminals.append(("S/D", label, "Metal1", [point for index in chosen for point in device.strips[index]["points"]]))
+        device.nets.append(tuple(sorted({key for index in chosen for key in device.strips[index]["nets"]})))
+
+
 class Ring:
     def __init__(self, polygon, closed, gaps=()):
         self.closed, self.gaps = closed, list(gaps)
         self.hull = db.Polygon(list(polygon.each_point_hull()))
         self.region = db.Region(polygon)
         self.hull_region = db.Region(self.hull)
-        self.hole = None
+        self.holes = []
         self.hole_region = db.Region()
 
-    def with_hole(self, hole):
-        self.hole = hole
-        self.hole_region = db.Region(hole)
+    def with_holes(self, holes):
+        self.holes = list(holes)
+        self.hole_region = db.Region()
+        for hole in self.holes:
+            self.hole_region.insert(hole)
+        self.hole_region.merge()
         return self
+
+    @property
+    def hole_box(self):
+        return self.hole_region.bbox()
 
     def holds(self, box):
         return (db.Region(box) - self.hole_region).is_empty()
@@ -308,7 +456,10 @@ class Ring:
 
 
 def find_rings(layout, cell, devices):
-    """Closed rings from Activ under pSD, and rings that close only when gaps up to the search width are bridged."""
+    """Closed rings from Activ under pSD, and rings that close only when gaps up to the search width are bridged.
+
+    A ring with tap strips across it has several holes; they all belong to one array.
+    """
     region = (shape_region(layout, cell, ACTIV) & shape_region(layout, cell, PSD)).merged()
 
     def holes_of(polygons):
@@ -316,16 +467,16 @@ def find_rings(layout, cell, devices):
             # the npn13G2 draws its own ring, which is part of the device
             if any(polygon.bbox().inside(device.outline) for device in devices):
                 continue
-            for index in range(polygon.holes()):
-                yield polygon, db.Polygon(list(polygon.each_point_hole(index)))
+            if polygon.holes():
+                yield polygon, [db.Polygon(list(polygon.each_point_hole(index))) for index in range(polygon.holes())]
 
-    closed = [Ring(polygon, True).with_hole(hole) for polygon, hole in holes_of(region)]
+    closed = [Ring(polygon, True).with_holes(holes) for polygon, holes in holes_of(region)]
 
     step = round(GAP_SEARCH_UM / layout.dbu)
     bridged = region.sized(step).sized(-step).merged()
     opened = []
-    for polygon, hole in holes_of(bridged):
-        ring = Ring(polygon, False).with_hole(hole)
+    for polygon, holes in holes_of(bridged):
+        ring = Ring(polygon, False).with_holes(holes)
         # a closed ring comes out of the bridging again, with its hole no larger
         if any((ring.hole_region - other.hole_region).is_empty() and not ring.region.interacting(other.region).is_empty()
                for other in closed):
@@ -349,6 +500,7 @@ class Report:
     def __init__(self, cell, gds):
         self.cell, self.gds = cell, str(gds)
         self.checks = []
+        self.notes = []
         self.arrays = []
         self.outside = {}
         self.dbu = None
@@ -359,6 +511,12 @@ class Report:
         self.checks.append({"check": check, "where": where, "pass": bool(passed), "line": line})
         return passed
 
+    def note(self, check, text, where=None):
+        """Print a figure that is not judged; it never counts as a pass."""
+        line = f"INFO {self.cell}{' ' + where if where else ''} {check}: {text}"
+        print(line, flush=True)
+        self.notes.append({"check": check, "where": where, "line": line})
+
     @property
     def passed(self):
         return bool(self.checks) and all(check["pass"] for check in self.checks)
@@ -366,21 +524,67 @@ class Report:
     def as_dict(self):
         return {"cell": self.cell, "gds": self.gds, "dbu_um": self.dbu, "length_definition": LENGTH_DEFINITION,
                 "centroid_limit_nm": float(CENTROID_LIMIT_UM * 1000), "arrays": self.arrays, "outside": self.outside,
-                "checks": self.checks, "verdict": "PASS" if self.passed else "FAIL"}
+                "checks": self.checks, "notes": self.notes, "verdict": "PASS" if self.passed else "FAIL"}
 
 
-def judge_array(report, where, ring, members, crossing, unknown, taps, nets, dbu):
-    data = {"name": where, "devices": [], "rows": [], "matched": [], "pairs": [], "dummies": [], "taps": taps,
-            "ring": {"closed": ring.closed, "outline_um": box_um(ring.hull.bbox(), dbu),
-                     "hole_um": box_um(ring.hole.bbox(), dbu), "gaps_um": [box_um(b, dbu) for b in ring.gaps],
+def terminal_names(device, nets):
+    names = {}
+    for (_, label, _, _), keys in zip(device.terminals, device.nets):
+        names.setdefault(label, []).append(nets.name(keys))
+    return {label: " and ".join(found) for label, found in names.items()}
+
+
+def describe_row(row, nets, dbu):
+    """The row's devices, finger count, active gate nets and both end fingers, and whether both ends are dummies."""
+    sides = ("left", "right") if row["axis"] == 0 else ("bottom", "top")
+    names = [device.name for device in row["devices"]]
+    where = names[0] if len(names) == 1 else \
+        f"{', '.join(names[:-1])} and {names[-1]} in one row at {'xy'[1 - row['axis']]} = {um(row['line2'] / 2, dbu):g} um"
+    gates = [nets.name((key,)) for key in row["gates"]]
+    active = f"{row['active']} active on gate{'s' if len(gates) > 1 else ''} {' and '.join(gates)}" if gates else "no active finger"
+    parts, missing = [], []
+    for side, end in zip(sides, row["ends"]):
+        if end["dummy"]:
+            verdict = "a dummy"
+        elif end["tied"]:
+            verdict = "not a dummy, its gate is on the active fingers' gate net"
+        else:
+            verdict = "not a dummy, its gate is not on its outer strip"
+        owner = f" ({end['entry'][0].name})" if len(names) > 1 else ""
+        parts.append(f"{side} finger{owner} gate {nets.name((end['gate'],))}, outer strip {nets.name(end['outer'])}, {verdict}")
+        if not end["dummy"]:
+            missing.append(side)
+    text = f"{where}: {row['fingers']} fingers, {active}; " + "; ".join(parts)
+    entry = {"devices": names, "stack_along": "xy"[row["axis"]], "line_um": um(row["line2"] / 2, dbu),
+             "fingers": row["fingers"], "active": row["active"], "active_gates": gates,
+             "ends": [{"side": side, "device": end["entry"][0].name, "gate": nets.name((end["gate"],)),
+                       "outer_strip": nets.name(end["outer"]), "dummy": end["dummy"]} for side, end in zip(sides, row["ends"])]}
+    return not missing, text, entry
+
+
+def plural(count, noun):
+    return f"{count} {noun}{'' if count == 1 else 's'}"
+
+
+def centroid_um(units, dbu):
+    count = len(units)
+    return [um(sum(d.centre2[axis] for d in units) / (2 * count), dbu) for axis in (0, 1)]
+
+
+def judge_array(report, where, ring, members, crossing, unknown, taps, rows, nets, dbu):
+    data = {"name": where, "devices": [], "rows": [], "matched": [], "pairs": [], "centroids": [], "dummies": [], "taps": taps,
+            "ring": {"closed": ring.closed, "outline_um": box_um(ring.hull.bbox(), dbu), "holes": len(ring.holes),
+                     "hole_um": box_um(ring.hole_box, dbu), "gaps_um": [box_um(b, dbu) for b in ring.gaps],
                      "crossing": [d.name for d in crossing], "unknown": [{"cell": c, "outline_um": box_um(b, dbu)} for c, b in unknown]}}
     report.arrays.append(data)
     for device in members:
-        data["devices"].append({
-            "name": device.name, "cell": device.cell, "outline_um": box_um(device.outline, dbu),
-            "centre_um": [um(c / 2, dbu) for c in device.centre2], "dummy": device.parsed and device.dummy,
-            "terminals": {label: nets.name(keys) for (_, label, _, _), keys in zip(device.terminals, device.nets)},
-            "problems": device.problems})
+        entry = {"name": device.name, "cell": device.cell, "outline_um": box_um(device.outline, dbu),
+                 "centre_um": [um(c / 2, dbu) for c in device.centre2], "dummy": device.parsed and device.dummy,
+                 "terminals": terminal_names(device, nets), "problems": device.problems}
+        if device.kind == "nmos":
+            entry["fingers"] = len(device.fingers)
+            entry["active_fingers"] = len(device.active)
+        data["devices"].append(entry)
 
     # devices
     kinds = Counter(device.kind for device in members)
@@ -404,15 +608,31 @@ def judge_array(report, where, ring, members, crossing, unknown, taps, nets, dbu
         roles = {}
         for role, keys in signature[1]:
             roles.setdefault(role, []).append(nets.name(keys))
-        terminals = ", ".join(f"{role}{'s' if len(names) > 1 else ''} {' and '.join(names)}" for role, names in roles.items())
+        terminals = ", ".join(f"{role}{'s' if len(names) > 1 and role != 'S/D' else ''} {' and '.join(names)}"
+                              for role, names in roles.items())
         matched.append({"name": f"M{index}", "kind": first.kind, "units": units, "terminals": terminals})
         data["matched"].append({"name": f"M{index}", "kind": first.kind, "units": [d.name for d in units],
                                 "cells": sorted({d.cell for d in units}), "terminals": terminals})
 
     pairs = [(a, b) for a, b in itertools.combinations(matched, 2) if a["kind"] == b["kind"] and len(a["units"]) == len(b["units"])]
     listing = "; ".join(f"{m['name']} {len(m['units'])} x {m['kind']} ({m['terminals']})" for m in matched) or "none"
-    if not pairs:
-        report.add("pairs", False, f"no two matched devices of one kind with equal unit counts, so matching can't be judged; matched devices: {listing}", where)
+    if not matched:
+        report.add("pairs", False, "no matched device, every unit is a dummy or none was found", where)
+    elif not pairs:
+        report.note("pairs", f"no two matched devices of one kind with equal unit counts, so there is no equal pair "
+                    f"to compare; matched devices: {listing}", where)
+        others = [(a, b) for a, b in itertools.combinations(matched, 2) if a["kind"] == b["kind"]]
+        if not others:
+            report.note("centroid", "no second matched device of the same kind, so there is no centroid distance", where)
+        # centroids of unequal devices are printed only, each unit at its outline centre
+        for a, b in others:
+            centroids = [centroid_um(group["units"], dbu) for group in (a, b)]
+            distance = math.hypot(centroids[0][0] - centroids[1][0], centroids[0][1] - centroids[1][1])
+            data["centroids"].append({"devices": [a["name"], b["name"]], "units": [len(a["units"]), len(b["units"])],
+                                      "centroids_um": centroids, "distance_um": round(distance, 6)})
+            report.note("centroid", f"{a['name']} ({plural(len(a['units']), 'unit')}) at ({centroids[0][0]:g}, {centroids[0][1]:g}) um, "
+                        f"{b['name']} ({plural(len(b['units']), 'unit')}) at ({centroids[1][0]:g}, {centroids[1][1]:g}) um, "
+                        f"{distance:.3f} um apart (not judged)", where)
     else:
         mixed = [f"{a['name']}/{b['name']}" for a, b in pairs if len({d.cell for d in a["units"] + b["units"]}) > 1]
         text = ", ".join(f"{a['name']}/{b['name']}" for a, b in pairs)
@@ -435,13 +655,14 @@ def judge_array(report, where, ring, members, crossing, unknown, taps, nets, dbu
         report.add("centroid", passed, f"{a['name']} at ({centroids[0][0]:g}, {centroids[0][1]:g}) um, {b['name']} at "
                    f"({centroids[1][0]:g}, {centroids[1][1]:g}) um, {difference_nm:.1f} nm apart (limit 10 nm)", where)
 
-    # (2) dummies at both ends of every row
-    rows = {}
+    # (2) dummies at both ends of every row, units for rppd and npn13G2 and fingers for nmos
+    unit_rows = {}
     for device in members:
-        rows.setdefault(device.centre2[1], []).append(device)
+        if device.kind != "nmos":
+            unit_rows.setdefault(device.centre2[1], []).append(device)
     missing = []
-    for y2 in sorted(rows):
-        row = sorted(rows[y2], key=lambda d: d.centre2[0])
+    for y2 in sorted(unit_rows):
+        row = sorted(unit_rows[y2], key=lambda d: d.centre2[0])
         left, right = row[0], row[-1]
         ends = {"left": left.parsed and left.dummy, "right": right.parsed and right.dummy}
         data["rows"].append({"y_um": um(y2 / 2, dbu), "devices": [d.name for d in row],
@@ -449,8 +670,17 @@ def judge_array(report, where, ring, members, crossing, unknown, taps, nets, dbu
         for side, device in (("left", left), ("right", right)):
             if not ends[side]:
                 missing.append(f"row at y = {um(y2 / 2, dbu):g} um ends {side} in {device.name}, not a dummy")
-    report.add("dummies", not missing, f"{len(rows)} rows, {len(dummies)} dummies; " +
-               ("; ".join(missing) if missing else "every row has a dummy at both ends"), where)
+    if unit_rows:
+        count = sum(1 for d in dummies if d.kind != "nmos")
+        report.add("dummies", not missing, f"{len(unit_rows)} rows, {count} dummies; " +
+                   ("; ".join(missing) if missing else "every row has a dummy at both ends"), where)
+    for row in rows:
+        passed, text, entry = describe_row(row, nets, dbu)
+        data["rows"].append(entry)
+        report.add("dummies", passed, text, where)
+    for device in members:
+        if device.kind == "nmos" and not device.fingers:
+            report.add("dummies", False, f"{device.name}: its fingers were not traced, so its row can't be judged", where)
 
     # (3) ring
     outline = text_box(ring.hull.bbox(), dbu)
@@ -460,8 +690,9 @@ def judge_array(report, where, ring, members, crossing, unknown, taps, nets, dbu
         faults.append(f"open, gap at {gaps}")
     if crossing:
         faults.append("crossed by " + ", ".join(d.name for d in crossing))
+    holes = f" in {len(ring.holes)} holes" if len(ring.holes) > 1 else ""
     report.add("ring", not faults, f"outline {outline}, " + ("; ".join(faults) if faults else
-               f"closed around all {len(members)} units"), where)
+               f"closed around all {len(members)} units{holes}"), where)
 
     # (4) routes of the nets that differ between the two devices of a pair
     clip = ring.hull_region
@@ -555,16 +786,25 @@ def analyse(report, layout, cell):
     devices, taps, others = collect(layout, cell)
     nets = Nets(layout, cell)
     for device in devices:
+        if device.kind == "nmos":
+            continue
         device.nets = []
         for role, label, layer, points in device.terminals:
             keys = [nets.probe(layer, point) for point in points]
             if None in keys:
                 device.problems.append(f"its {label} is on no {layer}")
             device.nets.append(tuple(sorted(set(k for k in keys if k is not None))))
-    nets.name_all(devices)
 
+    # trace the nmos fingers through every GatPoly and Cont of the cell
+    poly = shape_region(layout, cell, GATPOLY) + shape_region(layout, cell, (GATPOLY[0], PIN_DATATYPE))
+    contacts = shape_region(layout, cell, CONT)
+    for device in devices:
+        if device.kind == "nmos" and device.parsed:
+            trace_fingers(device, nets, poly, contacts)
+
+    # place every device in the ring that holds it
     closed, opened = find_rings(layout, cell, devices)
-    rings = sorted(closed + opened, key=lambda r: r.hole.area())
+    rings = sorted(closed + opened, key=lambda r: r.hole_region.area())
     members = {id(ring): [] for ring in rings}
     placed = set()
     for device in devices:
@@ -574,7 +814,15 @@ def analyse(report, layout, cell):
                 placed.add(id(device))
                 break
     arrays = [ring for ring in rings if members[id(ring)]]
-    arrays.sort(key=lambda r: (r.hole.bbox().bottom, r.hole.bbox().left))
+    arrays.sort(key=lambda r: (r.hole_box.bottom, r.hole_box.left))
+    outside = [d for d in devices if id(d) not in placed]
+
+    # group the nmos fingers into rows, within each array and outside
+    blockers = [(None, box) for _, box in taps] + [(device, device.outline) for device in devices]
+    rows = {id(ring): finger_rows(members[id(ring)], blockers) for ring in arrays}
+    finger_rows(outside, blockers)
+    ordered = [d for ring in arrays for d in members[id(ring)]] + outside
+
     if not arrays:
         report.add("arrays", False, f"no device inside a guard ring (Activ under pSD with a hole) among {len(devices)} devices")
     for number, ring in enumerate(arrays, 1):
@@ -583,9 +831,14 @@ def analyse(report, layout, cell):
         ring_taps = [name for name, box in taps if ring.holds(box)]
         kinds = Counter(d.kind for d in members[id(ring)])
         where = f"ring {number} ({', '.join(f'{n} {k}' for k, n in sorted(kinds.items()))})"
-        judge_array(report, where, ring, members[id(ring)], crossing, unknown, ring_taps, nets, dbu)
+        # Nets without a label are named after a terminal in this array where there is one, so that
+        # a net shared with a device elsewhere reads as the array's own.
+        own = members[id(ring)]
+        nets.name_all(own + [d for d in ordered if d not in own])
+        judge_array(report, where, ring, members[id(ring)], crossing, unknown, ring_taps, rows[id(ring)], nets, dbu)
 
-    check_outside(report, [d for d in devices if id(d) not in placed], nets)
+    nets.name_all(ordered)
+    check_outside(report, outside, nets)
 
 
 def main(argv=None):
