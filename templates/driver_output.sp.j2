@@ -14,8 +14,21 @@ XQC1 OUTP VCAS CP VSS npn13G2 Nx={{ cascode.nx }}
 XQC2 OUTN VCAS CN VSS npn13G2 Nx={{ cascode.nx }}
 
 * switching pair; INP high steers the tail current into OUTN
+{%- if switch.instances == 1 %}
 XQS1 CP INN TAIL VSS npn13G2 Nx={{ switch.nx }}
 XQS2 CN INP TAIL VSS npn13G2 Nx={{ switch.nx }}
+{%- else %}
+* {{ switch.instances }} parallel instances a side in two common-centroid rows, a dummy at each row end
+{%- for index in range(switch.instances) %}
+XQS1{{ "ABCDEFGHIJKLMNOPQRSTUVWXYZ"[index] }} CP INN TAIL VSS npn13G2 Nx={{ switch.nx // switch.instances }}
+{%- endfor %}
+{%- for index in range(switch.instances) %}
+XQS2{{ "ABCDEFGHIJKLMNOPQRSTUVWXYZ"[index] }} CN INP TAIL VSS npn13G2 Nx={{ switch.nx // switch.instances }}
+{%- endfor %}
+{%- for index in range(1, 5) %}
+XQSD{{ index }} VSS VSS VSS VSS npn13G2 Nx={{ switch.nx // switch.instances }}
+{%- endfor %}
+{%- endif %}
 
 * bleed: holds the tail node down while no reference current flows
 XRB TAIL VSS VSS rppd w={{ bleed.w_um }}u l={{ bleed.l_um }}u

@@ -12,11 +12,11 @@ def committed():
     return json.loads(records.default_path().read_text())
 
 
-def sized(switch_nx, cascode_nx):
+def sized(switch_nx, cascode_nx, instances=1):
     """Return the committed record with distinct sizes, so that a swapped field shows."""
     design = committed()
     stage = design["output_stage"]
-    stage["switch"]["nx"] = switch_nx
+    stage["switch"].update(nx=switch_nx, instances=instances)
     stage["cascode"]["nx"] = cascode_nx
     stage["load"].update(units=3, w_um=5.5, l_um=2.25)
     stage["tail"].update(l_um=0.8, finger_w_um=2.5, ref_fingers=2, ratio=9, rows=[4, 5, 9])
@@ -42,6 +42,14 @@ def devices(text):
     return found
 
 
+def switch_names(instances):
+    """Switch instances of both sides, then the row-end dummies that come with a split pair."""
+    if instances == 1:
+        return ["XQS1", "XQS2"]
+    letters = "ABCDEFGHIJKLMNOPQRSTUVWXYZ"[:instances]
+    return [f"XQS{side}{letter}" for side in (1, 2) for letter in letters] + [f"XQSD{index}" for index in range(1, 5)]
+
+
 def expected(design):
     stage = design["output_stage"]
     load, tail, bleed = stage["load"], stage["tail"], stage["bleed"]
@@ -49,8 +57,10 @@ def expected(design):
     for unit in range(load["units"]):
         for side in ("P", "N"):
             rows[f"XR{side}{unit}"] = ("rppd", {"w": load["w_um"], "l": load["l_um"]})
-    for name, part in (("XQC1", "cascode"), ("XQC2", "cascode"), ("XQS1", "switch"), ("XQS2", "switch")):
-        rows[name] = ("npn13G2", {"Nx": stage[part]["nx"]})
+    for name in ("XQC1", "XQC2"):
+        rows[name] = ("npn13G2", {"Nx": stage["cascode"]["nx"]})
+    for name in switch_names(stage["switch"]["instances"]):
+        rows[name] = ("npn13G2", {"Nx": stage["switch"]["nx"] // stage["switch"]["instances"]})
     fingers = [("XMR", tail["ref_fingers"])] + [(f"XMT{index}", count) for index, count in enumerate(tail["rows"], 1)]
     for name, count in fingers:
         rows[name] = ("sg13_lv_nmos", {"w": tail["finger_w_um"] * count, "l": tail["l_um"], "ng": count})
@@ -79,11 +89,43 @@ def test_committed_record_renders(tmp_path):
     compare(design, path.read_text())
 
 
-@pytest.mark.parametrize("switch_nx, cascode_nx", [(3, 5), (5, 3)])
-def test_record_sizes_reach_netlist(switch_nx, cascode_nx):
-    design = sized(switch_nx, cascode_nx)
-    print(f"switch nx {switch_nx}, cascode nx {cascode_nx}")
+@pytest.mark.parametrize("switch_nx, cascode_nx, instances", [(3, 5, 1), (5, 3, 1), (12, 5, 2), (6, 3, 3)])
+def test_record_sizes_reach_netlist(switch_nx, cascode_nx, instances):
+    design = sized(switch_nx, cascode_nx, instances)
+    print(f"switch nx {switch_nx} on {instances} instance(s) a side, cascode nx {cascode_nx}")
     compare(design, netlist.render("driver_output", design))
+
+
+def test_committed_switch_is_a_split_pair():
+    stage = committed()["output_stage"]
+    found = devices(netlist.render("driver_output", committed()))
+    switches = sorted(name for name in found if name.startswith("XQS"))
+    print(f"switch nx {stage['switch']['nx']} on {stage['switch']['instances']} instances a side: {switches}")
+    assert stage["switch"]["instances"] == 2
+    assert switches == ["XQS1A", "XQS1B", "XQS2A", "XQS2B", "XQSD1", "XQSD2", "XQSD3", "XQSD4"]
+
+
+@pytest.mark.parametrize("instances", [2, 3])
+def test_split_switch_sides_and_dummies(instances):
+    """Check that each side's instances share its collector and base, and that every dummy sits on VSS."""
+    found = devices(netlist.render("driver_output", sized(6 * instances, 5, instances)))
+    letters = "ABCDEFGHIJKLMNOPQRSTUVWXYZ"[:instances]
+    for letter in letters:
+        assert found[f"XQS1{letter}"]["nodes"] == ["CP", "INN", "TAIL", "VSS"]
+        assert found[f"XQS2{letter}"]["nodes"] == ["CN", "INP", "TAIL", "VSS"]
+    dummies = {name: device for name, device in found.items() if name.startswith("XQSD")}
+    print(f"{instances} a side: dummies {sorted(dummies)}")
+    assert sorted(dummies) == ["XQSD1", "XQSD2", "XQSD3", "XQSD4"]
+    for device in dummies.values():
+        assert device["nodes"] == ["VSS"] * 4 and device["model"] == "npn13G2"
+        assert int(device["parameters"]["Nx"]) == 6
+
+
+def test_single_switch_keeps_its_names_and_has_no_dummies():
+    found = devices(netlist.render("driver_output", sized(9, 5, 1)))
+    switches = sorted(name for name in found if name.startswith("XQS"))
+    print(switches)
+    assert switches == ["XQS1", "XQS2"]
 
 
 def test_bleed_ties_tail_to_ground():
@@ -93,14 +135,17 @@ def test_bleed_ties_tail_to_ground():
 
 def test_switch_pair_sense():
     """Check that INP drives the device whose collector side ends at OUTN."""
-    found = devices(netlist.render("driver_output", committed()))
-    assert found["XQS2"]["nodes"][:2] == ["CN", "INP"]
-    assert found["XQC2"]["nodes"][:3] == ["OUTN", "VCAS", "CN"]
-    assert found["XQS1"]["nodes"][:2] == ["CP", "INN"]
-    assert found["XQC1"]["nodes"][:3] == ["OUTP", "VCAS", "CP"]
+    for instances in (1, 2):
+        found = devices(netlist.render("driver_output", sized(2 * instances, 5, instances)))
+        first, second = ("XQS1", "XQS2") if instances == 1 else ("XQS1A", "XQS2A")
+        assert found[second]["nodes"][:2] == ["CN", "INP"]
+        assert found["XQC2"]["nodes"][:3] == ["OUTN", "VCAS", "CN"]
+        assert found[first]["nodes"][:2] == ["CP", "INN"]
+        assert found["XQC1"]["nodes"][:3] == ["OUTP", "VCAS", "CP"]
 
 
-@pytest.mark.parametrize("part, key", [("tail", "finger_w_um"), ("cascode", "nx"), ("load", "l_um")])
+@pytest.mark.parametrize("part, key", [("tail", "finger_w_um"), ("cascode", "nx"), ("load", "l_um"),
+                                       ("switch", "instances"), ("switch", "nx")])
 def test_missing_template_variable_fails(part, key):
     design = committed()
     del design["output_stage"][part][key]

@@ -12,7 +12,19 @@ CASES = ROOT / "tests" / "cases"
 GARBLED = [
     ("record_missing_i_mod.json", r"missing i_mod_a"),
     ("record_negative_i_mod.json", r"i_mod_a must be a positive number, not -0\.0131"),
-    ("record_switch_nx_11.json", r"output_stage\.switch\.nx must be a whole number from 1 to 10, not 11"),
+    ("record_switch_nx_11.json", r"output_stage\.switch\.nx / instances must lie from 1 to 10 emitters, not 11 / 1"),
+    ("record_switch_per_instance_11.json",
+     r"output_stage\.switch\.nx / instances must lie from 1 to 10 emitters, not 22 / 2"),
+    ("record_switch_per_instance_0.json",
+     r"output_stage\.switch\.nx / instances must lie from 1 to 10 emitters, not 0 / 2"),
+    ("record_switch_nx_uneven.json", r"output_stage\.switch\.nx of 9 does not split evenly over 2 instances"),
+    ("record_switch_nx_fraction.json", r"output_stage\.switch\.nx must be a whole number of emitters, not 10\.5"),
+    ("record_switch_instances_0.json", r"output_stage\.switch\.instances must be a whole number of 1 or more, not 0"),
+    ("record_switch_instances_fraction.json",
+     r"output_stage\.switch\.instances must be a whole number of 1 or more, not 2\.5"),
+    ("record_switch_instances_missing.json",
+     r"output_stage\.switch\.instances must be a whole number of 1 or more, not None"),
+    ("record_cascode_instances_2.json", r"output_stage\.cascode\.instances must be 1, not 2"),
     ("record_cascode_nx_11.json", r"output_stage\.cascode\.nx must be a whole number from 1 to 10, not 11"),
     ("record_tail_rows_short.json", r"tail rows hold 136 fingers, not ratio x reference fingers"),
     ("record_tail_rows_long.json", r"tail rows hold 138 fingers, not ratio x reference fingers"),
@@ -53,17 +65,51 @@ def good():
     return json.loads(records.default_path().read_text())
 
 
-@pytest.mark.parametrize("part", ["switch", "cascode"])
 @pytest.mark.parametrize("nx, passes", [(0, False), (1, True), (10, True), (11, False)])
-def test_emitter_count_edges(part, nx, passes):
+def test_cascode_emitter_count_edges(nx, passes):
     design = good()
-    design["output_stage"][part]["nx"] = nx
-    print(f"{part}.nx = {nx}: expected {'pass' if passes else 'failure'}")
+    design["output_stage"]["cascode"]["nx"] = nx
+    print(f"cascode.nx = {nx}: expected {'pass' if passes else 'failure'}")
     if passes:
         records.check(design)
     else:
-        with pytest.raises(records.RecordError, match=rf"{part}\.nx"):
+        with pytest.raises(records.RecordError, match=r"cascode\.nx"):
             records.check(design)
+
+
+@pytest.mark.parametrize("nx, instances, passes", [
+    (0, 1, False), (1, 1, True), (10, 1, True), (11, 1, False),
+    (0, 2, False), (2, 2, True), (20, 2, True), (22, 2, False), (3, 2, False), (21, 2, False),
+    (3, 3, True), (30, 3, True), (33, 3, False), (10, 4, False),
+])
+def test_switch_emitters_an_instance_edges(nx, instances, passes):
+    """Each instance holds nx / instances emitters, 1 to 10, and the total splits evenly."""
+    design = good()
+    design["output_stage"]["switch"].update(nx=nx, instances=instances)
+    print(f"switch.nx = {nx} on {instances} instances: expected {'pass' if passes else 'failure'}")
+    if passes:
+        records.check(design)
+    else:
+        with pytest.raises(records.RecordError, match=r"switch\.nx") as caught:
+            records.check(design)
+        print(caught.value)
+
+
+@pytest.mark.parametrize("part, key, value", [
+    ("switch", "instances", 0), ("switch", "instances", -2), ("switch", "instances", 2.0),
+    ("switch", "instances", True), ("switch", "instances", "2"), ("switch", "nx", 10.0), ("switch", "nx", "10"),
+    ("cascode", "instances", 0), ("cascode", "instances", 2), ("cascode", "instances", True),
+    ("cascode", "instances", None),
+])
+def test_bad_instance_fields_fail(part, key, value):
+    design = good()
+    if value is None:
+        del design["output_stage"][part][key]
+    else:
+        design["output_stage"][part][key] = value
+    with pytest.raises(records.RecordError, match=rf"{part}\.{key}") as caught:
+        records.check(design)
+    print(f"{part}.{key} = {value!r}: {caught.value}")
 
 
 @pytest.mark.parametrize("key", ["w_um", "l_um"])

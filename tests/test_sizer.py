@@ -3,6 +3,7 @@
 import copy
 import math
 import re
+from types import SimpleNamespace
 
 import pytest
 
@@ -147,8 +148,14 @@ def test_switch_drive_leaves_the_off_fraction(tmp_path, sized, name):
     engine, sizing = sized
     levels = sizing.levels[name]
     cells = "".join(netlist.render(cell, sizing.design) for cell in CELLS)
-    cells = cells.replace("XQS1 CP INN TAIL", "VSENSE1 CP CPS 0\nXQS1 CPS INN TAIL")
-    cells = cells.replace("XQS2 CN INP TAIL", "VSENSE2 CN CNS 0\nXQS2 CNS INP TAIL")
+
+    # route every instance of a side through its side's sense source
+    instances = sizing.design["output_stage"]["switch"]["instances"]
+    for side, collector, base in ((1, "CP", "INN"), (2, "CN", "INP")):
+        cells, count = re.subn(rf"(?m)^(XQS{side}[A-Z]?) {collector} {base} TAIL",
+                               rf"\1 {collector}S {base} TAIL", cells)
+        assert count == instances, f"{count} switch instances on side {side}, the record gives {instances}"
+        cells = cells.replace("\n* bleed:", f"\nVSENSE{side} {collector} {collector}S 0\n* bleed:", 1)
     sheets = {sheet: section for section, sheet in kit.rppd_sheets().items()}
     case = levels.case
     models = simulate.corner_lines(case.mos, sheets[case.rsh], "cap_typ", case.hbt, case.temp)
@@ -237,8 +244,15 @@ def test_every_driver_device_has_headroom_rows(sized):
     for cell, prefix in prefixes.items():
         for line in netlist.render(cell, sizing.design).splitlines():
             words = line.split()
-            if words and words[0].startswith(("XQ", "XM")):
-                drawn.add(f"{prefix}.{words[0]}")
+            if not words or not words[0].startswith(("XQ", "XM")):
+                continue
+
+            # The levels read a split switch side as one device, and a dummy has every terminal on VSS
+            if re.fullmatch(r"XQSD\d", words[0]):
+                assert words[1:5] == ["VSS"] * 4, line
+                continue
+            side = re.fullmatch(r"(XQS[12])[A-Z]", words[0])
+            drawn.add(f"{prefix}.{side.group(1) if side else words[0]}")
     judged = {row.device for row in sizing.rows if row.device.startswith("X")}
     print(f"{len(drawn)} drawn, {len(judged)} judged")
     tail_rows = {name for name in drawn if re.fullmatch(r"XOUT\.XMT\d+", name)}
@@ -252,16 +266,93 @@ def test_every_driver_device_has_headroom_rows(sized):
 def test_emitter_counts_are_the_least_below_peak_ft(sized):
     engine, sizing = sized
     for role, (path, names) in sizer.ROLES.items():
-        nx = sizer._get(sizing.design, path)
+        nx, count = sizer._get(sizing.design, path), sizer.instances(sizing.design, role)
         worst_share = max(levels.npn[name]["ic_a"] / levels.npn[name]["peak_a"]
                           for levels in sizing.levels.values() for name in names)
-        print(f"{role}: Nx {nx}, highest Ic over peak-fT Ic {worst_share:.3f}")
-        assert worst_share <= 1
-        if nx > 1:
-            smaller = max(levels.npn[name]["ic_a"] / engine.devices.peak_current_a(levels.case, nx - 1,
-                                                                                   levels.npn[name]["vce"])
-                          for levels in sizing.levels.values() for name in names)
-            assert smaller > 1, f"{role} would fit {nx - 1} emitters"
+        print(f"{role}: Nx {nx} on {count} instance(s), highest Ic over peak-fT Ic {worst_share:.3f}")
+        assert nx % count == 0 and worst_share <= 1
+        if nx > count:
+            smaller = max(levels.npn[name]["ic_a"] / count / engine.devices.peak_current_a(
+                levels.case, nx // count - 1, levels.npn[name]["vce"])
+                for levels in sizing.levels.values() for name in names)
+            assert smaller > 1, f"{role} would fit {nx - count} emitters"
+
+
+def test_output_switch_is_split_for_the_common_centroid(sized):
+    """The switch peak-fT row against two instances of nx / 2 emitters read from the tables by hand."""
+    engine, sizing = sized
+    stage = sizing.design["output_stage"]["switch"]
+    assert stage["instances"] == sizer.SWITCH_INSTANCES == 2 and stage["nx"] % 2 == 0
+    levels = sizing.levels["low_swing"]
+    values = levels.npn["XOUT.XQS2"]
+    table = engine.devices.ft(levels.case.hbt)
+    swept = kit._vce_at_or_below(values["vce"])
+    each = stage["nx"] // 2
+
+    # peak density in mA/um times 0.9 um of emitter length per emitter
+    hand = 2 * table.peak(levels.case.temp, swept, each).density_ma_per_um * each * 0.9e-3
+    whole = table.peak(levels.case.temp, swept, stage["nx"]).density_ma_per_um * stage["nx"] * 0.9e-3
+    print(f"switch Nx {stage['nx']} on 2 instances at low_swing: peak-fT current {values['peak_a'] * 1e3:.4f} mA, "
+          f"by hand {hand * 1e3:.4f} mA; one device of Nx {stage['nx']} {whole * 1e3:.4f} mA")
+    assert values["peak_a"] == pytest.approx(hand, rel=1e-9)
+    assert abs(values["peak_a"] / whole - 1) > 1e-4
+
+
+class LinearPeak:
+    """Peak-fT current of 1.5 mA an emitter, whatever the case and VCE."""
+
+    def peak_current_a(self, case, nx, vce):
+        return 1.5e-3 * nx
+
+
+def emitters_for(currents, instances=2):
+    """Output switch nx that choose_emitters gives for collector currents of both sides, one case each; every other
+    role carries 1 uA."""
+    design = {}
+    for path, _ in sizer.ROLES.values():
+        place = design
+        for part in path[:-1]:
+            place = place.setdefault(part, {})
+        place[path[-1]] = 1
+    design["output_stage"]["switch"]["instances"] = instances
+    all_levels = []
+    for index, (first, second) in enumerate(currents):
+        npn = {name: {"ic_a": 1e-6, "vce": 0.8} for _, names in sizer.ROLES.values() for name in names}
+        npn["XOUT.XQS1"] = {"ic_a": first, "vce": 0.8}
+        npn["XOUT.XQS2"] = {"ic_a": second, "vce": 0.8}
+        all_levels.append(SimpleNamespace(case=SimpleNamespace(name=f"case{index}"), npn=npn))
+    sizer.Sizer.choose_emitters(SimpleNamespace(devices=LinearPeak()), design, all_levels)
+    return design["output_stage"]["switch"]["nx"]
+
+
+@pytest.mark.parametrize("current_ma, instances, nx", [
+    (13.0, 1, 9), (13.0, 2, 10), (15.0, 2, 10), (15.001, 2, 12), (3.0, 2, 2), (3.001, 2, 4), (30.0, 2, 20),
+    (12.0, 3, 9), (13.51, 3, 12),
+])
+def test_switch_emitters_are_the_least_multiple_of_the_instances(current_ma, instances, nx):
+    """Each instance carries ic / instances against 1.5 mA an emitter; nx is the least multiple that holds it."""
+    found = emitters_for([(current_ma * 1e-3, current_ma * 1e-3)], instances)
+    print(f"{current_ma} mA on {instances} instance(s) a side: Nx {found}, expected {nx}")
+    assert found == nx
+
+
+def test_switch_past_ten_emitters_an_instance_is_refused():
+    assert emitters_for([(30e-3, 1e-3)]) == 20
+    with pytest.raises(sizer.SizingError, match=r"output switch \(XOUT\.XQS1\) carries 15\.01 mA an instance "
+                                                r"at case0.*more than 2 parallel instance") as caught:
+        emitters_for([(30.02e-3, 1e-3)])
+    print(caught.value)
+
+
+@pytest.mark.parametrize("order", ["as given", "reversed"])
+def test_switch_emitters_follow_the_worst_device_and_case_in_either_order(order):
+    currents = [(13.4e-3, 1e-3), (1e-3, 9e-3), (2e-3, 16e-3)]
+    swapped = [(second, first) for first, second in currents]
+    for given in (currents, swapped):
+        given = given if order == "as given" else given[::-1]
+        found = emitters_for(given)
+        print(f"{order} {given}: Nx {found}")
+        assert found == 12
 
 
 def test_i_mod_lies_inside_its_window(sized):

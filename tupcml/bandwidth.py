@@ -41,7 +41,8 @@ INPUT, OUTPUT = "INP", "OUTP"
 # Half circuit along the INP path: each device, the pair that it stands for at the balanced point, the record
 # field of its emitter count, and its collector, base and emitter. VCC, the taps, the cascode bases, the shared
 # load node and the pair emitters carry no differential signal, so they are AC ground. The NMOS sinks are ideal
-# current sources under their cascodes (SIP, SON)
+# current sources under their cascodes (SIP, SON). A switch side drawn as parallel instances is one device of the
+# record's total nx, so the larger collector-substrate junction of several smaller devices is not counted
 HALF = (
     ("XPRE.XQIP", ("XPRE.XQIP", "XPRE.XQIN"), ("predriver", "input_follower"), (GROUND, "INP", "EIP")),
     ("XPRE.XQKIP", ("XPRE.XQKIP", "XPRE.XQKIN"), ("predriver", "sink_cascode"), ("EIP", GROUND, "SIP")),

@@ -385,6 +385,7 @@ class Driver:
             currents[f"follower_{side}_a"] = ic
 
         # output stage, SWP high steers the tail into XQS2 and OUTN
+        # A switch side drawn as parallel instances is read as one device of the record's total nx
         ie_tail = earlier.currents.get("tail_a", design["i_mod_a"])
         vbe_s, beta_s = hbt("XOUT.XQS2", stage["switch"]["nx"], ie_tail * _alpha(200.0), 0.8)
         tail = nodes["SWP"] - vbe_s
@@ -537,6 +538,7 @@ class Driver:
             currents[f"follower_{side}_a"] = ic
 
         # output pair shares the bleed, cascodes on the replica's VCAS
+        # A switch side drawn as parallel instances is read as one device of the record's total nx
         bleed = _resistor(case, stage["bleed"])
         ie_tail = earlier.currents.get("tail_a", (nodes["SWP"] - 0.8) / bleed)
         vbe_s, beta_s = hbt("XOUT.XQS2", stage["switch"]["nx"], ie_tail / 2 * _alpha(200.0), 0.6)

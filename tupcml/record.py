@@ -19,6 +19,8 @@ LOOP_FIGURES = ("swing_vppd", "supply_ma", "bandwidth_ghz")
 # Kinds of field in the predriver and bias sections
 EMITTERS, FINGERS, UNITS, RESISTOR, CAPACITOR, DIVIDER = "emitters", "fingers", "units", "resistor", "capacitor", "divider"
 DIVIDER_TAPS = 5
+# Nx range of one npn13G2 instance in the kit
+MAX_NX = 10
 # least side of a cap_cmim plate, in um
 MIM_SIDE = 1.14
 PREDRIVER = {
@@ -81,10 +83,14 @@ def check(record, where="record"):
             raise RecordError(f"{where}: output_stage has no {part}")
         if not isinstance(stage[part], dict):
             raise RecordError(f"{where}: output_stage.{part} must be an object")
-    for part in ("switch", "cascode"):
-        nx = stage[part].get("nx")
-        if not _whole(nx) or not 1 <= nx <= 10:
-            raise RecordError(f"{where}: output_stage.{part}.nx must be a whole number from 1 to 10, not {nx!r}")
+    _check_switch(stage["switch"], where)
+    cascode = stage["cascode"]
+    if not _whole(cascode.get("nx")) or not 1 <= cascode["nx"] <= MAX_NX:
+        raise RecordError(f"{where}: output_stage.cascode.nx must be a whole number from 1 to {MAX_NX}, "
+                          f"not {cascode.get('nx')!r}")
+    # The netlist draws one cascode a side, so a record must not claim more
+    if not _whole(cascode.get("instances")) or cascode["instances"] != 1:
+        raise RecordError(f"{where}: output_stage.cascode.instances must be 1, not {cascode.get('instances')!r}")
     load_ = stage["load"]
     for key in ("w_um", "l_um"):
         if not _number(load_.get(key)) or load_[key] < 0.5:
@@ -111,6 +117,20 @@ def check(record, where="record"):
     if "loop" in record:
         _check_loop(record, where)
     return record
+
+
+def _check_switch(switch, where):
+    """Total emitters a side, split evenly over parallel instances within the kit's Nx range."""
+    nx, count = switch.get("nx"), switch.get("instances")
+    if not _whole(count) or count < 1:
+        raise RecordError(f"{where}: output_stage.switch.instances must be a whole number of 1 or more, not {count!r}")
+    if not _whole(nx):
+        raise RecordError(f"{where}: output_stage.switch.nx must be a whole number of emitters, not {nx!r}")
+    if nx % count:
+        raise RecordError(f"{where}: output_stage.switch.nx of {nx} does not split evenly over {count} instances")
+    if not 1 <= nx // count <= MAX_NX:
+        raise RecordError(f"{where}: output_stage.switch.nx / instances must lie from 1 to {MAX_NX} emitters, "
+                          f"not {nx} / {count}")
 
 
 def _check_loop(record, where):
@@ -140,8 +160,8 @@ def _check_part(value, shape, name, where):
         for key, kind in shape.items():
             _check_part(value.get(key), kind, f"{name}.{key}", where)
     elif shape == EMITTERS:
-        if not _whole(value) or not 1 <= value <= 10:
-            raise RecordError(f"{where}: {name} must be a whole number from 1 to 10, not {value!r}")
+        if not _whole(value) or not 1 <= value <= MAX_NX:
+            raise RecordError(f"{where}: {name} must be a whole number from 1 to {MAX_NX}, not {value!r}")
     elif shape in (FINGERS, UNITS):
         if not _whole(value) or value < 1:
             raise RecordError(f"{where}: {name} must be a whole number of 1 or more, not {value!r}")

@@ -14,7 +14,9 @@ from .simulate import KIT
 
 # npn13G2 mismatch in the kit's model: a 10 % spread of emitter area on every instance, whatever its Nx
 HBT_AREA_SIGMA = 0.1
-MAX_NX = 10
+MAX_NX = records.MAX_NX
+# Output switch instances a side: the least count that a two-row common-centroid grid (A B over B A) can place
+SWITCH_INSTANCES = 2
 SIZING_PASSES = 8
 TAIL_STEPS = 40
 REPLICA_LONGEST_UM = 100.0
@@ -81,6 +83,9 @@ ROLES = {
                      ("XPRE.XQKIP", "XPRE.XQKIN", "XPRE.XQKOP", "XPRE.XQKON")),
     "replica cascode": (("bias", "replica", "cascode_nx"), ("XBIAS.XQKR",)),
 }
+# Roles drawn as parallel instances a side, and the record field of the count. The levels and the bandwidth
+# estimate read such a side as one device of the total nx; only the peak-fT current is taken per instance
+INSTANCES = {"output switch": ("output_stage", "switch", "instances")}
 SINKS = ("XOUT.XMT", "XPRE.XMT", "XPRE.XMKIP", "XPRE.XMKIN", "XPRE.XMKOP", "XPRE.XMKON", "XBIAS.XMKR")
 TAPS = ("VCP", "VTR", "VTI", "VTF")
 
@@ -327,11 +332,13 @@ class Sizer:
             levels.figures["swing_model_vppd"] = levels.figures["swing_vppd"]
             levels.figures["swing_vppd"] *= self.calibration["swing_vppd"]
             levels.figures["swing_min_vppd"] = self.swing_min
-            for role, (_, names) in ROLES.items():
-                nx = _get(design, ROLES[role][0])
+
+            # peak-fT current of a side, with each of its instances at the peak of its own emitters
+            for role, (path, names) in ROLES.items():
+                nx, count = _get(design, path), instances(design, role)
                 for name in names:
                     values = levels.npn[name]
-                    values["peak_a"] = self.devices.peak_current_a(case, nx, values["vce"])
+                    values["peak_a"] = count * self.devices.peak_current_a(case, nx // count, values["vce"])
             found.append(levels)
         return found
 
@@ -401,7 +408,7 @@ class Sizer:
             "r_l_ohm": flat["output.r_l_ohm"], "r_bt_ohm": r_bt, "i_mod_a": equation.i_mod_a,
             "i_ref_a": flat["reference.current_a"],
             "output_stage": {
-                "switch": {"device": "npn13G2", "nx": 1, "instances": 1},
+                "switch": {"device": "npn13G2", "nx": SWITCH_INSTANCES, "instances": SWITCH_INSTANCES},
                 "cascode": {"device": "npn13G2", "nx": 1, "instances": 1},
                 "load": load, "tail": tail,
                 "bleed": {"device": "rppd", **self.resistor(flat["tail.bleed_ohm"], flat["tail.bleed_w_um"])},
@@ -419,9 +426,11 @@ class Sizer:
             "replica cascode": per_finger * flat["bias.replica_fingers"],
         }
         for role, (path, _) in ROLES.items():
-            nx = next((nx for nx in range(1, MAX_NX + 1)
-                       if all(currents[role] <= self.devices.peak_current_a(case, nx, 0.0) for case in self.cases)),
-                      MAX_NX)
+            count = instances(design, role)
+            nx = next((nx for nx in range(count, MAX_NX * count + 1, count)
+                       if all(currents[role] / count <= self.devices.peak_current_a(case, nx // count, 0.0)
+                              for case in self.cases)),
+                      MAX_NX * count)
             _set(design, path, nx)
         return design
 
@@ -776,20 +785,24 @@ class Sizer:
         raise SizingError(f"no edge of a divider tap within {TAP_SEARCH_STEPS} steps from {start:.4f} V")
 
     def choose_emitters(self, design, all_levels):
-        """Least emitter count that keeps each role at or below its peak-fT current at every case."""
+        """Least emitter count, a multiple of the role's instances, that keeps each instance at or below the peak-fT
+        current of its own emitters at every case."""
         changed = False
         for role, (path, names) in ROLES.items():
-            need = 1
+            count = instances(design, role)
+            need = count
             for levels in all_levels:
                 for name in names:
                     values = levels.npn[name]
-                    for nx in range(need, MAX_NX + 1):
-                        if values["ic_a"] <= self.devices.peak_current_a(levels.case, nx, values["vce"]):
+                    share = values["ic_a"] / count
+                    for nx in range(need, MAX_NX * count + 1, count):
+                        if share <= self.devices.peak_current_a(levels.case, nx // count, values["vce"]):
                             break
                     else:
                         raise SizingError(
-                            f"{role} ({name}) carries {values['ic_a'] * 1e3:.2f} mA at {levels.case.name}, past the "
-                            f"peak-fT current of {MAX_NX} emitters; it must be split into parallel instances")
+                            f"{role} ({name}) carries {share * 1e3:.2f} mA an instance at {levels.case.name}, past "
+                            f"the peak-fT current of {MAX_NX} emitters; it needs more than {count} parallel "
+                            "instance(s)")
                     need = max(need, nx)
             if _get(design, path) != need:
                 _set(design, path, need)
@@ -892,6 +905,11 @@ def _named(key):
     return f"{key[0]} {key[1]} at {key[2]}"
 
 
+def instances(design, role):
+    """Parallel instances a side of an npn13G2 role; a role without a count in the record is one instance."""
+    return _get(design, INSTANCES[role]) if role in INSTANCES else 1
+
+
 def _get(design, path):
     value = design
     for part in path:
@@ -951,7 +969,8 @@ def record(sizing, command, closed=None):
             "bandwidth_hz": {levels.case.name: levels.figures["bandwidth_ghz"] * 1e9 for levels in sizing.levels.values()},
             "output_follower_a": sizing.follower_a,
             "calibration": sizing.calibration,
-            "emitters": {role: {"nx": _get(design, path), "instances": 1} for role, (path, _) in ROLES.items()},
+            "emitters": {role: {"nx": _get(design, path), "instances": instances(design, role)}
+                         for role, (path, _) in ROLES.items()},
             "taps": sizing.window["taps"],
             "levels_typical": {name: value for name, value in sorted(typical.nodes.items())},
             "sizing_passes": sizing.passes,
@@ -1007,8 +1026,8 @@ def report(sizing):
         current = max(((levels.npn[name]["ic_a"], levels.npn[name]["peak_a"], levels.case.name)
                        for levels in sizing.levels.values() for name in names),
                       key=lambda item: item[0] / item[1])
-        lines.append(f"{role:<18} {_get(design, path):>3} {1:>4} {current[0] * 1e3:>8.3f} {current[1] * 1e3:>16.3f}"
-                     f"  {current[2]}")
+        lines.append(f"{role:<18} {_get(design, path):>3} {instances(design, role):>4} {current[0] * 1e3:>8.3f} "
+                     f"{current[1] * 1e3:>16.3f}  {current[2]}")
     for title, rows in (("with the reference current", biased_rows(sizing.rows)),
                         ("with IBIAS open (unbiased)", unbiased_rows(sizing.rows))):
         lines += ["", f"{'device':<12} {'quantity':<14} {'worst':>8} {'limit':>8} {'margin':>8}  case, {title}"]
