@@ -41,6 +41,7 @@ layout: venv
 	$(PY) -m tupcml.layout.driver_output $(RECORD)
 
 # Matched arrays of the drawn output stage, read from its GDS; writes build/check/driver_output.json
+# Centroids, end dummies, guard rings and routed pairs, read from the GDS alone
 check-layout: layout
 	$(PY) -m tupcml.checks.layout driver_output
 
@@ -53,7 +54,7 @@ unit: char netlist layout
 signoff: netlist layout
 	signoff run signoff/cml_driver.toml
 
-test: unit signoff
+test: unit check-layout signoff
 
 clean:
 	rm -rf build

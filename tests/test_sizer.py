@@ -252,6 +252,13 @@ def test_every_driver_device_has_headroom_rows(sized):
                 assert words[1:5] == ["VSS"] * 4, line
                 continue
             side = re.fullmatch(r"(XQS[12])[A-Z]", words[0])
+            # A tail dummy finger shares at most its row's drain, with its gate and source on VSS, so the row's
+            # drain voltage judges it
+            end = re.fullmatch(r"XMD(R|\d+)[AB12]", words[0])
+            if end:
+                assert words[2:5] == ["VSS"] * 3 and words[1] in ("VSS", "TAIL", "IREF"), line
+                drawn.add(f"{prefix}.{'XMR' if end.group(1) == 'R' else 'XMT1'}")
+                continue
             drawn.add(f"{prefix}.{side.group(1) if side else words[0]}")
     judged = {row.device for row in sizing.rows if row.device.startswith("X")}
     print(f"{len(drawn)} drawn, {len(judged)} judged")

@@ -653,7 +653,8 @@ def judge_array(report, where, ring, members, crossing, unknown, taps, rows, net
                  "difference_nm": round(difference_nm, 3), "centroid_pass": passed, "routes": []}
         data["pairs"].append(entry)
         report.add("centroid", passed, f"{a['name']} at ({centroids[0][0]:g}, {centroids[0][1]:g}) um, {b['name']} at "
-                   f"({centroids[1][0]:g}, {centroids[1][1]:g}) um, {difference_nm:.1f} nm apart (limit 10 nm)", where)
+                   f"({centroids[1][0]:g}, {centroids[1][1]:g}) um, {difference_nm:.1f} nm apart "
+                   + ("(limit 10 nm)" if passed else "(over the 10 nm limit)"), where)
 
     # (2) dummies at both ends of every row, units for rppd and npn13G2 and fingers for nmos
     unit_rows = {}
