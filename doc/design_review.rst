@@ -23,15 +23,16 @@ The driver ``cml_driver`` is rendered from the design record
 ``designs/cml_driver.json`` as three cells. The output stage ``driver_output``
 (a cascoded npn13G2 switching pair with rppd back-termination loads and an
 sg13_lv_nmos tail mirror that holds the block's one reference device) is also
-drawn, and CI runs signoff's drc, lvs and pex on it. The predriver
+drawn, and CI runs signoff's drc, lvs and pex and the project's layout check
+(``make check-layout``) on it. The predriver
 ``driver_predriver`` and the bias cell ``driver_bias`` exist as netlists only.
 Every row of the specification is simulated on the schematic at all five
 corners by ``signoff run signoff/cml_driver.toml`` in CI, and the figures in
 the state column come from that run unless they say otherwise. The record is
 written by ``make resize``, which sizes the driver and closes the loop with
 ngspice at typical. ``make`` renders netlists and layouts from it and runs no
-loop. The layout of the predriver and bias cells, the layout check, the router,
-the views, the datasheet and the slicer are not built yet.
+loop. The layout of the predriver and bias cells, the views, the datasheet and
+the slicer are not built yet.
 
 Findings of the first review
 ----------------------------
@@ -75,7 +76,7 @@ Findings of the first review
      - In a row D A B B A D the mirror about the row's centre maps A onto A. The OUTP strap spans three pitches and the OUTN strap one, about 10 um apart, so the route-match check fails on OUTP and OUTN.
      - Matched resistors are placed in a grid whose vertical mirror maps each A unit onto a B unit (A B over B A), and the router mirrors about that axis.
      - The route-match item of the layout check on the driver. A placer test with one unit moved, which must fail.
-     - ``driver_output`` draws its loads as A B over B A, with a dummy at each row end and a ptap1 guard ring. The router, the layout check and the placer test are not built yet.
+     - ``driver_output`` draws its R_BT units and its switch pair as A B over B A, with a dummy at each row end and a ptap1 guard ring around each array. In the ``make check-layout`` run of commit COMMIT both arrays' centroids were 0.0 nm apart and every routed pair was equal in length, area and vias on every layer. The command fault ``centroid_moved`` moves one R_BT unit 50 nm after routing, and the check fails it with the centroids 25.0 nm apart.
    * - DR-6
      - medium
      - Mismatch was run at typical only. The specification binds every row at every corner, so four corners had no offset figure.
@@ -105,7 +106,7 @@ Findings of the first review
      - The kit spreads the emitter area of every npn13G2 instance by 10 %, whatever its Nx. A pair of single instances had a VBE-difference sigma of 4.3 mV at Nx 1 and at Nx 4, so the slicer's 10 mV 3-sigma row fails before the ladder and latch add to it.
      - The sizer splits each matched HBT pair into parallel instances placed in common centroid. Four instances a side at 1 mA each gave 3.4 mV. Note that three times 3.4 mV is still 10.2 mV, so four instances alone do not meet the row.
      - The slicer's threshold-offset row with 40 samples. A sizer test of the instance count.
-     - ``sizer.matched_instances`` gives the instance count a side from a VT x sqrt(2) x 10 % sigma for a single-instance pair, divided by the root of the count. On 40 seeds of the kit's mismatch models at 27 degC a pair gave 3.77 mV with one instance a side (3.66 mV by the formula) and 1.73 mV with four (1.83 mV), in ``tests/test_sizer.py``. The review's 3.4 mV for four instances came from decks that are not in this repository and is not reproduced. No pair of the driver has a matching requirement, so every instance count is 1. The slicer is not built yet.
+     - ``sizer.matched_instances`` gives the instance count a side from a VT x sqrt(2) x 10 % sigma for a single-instance pair, divided by the root of the count. On 40 seeds of the kit's mismatch models at 27 degC a pair gave 3.77 mV with one instance a side (3.66 mV by the formula) and 1.73 mV with four (1.83 mV), in ``tests/test_sizer.py``. The review's 3.4 mV for four instances came from decks that are not in this repository and is not reproduced. No pair of the driver has a matching requirement. The output switches are drawn as two instances a side only so that they can be placed in common centroid, and every other instance count is 1. The slicer is not built yet.
    * - DR-11
      - low
      - At the same bias fT was 0.42 THz from the unity crossing of h21 and 0.35 THz from extrapolation at 20 GHz.
@@ -147,9 +148,9 @@ signoff/cml_driver.toml`` on the extracted stage unless they say otherwise.
    * - R2-2
      - high
      - In an A B over B A grid each net has units on both sides of the axis, so it must cross the axis. Its exact mirror image crosses at the same height on the same layer, which shorts OUTP to OUTN.
-     - Pads, legs and Metal4 stems are mirror images, and the two nets cross the axis on Metal3 tracks at two heights, OUTP above OUTN. Each net reaches its track with one leg from above and one from below, so the two legs of either net add up to the same length, and both nets have the same vias on each layer. This holds by construction and has not been measured, because the layout check is not built yet.
+     - Pads, legs and Metal4 stems are mirror images, and the two nets cross the axis on Metal3 tracks at two heights, OUTP above OUTN. Each net reaches its track with one leg from above and one from below, so the two legs of either net add up to the same length, and both nets have the same vias on each layer. The router measures both routes as it draws them and refuses a pair that differs, and the layout check measures them again from the GDS.
      - signoff's lvs on ``driver_output``. The route-match item of the layout check.
-     - Fixed in the output stage's load array, and lvs is clean. The layout check and a general router are not built yet.
+     - Fixed with ``tupcml/layout/router.py`` in the output stage's load array and switch pair, and lvs is clean. In the ``make check-layout`` run of commit COMMIT OUTP and OUTN had 34.95 um on Metal2, 23.36 um on Metal3 and 27.265 um on Metal4 inside the ring, with 24, 160 and 100 cuts of Via1, Via2 and Via3 each. The predriver's pairs are not drawn yet.
    * - R2-3
      - medium
      - With R_BT 10 % low, 13.1 mA leaves only 5 % for I_MOD to fall before the swing misses 0.8 V, and the tail mirror's random error comes mostly from the small reference device. Swing was judged without mismatch, and offset, where the tail error cancels, with it.

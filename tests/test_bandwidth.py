@@ -83,12 +83,21 @@ def op_name(device, quantity):
     return f"{device.lower().replace('.', '_')}_{quantity}"
 
 
+def collector_current(design, device):
+    """ngspice expression of a half-circuit device's collector current, summed over a split switch side."""
+    switch = design["output_stage"]["switch"]
+    if device.startswith("XOUT.XQS") and switch["instances"] > 1:
+        letters = "ABCDEFGHIJKLMNOPQRSTUVWXYZ"[:switch["instances"]]
+        return " + ".join(f"@q.xdut.{device.lower()}{letter.lower()}.qnpn13g2[ic]" for letter in letters)
+    return f"@q.xdut.{device.lower()}.qnpn13g2[ic]"
+
+
 def op_deck(design, corner):
     """The ac bench with its analysis replaced by an operating point that prints every half-circuit device."""
     prints = []
     for device, (collector, _, emitter) in TERMINALS.items():
         prints += [f"let {op_name(device, 'vce')} = v({collector}) - v({emitter})",
-                   f"let {op_name(device, 'ic')} = @q.xdut.{device.lower()}.qnpn13g2[ic]",
+                   f"let {op_name(device, 'ic')} = {collector_current(design, device)}",
                    f"print {op_name(device, 'vce')} {op_name(device, 'ic')}"]
     deck = ac_deck(design, corner)
     control = deck[deck.index(".control"):deck.index(".endc")]

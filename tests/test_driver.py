@@ -77,7 +77,7 @@ def test_ac_bench_finds_known_pole(tmp_path, pole_hz):
 
 # Driver bandwidth against its operating point
 DEVICES = {
-    "switch": "xdut.xout.xqs1", "output_cascode": "xdut.xout.xqc1", "output_follower": "xdut.xpre.xqfp",
+    "switch": "xdut.xout.xqs1a", "switch_b": "xdut.xout.xqs1b", "output_cascode": "xdut.xout.xqc1", "output_follower": "xdut.xpre.xqfp",
     "pair": "xdut.xpre.xq2", "predriver_cascode": "xdut.xpre.xqc2", "input_follower": "xdut.xpre.xqip",
 }
 PARAMETERS = ("cbe", "cbep", "cbc", "cbcp", "gm", "gx", "beta")
@@ -88,8 +88,12 @@ def operating_point(cells, models, folder):
     deck = bench("ac.sp", cells, models).replace("ac dec 50 10meg 200g", "op\n" + "\n".join(prints))
     deck = "\n".join(line for line in deck.splitlines() if not line.startswith(("meas", "let", "print bw", "print dc")))
     values = simulate.run("op", deck, (), folder)
-    return {name: {parameter: values[f"@q.{device}.qnpn13g2[{parameter}]"] for parameter in PARAMETERS}
-            for name, device in DEVICES.items()}
+    point = {name: {parameter: values[f"@q.{device}.qnpn13g2[{parameter}]"] for parameter in PARAMETERS}
+             for name, device in DEVICES.items()}
+    second = point.pop("switch_b")
+    point["switch"] = {parameter: (value + second[parameter]) / (2 if parameter == "beta" else 1)
+                       for parameter, value in point["switch"].items()}
+    return point
 
 
 def time_constants(point, design):

@@ -86,7 +86,8 @@ def test_devices_follow_the_record(drawn):
         name = instance.cell.name.split("$")[0]
         counts[name] = counts.get(name, 0) + 1
     print(counts)
-    assert counts["npn13G2"] == 4
+    # two cascodes, the switch instances of both sides and a dummy at each end of the pair's two rows
+    assert counts["npn13G2"] == 2 + 2 * stage["switch"]["instances"] + 4
     # two rows of active units, a dummy at each row's ends, and the bleed
     assert counts["rppd"] == 2 * stage["load"]["units"] + 4 + 1
     assert counts["nmos"] == len(stage["tail"]["rows"]) + 1
@@ -293,3 +294,23 @@ def test_reference_gate_bar_current_limit(current_ma, fits):
     else:
         with pytest.raises(LayoutError, match="too narrow"):
             draw_mirror_alone(2, current_ma)
+
+
+# The mirror_cut fault halves the rows with the current kept, which widens every strip. A ratio of 33 puts
+# 0.41 mA on the reference, past what its gate bar carries.
+@pytest.mark.parametrize("rows, fits", [([34, 33, 33, 33], True), ([17, 17, 16, 16], True), ([26, 25, 25, 25], True),
+                                        ([9, 8, 8, 8], False)])
+def test_mirror_draws_other_row_counts(rows, fits):
+    from tupcml.layout.draw import Canvas
+    from tupcml.layout.mirror import draw_tail_mirror
+    from tupcml.record import load
+
+    design = load(ROOT / "designs" / "cml_driver.json")
+    tail = dict(design["output_stage"]["tail"], rows=rows, ratio=sum(rows))
+    if not fits:
+        with pytest.raises(LayoutError, match="too narrow"):
+            draw_tail_mirror(Canvas("mirror_rows"), tail, design["i_mod_a"] * 1e3, 0.0, 0.0)
+        return
+    drawn = draw_tail_mirror(Canvas("mirror_rows"), tail, design["i_mod_a"] * 1e3, 0.0, 0.0)
+    print(rows, drawn["bbox"])
+    assert drawn["TAIL"].bottom > drawn["VSS"].top

@@ -8,4 +8,4 @@ dx = 0.022
 
 [expect]
 fail = ["centroid"]
-text = "11.0 nm apart (limit 10 nm)"
+text = "11.0 nm apart (over the 10 nm limit)"

@@ -8,4 +8,4 @@ dx = 0.021
 
 [expect]
 fail = ["centroid"]
-text = "10.5 nm apart (limit 10 nm)"
+text = "10.5 nm apart (over the 10 nm limit)"

@@ -147,7 +147,8 @@ def draw_tail_mirror(canvas, tail, current_ma, x0, y0):
     line_bottom, line_top = top + LINE_GAP, top + LINE_GAP + PAD
     ring_low, ring_high = bottom - TAP_GAP - RING, bottom - TAP_GAP
     ring_top_low, ring_top_high = line_top + LINE_GAP, line_top + LINE_GAP + RING
-    upper = tech.snap(max(top + STRAP_GAP + strap, ring_top_high + TAP_OVERHANG))
+    # The end strips are widened about their middles for current, so they may stand proud of the Activ
+    upper = tech.snap(max(top + strip_width / 2 + STRAP_GAP + strap, ring_top_high + TAP_OVERHANG))
 
     # Place the rows left to right, each with a dummy finger at both ends, and the reference in the middle
     half = len(rows) // 2

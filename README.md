@@ -6,7 +6,7 @@ The central block is a 2.5 V, 11.3 Gb/s differential DC-coupled modulator driver
 
 | cell | contents | state |
 | --- | --- | --- |
-| `driver_output` | cascoded npn13G2 switching pair, rppd R_BT loads, sg13_lv_nmos tail mirror with the block's one reference device | drawn; DRC, LVS and extraction in every CI run |
+| `driver_output` | cascoded npn13G2 switching pair in common centroid, rppd R_BT loads, sg13_lv_nmos tail mirror with the block's one reference device | drawn; DRC, LVS and extraction in every CI run |
 | `driver_predriver` | input emitter followers, cascoded CML pair with rppd loads under a shared common-mode resistor, output emitter followers with collector resistors, every follower sink under an npn13G2 cascode | netlist only |
 | `driver_bias` | rppd divider from VCC for the cascode bases and sink taps, and the output cascode base from a five-unit rppd replica of R_BT | netlist only |
 
@@ -22,7 +22,8 @@ You need the machine's EDA tools on `PATH` (ngspice, KLayout, Magic, Netgen), th
 | `make char` | sweeps npn13G2 fT and the lv MOS drain current at every corner into `build/char/` |
 | `make resize` | sizes `configs/$(DESIGN).toml` (default `cml_driver`), closes the loop with ngspice and writes the committed record `designs/$(DESIGN).json` |
 | `make bench-loop` | runs the closed loop and differential evolution on the same design and prints their ngspice run counts (a benchmark, never part of `make test`) |
-| `make test` | runs the unit tests, then `signoff run signoff/cml_driver.toml` on everything that `make` built |
+| `make check-layout` | draws the layout and runs the layout check on it |
+| `make test` | runs the unit tests and the layout check, then `signoff run signoff/cml_driver.toml` on everything that `make` built |
 
 `make` and `make test` never re-size a design or run the loop. They render whatever the committed record says, so a fault planted in the record reaches both the netlist and the layout.
 
@@ -162,7 +163,7 @@ The acceptance of the first prediction is 10 % for swing and supply current and 
 
 ### Not built yet
 
-The data rate is only printed, because the bandwidth is held to the specification's row instead. The instance count of a matched pair follows from the kit's 10 % emitter-area spread (`sizer.matched_instances`), but no pair of the driver has a matching requirement, so every device is one instance. A configuration with V_BIAS other than 0 is refused, because the driver's cells have no bias current source.
+The data rate is only printed, because the bandwidth is held to the specification's row instead. The instance count of a matched pair follows from the kit's 10 % emitter-area spread (`sizer.matched_instances`), but no pair of the driver has a matching requirement. The output switches are split into two instances a side only so that they can be drawn in common centroid, and every other device is one instance. A configuration with V_BIAS other than 0 is refused, because the driver's cells have no bias current source.
 
 ### Tail mirror mismatch
 
@@ -190,6 +191,34 @@ The same run compared the 1-sigma estimate with 40 fixed-seed samples of a mirro
 | 1 x 12 x 2 um | fast_cold | 0.523 % | 0.580 % |
 
 More reference fingers with the ratio held gain little, because the whole mirror then runs at a lower current density and its gm/ID rises (11.6 /V with four fingers against 6.5 /V with one at typical). The length is the effective size, as the halved L shows, but the mirror table stops at L = 2 um. The kit's L spread is 2 nm on every instance whatever its width, so no finger count takes 3 sigma below about 0.34 %.
+
+## Layout
+
+`make layout` draws `driver_output` into `build/gds/` from the design record. The tail mirror sits at the bottom, the switching pair above it in its own guard ring, then the two cascodes, and the R_BT load array at the top. Every device is a kit PCell. Each block is a small function of its record fields that returns a cell with named ports (`load_array` in `tupcml/layout/loads.py`, `matched_pair` in `tupcml/layout/pairs.py`), and the output stage places those cells and joins their ports. The blocks are flattened into the top cell when the GDS is written, so extraction sees every device at the top with the labelled ports.
+
+### Router
+
+`tupcml/layout/router.py` routes a differential net pair (A and B) through horizontal channels as mirror images about the array's vertical axis. Each terminal gets a vertical leg on Metal2 to its net's Metal3 track, and each track runs out to the net's exit, A on the left and B on its mirror image on the right, where a via takes it up to Metal4. A net that crosses the axis keeps its own track height, so the two nets cross at two heights and never meet. The track order in each channel is picked so that both nets have the same total leg length, which is how a channel with terminals on one side only (the switch bases) still matches. Wire widths follow the current of each net and the electromigration limits in `tupcml/layout/tech.py`. The router measures both routes as drawn and refuses a pair whose length, area or via count differs on any layer.
+
+### Matched pairs
+
+The output switches are split into two npn13G2 a side (`output_stage.switch.instances`, with `nx` the emitter count of a whole side), in two rows, A B over B A, with a dummy at each end of each row. Every terminal of a dummy is on VSS. The upper row is flipped, so both rows turn their collectors to the middle channel, where the collectors are routed. The bases are routed through a channel above and a channel below the rows and joined outside the ring. The emitters go up to a Metal4 strap over each column and down to the tail mirror. One ptap1 ring encloses both rows.
+
+The R_BT units are placed the same way, with their outputs routed through the channel between the rows. Every row of the tail mirror, and the reference, has one dummy finger at both ends, with its gate and outer diffusion on VSS. The reference sits between the two middle rows, with no tap beside it. ptap strips run between the outer rows, so every part of the mirror's active area lies within the 20 um that rule LU.b allows from a tie, and the reference sits 18 um below the ring for the same reason.
+
+### Layout check
+
+`make check-layout` runs `python -m tupcml.checks.layout driver_output`. It reads the GDS alone and writes `build/check/driver_output.json`. An array is every rppd, npn13G2 and nmos instance that one ptap ring encloses. The check traces each device's terminals through the metals and vias to their nets, groups the devices whose terminals share nets into matched devices, and treats a device whose terminals are all on one net as a dummy. For an nmos it traces each finger, and an end finger is a dummy when its gate is on its outer strip's net.
+
+| item | fails when |
+| --- | --- |
+| centroid | two matched devices of equal unit count have centroids more than 10 nm apart |
+| dummies | a row of units, or an nmos finger stack, has no dummy at its left or right end |
+| ring | the ring is open, or some unit of the array lies outside it |
+| routes | a routed pair differs in length, area or via count on any layer inside the ring (the length is half the outline of the net's merged shapes on a layer) |
+| unringed pairs | an npn13G2 pair with a shared emitter and two bases lies outside every ring |
+
+A missing or unreadable GDS, a missing cell, or a cell without an array fails. An array that has no two matched devices of equal unit count, such as the tail mirror, prints its centroid distance as information and is judged on its dummies and ring only.
 
 ## Sign-off
 
@@ -230,6 +259,7 @@ Each planted fault is a patch under `tests/faults/` that signoff applies to a co
 | `spacing_cut` | a wire moved under the Metal2 spacing | drc |
 | `rppd_halved` | R_BT unit length halved in the design record | the row `swing` |
 | `mirror_cut_swing`, `mirror_cut_eye` | output tail mirror ratio cut from 133 to 66 in the design record | the rows `swing` and `eye` |
+| `centroid_moved` | one R_BT unit moved 50 nm after routing in the layout generator | `make check-layout` (a command fault) |
 
 ## Packages
 
@@ -252,7 +282,8 @@ The Python packages are numpy, scipy, jinja2, klayout (the `klayout.db` module f
 | `tupcml/netlist.py` | netlist rendering |
 | `tupcml/simulate.py` | batch ngspice, one folder and one thread a run |
 | `tupcml/measure/` | raw-file reader, PRBS7 sources, eye and edges, device voltages, and the benches' post command |
-| `tupcml/layout/` | layout generators |
+| `tupcml/layout/` | layout generators and the router |
+| `tupcml/checks/` | the layout check |
 | `benches/` | ngspice benches that signoff runs |
 | `tests/` | unit tests, `tests/cases/` inputs, `tests/faults/` planted-bug patches |
 | `doc/` | the design review table and the loop's benchmark |
