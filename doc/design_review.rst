@@ -76,7 +76,7 @@ Findings of the first review
      - In a row D A B B A D the mirror about the row's centre maps A onto A. The OUTP strap spans three pitches and the OUTN strap one, about 10 um apart, so the route-match check fails on OUTP and OUTN.
      - Matched resistors are placed in a grid whose vertical mirror maps each A unit onto a B unit (A B over B A), and the router mirrors about that axis.
      - The route-match item of the layout check on the driver. A placer test with one unit moved, which must fail.
-     - ``driver_output`` draws its R_BT units and its switch pair as A B over B A, with a dummy at each row end and a ptap1 guard ring around each array. In the ``make check-layout`` run of commit COMMIT both arrays' centroids were 0.0 nm apart and every routed pair was equal in length, area and vias on every layer. The command fault ``centroid_moved`` moves one R_BT unit 50 nm after routing, and the check fails it with the centroids 25.0 nm apart.
+     - ``driver_output`` draws its R_BT units and its switch pair as A B over B A, with a dummy at each row end and a ptap1 guard ring around each array. In the ``make check-layout`` run of commit 7b3b2d9 both arrays' centroids were 0.0 nm apart and every routed pair was equal in length, area and vias on every layer. The command fault ``centroid_moved`` moves one R_BT unit 50 nm after routing, and the check fails it with the centroids 25.0 nm apart.
    * - DR-6
      - medium
      - Mismatch was run at typical only. The specification binds every row at every corner, so four corners had no offset figure.
@@ -150,13 +150,13 @@ signoff/cml_driver.toml`` on the extracted stage unless they say otherwise.
      - In an A B over B A grid each net has units on both sides of the axis, so it must cross the axis. Its exact mirror image crosses at the same height on the same layer, which shorts OUTP to OUTN.
      - Pads, legs and Metal4 stems are mirror images, and the two nets cross the axis on Metal3 tracks at two heights, OUTP above OUTN. Each net reaches its track with one leg from above and one from below, so the two legs of either net add up to the same length, and both nets have the same vias on each layer. The router measures both routes as it draws them and refuses a pair that differs, and the layout check measures them again from the GDS.
      - signoff's lvs on ``driver_output``. The route-match item of the layout check.
-     - Fixed with ``tupcml/layout/router.py`` in the output stage's load array and switch pair, and lvs is clean. In the ``make check-layout`` run of commit COMMIT OUTP and OUTN had 34.95 um on Metal2, 23.36 um on Metal3 and 27.265 um on Metal4 inside the ring, with 24, 160 and 100 cuts of Via1, Via2 and Via3 each. The predriver's pairs are not drawn yet.
+     - Fixed with ``tupcml/layout/router.py`` in the output stage's load array and switch pair, and lvs is clean. In the ``make check-layout`` run of commit 7b3b2d9 OUTP and OUTN had 34.95 um on Metal2, 23.36 um on Metal3 and 27.265 um on Metal4 inside the ring, with 24, 160 and 100 cuts of Via1, Via2 and Via3 each. The predriver's pairs are not drawn yet.
    * - R2-3
      - medium
      - With R_BT 10 % low, 13.1 mA leaves only 5 % for I_MOD to fall before the swing misses 0.8 V, and the tail mirror's random error comes mostly from the small reference device. Swing was judged without mismatch, and offset, where the tail error cancels, with it.
      - The stage's swing is measured on 40 mismatch samples at every corner and its lower 3-sigma value is held to 0.8 V. With the 6 x 1 um reference the worst case is 0.815 V at low_swing after extraction, with a sigma of about 6 mV, 0.8 % to 1.0 % of it from the MOS mismatch. A 12 x 2 um reference would halve that sigma (a schematic study), at four times the mirror area.
      - The row ``stage_swing``, 40 samples at all five corners on the extracted stage.
-     - The tail mirror's fingers are 12 x 2 um, four times the area of the first 6 x 1 um, which took the stage's lower 3-sigma swing after extraction from 0.815 V to 0.825 V at low_swing (``stage_swing``). With the record from ``make resize`` (13.52 mA) the extracted stage gives 0.840 V and the whole driver's row ``swing_mismatch`` 0.856 V on the schematic, both at low_swing. The sizer now sizes the reference device as the least finger count whose mirror 3 sigma stays under 3 %, from the kit's lv MOS mismatch parameters (one finger, 1.74 % at fast_cold with high rppd), and the I_MOD window's low end adds that 3 sigma. ``tests/test_mismatch.py`` holds the estimate to 40 fixed-seed ngspice samples, and ``tests/test_sizer.py`` refuses a ratio one finger under the window. With the record of commit ebf9049 (ratio 133 against 134 before, because the window sets aside 1.74 % instead of 3 %) the ``signoff run`` of that commit gave 0.850 V for ``swing_mismatch`` and the extracted stage 0.834 V for ``stage_swing``, both at low_swing. The R_BT mismatch is not in the window.
+     - The tail mirror's fingers are 12 x 2 um, four times the area of the first 6 x 1 um, which took the stage's lower 3-sigma swing after extraction from 0.815 V to 0.825 V at low_swing (``stage_swing``). With the record from ``make resize`` (13.52 mA) the extracted stage gives 0.840 V and the whole driver's row ``swing_mismatch`` 0.856 V on the schematic, both at low_swing. The sizer now sizes the reference device as the least finger count whose mirror 3 sigma stays under 3 %, from the kit's lv MOS mismatch parameters (one finger, 1.74 % at fast_cold with high rppd), and the I_MOD window's low end adds that 3 sigma. ``tests/test_mismatch.py`` holds the estimate to 40 fixed-seed ngspice samples, and ``tests/test_sizer.py`` refuses a ratio one finger under the window. With the record of commit ebf9049 (ratio 133 against 134 before, because the window sets aside 1.74 % instead of 3 %) the ``signoff run`` of that commit gave 0.850 V for ``swing_mismatch`` and the extracted stage 0.834 V for ``stage_swing``, both at low_swing. The R_BT mismatch is not in the window. With the switch pair drawn as two instances a side and the tail's dummy fingers (commit 7b3b2d9), the ``signoff run`` of that commit gave 0.852 V for ``swing_mismatch`` and 0.826 V for ``stage_swing`` after extraction, both at low_swing.
 
 Findings of the review of the changed plan
 ------------------------------------------

@@ -108,7 +108,7 @@ The rules are checked at every case in both states, and a configuration that bre
 | bandwidth | at least the least value of the specification's `ac.bw_ghz` row, 8 GHz |
 | switch base drive | at least the drive that leaves 0.1 % in the off switch |
 
-The command prints the emitter count and worst current of every npn13G2 role, the worst value of every rule for every device with its case in each state, the output stack (VCC as the R_BT drop plus the cascode and switch VCE plus the tail VDS) at every case, and the window of each divider tap. The record holds the worst rows of the biased state under `headroom` and those of the unbiased state under `headroom_unbiased`. In the `make resize` run that wrote the committed `cml_driver` record at commit ebf9049 (the record that `tests/test_loop.py` regenerates and compares), the I_MOD window is 12.94 mA to 13.91 mA (tail ratio 128 to 138) and the ratio is 133, the switches and cascodes have 9 emitters, the supply current is 23.55 mA at typical, and the least device margin is 23 mV of VBC on the conducting output cascode at fast_cold with high rppd, with 24 mV on the conducting switch at low_swing with high rppd. The switch drive has 0.3 mV to spare at slow_hot with low rppd, because the predriver loads are sized to that drive. With the unbiased state and the derived taps, `python -m tupcml size configs/cml_driver.toml` takes longer. Two runs of it on one core of the 8-core development machine took 28 s and 32 s, alternated with two runs of the sizer of commit 3a15c0f, which took 22 s and 24 s.
+The command prints the emitter count and worst current of every npn13G2 role, the worst value of every rule for every device with its case in each state, the output stack (VCC as the R_BT drop plus the cascode and switch VCE plus the tail VDS) at every case, and the window of each divider tap. The record holds the worst rows of the biased state under `headroom` and those of the unbiased state under `headroom_unbiased`. In the `make resize` run that wrote the committed `cml_driver` record at commit 7b3b2d9 (the record that `tests/test_loop.py` regenerates and compares), the I_MOD window is 12.96 mA to 13.93 mA (tail ratio 128 to 138) and the ratio is 133, each switch side has 10 emitters in two instances of 5 and each cascode 9, the supply current is 23.58 mA at typical, and the least device margin is 22 mV of VBC on the conducting output cascode at fast_cold with high rppd, with 23 mV on the conducting switch at low_swing with high rppd. The switch drive has 0.7 mV to spare at slow_hot with low rppd, because the predriver loads are sized to that drive. With the unbiased state and the derived taps, `python -m tupcml size configs/cml_driver.toml` takes longer. Two runs of it on one core of the 8-core development machine took 28 s and 32 s, alternated with two runs of the sizer of commit 3a15c0f, which took 22 s and 24 s.
 
 The rules are checked on DC levels with INP high, and the other input state is its mirror image. In a run of `tests/test_sizer.py` on the record of commit df5c2cb, 17 nodes of the rendered netlists in a DC ngspice run at typical, at slow_cold with low rppd and at fast_cold with high rppd agreed with the sizer within 1.9 mV (the test allows 15 mV), the swing within 0.1 % and the supply current within 0.05 %. In a full ngspice run at the two cases that set the switch drive, the off switch carried 1.02e-3 and 0.99e-3 of the on switch (the test allows 15 % over 1e-3). That run drew no fixed seed, and ngspice then draws one of its own, which moved the share at slow_hot with low rppd from 0.99e-3 to 1.20e-3 over four runs of the record of commit ebf9049. The test now runs with seed 1, which gave 0.96e-3 there in three runs.
 
@@ -150,14 +150,14 @@ In a run of `tests/test_bandwidth.py` at commit a375ce3, on the record of commit
 
 `make resize` closes the loop at the typical corner of the limits file. It runs the `dc` and `ac` benches of the sign-off on the rendered netlists of the sized design, one folder, one ngspice thread and seed 1 a run, and compares the swing, the supply current and the bandwidth with the sizer's prediction. Where a figure differs by more than the configuration's tolerance (`loop.tolerance`, 2 %), the sizer's model is corrected by the ratio that ngspice measured, and the design is sized again. The corrected swing moves I_MOD through the window of step 5, the corrected sink current moves the follower and predriver sink fingers of step 2, and the corrected bandwidth raises the output followers' current in step 7 wherever a case falls short. A sizing that leaves the netlists as they were ends the loop, because its corrected prediction is then what ngspice measured. Otherwise the next pass simulates the new design. A loop that has not agreed after `loop.passes` passes (4) fails with the figures of every pass and writes nothing.
 
-The record holds the first prediction (`prediction`), every pass with its calibration, prediction and ngspice figures (`loop.passes`), the final calibration and the pass count (`passes`). `make` and `make test` never run the loop. `tests/test_loop.py` runs it again into `build/test_loop/` and requires both committed records back, byte for byte. In the `make resize` runs of commit ebf9049 the first prediction and the first pass compared as follows (prediction over ngspice).
+The record holds the first prediction (`prediction`), every pass with its calibration, prediction and ngspice figures (`loop.passes`), the final calibration and the pass count (`passes`). `make` and `make test` never run the loop. `tests/test_loop.py` runs it again into `build/test_loop/` and requires both committed records back, byte for byte. In the `make resize` runs of commit 7b3b2d9 the first prediction and the first pass compared as follows (prediction over ngspice).
 
 | design | swing | supply current | bandwidth | passes | ngspice runs |
 | --- | --- | --- | --- | --- | --- |
-| `cml_driver` | 0.8912 / 0.8911 Vppd (1.000) | 23.55 / 23.54 mA (1.000) | 17.52 / 16.64 GHz (1.053) | 1 | 2 |
-| `driver_ac_0p6` | 0.6634 / 0.6635 Vppd (1.000) | 20.05 / 20.04 mA (1.000) | 20.13 / 19.48 GHz (1.033) | 1 | 2 |
+| `cml_driver` | 0.8927 / 0.8925 Vppd (1.000) | 23.58 / 23.56 mA (1.001) | 16.51 / 15.63 GHz (1.056) | 1 | 2 |
+| `driver_ac_0p6` | 0.6651 / 0.6651 Vppd (1.000) | 20.08 / 20.07 mA (1.000) | 18.83 / 18.15 GHz (1.037) | 1 | 2 |
 
-The acceptance of the first prediction is 10 % for swing and supply current and 20 % for bandwidth, and both designs meet it. In both runs only the bandwidth needed correcting, and the corrected estimate still holds 8 GHz at every case by a wide margin, so the design was not changed. The AC-coupled design's swing at typical is 0.6635 Vppd, 10.6 % over its configured 0.6 Vppd, because the low end of its I_MOD window already holds 0.6 Vppd plus the mirror's 3 sigma at slow_cold with low rppd. That is listed as a miss in `tests/test_loop.py` and in `signoff/pending`.
+The acceptance of the first prediction is 10 % for swing and supply current and 20 % for bandwidth, and both designs meet it. In both runs only the bandwidth needed correcting, and the corrected estimate still holds 8 GHz at every case by a wide margin, so the design was not changed. The AC-coupled design's swing at typical is 0.6651 Vppd, 10.9 % over its configured 0.6 Vppd, because the low end of its I_MOD window already holds 0.6 Vppd plus the mirror's 3 sigma at slow_cold with low rppd. That is listed as a miss in `tests/test_loop.py` and in `signoff/pending`.
 
 `make bench-loop` compares the loop with differential evolution on the same benches. `doc/performance.md` gives the result.
 
@@ -219,6 +219,17 @@ The R_BT units are placed the same way, with their outputs routed through the ch
 | unringed pairs | an npn13G2 pair with a shared emitter and two bases lies outside every ring |
 
 A missing or unreadable GDS, a missing cell, or a cell without an array fails. An array that has no two matched devices of equal unit count, such as the tail mirror, prints its centroid distance as information and is judged on its dummies and ring only.
+
+The `make check-layout` run of commit 7b3b2d9 printed these figures for `driver_output`. Each routed pair was equal on both nets, so one value stands for both. Lengths are in um and counted inside the ring.
+
+| array | matched devices | centroids apart | routed pair | Metal1 | Metal2 | Metal3 | Metal4 | Via1 | Via2 | Via3 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| R_BT loads (8 rppd) | 2 units a side | 0.0 nm | OUTP / OUTN | 12.52 | 34.95 | 23.36 | 27.265 | 24 | 160 | 100 |
+| switch pair (8 npn13G2) | 2 instances a side | 0.0 nm | bases INN / INP | 21.26 | 25.3 | 68.8 | | 76 | 8 | |
+| switch pair | | | collectors CP / CN | 21.66 | 45.66 | 48.85 | | 114 | 240 | |
+| tail mirror (5 nmos) | 4 rows and the reference | 29.81 um (not judged) | none | | | | | | | |
+
+Every row of every array ended in a dummy at both ends, and each ring was closed.
 
 ## Sign-off
 
