@@ -314,3 +314,58 @@ def test_mirror_draws_other_row_counts(rows, fits):
     drawn = draw_tail_mirror(Canvas("mirror_rows"), tail, design["i_mod_a"] * 1e3, 0.0, 0.0)
     print(rows, drawn["bbox"])
     assert drawn["TAIL"].bottom > drawn["VSS"].top
+
+
+# Via1 and Via2 carry 0.4 mA a cut (SG13G2 Process Specification, section 2.15 Maximum Current Densities,
+# JMAXVIA1 to JMAXVIA4). The figure is written here rather than read from tech, so that a wrong kit figure shows.
+VIA_MA = 0.4
+# The record's 12 um fingers put 12 Via2 cuts on each S/D strip, and the reference's gate bar refuses any
+# current that would need more than 2, so the via rule is drawn on a tail of 2 um fingers in rows of 6.
+NARROW_ROWS = [6, 6, 6, 6]
+
+
+def draw_narrow_mirror(current_ma):
+    from tupcml.layout.draw import Canvas
+    from tupcml.layout.mirror import draw_tail_mirror
+    from tupcml.record import load
+
+    tail = dict(load(ROOT / "designs" / "cml_driver.json")["output_stage"]["tail"],
+                finger_w_um=2.0, rows=NARROW_ROWS, ratio=sum(NARROW_ROWS), ref_fingers=1)
+    print(f"mirror of 2 um fingers in rows {NARROW_ROWS}, {current_ma:.3f} mA")
+    canvas = Canvas("mirror_narrow")
+    draw_tail_mirror(canvas, tail, current_ma, 0.0, 0.0)
+    return canvas
+
+
+def strip_cuts(canvas):
+    """Least Via1 or Via2 cut count of an S/D strip, each strip's Metal2 being one shape inside an nmos."""
+    def region(layer):
+        return db.Region(canvas.top.begin_shapes_rec(canvas.index(layer)))
+
+    nmos = db.Region()
+    for instance in canvas.top.each_inst():
+        if instance.cell.basic_name() == "nmos":
+            nmos.insert(instance.bbox())
+    via1, via2 = region("Via1"), region("Via2")
+    counts = []
+    for polygon in region("Metal2").merged().each():
+        strip = db.Region(polygon)
+        if (strip - nmos).is_empty():
+            counts.append(min((strip & via1).count(), (strip & via2).count()))
+    assert counts, "no S/D strip found on Metal2"
+    return min(counts)
+
+
+# An inner strip carries the current of two fingers
+@pytest.mark.parametrize("offset_ma, fits", [(-0.01, True), (0.01, False)])
+def test_strip_via_current_limit(offset_ma, fits):
+    cuts = strip_cuts(draw_narrow_mirror(4.0))
+    limit_ma = cuts * VIA_MA * sum(NARROW_ROWS) / 2
+    current_ma = limit_ma + offset_ma
+    print(f"{cuts} cut(s) a strip carry {cuts * VIA_MA:.2f} mA, so the mirror takes up to {limit_ma:.2f} mA")
+    if fits:
+        assert strip_cuts(draw_narrow_mirror(current_ma)) == cuts
+    else:
+        with pytest.raises(LayoutError, match="too few vias") as caught:
+            draw_narrow_mirror(current_ma)
+        print(caught.value)

@@ -172,6 +172,14 @@ def test_missing_template_variable_fails(part, key):
     print(f"without {part}.{key}: {caught.value}")
 
 
+def test_write_makes_missing_folders(tmp_path):
+    folder = tmp_path / "absent" / "netlist"
+    path = netlist.write("driver_output", records.load(records.default_path()), folder)
+    print(f"wrote {path}")
+    assert path == folder / "driver_output.spice"
+    assert path.is_file()
+
+
 def test_command_writes_netlist(tmp_path, capsys):
     assert netlist.main([str(records.default_path()), "--out", str(tmp_path)]) == 0
     printed = capsys.readouterr().out

@@ -125,6 +125,21 @@ def test_load_size_edges(key, value, passes):
             records.check(design)
 
 
+@pytest.mark.parametrize("key, value, passes", [
+    ("finger_w_um", 0.149, False), ("finger_w_um", 0.15, True), ("l_um", 0.129, False), ("l_um", 0.13, True),
+])
+def test_tail_size_edges(key, value, passes):
+    design = good()
+    design["output_stage"]["tail"][key] = value
+    print(f"tail.{key} = {value}: expected {'pass' if passes else 'failure'}")
+    if passes:
+        records.check(design)
+    else:
+        with pytest.raises(records.RecordError, match=rf"tail\.{key} must be at least") as caught:
+            records.check(design)
+        print(caught.value)
+
+
 @pytest.mark.parametrize("key", ["supply_v", "r_l_ohm", "r_bt_ohm", "i_mod_a", "i_ref_a"])
 @pytest.mark.parametrize("value", [0, -1.0, "13 mA", float("nan"), True])
 def test_bad_number_fails(key, value):

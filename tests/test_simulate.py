@@ -2,6 +2,7 @@
 
 import os
 import stat
+from concurrent.futures import Future
 
 import pytest
 
@@ -45,6 +46,20 @@ def test_seed_is_written_after_title(tmp_path):
     lines = (tmp_path / "seeded.cir").read_text().splitlines()
     print(f"deck begins {lines[:2]}")
     assert lines[:2] == ["* divider", ".option seed=17"]
+
+
+@pytest.mark.parametrize("seed", [-1, True, False, 1.0, "7"])
+def test_bad_seed_fails(seed):
+    with pytest.raises(simulate.SimulationError, match="seed must be a whole number") as caught:
+        simulate.with_seed(divider(1000, 1000), seed)
+    print(f"seed {seed!r}: {caught.value}")
+
+
+@pytest.mark.parametrize("seed", [0, 1, 12345])
+def test_whole_seed_is_accepted(seed):
+    lines = simulate.with_seed(divider(1000, 1000), seed).splitlines()
+    print(f"seed {seed}: {lines[:2]}")
+    assert lines[:2] == ["* divider", f".option seed={seed}"]
 
 
 def test_garbled_deck_fails(tmp_path):
@@ -118,19 +133,43 @@ def test_nonzero_exit_fails(tmp_path, monkeypatch):
     print(caught.value)
 
 
-@pytest.mark.parametrize("line", [
-    "Error: unknown subckt: x1 a b nosuch",
+# One ngspice line for each entry of ERROR_PATTERNS
+NGSPICE_ERRORS = [
     "ERROR, library file cornerMOSlv.lib, section definition nokit not found",
+    "Fatal error(s) detected during BSIM4.6.0 parameter checking for m1 in model nmos",
     "doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1e-21: trouble with node \"out\"",
-    "Unable to open file deck.cir",
-    "run simulation(s) aborted",
-    "could not find a valid modelname",
+    "Unable to open file \"deck.cir\": No such file or directory.",
     "Error: Could not find include file nokit.lib",
-])
+    "could not find a valid modelname",
+    "warning, can't find model 'nomodel' from line",
+    "Error: unknown subckt: x1 a b nosuch",
+    "Warning: 'r1 in mid' is not a valid resistor instance line, ignored!",
+    "run simulation(s) aborted",
+    "Simulation interrupted due to error!",
+    "doAnalyses: iteration limit reached",
+    "Warning: no such vector v(out).",
+    "Warning from checkvalid: vector v(out) is not available or has zero length.",
+]
+HARMLESS = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"
+
+
+@pytest.mark.parametrize("line", NGSPICE_ERRORS)
 def test_error_lines_are_found(line):
     text = f"Note: No compatibility mode selected!\n{line}\nNo. of Data Rows : 1\n"
     print(f"flagged: {simulate.error_lines(text)}")
     assert simulate.error_lines(text) == [line]
+
+
+@pytest.mark.parametrize("pattern", simulate.ERROR_PATTERNS, ids=[p.pattern for p in simulate.ERROR_PATTERNS])
+def test_every_error_pattern_finds_its_line(pattern):
+    found = [line for line in NGSPICE_ERRORS if pattern.search(line)]
+    print(f"{pattern.pattern}: {found}")
+    assert found, f"{pattern.pattern} finds none of the ngspice error lines"
+    assert not pattern.search(HARMLESS)
+
+
+def test_error_table_has_a_line_a_pattern():
+    assert len(NGSPICE_ERRORS) == len(simulate.ERROR_PATTERNS)
 
 
 def test_benign_lines_are_not_errors():
@@ -155,6 +194,13 @@ def test_typical_corner_lines():
         f".lib {models / 'cornerHBT.lib'} hbt_typ",
         ".temp 27",
     ]
+
+
+def test_default_corner_is_typical_at_27():
+    lines = simulate.corner_lines().splitlines()
+    print(lines)
+    assert lines[-1] == ".temp 27"
+    assert [line.split()[-1] for line in lines[:-1]] == ["mos_tt", "res_typ", "cap_typ", "hbt_typ"]
 
 
 def test_unknown_corner_section_fails():
@@ -200,3 +246,35 @@ def test_pool_refuses_shared_folder(tmp_path):
     ]
     with pytest.raises(simulate.SimulationError, match="share a run folder"):
         simulate.run_all(jobs, processes=2)
+
+
+class RecordingPool:
+    """Stands in for the process pool, keeping its worker count and returning each job's name."""
+
+    workers = []
+
+    def __init__(self, max_workers):
+        RecordingPool.workers.append(max_workers)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *details):
+        return False
+
+    def submit(self, function, job):
+        future = Future()
+        future.set_result({"name": job.name})
+        return future
+
+
+@pytest.mark.parametrize("cores, count, workers", [(3, 5, 3), (8, 2, 2), (None, 3, 1)])
+def test_pool_size_defaults_to_cores(tmp_path, monkeypatch, cores, count, workers):
+    monkeypatch.setattr(simulate.os, "cpu_count", lambda: cores)
+    monkeypatch.setattr(simulate, "ProcessPoolExecutor", RecordingPool)
+    monkeypatch.setattr(RecordingPool, "workers", [])
+    jobs = [simulate.Job(f"job{index}", divider(1000, 1000), (), tmp_path / f"job{index}") for index in range(count)]
+    results = simulate.run_all(jobs)
+    print(f"{cores} cores, {count} jobs: pool of {RecordingPool.workers}")
+    assert RecordingPool.workers == [workers]
+    assert [result["name"] for result in results] == [job.name for job in jobs]
