@@ -369,3 +369,23 @@ def test_strip_via_current_limit(offset_ma, fits):
         with pytest.raises(LayoutError, match="too few vias") as caught:
             draw_narrow_mirror(current_ma)
         print(caught.value)
+
+
+# rppd carries 1.2 mA per um of width (SG13G2 Process Specification, section 2.8 Rppd, IMRPPD). The figure is
+# written here rather than read from tech. A 5 um unit keeps the legs within their half column up to that limit.
+RPPD_MA_PER_UM = 1.2
+
+
+@pytest.mark.parametrize("offset_ma, fits", [(-0.01, True), (0.01, False)])
+def test_load_unit_current_limit(offset_ma, fits):
+    from tupcml.layout.draw import Canvas
+
+    load = {"units": 2, "w_um": 5.0, "l_um": 4.35}
+    current_ma = load["units"] * (RPPD_MA_PER_UM * load["w_um"] + offset_ma)
+    print(f"two 5 um units, {current_ma:.3f} mA")
+    if fits:
+        cell = loads.load_array(Canvas("loads"), load, current_ma, current_ma)
+        assert cell.bbox.height() > 0
+    else:
+        with pytest.raises(LayoutError, match="rppd unit carries"):
+            loads.load_array(Canvas("loads"), load, current_ma, current_ma)

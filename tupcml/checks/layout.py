@@ -105,6 +105,8 @@ class Device:
         self.name = None
         # (role, label, layer, points); rppd has two terminals of one role, its ends
         self.terminals = []
+        # the pin boxes of each terminal, in the cell's coordinates (rppd and npn13G2 only)
+        self.boxes = []
         self.nets = []
         self.problems = []
         # nmos only: Activ in the top cell's coordinates, fingers and diffusion strips along the stack
@@ -165,6 +167,7 @@ def describe(layout, child, device):
         # The nmos terminals are traced finger by finger once the nets are known.
         device.activ = shape_region(layout, child, ACTIV).transformed(device.trans).merged()
         return
+    device.boxes = [[box.transformed(device.trans) for box in boxes] for _, _, _, boxes in device.terminals]
     device.terminals = [(role, label, layer, [device.trans * box.center() for box in boxes])
                         for role, label, layer, boxes in device.terminals]
 
@@ -782,8 +785,8 @@ def check_cell(gds, cell_name):
     return report
 
 
-def analyse(report, layout, cell):
-    dbu = layout.dbu
+def parse(layout, cell):
+    """Devices, taps and other leaf cells of the cell, with their terminals traced to nets."""
     devices, taps, others = collect(layout, cell)
     nets = Nets(layout, cell)
     for device in devices:
@@ -802,6 +805,12 @@ def analyse(report, layout, cell):
     for device in devices:
         if device.kind == "nmos" and device.parsed:
             trace_fingers(device, nets, poly, contacts)
+    return devices, taps, others, nets
+
+
+def analyse(report, layout, cell):
+    dbu = layout.dbu
+    devices, taps, others, nets = parse(layout, cell)
 
     # place every device in the ring that holds it
     closed, opened = find_rings(layout, cell, devices)

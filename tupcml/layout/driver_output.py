@@ -15,6 +15,7 @@ STACK_PITCH = 8.0
 CLEARANCE = 1.0
 EDGE_STRAP = 1.2
 SPACE = tech.WIDE_SPACE
+FEED_RUN = 9.5
 
 
 def npn_terminals(device):
@@ -71,9 +72,14 @@ def collector_feed(canvas, landing, cascode, jog, width):
     """A switch collector's exit up to the jog height on Metal4, across on Metal3 and up into its cascode's emitter."""
     canvas.rect("Metal4", box(landing.left, landing.bottom, landing.right, jog[1]))
     canvas.via(box(landing.left, jog[0], landing.right, jog[1]), "Metal3", "Metal4")
-    centre = cascode["emitter"].center().x
-    canvas.rect("Metal3", box(min(landing.left, centre - width / 2), jog[0], max(landing.right, centre + width / 2), jog[1]))
-    canvas.rect("Metal3", box(centre - width / 2, jog[0], centre + width / 2, cascode["emitter"].top))
+    # Widen the feed along the emitter, so that less current runs along the emitter strap. It stays
+    # under a 10 um run, because the collector's Metal3 lies closer than the 0.6 um that M3.f asks
+    # beside a wide line over a longer run.
+    emitter = cascode["emitter"]
+    span = max(width, min(emitter.width(), FEED_RUN))
+    left, right = emitter.center().x - span / 2, emitter.center().x + span / 2
+    canvas.rect("Metal3", box(min(landing.left, left), jog[0], max(landing.right, right), jog[1]))
+    canvas.rect("Metal3", box(left, jog[0], right, emitter.top))
 
 
 def build(design, name="driver_output"):
@@ -131,6 +137,8 @@ def build(design, name="driver_output"):
         if stem.left < collector.left or stem.right > collector.right:
             raise LayoutError(f"the OUT{side} stem misses its cascode's collector")
         canvas.rect("Metal4", box(stem.left, collector.bottom, stem.right, stem.bottom + 0.5))
+        # A plate over the whole collector up to the array carries its current along the strip to the stem
+        canvas.rect("Metal4", box(collector.left, collector.bottom, collector.right, array_y))
 
     # VSS: straps down both sides from the array's ring to the mirror's VSS strap on Metal4
     content = canvas.bbox

@@ -120,8 +120,12 @@ def load_array(parent, load, current_ma, supply_ma, name="load_array"):
     cell = parent.child(name)
     width = float(load["w_um"])
     unit_ma = current_ma / load["units"]
+    if unit_ma > tech.EM_MA_PER_UM["rppd"] * width:
+        raise LayoutError(f"a {width} um wide rppd unit carries {unit_ma:.3f} mA, over "
+                          f"{tech.EM_MA_PER_UM['rppd']} mA per um of width")
     leg = tech.em_width("Metal2", unit_ma)
-    stem = tech.em_width("Metal4", current_ma)
+    # The stems carry the whole switch current, because the external load's current joins at the pin
+    stem = tech.em_width("Metal4", max(current_ma, supply_ma))
     if leg > width / 2 + COLUMN_GAP / 2 - SPACE:
         raise LayoutError(f"a {leg} um leg does not fit half a column")
 

@@ -1,0 +1,292 @@
+"""Current density in the drawn metal"""
+
+import tomllib
+
+import klayout.db as db
+import pytest
+
+from tupcml import ROOT
+from tupcml.checks import em
+from tupcml.checks import layout as layout_check
+from tupcml.checks.layout import CheckError
+
+CASES = ROOT / "tests" / "cases"
+DBU = 0.001
+
+# The kit's figures, written here rather than read from tech, so that a wrong figure in tech shows up as
+# a drawn wire that is too narrow. SG13G2 Process Specification, Rev. 1.2: section 2.15 Maximum Current
+# Densities (a line in the narrow range is rated by current, a wider one by width), section 2.13 for the
+# typical sheet resistances and section 2.14 for the typical via resistance.
+KIT = em.Limits(
+    wire={"Metal1": (0.36, 1.0), "Metal2": (0.6, 2.0), "Metal3": (0.6, 2.0), "Metal4": (0.6, 2.0), "Metal5": (0.6, 2.0)},
+    via_ma=0.4,
+    sheet={"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088},
+    via_ohm=9.0,
+)
+# section 2.8 Rppd: IMRPPD and the typical RSRPPD
+RPPD_MA_PER_UM = 1.2
+RPPD_SHEET_OHM = 260.0
+
+
+def load_case(name):
+    data = tomllib.loads((CASES / name).read_text())
+    metals, cuts = {}, {}
+    for rect in data.get("rect", []):
+        metals.setdefault(rect["layer"], db.Region()).insert(db.DBox(*rect["box"]).to_itype(DBU))
+    for polygon in data.get("polygon", []):
+        shape = db.DPolygon([db.DPoint(x, y) for x, y in polygon["points"]])
+        metals.setdefault(polygon["layer"], db.Region()).insert(shape.to_itype(DBU))
+    for group in data.get("cut", []):
+        half = group["size"] / 2
+        for x, y in group["at"]:
+            cuts.setdefault(group["layer"], db.Region()).insert(db.DBox(x - half, y - half, x + half, y + half).to_itype(DBU))
+    return data, metals, cuts
+
+
+def run_case(name, ma):
+    data, metals, cuts = load_case(name)
+    sources = [(source["layer"], tuple(source["box"]), source["share"] * ma) for source in data["source"]]
+    found = em.judge(em.Mesh(metals, cuts, DBU, KIT), sources)
+    for finding in found:
+        print(f"{name} at {ma} mA: {'pass' if finding.passed else 'FAIL'} {finding.text()}")
+    return data, found
+
+
+def only(found, kind, layer):
+    (finding,) = [f for f in found if f.kind == kind and f.layer == layer]
+    return finding
+
+
+# A 2 um Metal2 wire carries 4 mA, and every cross-section carries the whole current
+@pytest.mark.parametrize("ma, fits", [(3.98, True), (4.02, False)])
+def test_wire_just_past_limit(ma, fits):
+    _, found = run_case("em_wire.toml", ma)
+    wire = only(found, "wire", "Metal2")
+    assert wire.size == pytest.approx(2.0)
+    assert wire.current_ma == pytest.approx(ma, rel=1e-6)
+    assert wire.passed is fits
+
+
+# Narrow lines are rated 0.36 mA on Metal1 and 0.6 mA on Metal2 to Metal5
+@pytest.mark.parametrize("name, layer, ma, fits", [
+    ("em_narrow_metal1.toml", "Metal1", 0.359, True), ("em_narrow_metal1.toml", "Metal1", 0.361, False),
+    ("em_narrow_metal3.toml", "Metal3", 0.599, True), ("em_narrow_metal3.toml", "Metal3", 0.601, False),
+])
+def test_narrow_line_just_past_limit(name, layer, ma, fits):
+    _, found = run_case(name, ma)
+    assert only(found, "wire", layer).passed is fits
+
+
+# Six Via1 cuts carry 2.4 mA, and the array carries the whole current
+@pytest.mark.parametrize("ma, fits", [(2.39, True), (2.41, False)])
+def test_via_array_just_past_limit(ma, fits):
+    _, found = run_case("em_vias.toml", ma)
+    array = only(found, "vias", "Via1")
+    assert array.size == 6
+    assert array.current_ma == pytest.approx(ma, rel=1e-6)
+    assert array.passed is fits
+    assert all(f.passed for f in found if f.kind == "wire")
+
+
+# Equal lengths of 1 um and 3 um in parallel split the current about 1 to 3; the narrow one is the worst
+@pytest.mark.parametrize("name", ["em_parallel.toml", "em_parallel_swapped.toml"])
+def test_parallel_wires_split_by_width(name):
+    data, found = run_case(name, 4.0)
+    worst = only(found, "wire", "Metal2")
+    left, bottom, right, top = data["expect"]["narrow"]
+    x, y = worst.where
+    assert left <= x <= right and bottom <= y <= top
+    assert worst.size == pytest.approx(1.0)
+    assert worst.current_ma == pytest.approx(1.0, rel=0.05)
+
+
+@pytest.mark.parametrize("name", ["em_source_off_metal.toml", "em_unbalanced.toml", "em_slanted.toml",
+                                  "em_cut_unlanded.toml"])
+def test_garbled_case_fails(name):
+    data, metals, cuts = load_case(name)
+    sources = [(source["layer"], tuple(source["box"]), source["share"]) for source in data["source"]]
+    with pytest.raises(CheckError, match=data["expect"]["error"]) as caught:
+        em.judge(em.Mesh(metals, cuts, DBU, KIT), sources)
+    print(f"{name}: {caught.value}")
+
+
+def test_net_without_metal_fails():
+    with pytest.raises(CheckError, match="no metal"):
+        em.Mesh({"Metal2": db.Region()}, {}, DBU, KIT)
+
+
+class Stage:
+    """The drawn output stage, its devices sorted by role and the currents that the record puts on them."""
+
+    def __init__(self, design, path):
+        self.design = design
+        self.layout = layout_check.read_layout(path)
+        self.cell = self.layout.cell("driver_output")
+        self.dbu = self.layout.dbu
+        devices, taps, _, self.nets = layout_check.parse(self.layout, self.cell)
+        layout_check.finger_rows(devices, [(None, box) for _, box in taps] + [(d, d.outline) for d in devices])
+        self.nets.name_all(devices)
+        self.ports = self._ports()
+
+        # roles, from what each terminal is wired to
+        npn = [d for d in devices if d.kind == "npn13G2" and not d.dummy]
+        rppd = [d for d in devices if d.kind == "rppd" and not d.dummy]
+        self.switches = [d for d in npn if self.name(d.nets[0]) in ("INP", "INN")]
+        self.cascodes = [d for d in npn if self.name(d.nets[0]) == "VCAS"]
+        self.tail = self.switches[0].nets[2][0]
+        self.vcc, self.vss = self.ports["VCC"][0], self.ports["VSS"][0]
+        self.bleed = [d for d in rppd if {k for keys in d.nets for k in keys} == {self.tail, self.vss}]
+        self.loads = [d for d in rppd if d not in self.bleed]
+        self.fingers = [[device.strips[index], device.strips[index + 1]]
+                        for device in devices if device.kind == "nmos" for index in device.active]
+        self.outputs = [f for f in self.fingers if (self.tail,) in (f[0]["nets"], f[1]["nets"])]
+
+        # currents in mA
+        stage = design["output_stage"]
+        self.i_mod = design["i_mod_a"] * 1e3
+        r_bt, r_l = design["r_bt_ohm"], design["r_l_ohm"]
+        self.on_share = (r_bt + r_l) / (2 * r_bt + r_l)
+        self.i_ref = design["i_ref_a"] * 1e3
+        length, width = self.body(self.bleed[0])
+        self.i_bleed = 1e3 * design["sizing"]["levels_typical"]["TAIL"] / (RPPD_SHEET_OHM * length / width)
+        self.i_finger = (self.i_mod - self.i_bleed) / len(self.outputs)
+        print(f"{len(self.switches)} switches, {len(self.loads)} R_BT units, {len(self.outputs)} tail fingers of "
+              f"{self.i_finger:.4f} mA, bleed {self.i_bleed:.3f} mA")
+        assert len(self.switches) == 2 * stage["switch"]["instances"] and len(self.cascodes) == 2
+        assert len(self.bleed) == 1 and len(self.loads) == 2 * stage["load"]["units"]
+        assert len(self.outputs) == stage["tail"]["ratio"] * stage["tail"]["ref_fingers"]
+
+    def name(self, keys):
+        return self.nets.name(keys)
+
+    def _ports(self):
+        """Each labelled pin of the top cell as (net, metal, box)."""
+        ports = {}
+        for metal, number in layout_check.METALS.items():
+            index = self.layout.find_layer(number, layout_check.PIN_DATATYPE)
+            if index is None:
+                continue
+            for shape in self.cell.shapes(index).each():
+                box = shape.bbox()
+                key = self.nets.probe(metal, box.center())
+                ports[self.nets.names.get(key)] = (key, metal, box)
+        return ports
+
+    def body(self, device):
+        """Length and width in um of an rppd's body, drawn on PolyRes between the poly heads above and below."""
+        body = (layout_check.shape_region(self.layout, self.cell, layout_check.POLYRES) & db.Region(device.outline))
+        assert body.count() == 1, f"{device.name} has {body.count()} PolyRes shapes"
+        for head in device.boxes[0] + device.boxes[1]:
+            assert head.bottom >= body.bbox().top or head.top <= body.bbox().bottom, f"{device.name} is not upright"
+        return body.bbox().height() * self.dbu, body.bbox().width() * self.dbu
+
+    def um(self, box):
+        return (box.left * self.dbu, box.bottom * self.dbu, box.right * self.dbu, box.top * self.dbu)
+
+    def sources(self, high):
+        """Per net, the (metal, box, mA) sources with input `high` up; positive flows into the net's metal."""
+        found = {}
+
+        def put(key, metal, boxes, ma):
+            for box in boxes:
+                found.setdefault(key, []).append((metal, self.um(box), ma / len(boxes)))
+
+        def on_contacts(key, points, ma):
+            half = 0.08
+            for point in points:
+                x, y = point.x * self.dbu, point.y * self.dbu
+                found.setdefault(key, []).append(("Metal1", (x - half, y - half, x + half, y + half), ma / len(points)))
+
+        # the conducting switches and their cascode
+        on = [d for d in self.switches if self.name(d.nets[0]) == high]
+        for device in on:
+            put(device.nets[1][0], "Metal1", device.boxes[1], -self.i_mod / len(on))
+            put(device.nets[2][0], "Metal2", device.boxes[2], self.i_mod / len(on))
+        drive = on[0].nets[1][0]
+        (cascode,) = [d for d in self.cascodes if d.nets[2][0] == drive]
+        out = cascode.nets[1][0]
+        put(out, "Metal1", cascode.boxes[1], -self.i_mod)
+        put(drive, "Metal2", cascode.boxes[2], self.i_mod)
+
+        # R_BT units from VCC, and the external load from the off side's pin into the on side's
+        for device in self.loads:
+            ends = [keys[0] for keys in device.nets]
+            side = [k for k in ends if k != self.vcc][0]
+            units = [d for d in self.loads if side in [keys[0] for keys in d.nets]]
+            ma = (self.on_share if side == out else 1 - self.on_share) * self.i_mod / len(units)
+            for index, key in enumerate(ends):
+                put(key, "Metal1", device.boxes[index], -ma if key == self.vcc else ma)
+        for label in ("OUTP", "OUTN"):
+            key, metal, box = self.ports[label]
+            put(key, metal, [box], (1 - self.on_share) * self.i_mod * (1 if key == out else -1))
+        key, metal, box = self.ports["VCC"]
+        put(key, metal, [box], self.i_mod)
+
+        # tail fingers, the reference and the bleed down to VSS
+        for strips in self.fingers:
+            for strip in strips:
+                key = strip["nets"][0]
+                if strips in self.outputs:
+                    on_contacts(key, strip["points"], -self.i_finger if key == self.tail else self.i_finger)
+                elif key == self.vss:
+                    on_contacts(key, strip["points"], self.i_ref / (len(self.fingers) - len(self.outputs)))
+        for index, keys in enumerate(self.bleed[0].nets):
+            put(keys[0], "Metal1", self.bleed[0].boxes[index], -self.i_bleed if keys[0] == self.tail else self.i_bleed)
+        key, metal, box = self.ports["VSS"]
+        put(key, metal, [box], -(self.i_mod + self.i_ref))
+        return found
+
+
+@pytest.fixture(scope="module")
+def stage(tmp_path_factory):
+    from tupcml.layout import driver_output
+    from tupcml.record import load
+
+    design = load(ROOT / "designs" / "cml_driver.json")
+    path = tmp_path_factory.mktemp("em") / "driver_output.gds"
+    driver_output.build(design).write(path)
+    print(f"drew {path}")
+    return Stage(design, path)
+
+
+@pytest.fixture(scope="module")
+def findings(stage):
+    """Every finding on the current-carrying nets, with either input up, keyed by net name and input."""
+    nets = [stage.ports[label][0] for label in ("OUTP", "OUTN", "VCC", "VSS")]
+    nets += [stage.tail] + sorted({d.nets[1][0] for d in stage.switches})
+    states = {high: stage.sources(high) for high in ("INP", "INN")}
+    found = {}
+    for key in nets:
+        metals, cuts = em.net_shapes(stage.nets, key)
+        mesh = em.Mesh(metals, cuts, stage.dbu, KIT)
+        for high, sources in states.items():
+            found[stage.name((key,)), high] = em.judge(mesh, sources.get(key, []))
+    return found
+
+
+def test_output_stage_within_kit_current_limits(findings):
+    failed = []
+    for (net, high), found in findings.items():
+        worst = max(found, key=lambda f: f.ratio)
+        print(f"{net} with {high} up: worst {worst.text()}")
+        failed += [f"{net} with {high} up: {f.text()}" for f in found if not f.passed]
+    assert not failed, "\n".join(failed)
+
+
+# Each emitter strap carries half of I_MOD. The VCC spine's worst cross-section lies below the pin and the top
+# strap, where it feeds the lower row of units, half of I_MOD.
+def test_output_stage_hand_currents(stage, findings):
+    tail = stage.name((stage.tail,))
+    for high in ("INP", "INN"):
+        strap = only(findings[tail, high], "wire", "Metal4")
+        assert strap.current_ma == pytest.approx(stage.i_mod / 2, rel=0.01)
+        spine = only(findings["VCC", high], "wire", "Metal5")
+        assert spine.current_ma == pytest.approx(stage.i_mod / 2, rel=0.01)
+
+
+def test_output_stage_resistors_within_kit_current_limit(stage):
+    for device in stage.loads + stage.bleed:
+        length, width = stage.body(device)
+        ma = stage.i_bleed if device in stage.bleed else stage.on_share * stage.i_mod / (len(stage.loads) / 2)
+        print(f"{device.name}: {width:.2f} um wide, {ma:.3f} mA of {RPPD_MA_PER_UM * width:.3f} mA")
+        assert ma <= RPPD_MA_PER_UM * width
