@@ -112,30 +112,20 @@ def test_bad_instance_fields_fail(part, key, value):
     print(f"{part}.{key} = {value!r}: {caught.value}")
 
 
-@pytest.mark.parametrize("key", ["w_um", "l_um"])
-@pytest.mark.parametrize("value, passes", [(0.49, False), (0.5, True)])
-def test_load_size_edges(key, value, passes):
-    design = good()
-    design["output_stage"]["load"][key] = value
-    print(f"load.{key} = {value}: expected {'pass' if passes else 'failure'}")
-    if passes:
-        records.check(design)
-    else:
-        with pytest.raises(records.RecordError, match=rf"load\.{key}"):
-            records.check(design)
-
-
-@pytest.mark.parametrize("key, value, passes", [
-    ("finger_w_um", 0.149, False), ("finger_w_um", 0.15, True), ("l_um", 0.129, False), ("l_um", 0.13, True),
+# each size just inside and just past its least value
+@pytest.mark.parametrize("part, key, value, passes", [
+    ("load", "w_um", 0.49, False), ("load", "w_um", 0.5, True), ("load", "l_um", 0.49, False), ("load", "l_um", 0.5, True),
+    ("tail", "finger_w_um", 0.149, False), ("tail", "finger_w_um", 0.15, True),
+    ("tail", "l_um", 0.129, False), ("tail", "l_um", 0.13, True),
 ])
-def test_tail_size_edges(key, value, passes):
+def test_size_edges(part, key, value, passes):
     design = good()
-    design["output_stage"]["tail"][key] = value
-    print(f"tail.{key} = {value}: expected {'pass' if passes else 'failure'}")
+    design["output_stage"][part][key] = value
+    print(f"{part}.{key} = {value}: expected {'pass' if passes else 'failure'}")
     if passes:
         records.check(design)
     else:
-        with pytest.raises(records.RecordError, match=rf"tail\.{key} must be at least") as caught:
+        with pytest.raises(records.RecordError, match=rf"{part}\.{key} must be at least") as caught:
             records.check(design)
         print(caught.value)
 

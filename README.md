@@ -220,16 +220,50 @@ The R_BT units are placed the same way, with their outputs routed through the ch
 
 A missing or unreadable GDS, a missing cell, or a cell without an array fails. An array that has no two matched devices of equal unit count, such as the tail mirror, prints its centroid distance as information and is judged on its dummies and ring only.
 
-The `make check-layout` run of commit 7b3b2d9 printed these figures for `driver_output`. Each routed pair was equal on both nets, so one value stands for both. Lengths are in um and counted inside the ring.
+The `make check-layout` run of commit 2722694 printed these figures for `driver_output`. Each routed pair was equal on both nets, so one value stands for both. Lengths are in um and counted inside the ring.
 
 | array | matched devices | centroids apart | routed pair | Metal1 | Metal2 | Metal3 | Metal4 | Via1 | Via2 | Via3 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| R_BT loads (8 rppd) | 2 units a side | 0.0 nm | OUTP / OUTN | 12.52 | 34.95 | 23.36 | 27.265 | 24 | 160 | 100 |
+| R_BT loads (8 rppd) | 2 units a side | 0.0 nm | OUTP / OUTN | 12.52 | 34.95 | 25.83 | 30.97 | 24 | 160 | 225 |
 | switch pair (8 npn13G2) | 2 instances a side | 0.0 nm | bases INN / INP | 21.26 | 25.3 | 68.8 | | 76 | 8 | |
 | switch pair | | | collectors CP / CN | 21.66 | 45.66 | 48.85 | | 114 | 240 | |
 | tail mirror (5 nmos) | 4 rows and the reference | 29.81 um (not judged) | none | | | | | | | |
 
 Every row of every array ended in a dummy at both ends, and each ring was closed.
+
+### Current density
+
+`tests/test_em.py` holds the drawn output stage to the kit's current limits. It draws `driver_output` from `designs/cml_driver.json`, finds every device and its role from what its terminals are wired to, and puts on each net the currents that the record gives it, once with INP up and once with INN up. The conducting switches carry I_MOD between them, their cascode carries all of it, the R_BT units on the conducting side carry (R_BT + R_L) / (2 R_BT + R_L) of I_MOD and the others the rest, which crosses R_L from one output pin to the other. Each active tail finger carries I_MOD less the bleed current, shared evenly, and the bleed carries the typical TAIL level over its rppd resistance. Base currents are left out.
+
+`tupcml/checks/em.py` lays each net's metal on a 0.1 um grid, joins neighbouring cells by the metal's sheet resistance and the metals by one resistance a via cut, and solves the mesh for the node voltages. A wire is judged at every cross-section, each being an unbroken run of cells along a grid line. The run carries the current that crosses it, and the kit rates it by its width. Cuts less than 0.5 um apart are one via array, judged by its cut count against the current through it. The figures are written in the test from the SG13G2 Process Specification, not read from `tupcml/layout/tech.py`, so a wrong figure in `tech.py` draws a wire that the test refuses.
+
+| item | kit figure (SG13G2 Process Specification) |
+| --- | --- |
+| Metal1 | 0.36 mA up to 0.36 um wide, 1 mA per um above (section 2.15) |
+| Metal2 to Metal5 | 0.6 mA up to 0.3 um wide, 2 mA per um above (section 2.15) |
+| Via1 to Via4 | 0.4 mA a cut (section 2.15) |
+| rppd | 1.2 mA per um of width (section 2.8) |
+| sheet resistance | 110 mohm on Metal1, 88 mohm on Metal2 to Metal5, typical (section 2.13) |
+| via resistance | 9 ohm a cut, typical (section 2.14) |
+
+The nets judged are OUTP, OUTN, VCC, VSS, the tail and both switch collectors. A shape that is not a rectangle after splitting, a via cut with no metal over it on the grid, a source that touches no metal of its net and a part of a net whose current has no way out all fail. The mesh's figures were held against hand values in the test. A whole wire carries its current, a via array carries its current, and parallel wires of 1 um and 3 um split it about 1 to 3. In the drawn stage, each emitter strap carries I_MOD / 2, and so does the VCC spine below its upper strap.
+
+At commit 2722694 the test gave these worst figures, with either input up.
+
+| net | worst item | current | allowed |
+| --- | --- | --- | --- |
+| OUTP, OUTN and VCC | the 12 Via1 cuts on an R_BT contact | 4.48 mA | 4.8 mA |
+| tail | a 3.7 um Metal4 emitter strap | 6.72 mA | 7.4 mA |
+| switch collectors | the 1.6 um Metal2 pad along a switch collector | 3.08 mA | 3.2 mA |
+| VSS | the 0.3 um Metal4 line from the bleed | 0.24 mA | 0.6 mA |
+
+Every R_BT unit is 6 um wide and carries 4.48 mA, against the 7.2 mA that the kit allows. The first run of the test found three faults, which were fixed in the layout.
+
+- The output stems carried all of I_MOD below their pins, because the external load's current joins at the pin. They had been sized for the R_BT current alone (13.44 mA on a 4.93 um stem).
+- The cascode's collector current ran along a 1.6 um Metal4 landing to the stem (5.3 mA). A Metal4 plate now covers each collector up to the load array.
+- The cascode's emitter current ran along the emitter strap's Metal3 (3.4 mA on 1.6 um). The Metal3 feed now spans 9.5 um of the emitter. It stays under a 10 um run, because the collector's Metal3 lies 0.25 um above the emitter and rule M3.f asks 0.6 um beside a wide line over a longer run.
+
+The load array refuses an rppd unit that carries more than the kit's current per width.
 
 ## Sign-off
 
@@ -294,7 +328,7 @@ The Python packages are numpy, scipy, jinja2, klayout (the `klayout.db` module f
 | `tupcml/simulate.py` | batch ngspice, one folder and one thread a run |
 | `tupcml/measure/` | raw-file reader, PRBS7 sources, eye and edges, device voltages, and the benches' post command |
 | `tupcml/layout/` | layout generators and the router |
-| `tupcml/checks/` | the layout check |
+| `tupcml/checks/` | the layout check and the current-density mesh |
 | `benches/` | ngspice benches that signoff runs |
 | `tests/` | unit tests, `tests/cases/` inputs, `tests/faults/` planted-bug patches |
 | `doc/` | the design review table and the loop's benchmark |
