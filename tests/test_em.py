@@ -145,7 +145,8 @@ class Stage:
         stage = design["output_stage"]
         self.i_mod = design["i_mod_a"] * 1e3
         r_bt, r_l = design["r_bt_ohm"], design["r_l_ohm"]
-        self.on_share = (r_bt + r_l) / (2 * r_bt + r_l)
+        # with R_L AC-coupled, no DC current crosses it
+        self.on_share = 1.0 if design["configuration"].endswith("_ac") else (r_bt + r_l) / (2 * r_bt + r_l)
         self.i_ref = design["i_ref_a"] * 1e3
         length, width = self.body(self.bleed[0])
         self.i_bleed = 1e3 * design["sizing"]["levels_typical"]["TAIL"] / (RPPD_SHEET_OHM * length / width)
@@ -237,20 +238,18 @@ class Stage:
         return found
 
 
-@pytest.fixture(scope="module")
-def stage(tmp_path_factory):
+def draw_stage(design_name, folder):
     from tupcml.layout import driver_output
     from tupcml.record import load
 
-    design = load(ROOT / "designs" / "cml_driver.json")
-    path = tmp_path_factory.mktemp("em") / "driver_output.gds"
+    design = load(ROOT / "designs" / f"{design_name}.json")
+    path = folder / f"{design_name}.gds"
     driver_output.build(design).write(path)
     print(f"drew {path}")
     return Stage(design, path)
 
 
-@pytest.fixture(scope="module")
-def findings(stage):
+def judge_stage(stage):
     """Every finding on the current-carrying nets, with either input up, keyed by net name and input."""
     nets = [stage.ports[label][0] for label in ("OUTP", "OUTN", "VCC", "VSS")]
     nets += [stage.tail] + sorted({d.nets[1][0] for d in stage.switches})
@@ -264,12 +263,36 @@ def findings(stage):
     return found
 
 
-def test_output_stage_within_kit_current_limits(findings):
+def failures(findings):
     failed = []
     for (net, high), found in findings.items():
         worst = max(found, key=lambda f: f.ratio)
         print(f"{net} with {high} up: worst {worst.text()}")
         failed += [f"{net} with {high} up: {f.text()}" for f in found if not f.passed]
+    return failed
+
+
+@pytest.fixture(scope="module")
+def stage(tmp_path_factory):
+    return draw_stage("cml_driver", tmp_path_factory.mktemp("em"))
+
+
+@pytest.fixture(scope="module")
+def findings(stage):
+    return judge_stage(stage)
+
+
+def test_output_stage_within_kit_current_limits(findings):
+    failed = failures(findings)
+    assert not failed, "\n".join(failed)
+
+
+# With R_L AC-coupled, the conducting side's two R_BT units carry all of I_MOD, 5.01 mA each, through the one row
+# of 12 Via1 cuts that a 6 um unit's contact holds.
+@pytest.mark.xfail(strict=True, reason="listed miss: each R_BT contact of driver_ac_0p6 carries 5.01 mA on 12 Via1 "
+                                       "cuts rated 4.8 mA, so its 6 um units need widening")
+def test_ac_output_stage_within_kit_current_limits(tmp_path):
+    failed = failures(judge_stage(draw_stage("driver_ac_0p6", tmp_path)))
     assert not failed, "\n".join(failed)
 
 

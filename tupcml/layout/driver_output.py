@@ -86,8 +86,11 @@ def build(design, name="driver_output"):
     stage = design["output_stage"]
     i_mod_ma = design["i_mod_a"] * 1e3
     r_bt, r_l = design["r_bt_ohm"], design["r_l_ohm"]
-    # the conducting side's load carries (R_BT + R_L) / (2 R_BT + R_L) of I_MOD
-    out_ma = i_mod_ma * (r_bt + r_l) / (2 * r_bt + r_l)
+    # the conducting side's load carries (R_BT + R_L) / (2 R_BT + R_L) of I_MOD, or all of it with R_L AC-coupled
+    if design["configuration"].endswith("_ac"):
+        out_ma = i_mod_ma
+    else:
+        out_ma = i_mod_ma * (r_bt + r_l) / (2 * r_bt + r_l)
     tail_w = tech.em_width("Metal3", i_mod_ma)
     canvas = Canvas(name)
 

@@ -265,6 +265,8 @@ Every R_BT unit is 6 um wide and carries 4.48 mA, against the 7.2 mA that the ki
 
 The load array refuses an rppd unit that carries more than the kit's current per width.
 
+With R_L AC-coupled (`driver_ac_0p6`), no DC current crosses R_L, so the conducting side's R_BT units carry all of I_MOD, and the stage is drawn for that. Each 6 um unit then carries 5.01 mA through the one row of 12 Via1 cuts on its contact, which the kit rates at 4.8 mA. The test lists this as a miss, and the units need widening in that design.
+
 ## Sign-off
 
 The project needs the `signoff` command, which judges what the project has built and builds nothing. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which CI prints at the end of every run. The specification's limits and the pending list are locked copies of the shared lock, so this project can only drop or narrow pending rows.
