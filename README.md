@@ -235,7 +235,7 @@ Every row of every array ended in a dummy at both ends, and each ring was closed
 
 `tests/test_em.py` holds the drawn output stage to the kit's current limits. It draws `driver_output` from `designs/cml_driver.json`, finds every device and its role from what its terminals are wired to, and puts on each net the currents that the record gives it, once with INP up and once with INN up. The conducting switches carry I_MOD between them, their cascode carries all of it, the R_BT units on the conducting side carry (R_BT + R_L) / (2 R_BT + R_L) of I_MOD and the others the rest, which crosses R_L from one output pin to the other. Each active tail finger carries I_MOD less the bleed current, shared evenly, and the bleed carries the typical TAIL level over its rppd resistance. Base currents are left out.
 
-`tupcml/checks/em.py` lays each net's metal on a 0.1 um grid, joins neighbouring cells by the metal's sheet resistance and the metals by one resistance a via cut, and solves the mesh for the node voltages. A wire is judged at every cross-section, each being an unbroken run of cells along a grid line. The run carries the current that crosses it, and the kit rates it by its width. Cuts less than 0.5 um apart are one via array, judged by its cut count against the current through it. The figures are written in the test from the SG13G2 Process Specification, not read from `tupcml/layout/tech.py`, so a wrong figure in `tech.py` draws a wire that the test refuses.
+`tupcml/checks/em.py` lays each net's metal on a 0.1 um grid, joins neighbouring cells by the metal's sheet resistance and the metals by one resistance a via cut, and solves the mesh for the node voltages. A wire is judged at every cross-section, each being an unbroken run of cells along a grid line. The run carries the current that crosses it, and the kit rates it by its width. Cuts with a gap of 0.5 um or less are one via array, judged by its cut count against the current through it. Widths are counted in whole cells, so a wire whose edges lie off the grid can read up to 0.1 um wider or narrower than drawn. The figures are written in the test from the SG13G2 Process Specification, not read from `tupcml/layout/tech.py`, so a wrong figure in `tech.py` draws a wire that the test refuses.
 
 | item | kit figure (SG13G2 Process Specification) |
 | --- | --- |
