@@ -65,16 +65,22 @@ def good():
     return json.loads(records.default_path().read_text())
 
 
+def expect(design, passes, pattern):
+    """Check the record, which must pass or be refused with a message that matches the pattern."""
+    if passes:
+        records.check(design)
+        return
+    with pytest.raises(records.RecordError, match=pattern) as caught:
+        records.check(design)
+    print(caught.value)
+
+
 @pytest.mark.parametrize("nx, passes", [(0, False), (1, True), (10, True), (11, False)])
 def test_cascode_emitter_count_edges(nx, passes):
     design = good()
     design["output_stage"]["cascode"]["nx"] = nx
     print(f"cascode.nx = {nx}: expected {'pass' if passes else 'failure'}")
-    if passes:
-        records.check(design)
-    else:
-        with pytest.raises(records.RecordError, match=r"cascode\.nx"):
-            records.check(design)
+    expect(design, passes, r"cascode\.nx")
 
 
 @pytest.mark.parametrize("nx, instances, passes", [
@@ -87,12 +93,7 @@ def test_switch_emitters_an_instance_edges(nx, instances, passes):
     design = good()
     design["output_stage"]["switch"].update(nx=nx, instances=instances)
     print(f"switch.nx = {nx} on {instances} instances: expected {'pass' if passes else 'failure'}")
-    if passes:
-        records.check(design)
-    else:
-        with pytest.raises(records.RecordError, match=r"switch\.nx") as caught:
-            records.check(design)
-        print(caught.value)
+    expect(design, passes, r"switch\.nx")
 
 
 @pytest.mark.parametrize("part, key, value", [
@@ -122,12 +123,7 @@ def test_size_edges(part, key, value, passes):
     design = good()
     design["output_stage"][part][key] = value
     print(f"{part}.{key} = {value}: expected {'pass' if passes else 'failure'}")
-    if passes:
-        records.check(design)
-    else:
-        with pytest.raises(records.RecordError, match=rf"{part}\.{key} must be at least") as caught:
-            records.check(design)
-        print(caught.value)
+    expect(design, passes, rf"{part}\.{key} must be at least")
 
 
 @pytest.mark.parametrize("key", ["supply_v", "r_l_ohm", "r_bt_ohm", "i_mod_a", "i_ref_a"])
@@ -183,16 +179,6 @@ def test_bad_tail_size_fails(key, value):
 
 
 # Predriver and bias sections
-def expect(design, passes, pattern):
-    """Check the record, which must pass or be refused with a message that matches the pattern."""
-    if passes:
-        records.check(design)
-        return
-    with pytest.raises(records.RecordError, match=pattern) as caught:
-        records.check(design)
-    print(caught.value)
-
-
 @pytest.mark.parametrize("path, nx, passes", [
     (("predriver", "pair"), 0, False), (("predriver", "pair"), 1, True),
     (("predriver", "sink_cascode"), 10, True), (("predriver", "sink_cascode"), 11, False),

@@ -12,7 +12,7 @@ from scipy.sparse.linalg import splu
 from .layout import METALS, VIAS, CheckError
 
 PITCH_UM = 0.1
-# cuts less than twice this apart count as one array
+# cuts with a gap of up to twice this count as one array
 ARRAY_REACH_UM = 0.25
 
 
@@ -27,10 +27,6 @@ class Limits:
     via_ma: float
     sheet: dict
     via_ohm: float
-
-    def allowed(self, metal, width_um):
-        narrow, per_um = self.wire[metal]
-        return max(narrow, per_um * width_um)
 
 
 @dataclass
@@ -109,7 +105,6 @@ class Mesh:
             values.append(np.full(len(below), 1.0 / limits.via_ohm))
         first, second = np.concatenate(rows), np.concatenate(columns)
         weight = np.concatenate(values)
-        self.branches = (first, second, weight)
         diagonal = np.bincount(first, weight, count) + np.bincount(second, weight, count)
         matrix = coo_matrix((np.concatenate([-weight, -weight, diagonal]),
                              (np.concatenate([first, second, np.arange(count)]),
@@ -131,9 +126,9 @@ class Mesh:
                 raise CheckError(f"a {name} shape at {piece.bbox()} is not a rectangle after splitting, "
                                  "and the mesh takes rectangles only")
             box = piece.bbox()
-            top, bottom = self._span(box.bottom * self.dbu, box.top * self.dbu, self.y0, self.shape[0])
+            low, high = self._span(box.bottom * self.dbu, box.top * self.dbu, self.y0, self.shape[0])
             left, right = self._span(box.left * self.dbu, box.right * self.dbu, self.x0, self.shape[1])
-            mask[top:bottom + 1, left:right + 1] = True
+            mask[low:high + 1, left:right + 1] = True
         return mask
 
     def _cuts(self, region, via, lower, upper):
@@ -150,8 +145,8 @@ class Mesh:
                 low = self.index[lower][row, column] if inside else -1
                 high = self.index[upper][row, column] if inside else -1
                 if low < 0 or high < 0:
-                    raise CheckError(f"a {via} cut at ({x:.3f}, {y:.3f}) um has no "
-                                     f"{lower if low < 0 else upper} over it on the grid")
+                    missing = f"{lower} under" if low < 0 else f"{upper} over"
+                    raise CheckError(f"a {via} cut at ({x:.3f}, {y:.3f}) um has no {missing} it on the grid")
                 below.append(low)
                 above.append(high)
                 arrays.append(number)
@@ -229,7 +224,7 @@ class Mesh:
         allowed = np.maximum(narrow, per_um * width)
         worst = int(np.argmax(current / allowed))
         line, offset = divmod(int(np.flatnonzero(starts)[worst]), padded.shape[1])
-        # the run lies between two lines of cells; place it at its middle
+        # place the run between its two lines of cells, at its middle
         middle = offset + (length[worst] - 1) / 2
         if transposed:
             x, y = self.x0 + (line + 1) * self.pitch, self.y0 + (middle + 0.5) * self.pitch
