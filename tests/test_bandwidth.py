@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from tupcml import ROOT, bandwidth, netlist, record as records, simulate, sizer
-from tupcml import levels as kit
+from tupcml import levels as kit, passives
 
 CONFIG = ROOT / "configs" / "cml_driver.toml"
 CELLS = ("driver_output", "driver_predriver", "driver_bias", "cml_driver")
@@ -258,9 +258,9 @@ def test_estimate_matches_ac_bench(devices, engine, design, bench, corner):
     # output node by hand: the cascode's Cbc sees its rb in series with the load
     cascode = estimate.devices["XOUT.XQC1"]
     load = design["output_stage"]["load"]
-    r_bt = kit.rppd_ohm(load["w_um"], load["l_um"], levels.case.rsh, levels.case.temp) / load["units"]
+    r_bt = passives.rppd_ohm(load["w_um"], load["l_um"], levels.case.rsh, levels.case.temp) / load["units"]
     load_ohm = r_bt * design["r_l_ohm"] / 2 / (r_bt + design["r_l_ohm"] / 2)
-    grounded = bandwidth.PAD_F + load["units"] * bandwidth.rppd_end_capacitance(load) + cascode.ccs + cascode.cbc
+    grounded = bandwidth.PAD_F + load["units"] * passives.rppd_end_capacitance(load) + cascode.ccs + cascode.cbc
     hand = load_ohm * grounded + cascode.rb * cascode.cbc
     print(f"{corner}: output time constant {estimate.time_constants['OUTP'] * 1e12:.4f} ps, hand "
           f"{hand * 1e12:.4f} ps ({load_ohm:.2f} ohm, {grounded * 1e15:.1f} fF)")
@@ -448,7 +448,7 @@ def test_kit_constants_match_ngspice(tmp_path, design, hbt, nx):
                            l=load["l_um"])
     found = simulate.run("kit", deck, ("re", "xre", "rppd_f"), tmp_path)
     resistance = bandwidth.emitter_resistance(hbt, nx, bandwidth.HBT_TNOM)
-    capacitance = bandwidth.rppd_end_capacitance(load)
+    capacitance = passives.rppd_end_capacitance(load)
     print(f"{hbt}, Nx = {nx}: re {resistance:.4f} ohm, ngspice {found['re']:.4f} ohm; xre "
           f"{bandwidth.RE_TEMP_EXPONENT}, ngspice {found['xre']}; rppd {load['w_um']} x {load['l_um']} um end "
           f"{capacitance * 1e15:.3f} fF, ngspice {found['rppd_f'] * 1e15:.3f} fF")

@@ -7,8 +7,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from tupcml import ROOT, netlist, simulate, sizer, tables
-from tupcml import levels as kit
+from tupcml import ROOT, netlist, simulate, sizer, tables, taps
+from tupcml import levels as kit, passives
 from tupcml.__main__ import main
 
 CONFIG = ROOT / "configs" / "cml_driver.toml"
@@ -97,18 +97,18 @@ def test_rppd_formula_matches_ngspice(tmp_path, section, temp, w_um, l_um):
     sheet = kit.rppd_sheets()[section]
     deck = RPPD_DECK.format(models=simulate.corner_lines(None, section, None, None, temp), w=w_um, l=l_um)
     found = simulate.run("rppd", deck, ["ohm"], tmp_path)["ohm"]
-    expected = kit.rppd_ohm(w_um, l_um, sheet, temp)
+    expected = passives.rppd_ohm(w_um, l_um, sheet, temp)
     print(f"rppd {w_um} x {l_um} um, {section} at {temp} degC: {expected:.2f} ohm by formula, {found:.2f} by ngspice")
     assert expected == pytest.approx(found, rel=0.003)
 
 
 def test_rppd_length_inverts_the_formula():
-    length = kit.rppd_length(200.0, 6.0, 260.0)
-    print(f"200 ohm on 6 um: {length} um, back to {kit.rppd_ohm(6.0, length, 260.0):.2f} ohm")
+    length = passives.rppd_length(200.0, 6.0, 260.0)
+    print(f"200 ohm on 6 um: {length} um, back to {passives.rppd_ohm(6.0, length, 260.0):.2f} ohm")
     assert length == pytest.approx(4.35)
-    assert kit.rppd_length(200.0, 6.0, 260.0, up=True) >= length
-    with pytest.raises(kit.LevelError, match="heads"):
-        kit.rppd_length(10.0, 6.0, 260.0)
+    assert passives.rppd_length(200.0, 6.0, 260.0, up=True) >= length
+    with pytest.raises(passives.PassiveError, match="heads"):
+        passives.rppd_length(10.0, 6.0, 260.0)
 
 
 CMIM_DECK = """cap_cmim against its plate formula
@@ -126,7 +126,7 @@ print farad
 
 
 def test_cmim_plate_matches_ngspice(tmp_path):
-    side = kit.cmim_side(940.0)
+    side = passives.cmim_side(940.0)
     deck = CMIM_DECK.format(models=simulate.corner_lines(None, None, "cap_typ", None, 27), side=side)
     found = simulate.run("cmim", deck, ["farad"], tmp_path)["farad"] * 1e15
     print(f"940 fF asks for a {side} um plate; ngspice gives {found:.1f} fF")
@@ -577,10 +577,10 @@ def derived_taps(sizing):
 
 
 def rows_with_tap(engine, design, index, value, cases=None):
-    taps = engine.tap_voltages(design["bias"]["divider"])
-    taps[index] = value
+    tap_values = taps.voltages(engine, design["bias"]["divider"])
+    tap_values[index] = value
     trial = copy.deepcopy(design)
-    trial["bias"]["divider"] = engine.divider(taps)
+    trial["bias"]["divider"] = engine.divider(tap_values)
     levels = engine.evaluate(trial, cases) + engine.evaluate_unbiased(trial, cases)
     return sizer.failures(sizer.headroom_rows(levels, engine.config))
 
@@ -589,13 +589,13 @@ def test_taps_sit_in_the_middle_of_their_windows_and_stay_there(sized):
     """The derived taps are settled: deriving them again on the sized design moves none."""
     engine, sizing = sized
     design = copy.deepcopy(sizing.design)
-    again = engine.derive_taps(design)
+    again = taps.Search(engine).derive(design)
     for tap, window in sizing.window["taps"].items():
         middle = (window["low_v"] + window["high_v"]) / 2
         print(f"{tap}: {window['tap_v']:.4f} V, window {window['low_v']:.4f} to {window['high_v']:.4f} V, middle "
               f"{middle:.4f} V; derived again {again[tap]['tap_v']:.4f} V")
         assert window["low_v"] < window["tap_v"] < window["high_v"]
-        assert abs(window["tap_v"] - middle) <= sizer.TAP_SETTLED_V
+        assert abs(window["tap_v"] - middle) <= taps.SETTLED_V
     assert design["bias"]["divider"] == sizing.design["bias"]["divider"]
     for tap, window in again.items():
         for key, value in window.items():
@@ -613,9 +613,9 @@ def test_tap_just_inside_its_window_holds_and_just_past_is_refused(sized, tap, e
     index = sizer.TAPS.index(tap)
     sense = -1 if edge == "low" else 1
     named = window[f"{edge}_set_by"]
-    if named == sizer.NEIGHBOUR:
-        taps = derived_taps(sizing)
-        neighbour = taps[index + 1] + sizer.TAP_GAP_V if edge == "low" else taps[index - 1] - sizer.TAP_GAP_V
+    if named == taps.NEIGHBOUR:
+        tap_values = derived_taps(sizing)
+        neighbour = tap_values[index + 1] + taps.GAP_V if edge == "low" else tap_values[index - 1] - taps.GAP_V
         print(f"{tap} {edge} end {window[f'{edge}_v']:.4f} V is set by the neighbouring tap ({neighbour:.4f} V)")
         assert (tap, edge) == ("VTI", "low")
         assert window[f"{edge}_v"] == pytest.approx(neighbour, abs=1e-6)
@@ -634,7 +634,7 @@ def test_tap_just_inside_its_window_holds_and_just_past_is_refused(sized, tap, e
 def cold_windows(sized):
     engine, sizing = sized
     cases = [case for case in engine.cases if case.corner == "slow_cold"]
-    return cases, engine.tap_windows(copy.deepcopy(sizing.design), cases)
+    return cases, taps.Search(engine, cases).windows(copy.deepcopy(sizing.design))
 
 
 # Ends that the neighbouring tap sets over the slow_cold cases, so no rule of slow_cold reaches them
@@ -653,12 +653,12 @@ def test_tap_window_at_slow_cold(sized, cold_windows, tap, edge):
     print(f"{tap} over {', '.join(case.name for case in cases)}: {window['low_v']:.4f} V ({window['low_set_by']}) to "
           f"{window['high_v']:.4f} V ({window['high_set_by']})")
     if (tap, edge) in COLD_NEIGHBOUR_ENDS:
-        taps = derived_taps(sizing)
-        neighbour = taps[index + 1] + sizer.TAP_GAP_V if edge == "low" else taps[index - 1] - sizer.TAP_GAP_V
+        tap_values = derived_taps(sizing)
+        neighbour = tap_values[index + 1] + taps.GAP_V if edge == "low" else tap_values[index - 1] - taps.GAP_V
         print(f"{tap} {edge} end is set by the neighbouring tap at {neighbour:.4f} V, not by a rule")
-        assert named == sizer.NEIGHBOUR and window[f"{edge}_v"] == pytest.approx(neighbour, abs=1e-6)
+        assert named == taps.NEIGHBOUR and window[f"{edge}_v"] == pytest.approx(neighbour, abs=1e-6)
         return
-    assert named != sizer.NEIGHBOUR and " at slow_cold" in named
+    assert named != taps.NEIGHBOUR and " at slow_cold" in named
     sense = -1 if edge == "low" else 1
     found = {}
     for where, offset in (("inside", -0.005), ("past", 0.005)):
@@ -672,10 +672,9 @@ def test_tap_window_at_slow_cold(sized, cold_windows, tap, edge):
 def synthetic(engine, index, rows):
     """A copy of the sizer whose margins are straight lines in one tap: rows maps a name to (zero, slope)."""
     fake = copy.copy(engine)
-    fake._margin_cache = {}
 
     def margins(design, cases=None):
-        value = fake.tap_voltages(design["bias"]["divider"])[index]
+        value = taps.voltages(fake, design["bias"]["divider"])[index]
         return {(name, "rule", "case"): slope * (value - zero) for name, (zero, slope) in rows.items()}
 
     fake.margins = margins
@@ -691,11 +690,11 @@ def test_tap_window_search_finds_the_nearest_zero_in_either_order(sized, order):
     if order == "reversed":
         rows = dict(reversed(list(rows.items())))
     fake = synthetic(engine, index, rows)
-    taps = fake.tap_voltages(sizing.design["bias"]["divider"])
-    taps[index] = 1.5
+    tap_values = taps.voltages(fake, sizing.design["bias"]["divider"])
+    tap_values[index] = 1.5
     design = copy.deepcopy(sizing.design)
-    design["bias"]["divider"] = fake.divider(taps)
-    window = fake._tap_window(design, fake.tap_voltages(design["bias"]["divider"]), index)
+    design["bias"]["divider"] = fake.divider(tap_values)
+    window = taps.Search(fake).window(design, taps.voltages(fake, design["bias"]["divider"]), index)
     print(f"{order}: {window}")
     assert window["low_v"] == pytest.approx(1.420, abs=0.001) and window["low_set_by"] == "near low rule at case"
     assert window["high_v"] == pytest.approx(1.600, abs=0.001) and window["high_set_by"] == "near high rule at case"
@@ -713,11 +712,11 @@ def test_tap_that_breaks_a_rule_moves_into_its_window_or_reports_none(sized, ord
         if order == "reversed":
             rows = dict(reversed(list(rows.items())))
         fake = synthetic(engine, index, rows)
-        taps = fake.tap_voltages(sizing.design["bias"]["divider"])
-        taps[index] = 1.5
+        tap_values = taps.voltages(fake, sizing.design["bias"]["divider"])
+        tap_values[index] = 1.5
         design = copy.deepcopy(sizing.design)
-        design["bias"]["divider"] = fake.divider(taps)
-        window = fake._tap_window(design, fake.tap_voltages(design["bias"]["divider"]), index)
+        design["bias"]["divider"] = fake.divider(tap_values)
+        window = taps.Search(fake).window(design, taps.voltages(fake, design["bias"]["divider"]), index)
         print(f"{order}, {name}: {window}")
         assert window["low_v"] == pytest.approx(low, abs=0.001) and window["low_set_by"] == "low rule at case"
         assert window["high_v"] == pytest.approx(high, abs=0.001) and window["high_set_by"] == "high rule at case"
@@ -943,10 +942,10 @@ def test_tap_end_holds_in_ngspice(tmp_path, sized, name):
     sense = -1 if edge == "low" else 1
     found = {}
     for where, offset in (("inside", -0.005), ("past", 0.005)):
-        taps = derived_taps(sizing)
-        taps[sizer.TAPS.index(tap)] = window[f"{edge}_v"] + sense * offset
+        tap_values = derived_taps(sizing)
+        tap_values[sizer.TAPS.index(tap)] = window[f"{edge}_v"] + sense * offset
         design = copy.deepcopy(sizing.design)
-        design["bias"]["divider"] = engine.divider(taps)
+        design["bias"]["divider"] = engine.divider(tap_values)
         cells = "".join(netlist.render(cell, design) for cell in CELLS)
         prints = f"let quantity = {expression}\nprint quantity"
         if biased:
@@ -957,7 +956,7 @@ def test_tap_end_holds_in_ngspice(tmp_path, sized, name):
             deck = UNBIASED_DECK.format(models=simulate.corner_lines(*CORNER_LINES[case.name]), cells=cells,
                                         vcc=case.vcc, common=engine.flat["inputs.cm_v"], prints=prints)
         found[where] = simulate.run("tap", deck, ["quantity"], tmp_path / where)["quantity"]
-        print(f"{tap} at {taps[sizer.TAPS.index(tap)]:.4f} V, {where} the {edge} end: {quantity} {found[where]:.4f} V "
+        print(f"{tap} at {tap_values[sizer.TAPS.index(tap)]:.4f} V, {where} the {edge} end: {quantity} {found[where]:.4f} V "
               f"in ngspice at {case.name}{'' if biased else '/unbiased'}, limit {limit} V")
     if quantity.endswith("VCE"):
         assert found["inside"] < limit < found["past"]

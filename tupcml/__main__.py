@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import ROOT, loop, recompute, sizer, tables
 from .levels import LevelError
+from .passives import PassiveError
 from .simulate import SimulationError
 
 
@@ -81,8 +82,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return resize(args) if args.command == "resize" else size(args)
-    except (sizer.SizingError, LevelError, tables.TableError, SimulationError, sizer.configurations.ConfigurationError,
-            sizer.records.RecordError) as error:
+    except (sizer.SizingError, LevelError, PassiveError, tables.TableError, SimulationError,
+            sizer.configurations.ConfigurationError, sizer.records.RecordError) as error:
         print(f"size: {error}", file=sys.stderr)
         return 2
 

@@ -8,7 +8,7 @@ from functools import lru_cache
 import numpy as np
 from scipy.optimize import brentq
 
-from . import levels as kit, tables
+from . import levels as kit, passives, tables
 from .characterise import VCE_VALUES
 from .simulate import CORNER_FILES, models_folder
 
@@ -29,11 +29,6 @@ WIRING_F = 0.0
 RE_OHM_NX4 = 7.13
 RE_TEMP_EXPONENT = -0.42
 HBT_TNOM = 27.0
-
-# rppd body capacitance of the kit's subcircuit, at each end: area over half the body and one head, and perimeter
-RPPD_AREA_F_PER_UM2 = 90e-18
-RPPD_PERIMETER_F_PER_UM = 25e-18
-RPPD_HEAD_UM = 0.86
 
 GROUND = "0"
 INPUT, OUTPUT = "INP", "OUTP"
@@ -262,18 +257,6 @@ def emitter_resistance(hbt, nx, temp):
     return RE_OHM_NX4 * 4 / nx * scales[hbt] * ratio ** RE_TEMP_EXPONENT
 
 
-def rppd_end_capacitance(part):
-    """Body capacitance to the substrate at each end of an rppd."""
-    length = part["l_um"] + RPPD_HEAD_UM
-    return RPPD_AREA_F_PER_UM2 * length * part["w_um"] / 2 + RPPD_PERIMETER_F_PER_UM * (length + part["w_um"])
-
-
-def cmim_capacitance(part):
-    """cap_cmim of a plate, at cap_typ."""
-    perimeter = 2 * (part["w_um"] + part["l_um"])
-    return (kit.CMIM_FF_PER_UM2 * part["w_um"] * part["l_um"] + kit.CMIM_FF_PER_UM * perimeter) * 1e-15
-
-
 def record_parts(design):
     """The record's resistors and capacitors on the half circuit, and R_L."""
     try:
@@ -368,7 +351,7 @@ def balanced_point(devices, design, levels):
         """Collector currents of one side of a pair and its cascode, from the tail at its emitter node."""
         fingers, bleed = tail
         emitter_a = devices.sink_a(case, mirror, fingers, nodes["IREF"], emitter_v) \
-            + emitter_v / kit.rppd_ohm(bleed["w_um"], bleed["l_um"], case.rsh, case.temp)
+            + emitter_v / passives.rppd_ohm(bleed["w_um"], bleed["l_um"], case.rsh, case.temp)
         if not emitter_a > 0:
             raise BandwidthError(f"{case.name}: the tail under {pair} carries no current at {emitter_v:.3f} V")
         collector_a = emitter_a / 2 * _alpha(npn(pair)[1])
@@ -377,7 +360,7 @@ def balanced_point(devices, design, levels):
 
     # place the nodes until the currents and VCEs settle
     mean = lambda first, second: (nodes[first] + nodes[second]) / 2
-    series = kit.rppd_ohm(parts["series"]["w_um"], parts["series"]["l_um"], case.rsh, case.temp)
+    series = passives.rppd_ohm(parts["series"]["w_um"], parts["series"]["l_um"], case.rsh, case.temp)
     vce = {name: VCE_VALUES[len(VCE_VALUES) // 2] for name, *_ in HALF}
     try:
         for _ in range(PLACEMENTS):
@@ -441,7 +424,7 @@ def half_circuit(found, design, case, bypass_shorted=False):
     their bypass is far larger than any device capacitance.
     """
     parts, units, r_l = record_parts(design)
-    ohm = lambda part: kit.rppd_ohm(part["w_um"], part["l_um"], case.rsh, case.temp)
+    ohm = lambda part: passives.rppd_ohm(part["w_um"], part["l_um"], case.rsh, case.temp)
 
     # devices
     network = Network()
@@ -452,26 +435,26 @@ def half_circuit(found, design, case, bypass_shorted=False):
     # source and input hold
     network.resistor(INPUT, GROUND, SOURCE_OHM)
     network.resistor(INPUT, GROUND, ohm(parts["hold"]))
-    network.capacitor(INPUT, GROUND, rppd_end_capacitance(parts["hold"]), INPUT)
+    network.capacitor(INPUT, GROUND, passives.rppd_end_capacitance(parts["hold"]), INPUT)
 
     # predriver load
     network.resistor("LN", GROUND, ohm(parts["load"]))
-    network.capacitor("LN", GROUND, rppd_end_capacitance(parts["load"]), "LN")
+    network.capacitor("LN", GROUND, passives.rppd_end_capacitance(parts["load"]), "LN")
 
     # output follower collector resistor and bypass
     if not bypass_shorted:
         network.resistor("FCN", GROUND, ohm(parts["collector"]))
-        network.capacitor("FCN", GROUND, rppd_end_capacitance(parts["collector"]), "FCN")
-        network.capacitor("FCN", GROUND, cmim_capacitance(parts["collector_bypass"]), "FCN")
+        network.capacitor("FCN", GROUND, passives.rppd_end_capacitance(parts["collector"]), "FCN")
+        network.capacitor("FCN", GROUND, passives.cmim_capacitance(parts["collector_bypass"]), "FCN")
 
     # series resistor to the switch base
     network.resistor("EON", "SWN", ohm(parts["series"]))
-    network.capacitor("EON", GROUND, rppd_end_capacitance(parts["series"]), "EON")
-    network.capacitor("SWN", GROUND, rppd_end_capacitance(parts["series"]), "SWN")
+    network.capacitor("EON", GROUND, passives.rppd_end_capacitance(parts["series"]), "EON")
+    network.capacitor("SWN", GROUND, passives.rppd_end_capacitance(parts["series"]), "SWN")
 
     # back termination, half of R_L, pad and wiring
     network.resistor(OUTPUT, GROUND, ohm(parts["r_bt"]) / units)
-    network.capacitor(OUTPUT, GROUND, units * rppd_end_capacitance(parts["r_bt"]), OUTPUT)
+    network.capacitor(OUTPUT, GROUND, units * passives.rppd_end_capacitance(parts["r_bt"]), OUTPUT)
     network.resistor(OUTPUT, GROUND, r_l / 2)
     network.capacitor(OUTPUT, GROUND, PAD_F + WIRING_F, OUTPUT)
     return network

@@ -10,24 +10,12 @@ from pathlib import Path
 import numpy as np
 
 from . import tables
+from .passives import rppd_ohm
 from .characterise import EMITTER_LENGTH_UM, VCE_VALUES
 from .configurations import solve_dc
 from .simulate import CORNER_FILES, models_folder
 
 BOLTZMANN_OVER_Q = 8.617333e-5
-
-# rppd as the kit's resistors_mod.lib draws it: width offset, head resistance per um of width,
-# and the temperature coefficients of the sheet and of the heads about 27 degC. The subcircuit widens
-# the body by 6 nm and the r3_cmc model (xw) by 6 nm more
-RPPD_WIDTH_OFFSET_UM = 0.012
-RPPD_HEAD_OHM_UM = 35.0
-RPPD_TC1, RPPD_TC2 = 170e-6, 0.4e-6
-RPPD_HEAD_TC1 = -950e-6
-RPPD_TNOM = 27.0
-
-# cap_cmim: area and perimeter capacitance of the kit's cmim_core at cap_typ
-CMIM_FF_PER_UM2 = 1.5
-CMIM_FF_PER_UM = 0.04
 
 MOS_DEVICE = "sg13_lv_nmos"
 CORNER_KEYS = {"name", "process", "vdd", "temp", "res", "cap", "hbt"}
@@ -72,29 +60,6 @@ def rppd_sheets():
         if wanted not in sheets:
             raise LevelError(f"{CORNER_FILES['res']} gives no rsh_rppd for {wanted}")
     return sheets
-
-
-def rppd_ohm(w_um, l_um, rsh, temp=RPPD_TNOM):
-    delta = temp - RPPD_TNOM
-    body = rsh * l_um / (w_um + RPPD_WIDTH_OFFSET_UM) * (1 + RPPD_TC1 * delta + RPPD_TC2 * delta ** 2)
-    heads = 2 * RPPD_HEAD_OHM_UM / w_um * (1 + RPPD_HEAD_TC1 * delta)
-    return body + heads
-
-
-def rppd_length(ohm, w_um, rsh, up=False):
-    """Body length in um that gives a resistance at 27 degC, to 0.01 um."""
-    body = ohm - 2 * RPPD_HEAD_OHM_UM / w_um
-    if body <= 0:
-        raise LevelError(f"{ohm:.4g} ohm is below the two heads of a {w_um:g} um rppd")
-    length = body * (w_um + RPPD_WIDTH_OFFSET_UM) / rsh * 100
-    return (math.ceil(length - 1e-6) if up else round(length)) / 100
-
-
-def cmim_side(capacitance_ff):
-    """Side in um of a square cap_cmim plate, to 0.05 um."""
-    area, perimeter = CMIM_FF_PER_UM2, 4 * CMIM_FF_PER_UM
-    side = (-perimeter + math.sqrt(perimeter ** 2 + 4 * area * capacitance_ff)) / (2 * area)
-    return round(round(side / 0.05) * 0.05, 2)
 
 
 # Devices read from the tables

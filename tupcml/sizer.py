@@ -7,9 +7,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
-
-from . import ROOT, bandwidth, configurations, levels as kit, mismatch, record as records, tables
+from . import ROOT, bandwidth, configurations, levels as kit, mismatch, passives, record as records, tables, taps
 from .simulate import KIT
 
 # npn13G2 mismatch in the kit's model: a 10 % spread of emitter area on every instance, whatever its Nx
@@ -26,21 +24,6 @@ FOLLOWER_STEPS = 8
 BANDWIDTH_FIGURE = "ac.bw_ghz"
 CALIBRATED = ("swing_vppd", "supply_ma", "bandwidth_ghz")
 REPLICA_STEPS = 40
-# tap windows: probe step, a row follows a tap when its margin moves this much, least gap to a neighbouring tap,
-# resolution and step count of an edge search, and the passes and settling of the derived taps
-TAP_PROBE_V = 0.01
-TAP_FOLLOW_V = 1e-4
-TAP_GAP_V = 0.05
-TAP_STEP_V = 0.05
-TAP_RESOLUTION_V = 5e-4
-TAP_SEARCH_STEPS = 40
-TAP_SETTLED_V = 0.002
-TAP_PASSES = 8
-TAP_HALVINGS = 60
-# A failing row that moves by less than half of the tap's step follows it only through a sink's output
-# conductance, so it does not set the tap
-TAP_DRIVEN = 0.5
-NEIGHBOUR = "the neighbouring tap"
 
 FIELDS = {
     "design": str, "kit": str, "configuration": str, "limits": str, "typical": str,
@@ -87,7 +70,7 @@ ROLES = {
 # estimate read such a side as one device of the total nx; only the peak-fT current is taken per instance
 INSTANCES = {"output switch": ("output_stage", "switch", "instances")}
 SINKS = ("XOUT.XMT", "XPRE.XMT", "XPRE.XMKIP", "XPRE.XMKIN", "XPRE.XMKOP", "XPRE.XMKON", "XBIAS.XMKR")
-TAPS = ("VCP", "VTR", "VTI", "VTF")
+TAPS = taps.TAPS
 
 class SizingError(ValueError):
     pass
@@ -320,7 +303,6 @@ class Sizer:
             "input_swing_vppd": self.flat["inputs.swing_vppd"], "input_cm_v": self.flat["inputs.cm_v"],
             "pair_a": self.flat["predriver.pair_a"], "off_fraction": self.flat["rules.off_fraction"],
         }
-        self._margin_cache = {}
 
     # evaluation
 
@@ -360,11 +342,11 @@ class Sizer:
         return {(row.device, row.quantity, row.case): row.margin for row in headroom_rows(all_levels, self.config)}
 
     def resistor(self, ohm, w_um, up=False):
-        length = kit.rppd_length(ohm, w_um, self.sheet, up)
+        length = passives.rppd_length(ohm, w_um, self.sheet, up)
         return {"w_um": w_um, "l_um": length}
 
     def ohm(self, part):
-        return kit.rppd_ohm(part["w_um"], part["l_um"], self.sheet)
+        return passives.rppd_ohm(part["w_um"], part["l_um"], self.sheet)
 
     # first design from the configuration
 
@@ -440,7 +422,7 @@ class Sizer:
         vcc = flat["output.supply_v"]
         total = vcc / flat["bias.divider_a"]
         points = [vcc] + list(taps) + [0.0]
-        lengths = [kit.rppd_length(total * (upper - lower) / vcc, flat["bias.divider_w_um"], self.sheet)
+        lengths = [passives.rppd_length(total * (upper - lower) / vcc, flat["bias.divider_w_um"], self.sheet)
                    for upper, lower in zip(points, points[1:])]
         return {"w_um": flat["bias.divider_w_um"], "l_um": lengths}
 
@@ -511,7 +493,7 @@ class Sizer:
             set_ratio(ratio)
             try:
                 return self.choose_replica(design, self.evaluate(design))[0] >= 0
-            except (kit.LevelError, tables.TableError):
+            except (kit.LevelError, passives.PassiveError, tables.TableError):
                 return False
 
         # least ratio for the swing: scale from the present one, then step to the edge
@@ -559,7 +541,7 @@ class Sizer:
         """Replica unit length that balances the margins of the rules that the output cascode base sets."""
         replica = design["bias"]["replica"]
         width = replica["unit"]["w_um"]
-        shortest = kit.rppd_length(2 * kit.RPPD_HEAD_OHM_UM / width * 1.05, width, self.sheet, up=True)
+        shortest = passives.rppd_length(2 * passives.RPPD_HEAD_OHM_UM / width * 1.05, width, self.sheet, up=True)
         low, high = shortest, REPLICA_LONGEST_UM
 
         # A longer string lowers the cascode base; bisect on which side the binding rule lies
@@ -584,7 +566,7 @@ class Sizer:
         for levels in all_levels:
             case = levels.case
             nodes, npn = levels.nodes, levels.npn
-            unit = kit.rppd_ohm(replica["unit"]["w_um"], length, case.rsh, case.temp)
+            unit = passives.rppd_ohm(replica["unit"]["w_um"], length, case.rsh, case.temp)
             shift = case.vcc - replica["units"] * unit * levels.currents["replica_a"] - nodes["VCAS"]
 
             # rule, margin, and whether a lower cascode base helps it
@@ -603,186 +585,6 @@ class Sizer:
                 if margin < least[0]:
                     least = (margin, f"{name} at {case.name} with {length:.2f} um replica units", lower)
         return least
-
-    def tap_voltages(self, divider):
-        """Unloaded tap voltages of a divider at the typical sheet and 27 degC, from VCC down."""
-        ohms = [kit.rppd_ohm(divider["w_um"], length, self.sheet) for length in divider["l_um"]]
-        return [self.flat["output.supply_v"] * sum(ohms[index + 1:]) / sum(ohms) for index in range(len(TAPS))]
-
-    def derive_taps(self, design):
-        """Set each divider tap to the middle of its window, the others held, until no tap moves."""
-        self._margin_cache = {}
-        for _ in range(TAP_PASSES):
-            windows, moved = {}, False
-            for index, tap in enumerate(TAPS):
-                taps = self.tap_voltages(design["bias"]["divider"])
-                window = self._tap_window(design, taps, index)
-                windows[tap] = window
-                middle = (window["low_v"] + window["high_v"]) / 2
-                if abs(middle - taps[index]) > TAP_SETTLED_V:
-                    taps[index] = middle
-                    design["bias"]["divider"] = self.divider(taps)
-                    moved = True
-            if not moved:
-                self._margin_cache = {}
-                return windows
-        raise SizingError(f"the divider taps did not settle within {TAP_SETTLED_V * 1e3:g} mV in {TAP_PASSES} passes")
-
-    def settle_taps(self, design):
-        """Derive the taps, then balance the replica and size the predriver loads again on them, until neither
-        moves. The tail ratio and every finger and emitter count are held."""
-        seen = []
-        for _ in range(TAP_PASSES):
-            before = copy.deepcopy(design)
-            seen.append(json.dumps(design, sort_keys=True))
-            windows = self.derive_taps(design)
-            all_levels = self.evaluate(design)
-            self.size_predriver_loads(design, all_levels, self._typical(all_levels))
-            self.choose_replica(design, self.evaluate(design))
-            after = json.dumps(design, sort_keys=True)
-            if after == seen[-1]:
-                return windows
-
-            # The loads can swap between two lengths 0.01 um apart, one just short of the drive; keep the longer
-            if len(seen) > 1 and after == seen[-2]:
-                if before["predriver"]["load"]["l_um"] > design["predriver"]["load"]["l_um"]:
-                    design.clear()
-                    design.update(before)
-                return self.derive_taps(design)
-        raise SizingError(f"the taps, the replica and the predriver loads did not settle in {TAP_PASSES} passes")
-
-    def tap_windows(self, design, cases=None):
-        """Range of each divider tap, the others held, over which the rules that follow it hold in both states."""
-        self._margin_cache = {}
-        taps = self.tap_voltages(design["bias"]["divider"])
-        windows = {tap: self._tap_window(design, taps, index, cases) for index, tap in enumerate(TAPS)}
-        self._margin_cache = {}
-        return windows
-
-    def _tap_window(self, design, taps, index, cases=None):
-        """Window of one tap with the others held, and the rule or neighbour that sets each end."""
-
-        def margins_at(value):
-            """Margins with the tap moved; None where the levels have no solution, which breaks every rule."""
-            moved = list(taps)
-            moved[index] = value
-            trial = copy.deepcopy(design)
-            trial["bias"]["divider"] = self.divider(moved)
-            key = (json.dumps(trial, sort_keys=True), tuple(case.name for case in cases or self.cases))
-            if key not in self._margin_cache:
-                try:
-                    self._margin_cache[key] = self.margins(trial, cases)
-                except (kit.LevelError, tables.TableError):
-                    self._margin_cache[key] = None
-            return self._margin_cache[key]
-
-        # rows that move with the tap, and how fast
-        present = margins_at(taps[index])
-        probe = margins_at(taps[index] - TAP_PROBE_V)
-        if present is None or probe is None:
-            raise SizingError(f"the driver's levels have no solution with {TAPS[index]} at {taps[index]:.3f} V")
-        slopes = {key: (margin - probe[key]) / TAP_PROBE_V for key, margin in present.items()
-                  if abs(margin - probe[key]) > TAP_FOLLOW_V}
-        upper = self.flat["output.supply_v"] if index == 0 else taps[index - 1]
-        lower = 0.0 if index == len(taps) - 1 else taps[index + 1]
-        limits = (lower + TAP_GAP_V, upper - TAP_GAP_V)
-        window = {"tap_v": taps[index]}
-
-        # A failing rule that the tap cannot mend between its neighbours does not set it, and its own row reports it
-        slopes = {key: slope for key, slope in slopes.items() if present[key] >= 0 or (
-            abs(slope) >= TAP_DRIVEN and max(present[key] + slope * (limit - taps[index]) for limit in limits) >= 0)}
-        if not slopes:
-            window.update(low_v=limits[0], low_set_by=NEIGHBOUR, high_v=limits[1], high_set_by=NEIGHBOUR)
-            return window
-
-        # a tap that breaks a rule first moves to where the rows that follow it hold, if there is such a place
-        start, margins = self._tap_feasible(margins_at, slopes, taps[index], present, limits)
-        least = min(slopes, key=lambda key: margins[key])
-        if margins[least] < 0:
-            for side, sense in (("low", 1), ("high", -1)):
-                pulling = [key for key, slope in slopes.items() if sense * slope > 0]
-                key = min(pulling, key=lambda item: margins[item], default=None)
-                edge = start - margins[key] / slopes[key] if key and margins[key] < 0 else start
-                window[f"{side}_v"] = min(max(edge, limits[0]), limits[1])
-                window[f"{side}_set_by"] = _named(key) if key else NEIGHBOUR
-            return window
-        for side, limit, sense in (("low", limits[0], -1), ("high", limits[1], 1)):
-            window[f"{side}_v"], window[f"{side}_set_by"] = self._tap_edge(margins_at, slopes, start, margins,
-                                                                         limit, sense)
-        return window
-
-    def _tap_feasible(self, margins_at, slopes, start, margins, limits):
-        """Tap voltage nearest to the best of the lines that the following rows give, refined by evaluation."""
-        position = start
-        for _ in range(TAP_SEARCH_STEPS):
-            if min(margins[key] for key in slopes) >= 0:
-                return position, margins
-
-            # The least of the rows' lines is concave, so halve towards the side that its binding line rises to;
-            # its top lies on a limit or where a rising row crosses a falling one
-            lines = np.array([(margins[key], slope) for key, slope in slopes.items()])
-            low, high = limits[0] - position, limits[1] - position
-            for _ in range(TAP_HALVINGS):
-                middle = (low + high) / 2
-                binding = lines[np.argmin(lines[:, 0] + lines[:, 1] * middle), 1]
-                if binding == 0:
-                    low = high = middle
-                elif binding > 0:
-                    low = middle
-                else:
-                    high = middle
-            offset = (low + high) / 2
-            if abs(offset) < TAP_RESOLUTION_V / 2:
-                break
-            moved = margins_at(position + offset)
-            if moved is None:
-                break
-            position, margins = position + offset, moved
-        return position, margins
-
-    def _tap_edge(self, margins_at, slopes, start, margins, limit, sense):
-        """Edge of a window, from a tap at which the following rows hold towards a limit, to within the resolution.
-        Each step aims just past or just short of the zero of the binding row's line, and falls back to halving the
-        bracket."""
-        reach = sense * (limit - start)
-        if reach <= 0:
-            return start, NEIGHBOUR
-        falling = [margins[key] / -(sense * slope) for key, slope in slopes.items() if sense * slope < 0]
-        aim = min(falling, default=reach) - 0.4 * TAP_RESOLUTION_V
-        held, broken, found = 0.0, None, None
-        for _ in range(TAP_SEARCH_STEPS):
-            if broken is not None and broken - held <= TAP_RESOLUTION_V:
-                return start + sense * held, _named(found) if found else "no solution of the levels past it"
-            top = reach if broken is None else broken
-            point = min(aim, top)
-            if not held < point <= top or (broken is not None and point >= broken):
-                point = (held + top) / 2
-
-            # A row whose probe slope came from a step in the tables aims far too short, so the search must not
-            # creep. Without a bracket each step at least doubles the ground held, and with one it keeps to the
-            # middle four fifths of the bracket
-            if broken is None:
-                point = min(max(point, 2 * held, held + TAP_RESOLUTION_V), top)
-            elif not held + 0.1 * (broken - held) <= point <= broken - 0.1 * (broken - held):
-                point = (held + broken) / 2
-            values = margins_at(start + sense * point)
-            if values is None:
-                broken, found, aim = point, None, (held + point) / 2
-                continue
-            key = min(slopes, key=lambda item: values[item])
-            margin = values[key]
-            if margin >= 0:
-                held = point
-                if broken is None and point >= reach:
-                    return limit, NEIGHBOUR
-            else:
-                broken, found = point, key
-            rate = -sense * slopes[key]
-            if rate > 0:
-                aim = point + margin / rate + (0.4 if margin >= 0 else -0.4) * TAP_RESOLUTION_V
-            else:
-                aim = point + TAP_STEP_V if margin >= 0 else (held + point) / 2
-        raise SizingError(f"no edge of a divider tap within {TAP_SEARCH_STEPS} steps from {start:.4f} V")
 
     def choose_emitters(self, design, all_levels):
         """Least emitter count, a multiple of the role's instances, that keeps each instance at or below the peak-fT
@@ -818,7 +620,7 @@ class Sizer:
         for passes in range(1, SIZING_PASSES + 1):
             before = json.dumps(design, sort_keys=True)
             all_levels = self.evaluate(design)
-            typical = self._typical(all_levels)
+            typical = self.typical_levels(all_levels)
             self.size_sinks(design, typical)
             self.size_predriver_loads(design, all_levels, typical)
             self.choose_emitters(design, self.evaluate(design))
@@ -833,12 +635,15 @@ class Sizer:
 
     def conclude(self, design, passes=0):
         """Derived taps, levels in both states, bandwidth and rules of a finished design."""
-        windows = self.settle_taps(design)
+        try:
+            windows = taps.Search(self).settle(design)
+        except taps.TapError as error:
+            raise SizingError(str(error)) from None
         all_levels = self.evaluate(design)
         for levels in all_levels:
             levels.figures["bandwidth_ghz"] = self.bandwidths(design, [levels])[levels.case.name]
             levels.figures["bandwidth_min_ghz"] = self.bandwidth_min_ghz
-        typical = self._typical(all_levels)
+        typical = self.typical_levels(all_levels)
         design["i_mod_a"] = round(typical.currents["tail_a"], 7)
         open_levels = self.evaluate_unbiased(design)
         rows = headroom_rows(all_levels + open_levels, self.config)
@@ -852,7 +657,7 @@ class Sizer:
                       window, passes, {lv.case.name: lv for lv in open_levels}, self.follower_a,
                       dict(self.calibration))
 
-    def _typical(self, all_levels):
+    def typical_levels(self, all_levels):
         return next(levels for levels in all_levels if levels.case == self.typical)
 
 
@@ -897,12 +702,8 @@ def _fingers(current, per_finger):
 
 
 def _plate(capacitance_ff):
-    side = kit.cmim_side(capacitance_ff)
+    side = passives.cmim_side(capacitance_ff)
     return {"w_um": side, "l_um": side}
-
-
-def _named(key):
-    return f"{key[0]} {key[1]} at {key[2]}"
 
 
 def instances(design, role):
