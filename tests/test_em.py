@@ -287,12 +287,14 @@ def test_output_stage_within_kit_current_limits(findings):
     assert not failed, "\n".join(failed)
 
 
-# With R_L AC-coupled, the conducting side's two R_BT units carry all of I_MOD, 5.01 mA each, through the one row
-# of 12 Via1 cuts that a 6 um unit's contact holds.
-@pytest.mark.xfail(strict=True, reason="listed miss: each R_BT contact of driver_ac_0p6 carries 5.01 mA on 12 Via1 "
-                                       "cuts rated 4.8 mA, so its 6 um units need widening")
+# With R_L AC-coupled, the conducting side's two R_BT units carry all of I_MOD, 5.01 mA each at typical, past the
+# 4.8 mA of the 12 Via1 cuts on a 6 um unit's contact. The sizer widens them to 6.1 um, whose contacts hold 13.
 def test_ac_output_stage_within_kit_current_limits(tmp_path):
-    failed = failures(judge_stage(draw_stage("driver_ac_0p6", tmp_path)))
+    stage = draw_stage("driver_ac_0p6", tmp_path)
+    for device in stage.loads:
+        length, width = stage.body(device)
+        print(f"{device.name}: {width:.2f} x {length:.2f} um")
+    failed = failures(judge_stage(stage))
     assert not failed, "\n".join(failed)
 
 

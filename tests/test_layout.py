@@ -371,9 +371,11 @@ def test_strip_via_current_limit(offset_ma, fits):
         print(caught.value)
 
 
-# rppd carries 1.2 mA per um of width (SG13G2 Process Specification, section 2.8 Rppd, IMRPPD). The figure is
-# written here rather than read from tech. A 5 um unit keeps the legs within their half column up to that limit.
+# rppd carries 1.2 mA per um of width (SG13G2 Process Specification, section 2.8 Rppd, IMRPPD), and each end's
+# Via1 array 0.4 mA a cut. The figures are written here rather than read from tech. A 5 um unit's contact is
+# 4.96 um wide and holds one row of (4.96 - 0.10 + 0.29) / 0.48 = 10.7, so 10 cuts: 4.0 mA, under the body's 6.0 mA.
 RPPD_MA_PER_UM = 1.2
+UNIT_CUTS_5UM = 10
 
 
 @pytest.mark.parametrize("offset_ma, fits", [(-0.01, True), (0.01, False)])
@@ -381,11 +383,27 @@ def test_load_unit_current_limit(offset_ma, fits):
     from tupcml.layout.draw import Canvas
 
     load = {"units": 2, "w_um": 5.0, "l_um": 4.35}
-    current_ma = load["units"] * (RPPD_MA_PER_UM * load["w_um"] + offset_ma)
-    print(f"two 5 um units, {current_ma:.3f} mA")
+    unit_ma = min(UNIT_CUTS_5UM * VIA_MA, RPPD_MA_PER_UM * load["w_um"])
+    current_ma = load["units"] * (unit_ma + offset_ma)
+    print(f"two 5 um units rated {unit_ma:.2f} mA each, {current_ma:.3f} mA")
     if fits:
         cell = loads.load_array(Canvas("loads"), load, current_ma, current_ma)
-        assert cell.bbox.height() > 0
+        via1 = db.Region(cell.top.begin_shapes_rec(cell.index("Via1")))
+        print(f"{via1.count()} Via1 cuts on the four units' contacts")
+        assert via1.count() == 4 * 2 * UNIT_CUTS_5UM
     else:
-        with pytest.raises(LayoutError, match="rppd unit carries"):
+        with pytest.raises(LayoutError, match="rppd unit carries") as caught:
             loads.load_array(Canvas("loads"), load, current_ma, current_ma)
+        print(caught.value)
+
+
+# A rating that counts a contact as wide as the body finds 13 cuts at 6.05 um, where the drawn 6.01 um holds 12
+def test_load_unit_refuses_uncounted_contact(monkeypatch):
+    from tupcml import passives
+    from tupcml.layout.draw import Canvas
+
+    monkeypatch.setattr(passives, "RPPD_CONTACT_INSET_UM", 0.0)
+    load = {"units": 2, "w_um": 6.05, "l_um": 4.35}
+    with pytest.raises(LayoutError, match="holds 12 Via1 cuts, and its current rating counts 13") as caught:
+        loads.load_array(Canvas("loads"), load, 8.0, 8.0)
+    print(caught.value)

@@ -24,6 +24,9 @@ FOLLOWER_STEPS = 8
 BANDWIDTH_FIGURE = "ac.bw_ghz"
 CALIBRATED = ("swing_vppd", "supply_ma", "bandwidth_ghz")
 REPLICA_STEPS = 40
+# R_BT unit widened from the configured width in whole 0.1 um steps, which keep the load array on the grid
+LOAD_WIDTH_STEP_UM = 0.1
+LOAD_WIDTH_STEPS = 40
 
 FIELDS = {
     "design": str, "kit": str, "configuration": str, "limits": str, "typical": str,
@@ -200,45 +203,35 @@ class Sizing:
 
 def headroom_rows(all_levels, config):
     """Every rule at every case, as rows with their margins; unbiased levels give only the breakdown rules."""
+    return [Row(*item) for item in rule_items(all_levels, config)]
+
+
+def rule_items(all_levels, config):
+    """Device, quantity, value, limit, sense and case of every rule at every case."""
     flat = config["_flat"]
-    rows = []
+    vce_design, vce_limit, vbc_max = flat["rules.vce_design_v"], flat["rules.vce_limit_v"], flat["rules.vbc_max_v"]
+    mos_max, sink_min = flat["rules.mos_max_v"], flat["rules.sink_vds_min_v"]
     for levels in all_levels:
         name = levels.label
-        if not levels.biased:
-            rows += _open_rows(levels, flat)
-            continue
         for device, values in levels.npn.items():
-            rows.append(Row(device, "VCE", values["vce"], flat["rules.vce_design_v"], "max", name))
-            rows.append(Row(device, "VCE limit", values["vce"], flat["rules.vce_limit_v"], "max", name))
-            rows.append(Row(device, "VBC", values["vbc"], flat["rules.vbc_max_v"], "max", name))
-            if "peak_a" in values:
-                rows.append(Row(device, "Ic at peak fT", values["ic_a"] * 1e3, values["peak_a"] * 1e3, "max", name))
+            yield device, "VCE", values["vce"], vce_design, "max", name
+            yield device, "VCE limit", values["vce"], vce_limit, "max", name
+            if levels.biased:
+                yield device, "VBC", values["vbc"], vbc_max, "max", name
+                if "peak_a" in values:
+                    yield device, "Ic at peak fT", values["ic_a"] * 1e3, values["peak_a"] * 1e3, "max", name
         for device, values in levels.mos.items():
             for quantity in ("vgs", "vds", "vgd"):
-                rows.append(Row(device, quantity.upper(), abs(values[quantity]), flat["rules.mos_max_v"], "max", name))
-            if device in SINKS:
-                rows.append(Row(device, "VDS min", values["vds"], flat["rules.sink_vds_min_v"], "min", name))
+                yield device, quantity.upper(), abs(values[quantity]), mos_max, "max", name
+            if levels.biased and device in SINKS:
+                yield device, "VDS min", values["vds"], sink_min, "min", name
+        if not levels.biased:
+            continue
         figures = levels.figures
-        rows.append(Row("OUTP/OUTN", "swing", figures["swing_vppd"], figures["swing_min_vppd"], "min", name))
-        rows.append(Row("SWP/SWN", "switch drive", figures["switch_drive_v"], figures["switch_drive_min_v"], "min",
-                        name))
+        yield "OUTP/OUTN", "swing", figures["swing_vppd"], figures["swing_min_vppd"], "min", name
+        yield "SWP/SWN", "switch drive", figures["switch_drive_v"], figures["switch_drive_min_v"], "min", name
         if "bandwidth_ghz" in figures:
-            rows.append(Row("OUTP/OUTN", "bandwidth", figures["bandwidth_ghz"], figures["bandwidth_min_ghz"], "min",
-                            name))
-    return rows
-
-
-def _open_rows(levels, flat):
-    """VCE of every npn13G2 and the voltages of every lv MOS while no reference current flows."""
-    name = levels.label
-    rows = []
-    for device, values in levels.npn.items():
-        rows.append(Row(device, "VCE", values["vce"], flat["rules.vce_design_v"], "max", name))
-        rows.append(Row(device, "VCE limit", values["vce"], flat["rules.vce_limit_v"], "max", name))
-    for device, values in levels.mos.items():
-        for quantity in ("vgs", "vds", "vgd"):
-            rows.append(Row(device, quantity.upper(), abs(values[quantity]), flat["rules.mos_max_v"], "max", name))
-    return rows
+            yield "OUTP/OUTN", "bandwidth", figures["bandwidth_ghz"], figures["bandwidth_min_ghz"], "min", name
 
 
 def unbiased_rows(rows):
@@ -306,11 +299,11 @@ class Sizer:
 
     # evaluation
 
-    def evaluate(self, design, cases=None):
+    def evaluate(self, design, cases=None, start=None):
         driver = kit.Driver(self.devices, design, self.level_config)
         found = []
         for case in cases or self.cases:
-            levels = driver.evaluate(case)
+            levels = driver.evaluate(case, start=(start or {}).get(case.name))
             levels.figures["swing_model_vppd"] = levels.figures["swing_vppd"]
             levels.figures["swing_vppd"] *= self.calibration["swing_vppd"]
             levels.figures["swing_min_vppd"] = self.swing_min
@@ -332,14 +325,19 @@ class Sizer:
         except bandwidth.BandwidthError as error:
             raise SizingError(f"bandwidth estimate: {error}") from None
 
-    def evaluate_unbiased(self, design, cases=None):
+    def evaluate_unbiased(self, design, cases=None, start=None):
         driver = kit.Driver(self.devices, design, self.level_config)
-        return [driver.evaluate(case, biased=False) for case in cases or self.cases]
+        return [driver.evaluate(case, biased=False, start=(start or {}).get(f"{case.name}/{kit.UNBIASED}"))
+                for case in cases or self.cases]
 
-    def margins(self, design, cases=None):
-        """Margin of every rule in both states, by device, quantity and case."""
-        all_levels = self.evaluate(design, cases) + self.evaluate_unbiased(design, cases)
-        return {(row.device, row.quantity, row.case): row.margin for row in headroom_rows(all_levels, self.config)}
+    def margins(self, design, cases=None, start=None):
+        """Margin of every rule in both states, by device, quantity and case. Levels given in start, by case and
+        state, begin each case's passes and are replaced by the new ones."""
+        all_levels = self.evaluate(design, cases, start) + self.evaluate_unbiased(design, cases, start)
+        if start is not None:
+            start.update((levels.label, levels) for levels in all_levels)
+        return {(device, quantity, case): limit - value if sense == "max" else value - limit
+                for device, quantity, value, limit, sense, case in rule_items(all_levels, self.config)}
 
     def resistor(self, ohm, w_um, up=False):
         length = passives.rppd_length(ohm, w_um, self.sheet, up)
@@ -537,6 +535,13 @@ class Sizer:
         self.window = window
         return ratio
 
+    def size_load(self, design, all_levels):
+        """R_BT unit width for a conducting unit's current at every case, and its length again for its resistance."""
+        load = design["output_stage"]["load"]
+        width, _ = load_width(unit_currents(all_levels, load), self.flat["load.w_um"])
+        if width != load["w_um"]:
+            load.update(self.resistor(self.flat["output.r_bt_ohm"] * self.flat["load.units"], width))
+
     def choose_replica(self, design, all_levels):
         """Replica unit length that balances the margins of the rules that the output cascode base sets."""
         replica = design["bias"]["replica"]
@@ -626,6 +631,7 @@ class Sizer:
             self.choose_emitters(design, self.evaluate(design))
             self.size_reference(design, self.evaluate(design))
             self.choose_tail(design)
+            self.size_load(design, self.evaluate(design))
             self.choose_followers(design, self.evaluate(design))
             if json.dumps(design, sort_keys=True) == before:
                 break
@@ -648,6 +654,12 @@ class Sizer:
         open_levels = self.evaluate_unbiased(design)
         rows = headroom_rows(all_levels + open_levels, self.config)
         infeasible = [describe(row) for row in failures(rows)]
+        load = design["output_stage"]["load"]
+        currents = unit_currents(all_levels, load)
+        needed, case = load_width(currents, self.flat["load.w_um"])
+        if needed > load["w_um"]:
+            infeasible.append(f"an R_BT unit carries {currents[case]:.3f} mA at {case} on the settled taps, past "
+                              f"the {passives.rppd_unit_rating_ma(load['w_um']):.3f} mA of a {load['w_um']:g} um unit")
         operating = equations(self.config)
         if operating.vcc_min_v > self.flat["output.supply_v"]:
             infeasible.append(f"the equations' least VCC of {operating.vcc_min_v:.3f} V at V_x "
@@ -672,6 +684,40 @@ def matched_instances(sigma_max_v, temp_c):
 def pair_sigma_v(instances, temp_c):
     """Sigma of the VBE difference of a pair with some parallel instances a side."""
     return kit.thermal_voltage(temp_c) * math.sqrt(2) * HBT_AREA_SIGMA / math.sqrt(instances)
+
+
+# R_BT units
+
+def unit_currents(all_levels, load):
+    """Current in mA of a conducting R_BT unit at each case, from VCC to the low output over one unit."""
+    found = {}
+    for levels in all_levels:
+        case = levels.case
+        missing = [node for node in ("OUTP", "OUTN") if node not in levels.nodes]
+        if missing:
+            raise SizingError(f"the levels at {case.name} have no {missing[0]} node")
+        low = min(levels.nodes["OUTP"], levels.nodes["OUTN"])
+        found[case.name] = (case.vcc - low) / passives.rppd_ohm(load["w_um"], load["l_um"], case.rsh, case.temp) * 1e3
+    return found
+
+
+def load_width(currents_ma, least_um):
+    """Least R_BT unit width from the configured one up whose current rating holds the worst case's current;
+    returns the width and that case."""
+    if isinstance(least_um, bool) or not isinstance(least_um, (int, float)) or not least_um > 0:
+        raise SizingError(f"an R_BT unit's least width must be a positive length in um, not {least_um!r}")
+    if not isinstance(currents_ma, dict) or not currents_ma:
+        raise SizingError("no R_BT unit current was given")
+    for case, current in currents_ma.items():
+        if isinstance(current, bool) or not isinstance(current, (int, float)) or not current >= 0:
+            raise SizingError(f"an R_BT unit's current at {case} must be a current in mA of 0 or more, not {current!r}")
+    case = max(currents_ma, key=currents_ma.get)
+    for step in range(LOAD_WIDTH_STEPS + 1):
+        width = round(least_um + step * LOAD_WIDTH_STEP_UM, 4)
+        if currents_ma[case] <= passives.rppd_unit_rating_ma(width):
+            return width, case
+    raise SizingError(f"an R_BT unit carries {currents_ma[case]:.3f} mA at {case}, past the rating of every width up "
+                      f"to {width:g} um")
 
 
 # Helpers
@@ -797,6 +843,8 @@ def report(sizing):
     typical = sizing.levels[flat["typical"]]
     operating = sizing.operating
     stage, pre, bias = design["output_stage"], design["predriver"], design["bias"]
+    currents = unit_currents(sizing.levels.values(), stage["load"])
+    heaviest = max(currents, key=currents.get)
     lines = [
         f"equations ({flat['configuration']}): I_MOD {operating.i_mod_a * 1e3:.2f} mA, "
         f"I_BIAS {operating.i_bias_a * 1e3:.2f} mA, least VCC {operating.vcc_min_v:.3f} V at V_x "
@@ -817,6 +865,9 @@ def report(sizing):
         f"{pre['load']['w_um']:g} x {pre['load']['l_um']:g} um, shared drop {pre['common']['w_um']:g} x "
         f"{pre['common']['l_um']:g} um; replica {bias['replica']['units']} x {bias['replica']['unit']['w_um']:g} x "
         f"{bias['replica']['unit']['l_um']:g} um on {bias['replica']['sink_fingers']} fingers",
+        f"R_BT unit current {currents[heaviest]:.3f} mA at most ({heaviest}), rated "
+        f"{passives.rppd_unit_rating_ma(stage['load']['w_um']):.3f} mA with "
+        f"{passives.rppd_contact_cuts(stage['load']['w_um'])} Via1 cuts a contact",
         f"sinks: tail {stage['tail']['ratio']} x {stage['tail']['finger_w_um']:g}/{stage['tail']['l_um']:g} um "
         f"fingers in rows {stage['tail']['rows']}; input followers {pre['input_follower']['sink_fingers']}, pair "
         f"{pre['pair']['sink_fingers']}, output followers {pre['output_follower']['sink_fingers']} fingers",

@@ -1,6 +1,5 @@
 """Drawing helpers over klayout.db"""
 
-import math
 import os
 import shutil
 import sys
@@ -132,10 +131,8 @@ class Canvas:
 
     def cuts(self, layer, shape, size, space, enclosure):
         """Fill a rectangle with a centred array of square cuts."""
-        inner_w = shape.width() - 2 * enclosure
-        inner_h = shape.height() - 2 * enclosure
-        columns = math.floor((inner_w + space) / (size + space) + 1e-9)
-        rows = math.floor((inner_h + space) / (size + space) + 1e-9)
+        columns = tech.cut_count(shape.width(), size, space, enclosure)
+        rows = tech.cut_count(shape.height(), size, space, enclosure)
         if columns < 1 or rows < 1:
             raise LayoutError(f"{layer}: {shape} is too small for one cut")
         pitch = size + space

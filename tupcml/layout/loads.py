@@ -1,5 +1,6 @@
 """Common-centroid back-termination array"""
 
+from .. import passives
 from . import router, tech
 from .draw import LayoutError, box
 
@@ -67,16 +68,21 @@ def tie_dummies(cell, placed, ring):
                 cell.rect("Metal1", box(contact.left, contact.bottom, ring.right, contact.top))
 
 
-def contact_pads(cell, placed):
+def contact_pads(cell, placed, width):
     """Vias on both contacts of every active unit; returns the supply contacts and the Metal2 pads of the outputs."""
     supplies, pads = [], {}
+    counted = passives.rppd_contact_cuts(width)
     for (row_index, column), (name, unit) in placed.items():
         if name == "D":
             continue
         low_contact, high_contact = sorted(unit.pins("Metal1"), key=lambda b: b.bottom)
         outer, inner = (high_contact, low_contact) if row_index == 0 else (low_contact, high_contact)
-        cell.via(outer, "Metal1", "Metal2")
-        cell.via(inner, "Metal1", "Metal2")
+        # refuse an array other than the one that the unit's current rating counts
+        for contact in (outer, inner):
+            cuts = cell.via(contact, "Metal1", "Metal2")
+            if cuts != counted:
+                raise LayoutError(f"a {width} um rppd unit's contact holds {cuts} Via1 cuts, and its current "
+                                  f"rating counts {counted}")
         supplies.append(outer)
         if row_index == 0:
             pads[row_index, column] = cell.rect("Metal2", box(inner.left, inner.top - PAD_HEIGHT, inner.right, inner.top))
@@ -120,9 +126,11 @@ def load_array(parent, load, current_ma, supply_ma, name="load_array"):
     cell = parent.child(name)
     width = float(load["w_um"])
     unit_ma = current_ma / load["units"]
-    if unit_ma > tech.EM_MA_PER_UM["rppd"] * width:
-        raise LayoutError(f"a {width} um wide rppd unit carries {unit_ma:.3f} mA, over "
-                          f"{tech.EM_MA_PER_UM['rppd']} mA per um of width")
+    rating = passives.rppd_unit_rating_ma(width)
+    if unit_ma > rating:
+        raise LayoutError(f"a {width} um wide rppd unit carries {unit_ma:.3f} mA, over its {rating:.3f} mA "
+                          f"({passives.rppd_contact_cuts(width)} Via1 cuts a contact, "
+                          f"{tech.EM_MA_PER_UM['rppd']} mA per um of body)")
     leg = tech.em_width("Metal2", unit_ma)
     # The stems carry the whole switch current, because the external load's current joins at the pin
     stem = tech.em_width("Metal4", max(current_ma, supply_ma))
@@ -141,7 +149,7 @@ def load_array(parent, load, current_ma, supply_ma, name="load_array"):
 
     # supply straps and output pads
     span = (centres[1] - width / 2, centres[-2] + width / 2)
-    _, pads = contact_pads(cell, placed)
+    _, pads = contact_pads(cell, placed, width)
     vcc = supply_straps(cell, plan, span, supply_ma, ring.top)
 
     # outputs through the channel, OUTP out on the left and OUTN on the right

@@ -38,6 +38,11 @@ def snap(value):
     return round(round(value / GRID) * GRID, 4)
 
 
+def cut_count(extent, size=VIA_SIZE, space=VIA_SPACE, enclosure=VIA_ENCLOSURE):
+    """Cuts in one line of a centred array across a metal extent in um."""
+    return math.floor((extent - 2 * enclosure + space) / (size + space) + 1e-9)
+
+
 def em_width(metal, current_ma, margin=1.1):
     """Least width in um that carries current_ma on a metal, with a margin, on the grid."""
     need = current_ma * margin / EM_MA_PER_UM[metal]
