@@ -6,7 +6,7 @@ DESIGN ?= cml_driver
 RECORD := designs/$(DESIGN).json
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv char resize bench-loop netlist layout check-layout views test unit signoff signoff-slicer clean
+.PHONY: all venv char resize bench-loop bench-size netlist layout check-layout views test unit signoff signoff-slicer clean
 
 all: char views
 
@@ -34,6 +34,11 @@ resize: $(CHAR)
 bench-loop: $(CHAR)
 	$(PY) -m tupcml.bench_loop configs/$(DESIGN).toml
 
+# Sizing of both committed configurations, this tree against an earlier commit on one core; a benchmark, never
+# part of make test
+bench-size: $(CHAR)
+	$(PY) -m tupcml.bench_size
+
 netlist: venv
 	$(PY) -m tupcml.netlist $(RECORD)
 
@@ -54,7 +59,17 @@ unit: char netlist layout
 signoff: netlist layout
 	signoff run signoff/cml_driver.toml
 
-test: unit check-layout signoff
+# Each stage of make test prints its time, which CI's log keeps; a failed stage stops the test there
+define stage
+	@started=$$(date +%s); status=0; $(MAKE) --no-print-directory $(2) || status=$$?; \
+	echo "== stage $(1): $$(( $$(date +%s) - started )) s"; exit $$status
+endef
+
+test: venv
+	$(call stage,characterisation netlists layouts,char netlist layout)
+	$(call stage,unit tests,unit)
+	$(call stage,layout check,check-layout)
+	$(call stage,signoff,signoff)
 
 clean:
 	rm -rf build

@@ -673,7 +673,7 @@ def synthetic(engine, index, rows):
     """A copy of the sizer whose margins are straight lines in one tap: rows maps a name to (zero, slope)."""
     fake = copy.copy(engine)
 
-    def margins(design, cases=None):
+    def margins(design, cases=None, start=None):
         value = taps.voltages(fake, design["bias"]["divider"])[index]
         return {(name, "rule", "case"): slope * (value - zero) for name, (zero, slope) in rows.items()}
 

@@ -1,5 +1,6 @@
 """DC levels of the driver from the characterisation tables"""
 
+import bisect
 import math
 import re
 import tomllib
@@ -12,7 +13,6 @@ import numpy as np
 from . import tables
 from .passives import rppd_ohm
 from .characterise import EMITTER_LENGTH_UM, VCE_VALUES
-from .configurations import solve_dc
 from .simulate import CORNER_FILES, models_folder
 
 BOLTZMANN_OVER_Q = 8.617333e-5
@@ -21,6 +21,7 @@ MOS_DEVICE = "sg13_lv_nmos"
 CORNER_KEYS = {"name", "process", "vdd", "temp", "res", "cap", "hbt"}
 LOW_FIT_POINTS = 8
 OFF_STEPS = 50
+OFF_LOWEST = math.log(1e-18)
 
 
 class LevelError(RuntimeError):
@@ -82,7 +83,7 @@ class Devices:
 
     def npn(self, case, nx, ic_a, vce):
         """VBE and beta of an npn13G2 at a collector current."""
-        return _npn(self, case.hbt, case.temp, nx, float(f"{ic_a:.9g}"), round(vce, 4))
+        return _npn(self, case.hbt, case.temp, nx, _nine_digits(ic_a), math.floor(vce * 1e4 + 0.5) / 1e4)
 
     def peak_current_a(self, case, nx, vce):
         """Collector current at peak fT, read at the nearest swept VCE at or below the device's."""
@@ -96,10 +97,22 @@ class Devices:
         """Drain current of a mirror output of some fingers."""
         if vds <= 0:
             return 0.0
-        table = self.mos(case.mos)
-        vds = min(vds, table._grid(MOS_DEVICE, mirror["l_um"], mirror["finger_w_um"], case.temp)[1][-1])
-        density = table.current_per_um(MOS_DEVICE, mirror["l_um"], mirror["finger_w_um"], case.temp, vgs, vds)
-        return density * 1e-6 * mirror["finger_w_um"] * fingers
+        grid = self.mos(case.mos).sweep(MOS_DEVICE, mirror["l_um"], mirror["finger_w_um"], case.temp)
+        return grid.density(vgs, min(vds, grid.top_vds)) * 1e-6 * mirror["finger_w_um"] * fingers
+
+
+def _nine_digits(value):
+    """A current to nine significant digits, as float(f"{value:.9g}") gives it, by arithmetic where the power of
+    ten is exact and the value lies clear of a half step."""
+    if 1e-14 <= value < 1e6:
+        scale = _POWERS[8 - math.floor(math.log10(value))]
+        scaled = value * scale
+        if 1e8 <= scaled < 1e9 and abs(scaled % 1 - 0.5) > 1e-6:
+            return round(scaled) / scale
+    return float(f"{value:.9g}")
+
+
+_POWERS = {exponent: 10.0 ** exponent for exponent in range(2, 23)}
 
 
 @lru_cache(maxsize=4096)
@@ -108,8 +121,7 @@ def _peak_current_a(devices, hbt, temp, nx, vce):
 
 
 def _vce_at_or_below(vce):
-    below = [value for value in VCE_VALUES if value <= vce + 1e-9]
-    return below[-1] if below else VCE_VALUES[0]
+    return VCE_VALUES[max(bisect.bisect_right(VCE_VALUES, vce + 1e-9) - 1, 0)]
 
 
 @lru_cache(maxsize=200000)
@@ -117,28 +129,53 @@ def _npn(devices, hbt, temp, nx, ic_a, vce):
     # Outside the swept VCE the nearest sweep is read, because VBE moves only by the Early effect
     vce = min(max(vce, VCE_VALUES[0]), VCE_VALUES[-1])
     lower = _vce_at_or_below(vce)
-    upper = min((value for value in VCE_VALUES if value >= vce - 1e-9), default=lower)
+    above = bisect.bisect_left(VCE_VALUES, vce - 1e-9)
+    upper = VCE_VALUES[above] if above < len(VCE_VALUES) else lower
     if upper == lower:
         return _npn_at(devices, hbt, temp, nx, ic_a, lower)
 
     # Blend VBE and beta read at the two swept VCE values; the tables refuse a blended read past the
     # fT peak, which holds for fT and the capacitances but not for these two
     fraction = (vce - lower) / (upper - lower)
-    low, high = _npn_at(devices, hbt, temp, nx, ic_a, lower), _npn_at(devices, hbt, temp, nx, ic_a, upper)
-    return tuple(first + fraction * (second - first) for first, second in zip(low, high))
+    vbe_low, beta_low = _npn_at(devices, hbt, temp, nx, ic_a, lower)
+    vbe_high, beta_high = _npn_at(devices, hbt, temp, nx, ic_a, upper)
+    return vbe_low + fraction * (vbe_high - vbe_low), beta_low + fraction * (beta_high - beta_low)
 
 
 def _npn_at(devices, hbt, temp, nx, ic_a, vce):
-    currents, vbes, betas, low_end = _sweep(devices, hbt, temp, nx, vce)
+    sweep = _sweep(devices, hbt, temp, nx, vce)
     if ic_a <= 0:
         raise LevelError(f"an npn13G2 current of {ic_a:g} A has no VBE")
-    if ic_a < currents[0]:
-        slope, offset, ohmic = low_end
-        return float(slope * thermal_voltage(temp) * math.log(ic_a) + offset + ohmic * ic_a), float(betas[0])
-    if ic_a > currents[-1] * tables.END_MARGIN:
-        raise LevelError(f"{ic_a * 1e3:.4g} mA lies past the sweep's {currents[-1] * 1e3:.4g} mA at Nx={nx}")
-    position = np.log(ic_a)
-    return float(np.interp(position, np.log(currents), vbes)), float(np.interp(position, np.log(currents), betas))
+    vbes, betas = sweep.vbes, sweep.betas
+    if ic_a < sweep.first:
+        slope, offset, ohmic = sweep.low_end
+        return float(slope * thermal_voltage(temp) * math.log(ic_a) + offset + ohmic * ic_a), betas[0]
+    if ic_a > sweep.top:
+        raise LevelError(f"{ic_a * 1e3:.4g} mA lies past the sweep's {sweep.last * 1e3:.4g} mA at Nx={nx}")
+
+    # numpy.interp in log current, in its own order of operations, for both at once
+    position = math.log(ic_a)
+    logs = sweep.logs
+    if position >= logs[-1]:
+        return vbes[-1], betas[-1]
+    index = bisect.bisect_right(logs, position) - 1
+    if logs[index] == position:
+        return vbes[index], betas[index]
+    span, offset = logs[index + 1] - logs[index], position - logs[index]
+    return ((vbes[index + 1] - vbes[index]) / span * offset + vbes[index],
+            (betas[index + 1] - betas[index]) / span * offset + betas[index])
+
+
+@dataclass(frozen=True)
+class Sweep:
+    rising: bool
+    first: float
+    last: float
+    top: float
+    logs: list
+    vbes: list
+    betas: list
+    low_end: tuple
 
 
 @lru_cache(maxsize=4096)
@@ -154,7 +191,9 @@ def _sweep(devices, hbt, temp, nx, vce):
     matrix = np.vstack([thermal_voltage(temp) * np.log(currents[points]), np.ones(LOW_FIT_POINTS),
                         currents[points]]).T
     fit = np.linalg.lstsq(matrix, vbes[points], rcond=None)[0]
-    return currents, vbes, curve["beta"], tuple(float(value) for value in fit)
+    rising = bool(np.all(np.diff(vbes) > 0))
+    return Sweep(rising, float(currents[0]), float(currents[-1]), float(currents[-1] * tables.END_MARGIN),
+                 np.log(currents).tolist(), vbes.tolist(), curve["beta"].tolist(), tuple(float(value) for value in fit))
 
 
 @lru_cache(maxsize=4096)
@@ -236,17 +275,28 @@ class Driver:
     def coupling(self):
         return "AC" if self.design["configuration"].endswith("_ac") else "DC"
 
-    def evaluate(self, case, passes=PASSES, biased=True):
-        """Repeat the levels until every node settles; base currents and VCE come from the pass before."""
+    def evaluate(self, case, passes=PASSES, biased=True, start=None):
+        """Repeat the levels until every node settles; base currents and VCE come from the pass before, or for the
+        first pass from the levels of a nearby design where they are given."""
         once = self._once if biased else self._once_unbiased
-        previous = None
+        self.ohms = self._resistances(case)
+        previous = start
         for _ in range(passes):
             levels = once(case, previous)
-            if previous is not None and all(
-                    abs(value - previous.nodes.get(name, math.inf)) < SETTLED_V for name, value in levels.nodes.items()):
+            if previous is not None and _settled(levels.nodes, previous.nodes):
                 return levels
             previous = levels
         raise LevelError(f"{levels.label}: the driver's levels did not settle in {passes} passes")
+
+    def _resistances(self, case):
+        """Every resistor of the design at a case, by its place in the record."""
+        stage, pre, bias = self.design["output_stage"], self.design["predriver"], self.design["bias"]
+        found = {name: _resistor(case, pre[name]) for name in ("common", "load", "series", "collector", "hold")}
+        found.update(pair_bleed=_resistor(case, pre["pair"]["bleed"]), tail_bleed=_resistor(case, stage["bleed"]),
+                     r_bt=_resistor(case, stage["load"]) / stage["load"]["units"],
+                     replica_bleed=_resistor(case, bias["replica"]["bleed"]),
+                     replica_unit=_resistor(case, bias["replica"]["unit"]), divider=_resistor_list(case, bias["divider"]))
+        return found
 
     def _once(self, case, previous):
         design, config = self.design, self.config
@@ -277,7 +327,9 @@ class Driver:
 
         # sink stacks: an npn13G2 cascode on a tap over an NMOS sink
         def sink_stack(cascode, sink_name, fingers, tap, nx, bleed_ohm=None):
-            ie = earlier.currents.get(f"{sink_name}_a", self.devices.sink_a(case, mirror, fingers, vgs, 0.4))
+            ie = earlier.currents.get(f"{sink_name}_a")
+            if ie is None:
+                ie = self.devices.sink_a(case, mirror, fingers, vgs, 0.4)
             vbe, beta = hbt(cascode, nx, ie * _alpha(200.0), 0.7)
             emitter = nodes[tap] - vbe
             ie = self.devices.sink_a(case, mirror, fingers, vgs, emitter) + (emitter / bleed_ohm if bleed_ohm else 0.0)
@@ -304,7 +356,7 @@ class Driver:
         vbe_on, beta_on = hbt("XPRE.XQ1", pre["pair"]["nx"], ie_pair * _alpha(200.0), 0.8)
         ptail = nodes["EIP"] - vbe_on
         ie_pair = self.devices.sink_a(case, mirror, pre["pair"]["sink_fingers"], vgs, ptail) \
-            + ptail / _resistor(case, pre["pair"]["bleed"])
+            + ptail / self.ohms["pair_bleed"]
         currents["pair_tail_a"] = ie_pair
         levels.mos["XPRE.XMT"] = _mos(vgs, ptail)
         nodes["PTAIL"] = ptail
@@ -322,17 +374,17 @@ class Driver:
 
         # loads under the shared common-mode drop
         follower_base = {side: earlier.currents.get(f"follower_base_{side}_a", 0.0) for side in "PN"}
-        loads = _predriver_loads(case, pre, vcc, ic_c2 + follower_base["P"], ic_c1 + follower_base["N"])
+        loads = _predriver_loads(self.ohms, vcc, ic_c2 + follower_base["P"], ic_c1 + follower_base["N"])
         nodes.update(CM=loads["CM"], LP=loads["LP"], LN=loads["LN"], CA1=ca1, CA2=ca2)
         npn("XPRE.XQ1", ca1, nodes["EIP"], ptail, ic_on, beta_on)
         npn("XPRE.XQ2", ca2, nodes["EIN"], ptail, ic_off, beta_on)
         npn("XPRE.XQC1", loads["LN"], vcp, ca1, ic_c1, beta_c1)
         npn("XPRE.XQC2", loads["LP"], vcp, ca2, ic_c2, beta_c2)
-        currents["common_a"] = (vcc - loads["CM"]) / _resistor(case, pre["common"])
+        currents["common_a"] = (vcc - loads["CM"]) / self.ohms["common"]
 
         # output followers drive the switch bases through the series resistors
-        series = _resistor(case, pre["series"])
-        collector = _resistor(case, pre["collector"])
+        series = self.ohms["series"]
+        collector = self.ohms["collector"]
         switch_base = {"P": earlier.currents.get("switch_base_on_a", 0.0), "N": 0.0}
         for side, load in (("P", "LP"), ("N", "LN")):
             emitter_k, ic_k, beta_k = sink_stack(f"XPRE.XQKO{side}", f"XPRE.XMKO{side}",
@@ -355,7 +407,7 @@ class Driver:
         vbe_s, beta_s = hbt("XOUT.XQS2", stage["switch"]["nx"], ie_tail * _alpha(200.0), 0.8)
         tail = nodes["SWP"] - vbe_s
         mirror_a = self.devices.sink_a(case, mirror, sum(mirror["rows"]), vgs, tail)
-        ie_tail = mirror_a + tail / _resistor(case, stage["bleed"])
+        ie_tail = mirror_a + tail / self.ohms["tail_bleed"]
         currents.update(tail_a=ie_tail, tail_mirror_a=mirror_a, switch_base_on_a=ie_tail / (beta_s + 1))
         levels.mos["XOUT.XMT"] = _mos(vgs, tail)
         nodes["TAIL"] = tail
@@ -377,21 +429,21 @@ class Driver:
         # replica string sets the output cascode base
         replica = bias["replica"]
         emitter_r, ic_r, beta_r = sink_stack("XBIAS.XQKR", "XBIAS.XMKR", replica["sink_fingers"], "VTR",
-                                             replica["cascode_nx"], _resistor(case, replica["bleed"]))
-        string = replica["units"] * _resistor(case, replica["unit"])
+                                             replica["cascode_nx"], self.ohms["replica_bleed"])
+        string = replica["units"] * self.ohms["replica_unit"]
         currents["replica_a"] = ic_r + cascode_base
         nodes["VCAS"] = vcc - string * currents["replica_a"]
         npn("XBIAS.XQKR", nodes["VCAS"], nodes["VTR"], emitter_r, ic_r, beta_r)
         currents["tap_base_a"] = tap_base
 
         # figures
-        divider = _resistor_list(case, bias["divider"])
+        divider = self.ohms["divider"]
         currents["divider_a"] = (vcc - nodes["VCP"]) / divider[0]
         currents["supply_a"] = (
             levels.npn["XPRE.XQIP"]["ic_a"] + levels.npn["XPRE.XQIN"]["ic_a"] + currents["common_a"]
             + currents["follower_P_a"] + currents["follower_N_a"] + ic_k1 + ic_k2 + currents["replica_a"]
             + currents["divider_a"] + design["i_ref_a"])
-        r_bt = _resistor(case, stage["load"]) / stage["load"]["units"]
+        r_bt = self.ohms["r_bt"]
         r_l = design["r_l_ohm"]
         levels.figures["swing_vppd"] = 2 * (ic_k2 - ic_k1) * r_bt * r_l / (2 * r_bt + r_l)
         levels.figures["switch_drive_v"] = nodes["SWP"] - nodes["SWN"]
@@ -456,7 +508,7 @@ class Driver:
             nodes[f"EI{side}"] = emitter
 
         # predriver pair, each side half of the bleed
-        bleed = _resistor(case, pre["pair"]["bleed"])
+        bleed = self.ohms["pair_bleed"]
         ie_pair = earlier.currents.get("pair_tail_a", (nodes["EIP"] - 0.8) / bleed)
         vbe_pair, beta_pair = hbt("XPRE.XQ1", pre["pair"]["nx"], ie_pair / 2 * _alpha(200.0), 0.6)
         ptail = nodes["EIP"] - vbe_pair
@@ -475,17 +527,17 @@ class Driver:
 
         # loads under the shared common-mode drop
         follower_base = {side: earlier.currents.get(f"follower_base_{side}_a", 0.0) for side in "PN"}
-        loads = _predriver_loads(case, pre, vcc, ic_c + follower_base["P"], ic_c + follower_base["N"])
+        loads = _predriver_loads(self.ohms, vcc, ic_c + follower_base["P"], ic_c + follower_base["N"])
         nodes.update(CM=loads["CM"], LP=loads["LP"], LN=loads["LN"], CA1=cascode_emitter, CA2=cascode_emitter)
         npn("XPRE.XQ1", cascode_emitter, nodes["EIP"], ptail, ic_pair, beta_pair)
         npn("XPRE.XQ2", cascode_emitter, nodes["EIN"], ptail, ic_pair, beta_pair)
         npn("XPRE.XQC1", loads["LN"], nodes["VCP"], cascode_emitter, ic_c, beta_c)
         npn("XPRE.XQC2", loads["LP"], nodes["VCP"], cascode_emitter, ic_c, beta_c)
-        currents["common_a"] = (vcc - loads["CM"]) / _resistor(case, pre["common"])
+        currents["common_a"] = (vcc - loads["CM"]) / self.ohms["common"]
 
         # output followers carry the switches' base current and their sink stacks' leakage
-        series = _resistor(case, pre["series"])
-        collector = _resistor(case, pre["collector"])
+        series = self.ohms["series"]
+        collector = self.ohms["collector"]
         switch_base = earlier.currents.get("switch_base_a", 0.0)
         for side, load in (("P", "LP"), ("N", "LN")):
             emitter_k, ic_k, beta_k = sink_stack(f"XPRE.XQKO{side}", f"XPRE.XMKO{side}", f"SO{side}",
@@ -504,7 +556,7 @@ class Driver:
 
         # output pair shares the bleed, cascodes on the replica's VCAS
         # A switch side drawn as parallel instances is read as one device of the record's total nx
-        bleed = _resistor(case, stage["bleed"])
+        bleed = self.ohms["tail_bleed"]
         ie_tail = earlier.currents.get("tail_a", (nodes["SWP"] - 0.8) / bleed)
         vbe_s, beta_s = hbt("XOUT.XQS2", stage["switch"]["nx"], ie_tail / 2 * _alpha(200.0), 0.6)
         tail = nodes["SWP"] - vbe_s
@@ -528,15 +580,15 @@ class Driver:
         # replica string, carrying the replica bleed
         replica = bias["replica"]
         emitter_r, ic_r, beta_r = sink_stack("XBIAS.XQKR", "XBIAS.XMKR", "SR", replica["sink_fingers"], "VTR",
-                                             replica["cascode_nx"], _resistor(case, replica["bleed"]))
-        string = replica["units"] * _resistor(case, replica["unit"])
+                                             replica["cascode_nx"], self.ohms["replica_bleed"])
+        string = replica["units"] * self.ohms["replica_unit"]
         currents["replica_a"] = ic_r + 2 * ic_s / (beta_k + 1)
         nodes["VCAS"] = vcc - string * currents["replica_a"]
         npn("XBIAS.XQKR", nodes["VCAS"], nodes["VTR"], emitter_r, ic_r, beta_r)
         currents["tap_base_a"] = tap_base
 
         # supply current
-        divider = _resistor_list(case, bias["divider"])
+        divider = self.ohms["divider"]
         currents["divider_a"] = (vcc - nodes["VCP"]) / divider[0]
         currents["supply_a"] = (
             levels.npn["XPRE.XQIP"]["ic_a"] + levels.npn["XPRE.XQIN"]["ic_a"] + currents["common_a"]
@@ -548,32 +600,64 @@ class Driver:
     def output_network(self, case, sinks):
         """Output nodes with the collector currents drawn; an AC-coupled load carries no DC."""
         stage = self.design["output_stage"]
-        r_bt = _resistor(case, stage["load"]) / stage["load"]["units"]
-        resistors = [("VCC", "OUTP", r_bt), ("VCC", "OUTN", r_bt)]
-        if self.coupling == "DC":
-            resistors.append(("OUTP", "OUTN", self.design["r_l_ohm"]))
-        found = solve_dc(resistors, [(node, "0", current) for node, current in sinks.items()],
-                         {"VCC": case.vcc, "0": 0.0})
-        return {"OUTP": found["OUTP"], "OUTN": found["OUTN"]}
+        r_bt = self.ohms["r_bt"]
+        drawn_p, drawn_n = sinks["OUTP"], sinks["OUTN"]
+        if self.coupling != "DC":
+            return {"OUTP": case.vcc - r_bt * drawn_p, "OUTN": case.vcc - r_bt * drawn_n}
+
+        # the pair's sum sees R_BT alone, its difference R_BT in parallel with R_L / 2
+        r_l = self.design["r_l_ohm"]
+        common = case.vcc - r_bt * (drawn_p + drawn_n) / 2
+        difference = (drawn_n - drawn_p) * r_bt * r_l / (r_l + 2 * r_bt)
+        return {"OUTP": common + difference / 2, "OUTN": common - difference / 2}
 
     def _divider(self, case, base, inp, inn):
+        """Tap voltages of the divider, loaded by the cascode bases and held from the inputs."""
         bias, pre = self.design["bias"], self.design["predriver"]
-        names = ["VCC", "VCP", "VTR", "VTI", "VTF", "0"]
-        resistors = [(upper, lower, ohm) for upper, lower, ohm
-                     in zip(names, names[1:], _resistor_list(case, bias["divider"]))]
-        hold = _resistor(case, pre["hold"])
-        resistors += [("INP", "VCP", hold), ("INN", "VCP", hold)]
-        sinks = [(node, "0", current) for node, current in base.items()]
-        found = solve_dc(resistors, sinks, {"VCC": case.vcc, "0": 0.0, "INP": inp, "INN": inn})
-        return {name: found[name] for name in names[1:-1]}
+        key = (case.rsh, case.temp, bias["divider"]["w_um"], tuple(bias["divider"]["l_um"]), pre["hold"]["w_um"],
+               pre["hold"]["l_um"])
+        solved = _DIVIDERS.get(key)
+        if solved is None:
+            if len(_DIVIDERS) >= DIVIDERS_KEPT:
+                _DIVIDERS.clear()
+            solved = _DIVIDERS[key] = _divider_inverse(case, bias["divider"], pre["hold"])
+        inverse, top, hold = solved
+        injected = [top * case.vcc + hold * (inp + inn) - base.get("VCP", 0.0), -base.get("VTR", 0.0),
+                    -base.get("VTI", 0.0), -base.get("VTF", 0.0)]
+        return {name: sum(weight * value for weight, value in zip(row, injected))
+                for name, row in zip(("VCP", "VTR", "VTI", "VTF"), inverse)}
 
 
-def _predriver_loads(case, pre, vcc, drawn_p, drawn_n):
+# inverted divider matrices, each kept for a case and a divider
+DIVIDERS_KEPT = 20000
+_DIVIDERS = {}
+
+
+def _divider_inverse(case, divider, hold_part):
+    """Inverse of the divider's nodal matrix, with the conductances of its top segment and of each hold."""
+    conductances = [1.0 / ohm for ohm in _resistor_list(case, divider)]
+    hold = 1.0 / _resistor(case, hold_part)
+    matrix = np.zeros((4, 4))
+    for index in range(4):
+        matrix[index, index] = conductances[index] + conductances[index + 1]
+        if index:
+            matrix[index, index - 1] = matrix[index - 1, index] = -conductances[index]
+    matrix[0, 0] += 2 * hold
+    return np.linalg.inv(matrix).tolist(), conductances[0], hold
+
+
+def _predriver_loads(ohms, vcc, drawn_p, drawn_n):
     """Nodes of the predriver loads under the shared common-mode resistor, with the current drawn from each."""
-    return solve_dc(
-        [("VCC", "CM", _resistor(case, pre["common"])), ("CM", "LP", _resistor(case, pre["load"])),
-         ("CM", "LN", _resistor(case, pre["load"]))],
-        [("LN", "0", drawn_n), ("LP", "0", drawn_p)], {"VCC": vcc, "0": 0.0})
+    common = vcc - ohms["common"] * (drawn_p + drawn_n)
+    load = ohms["load"]
+    return {"CM": common, "LP": common - load * drawn_p, "LN": common - load * drawn_n}
+
+
+def _settled(nodes, before):
+    for name, value in nodes.items():
+        if not abs(value - before.get(name, math.inf)) < SETTLED_V:
+            return False
+    return True
 
 
 def _resistor_list(case, divider):
@@ -589,15 +673,38 @@ def _mos(vgs, vds):
 
 
 def _off_current(devices, case, nx, vbe, vce=0.8):
-    """Collector current of a device held near or below its threshold by a base-emitter voltage."""
-    low, high = math.log(1e-18), math.log(1e-1)
+    """Collector current of a device held near or below its threshold by a base-emitter voltage, from the inverse
+    of the VBE that devices.npn reads."""
+    sweep = _sweep(devices, case.hbt, case.temp, nx, vce)
+    slope, offset, ohmic = sweep.low_end
+    scale = slope * thermal_voltage(case.temp)
+    if not sweep.rising or scale <= 0:
+        raise LevelError(f"VBE does not rise with the current at Nx={nx} in {case.hbt}, so an off current has no "
+                         "single value")
+
+    # table range: VBE is linear in log current between the swept points
+    if vbe >= sweep.vbes[-1]:
+        raise LevelError(f"an off device at VBE {vbe:.4f} V lies past the sweep's {sweep.last * 1e3:.4g} mA at Nx={nx}")
+    if vbe >= sweep.vbes[0]:
+        index = bisect.bisect_right(sweep.vbes, vbe) - 1
+        fraction = (vbe - sweep.vbes[index]) / (sweep.vbes[index + 1] - sweep.vbes[index])
+        return math.exp(sweep.logs[index] + fraction * (sweep.logs[index + 1] - sweep.logs[index]))
+
+    # below the sweep: Newton on the low-current fit in log current, held inside the searched range
+    below = math.log(sweep.first)
+    if scale * below + offset + ohmic * sweep.first <= vbe:
+        return sweep.first
+    position = min((vbe - offset) / scale, below)
     for _ in range(OFF_STEPS):
-        middle = (low + high) / 2
-        if devices.npn(case, nx, math.exp(middle), vce)[0] < vbe:
-            low = middle
-        else:
-            high = middle
-    return math.exp((low + high) / 2)
+        current = math.exp(position)
+        rate = scale + ohmic * current
+        if rate <= 0:
+            raise LevelError(f"the low-current VBE fit at Nx={nx} in {case.hbt} falls with the current")
+        step = (scale * position + offset + ohmic * current - vbe) / rate
+        position = min(max(position - step, OFF_LOWEST), below)
+        if abs(step) < 1e-13:
+            return math.exp(position)
+    raise LevelError(f"no off current for VBE {vbe:.4f} V at Nx={nx} in {case.hbt}")
 
 
 def _full_switching(devices, case, nx, ic_on, vce_on, vce_off, off_fraction):

@@ -292,6 +292,7 @@ class Sizer:
         self.follower_a = self.flat["predriver.output_follower_a"]
         # ngspice over the model at typical, set by the closed loop
         self.calibration = dict.fromkeys(CALIBRATED, 1.0)
+        self.warm = None
         self.level_config = {
             "input_swing_vppd": self.flat["inputs.swing_vppd"], "input_cm_v": self.flat["inputs.cm_v"],
             "pair_a": self.flat["predriver.pair_a"], "off_fraction": self.flat["rules.off_fraction"],
@@ -300,10 +301,15 @@ class Sizer:
     # evaluation
 
     def evaluate(self, design, cases=None, start=None):
+        """Levels at each case. Levels given in start, or kept while sizing, by case and state, begin each case's
+        passes and are replaced by the new ones."""
+        start = self.warm if start is None else start
         driver = kit.Driver(self.devices, design, self.level_config)
         found = []
         for case in cases or self.cases:
-            levels = driver.evaluate(case, start=(start or {}).get(case.name))
+            levels = driver.evaluate(case, start=None if start is None else start.get(case.name))
+            if start is not None:
+                start[case.name] = levels
             levels.figures["swing_model_vppd"] = levels.figures["swing_vppd"]
             levels.figures["swing_vppd"] *= self.calibration["swing_vppd"]
             levels.figures["swing_min_vppd"] = self.swing_min
@@ -326,16 +332,19 @@ class Sizer:
             raise SizingError(f"bandwidth estimate: {error}") from None
 
     def evaluate_unbiased(self, design, cases=None, start=None):
+        start = self.warm if start is None else start
         driver = kit.Driver(self.devices, design, self.level_config)
-        return [driver.evaluate(case, biased=False, start=(start or {}).get(f"{case.name}/{kit.UNBIASED}"))
-                for case in cases or self.cases]
+        found = []
+        for case in cases or self.cases:
+            label = f"{case.name}/{kit.UNBIASED}"
+            found.append(driver.evaluate(case, biased=False, start=None if start is None else start.get(label)))
+            if start is not None:
+                start[label] = found[-1]
+        return found
 
     def margins(self, design, cases=None, start=None):
-        """Margin of every rule in both states, by device, quantity and case. Levels given in start, by case and
-        state, begin each case's passes and are replaced by the new ones."""
+        """Margin of every rule in both states, by device, quantity and case."""
         all_levels = self.evaluate(design, cases, start) + self.evaluate_unbiased(design, cases, start)
-        if start is not None:
-            start.update((levels.label, levels) for levels in all_levels)
         return {(device, quantity, case): limit - value if sense == "max" else value - limit
                 for device, quantity, value, limit, sense, case in rule_items(all_levels, self.config)}
 
@@ -622,21 +631,29 @@ class Sizer:
         self.follower_a = self.flat["predriver.output_follower_a"]
         design = self.start()
         self.window = {}
-        for passes in range(1, SIZING_PASSES + 1):
-            before = json.dumps(design, sort_keys=True)
-            all_levels = self.evaluate(design)
-            typical = self.typical_levels(all_levels)
-            self.size_sinks(design, typical)
-            self.size_predriver_loads(design, all_levels, typical)
-            self.choose_emitters(design, self.evaluate(design))
-            self.size_reference(design, self.evaluate(design))
-            self.choose_tail(design)
-            self.size_load(design, self.evaluate(design))
-            self.choose_followers(design, self.evaluate(design))
-            if json.dumps(design, sort_keys=True) == before:
-                break
-        else:
-            raise SizingError(f"the sizing did not settle in {SIZING_PASSES} passes")
+
+        # Each evaluation while sizing starts from the last levels of its case, because the designs tried differ
+        # little. The finished design is evaluated from a cold start, so its record does not hang on the order
+        # of the steps
+        self.warm = {}
+        try:
+            for passes in range(1, SIZING_PASSES + 1):
+                before = json.dumps(design, sort_keys=True)
+                all_levels = self.evaluate(design)
+                typical = self.typical_levels(all_levels)
+                self.size_sinks(design, typical)
+                self.size_predriver_loads(design, all_levels, typical)
+                self.choose_emitters(design, self.evaluate(design))
+                self.size_reference(design, self.evaluate(design))
+                self.choose_tail(design)
+                self.size_load(design, self.evaluate(design))
+                self.choose_followers(design, self.evaluate(design))
+                if json.dumps(design, sort_keys=True) == before:
+                    break
+            else:
+                raise SizingError(f"the sizing did not settle in {SIZING_PASSES} passes")
+        finally:
+            self.warm = None
         return self.conclude(design, passes)
 
     def conclude(self, design, passes=0):

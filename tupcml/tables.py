@@ -1,5 +1,6 @@
 """Characterisation tables"""
 
+import bisect
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,6 +13,8 @@ from .characterise import (
 )
 
 TEXT_COLUMNS = {"corner", "device"}
+# longest corner or device name read at once; a longer one is read field by field
+NAME_LENGTH = 32
 
 # Below 10 nA per um a device carries leakage, and a width sized from it means nothing
 MIN_DENSITY_UA_PER_UM = 0.01
@@ -42,31 +45,72 @@ def default_folder():
     return ROOT / "build" / "char"
 
 
-def read_table(path, columns):
-    """Read one generated table; a missing, truncated or garbled file is an error."""
+def read_columns(path, columns):
+    """Read one generated table into an array a column; a missing, truncated or garbled file is an error."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"table {path} is missing; make char writes it")
-    lines = path.read_text().splitlines()
-    body = [line for line in lines if line.strip() and not line.startswith("#")]
-    ends = [line for line in lines if line.startswith(END_PREFIX)]
-    if not ends or lines[-1] != ends[-1] or len(ends) != 1:
-        raise TableError(f"table {path} is truncated: its last line is not the end-of-table line")
-    if not body or body[0].split(",") != list(columns):
-        raise TableError(f"table {path} does not have the columns {','.join(columns)}")
+    text = path.read_text()
+    lines = text.splitlines()
+
+    # the end line, once and last
+    if text.count(END_PREFIX) != 1 or not lines[-1].startswith(END_PREFIX):
+        ends = [line for line in lines if line.startswith(END_PREFIX)]
+        if not ends or lines[-1] != ends[-1] or len(ends) != 1:
+            raise TableError(f"table {path} is truncated: its last line is not the end-of-table line")
     try:
-        count = int(ends[0][len(END_PREFIX):].split()[0])
+        count = int(lines[-1][len(END_PREFIX):].split()[0])
     except (ValueError, IndexError):
-        raise TableError(f"table {path} has a garbled end-of-table line {ends[0]!r}") from None
-    rows = []
-    for number, line in enumerate(body[1:], start=2):
-        fields = line.split(",")
-        if len(fields) != len(columns):
-            raise TableError(f"table {path}, row {number}: {len(fields)} fields, not {len(columns)}")
-        row = {}
-        for column, field in zip(columns, fields):
+        raise TableError(f"table {path} has a garbled end-of-table line {lines[-1]!r}") from None
+
+    # the header, then every row between it and the end line at once; a blank or comment line among the rows,
+    # a wrong field count or a field that is no finite number sends the table to the row-by-row reader
+    header = next((index for index, line in enumerate(lines) if line.strip() and not line.startswith("#")), None)
+    if header is None or lines[header].split(",") != list(columns):
+        raise TableError(f"table {path} does not have the columns {','.join(columns)}")
+    records = lines[header + 1:-1]
+    found = _parsed(records, columns)
+    if found is None:
+        records = [line for line in records if line.strip() and not line.startswith("#")]
+        for number, line in enumerate(records, start=2):
+            if line.count(",") != len(columns) - 1:
+                raise TableError(f"table {path}, row {number}: {line.count(',') + 1} fields, not {len(columns)}")
+        found = _parsed_slowly(path, records, columns)
+    if len(records) != count:
+        raise TableError(f"table {path} holds {len(records)} rows but says {count}")
+    return found
+
+
+def _parsed(records, columns):
+    """Every column at once, or None where a field is not plainly a finite number or a short name."""
+    types = [(column, f"U{NAME_LENGTH}" if column in TEXT_COLUMNS else "f8") for column in columns]
+    try:
+        data = np.loadtxt(records, delimiter=",", dtype=types, comments=None, ndmin=1)
+    except ValueError:
+        return None
+    if len(data) != len(records):
+        return None
+    found = {}
+    for column in columns:
+        values = data[column]
+        if column in TEXT_COLUMNS:
+            if len(values) and np.char.str_len(values).max() >= NAME_LENGTH:
+                return None
+            found[column] = values
+            continue
+        if not np.all(np.isfinite(values)):
+            return None
+        found[column] = np.ascontiguousarray(values)
+    return found
+
+
+def _parsed_slowly(path, records, columns):
+    """Every column, field by field, naming the first field that is not a finite number."""
+    found = {column: [] for column in columns}
+    for number, line in enumerate(records, start=2):
+        for column, field in zip(columns, line.split(",")):
             if column in TEXT_COLUMNS:
-                row[column] = field
+                found[column].append(field)
                 continue
             try:
                 value = float(field)
@@ -74,11 +118,17 @@ def read_table(path, columns):
                 raise TableError(f"table {path}, row {number}: {column} = {field!r} is not a number") from None
             if not math.isfinite(value):
                 raise TableError(f"table {path}, row {number}: {column} = {field!r} is not finite")
-            row[column] = value
-        rows.append(row)
-    if len(rows) != count:
-        raise TableError(f"table {path} holds {len(rows)} rows but says {count}")
-    return rows
+            found[column].append(value)
+    return {column: np.array(values, dtype=str if column in TEXT_COLUMNS else float)
+            for column, values in found.items()}
+
+
+def read_table(path, columns):
+    """Read one generated table as a row each."""
+    found = read_columns(path, columns)
+    count = len(found[columns[0]])
+    converted = {column: values.tolist() for column, values in found.items()}
+    return [{column: converted[column][index] for column in columns} for index in range(count)]
 
 
 def find_peak(density, ft):
@@ -228,36 +278,103 @@ class FtTable:
                 for name, values in curve.items()}
 
 
+class MosGrid:
+    """Drain current per um of width over |VGS| and |VDS|, read as plain lists."""
+
+    def __init__(self, arrays):
+        self.arrays = arrays
+        self.gates, self.drains, self.current = (part.tolist() for part in arrays)
+        self.top_vds = self.drains[-1]
+
+    def density(self, vgs, vds):
+        """Drain current in uA per um of width, bilinear in |VGS| and |VDS|."""
+        gates, drains, current = self.gates, self.drains, self.current
+        if not gates[0] <= vgs <= gates[-1]:
+            self._refuse("VGS", vgs, gates)
+        if not drains[0] <= vds <= drains[-1]:
+            self._refuse("VDS", vds, drains)
+        row = min(max(bisect.bisect_left(gates, vgs) - 1, 0), len(gates) - 2)
+        column = min(max(bisect.bisect_left(drains, vds) - 1, 0), len(drains) - 2)
+        u = (vgs - gates[row]) / (gates[row + 1] - gates[row])
+        v = (vds - drains[column]) / (drains[column + 1] - drains[column])
+        low, high = current[row], current[row + 1]
+        return (low[column] * (1 - u) * (1 - v) + high[column] * u * (1 - v)
+                + low[column + 1] * (1 - u) * v + high[column + 1] * u * v)
+
+    @staticmethod
+    def _refuse(name, value, axis):
+        raise TableError(f"|{name}| {value:g} V lies outside the table's {axis[0]:g} to {axis[-1]:g} V"
+                         " (voltages are magnitudes for both devices)")
+
+
 class MosTable:
     def __init__(self, corner, rows):
+        columns = {column: [row[column] for row in rows] for column in MOS_COLUMNS}
+        self._build(corner, {column: (values if column in TEXT_COLUMNS else np.array(values, dtype=float))
+                             for column, values in columns.items()})
+
+    @classmethod
+    def from_columns(cls, corner, columns):
+        table = cls.__new__(cls)
+        table._build(corner, columns)
+        return table
+
+    def _build(self, corner, columns):
         self.corner = corner
-        grids = {}
-        for row in rows:
-            if row["corner"] != corner:
-                raise TableError(f"the table for {corner} holds a row of {row['corner']}")
-            key = (row["device"], row["l_um"], row["finger_w_um"], row["temp_c"])
-            grids.setdefault(key, []).append((row["vgs_v"], row["vds_v"], row["id_ua_per_um"]))
-        if not grids:
+        strangers = np.flatnonzero(np.asarray(columns["corner"]) != corner)
+        if len(strangers):
+            raise TableError(f"the table for {corner} holds a row of {columns['corner'][strangers[0]]}")
+        if not len(columns["corner"]):
             raise TableError(f"the table for {corner} is empty")
+
+        # group the rows by device, length, finger width and temperature, in the order of their first row
+        names = list(dict.fromkeys(np.asarray(columns["device"]).tolist()))
+        codes = np.zeros(len(columns["device"]))
+        for code, name in enumerate(names):
+            codes[np.asarray(columns["device"]) == name] = code
+        keys = np.column_stack([codes, columns["l_um"], columns["finger_w_um"], columns["temp_c"]])
+        unique, first, inverse = np.unique(keys, axis=0, return_index=True, return_inverse=True)
+        inverse = inverse.reshape(-1)
+        order = np.argsort(inverse, kind="stable")
+        bounds = np.cumsum(np.bincount(inverse, minlength=len(unique)))
+        groups = {}
+        for group in np.argsort(first, kind="stable"):
+            code, length, width, temp = unique[group].tolist()
+            start = bounds[group - 1] if group else 0
+            groups[(names[int(code)], length, width, temp)] = order[start:bounds[group]]
         self.grids = {}
-        for key, points in grids.items():
-            vgs = np.array(sorted({point[0] for point in points}))
-            vds = np.array(sorted({point[1] for point in points}))
-            current = np.full((len(vgs), len(vds)), np.nan)
-            for gate, drain, value in points:
-                cell = (np.searchsorted(vgs, gate), np.searchsorted(vds, drain))
-                if not np.isnan(current[cell]):
-                    raise TableError(f"the table for {corner} repeats VGS {gate:g} V, VDS {drain:g} V for {key}")
-                current[cell] = value
-            if np.isnan(current).any() or len(vgs) < 2 or len(vds) < 2:
+        self._found = {}
+        for key, indices in groups.items():
+            gates, drains, currents = (columns[name][indices] for name in ("vgs_v", "vds_v", "id_ua_per_um"))
+            vgs, vds = np.unique(gates), np.unique(drains)
+            cells = np.searchsorted(vgs, gates) * len(vds) + np.searchsorted(vds, drains)
+            if len(np.unique(cells)) != len(cells):
+                seen = set()
+                for cell, gate, drain in zip(cells.tolist(), gates.tolist(), drains.tolist()):
+                    if cell in seen:
+                        raise TableError(f"the table for {corner} repeats VGS {gate:g} V, VDS {drain:g} V for {key}")
+                    seen.add(cell)
+            if len(cells) != len(vgs) * len(vds) or len(vgs) < 2 or len(vds) < 2:
                 raise TableError(f"the table for {corner} has an incomplete grid for {key}")
-            self.grids[key] = (vgs, vds, current)
+            current = np.empty(len(vgs) * len(vds))
+            current[cells] = currents
+            self.grids[key] = (vgs, vds, current.reshape(len(vgs), len(vds)))
 
     def _grid(self, device, l_um, finger_w_um, temp):
+        return self.sweep(device, l_um, finger_w_um, temp).arrays
+
+    def sweep(self, device, l_um, finger_w_um, temp):
+        """The swept grid of one device, length, finger width and temperature."""
+        key = (device, l_um, finger_w_um, temp)
+        if key not in self._found:
+            self._found[key] = self._match(*key)
+        return self._found[key]
+
+    def _match(self, device, l_um, finger_w_um, temp):
         for key, grid in self.grids.items():
             if (key[0] == device and math.isclose(key[1], l_um) and math.isclose(key[2], finger_w_um)
                     and math.isclose(key[3], temp)):
-                return grid
+                return MosGrid(grid)
         devices = sorted({key[0] for key in self.grids})
         lengths = ", ".join(f"{value:g}" for value in sorted({key[1] for key in self.grids}))
         widths = ", ".join(f"{value:g}" for value in sorted({key[2] for key in self.grids}))
@@ -268,21 +385,8 @@ class MosTable:
 
     def current_per_um(self, device, l_um, finger_w_um, temp, vgs, vds):
         """Drain current in uA per um of width, bilinear in |VGS| and |VDS|."""
-        gates, drains, current = self._grid(device, l_um, finger_w_um, temp)
-        vgs = finite(vgs, "VGS", "V")
-        vds = finite(vds, "VDS", "V")
-        for name, value, axis in (("VGS", vgs, gates), ("VDS", vds, drains)):
-            if not axis[0] <= value <= axis[-1]:
-                raise TableError(
-                    f"|{name}| {value:g} V lies outside the table's {axis[0]:g} to {axis[-1]:g} V"
-                    " (voltages are magnitudes for both devices)")
-        row = min(max(int(np.searchsorted(gates, vgs)) - 1, 0), len(gates) - 2)
-        column = min(max(int(np.searchsorted(drains, vds)) - 1, 0), len(drains) - 2)
-        u = (vgs - gates[row]) / (gates[row + 1] - gates[row])
-        v = (vds - drains[column]) / (drains[column + 1] - drains[column])
-        return float(
-            current[row, column] * (1 - u) * (1 - v) + current[row + 1, column] * u * (1 - v)
-            + current[row, column + 1] * (1 - u) * v + current[row + 1, column + 1] * u * v)
+        grid = self.sweep(device, l_um, finger_w_um, temp)
+        return grid.density(finite(vgs, "VGS", "V"), finite(vds, "VDS", "V"))
 
     def width_for(self, device, l_um, finger_w_um, temp, current_ua, vgs, vds):
         """Width in um that carries a current at a gate and drain voltage."""
@@ -327,14 +431,29 @@ def load_ft(corner, folder=None):
     if corner not in HBT_CORNERS:
         raise TableError(f"no fT table for corner {corner!r}; the corners are {', '.join(HBT_CORNERS)}")
     path = ft_table_path(folder or default_folder(), corner)
-    return FtTable(corner, read_table(path, FT_COLUMNS))
+    return _loaded(path, lambda: FtTable(corner, read_table(path, FT_COLUMNS)))
 
 
 def load_mos(corner, folder=None):
     if corner not in MOS_CORNERS:
         raise TableError(f"no MOS table for corner {corner!r}; the corners are {', '.join(MOS_CORNERS)}")
     path = mos_table_path(folder or default_folder(), corner)
-    return MosTable(corner, read_table(path, MOS_COLUMNS))
+    return _loaded(path, lambda: MosTable.from_columns(corner, read_columns(path, MOS_COLUMNS)))
+
+
+_LOADED = {}
+
+
+def _loaded(path, build):
+    """A table read once a process; a file written again since is read again."""
+    try:
+        status = Path(path).stat()
+    except FileNotFoundError:
+        raise TableError(f"table {path} is missing; make char writes it") from None
+    key = (str(Path(path).resolve()), status.st_mtime_ns, status.st_size)
+    if key not in _LOADED:
+        _LOADED[key] = build()
+    return _LOADED[key]
 
 
 def peak_density(corner, temp, vce, nx, folder=None):

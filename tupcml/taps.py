@@ -46,6 +46,7 @@ class Search:
         self.engine = engine
         self.cases = cases
         self.cache = {}
+        self.nearest = {}
 
     def derive(self, design):
         """Set each divider tap to the middle of its window, the others held, until no tap moves."""
@@ -107,7 +108,7 @@ class Search:
         key = (json.dumps(trial, sort_keys=True), tuple(case.name for case in self.cases or self.engine.cases))
         if key not in self.cache:
             try:
-                self.cache[key] = self.engine.margins(trial, self.cases)
+                self.cache[key] = self.engine.margins(trial, self.cases, self.nearest)
             except (kit.LevelError, passives.PassiveError, tables.TableError):
                 self.cache[key] = None
         return self.cache[key]
