@@ -203,45 +203,35 @@ class Sizing:
 
 def headroom_rows(all_levels, config):
     """Every rule at every case, as rows with their margins; unbiased levels give only the breakdown rules."""
+    return [Row(*item) for item in rule_items(all_levels, config)]
+
+
+def rule_items(all_levels, config):
+    """Device, quantity, value, limit, sense and case of every rule at every case."""
     flat = config["_flat"]
-    rows = []
+    vce_design, vce_limit, vbc_max = flat["rules.vce_design_v"], flat["rules.vce_limit_v"], flat["rules.vbc_max_v"]
+    mos_max, sink_min = flat["rules.mos_max_v"], flat["rules.sink_vds_min_v"]
     for levels in all_levels:
         name = levels.label
-        if not levels.biased:
-            rows += _open_rows(levels, flat)
-            continue
         for device, values in levels.npn.items():
-            rows.append(Row(device, "VCE", values["vce"], flat["rules.vce_design_v"], "max", name))
-            rows.append(Row(device, "VCE limit", values["vce"], flat["rules.vce_limit_v"], "max", name))
-            rows.append(Row(device, "VBC", values["vbc"], flat["rules.vbc_max_v"], "max", name))
-            if "peak_a" in values:
-                rows.append(Row(device, "Ic at peak fT", values["ic_a"] * 1e3, values["peak_a"] * 1e3, "max", name))
+            yield device, "VCE", values["vce"], vce_design, "max", name
+            yield device, "VCE limit", values["vce"], vce_limit, "max", name
+            if levels.biased:
+                yield device, "VBC", values["vbc"], vbc_max, "max", name
+                if "peak_a" in values:
+                    yield device, "Ic at peak fT", values["ic_a"] * 1e3, values["peak_a"] * 1e3, "max", name
         for device, values in levels.mos.items():
             for quantity in ("vgs", "vds", "vgd"):
-                rows.append(Row(device, quantity.upper(), abs(values[quantity]), flat["rules.mos_max_v"], "max", name))
-            if device in SINKS:
-                rows.append(Row(device, "VDS min", values["vds"], flat["rules.sink_vds_min_v"], "min", name))
+                yield device, quantity.upper(), abs(values[quantity]), mos_max, "max", name
+            if levels.biased and device in SINKS:
+                yield device, "VDS min", values["vds"], sink_min, "min", name
+        if not levels.biased:
+            continue
         figures = levels.figures
-        rows.append(Row("OUTP/OUTN", "swing", figures["swing_vppd"], figures["swing_min_vppd"], "min", name))
-        rows.append(Row("SWP/SWN", "switch drive", figures["switch_drive_v"], figures["switch_drive_min_v"], "min",
-                        name))
+        yield "OUTP/OUTN", "swing", figures["swing_vppd"], figures["swing_min_vppd"], "min", name
+        yield "SWP/SWN", "switch drive", figures["switch_drive_v"], figures["switch_drive_min_v"], "min", name
         if "bandwidth_ghz" in figures:
-            rows.append(Row("OUTP/OUTN", "bandwidth", figures["bandwidth_ghz"], figures["bandwidth_min_ghz"], "min",
-                            name))
-    return rows
-
-
-def _open_rows(levels, flat):
-    """VCE of every npn13G2 and the voltages of every lv MOS while no reference current flows."""
-    name = levels.label
-    rows = []
-    for device, values in levels.npn.items():
-        rows.append(Row(device, "VCE", values["vce"], flat["rules.vce_design_v"], "max", name))
-        rows.append(Row(device, "VCE limit", values["vce"], flat["rules.vce_limit_v"], "max", name))
-    for device, values in levels.mos.items():
-        for quantity in ("vgs", "vds", "vgd"):
-            rows.append(Row(device, quantity.upper(), abs(values[quantity]), flat["rules.mos_max_v"], "max", name))
-    return rows
+            yield "OUTP/OUTN", "bandwidth", figures["bandwidth_ghz"], figures["bandwidth_min_ghz"], "min", name
 
 
 def unbiased_rows(rows):
@@ -302,6 +292,7 @@ class Sizer:
         self.follower_a = self.flat["predriver.output_follower_a"]
         # ngspice over the model at typical, set by the closed loop
         self.calibration = dict.fromkeys(CALIBRATED, 1.0)
+        self.warm = None
         self.level_config = {
             "input_swing_vppd": self.flat["inputs.swing_vppd"], "input_cm_v": self.flat["inputs.cm_v"],
             "pair_a": self.flat["predriver.pair_a"], "off_fraction": self.flat["rules.off_fraction"],
@@ -309,11 +300,16 @@ class Sizer:
 
     # evaluation
 
-    def evaluate(self, design, cases=None):
+    def evaluate(self, design, cases=None, start=None):
+        """Levels at each case. Levels given in start, or kept while sizing, by case and state, begin each case's
+        passes and are replaced by the new ones."""
+        start = self.warm if start is None else start
         driver = kit.Driver(self.devices, design, self.level_config)
         found = []
         for case in cases or self.cases:
-            levels = driver.evaluate(case)
+            levels = driver.evaluate(case, start=None if start is None else start.get(case.name))
+            if start is not None:
+                start[case.name] = levels
             levels.figures["swing_model_vppd"] = levels.figures["swing_vppd"]
             levels.figures["swing_vppd"] *= self.calibration["swing_vppd"]
             levels.figures["swing_min_vppd"] = self.swing_min
@@ -335,14 +331,22 @@ class Sizer:
         except bandwidth.BandwidthError as error:
             raise SizingError(f"bandwidth estimate: {error}") from None
 
-    def evaluate_unbiased(self, design, cases=None):
+    def evaluate_unbiased(self, design, cases=None, start=None):
+        start = self.warm if start is None else start
         driver = kit.Driver(self.devices, design, self.level_config)
-        return [driver.evaluate(case, biased=False) for case in cases or self.cases]
+        found = []
+        for case in cases or self.cases:
+            label = f"{case.name}/{kit.UNBIASED}"
+            found.append(driver.evaluate(case, biased=False, start=None if start is None else start.get(label)))
+            if start is not None:
+                start[label] = found[-1]
+        return found
 
-    def margins(self, design, cases=None):
+    def margins(self, design, cases=None, start=None):
         """Margin of every rule in both states, by device, quantity and case."""
-        all_levels = self.evaluate(design, cases) + self.evaluate_unbiased(design, cases)
-        return {(row.device, row.quantity, row.case): row.margin for row in headroom_rows(all_levels, self.config)}
+        all_levels = self.evaluate(design, cases, start) + self.evaluate_unbiased(design, cases, start)
+        return {(device, quantity, case): limit - value if sense == "max" else value - limit
+                for device, quantity, value, limit, sense, case in rule_items(all_levels, self.config)}
 
     def resistor(self, ohm, w_um, up=False):
         length = passives.rppd_length(ohm, w_um, self.sheet, up)
@@ -627,21 +631,29 @@ class Sizer:
         self.follower_a = self.flat["predriver.output_follower_a"]
         design = self.start()
         self.window = {}
-        for passes in range(1, SIZING_PASSES + 1):
-            before = json.dumps(design, sort_keys=True)
-            all_levels = self.evaluate(design)
-            typical = self.typical_levels(all_levels)
-            self.size_sinks(design, typical)
-            self.size_predriver_loads(design, all_levels, typical)
-            self.choose_emitters(design, self.evaluate(design))
-            self.size_reference(design, self.evaluate(design))
-            self.choose_tail(design)
-            self.size_load(design, self.evaluate(design))
-            self.choose_followers(design, self.evaluate(design))
-            if json.dumps(design, sort_keys=True) == before:
-                break
-        else:
-            raise SizingError(f"the sizing did not settle in {SIZING_PASSES} passes")
+
+        # Each evaluation while sizing starts from the last levels of its case, because the designs tried differ
+        # little. The finished design is evaluated from a cold start, so its record does not hang on the order
+        # of the steps
+        self.warm = {}
+        try:
+            for passes in range(1, SIZING_PASSES + 1):
+                before = json.dumps(design, sort_keys=True)
+                all_levels = self.evaluate(design)
+                typical = self.typical_levels(all_levels)
+                self.size_sinks(design, typical)
+                self.size_predriver_loads(design, all_levels, typical)
+                self.choose_emitters(design, self.evaluate(design))
+                self.size_reference(design, self.evaluate(design))
+                self.choose_tail(design)
+                self.size_load(design, self.evaluate(design))
+                self.choose_followers(design, self.evaluate(design))
+                if json.dumps(design, sort_keys=True) == before:
+                    break
+            else:
+                raise SizingError(f"the sizing did not settle in {SIZING_PASSES} passes")
+        finally:
+            self.warm = None
         return self.conclude(design, passes)
 
     def conclude(self, design, passes=0):
