@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from tupcml import ROOT, bandwidth, netlist, record as records, simulate, sizer
+from tupcml import ROOT, bandwidth, record as records, simulate, sizer
 from tupcml import levels as kit, passives
 
 CONFIG = ROOT / "configs" / "cml_driver.toml"
@@ -34,11 +34,6 @@ def one_pole_hand_hz(pole_hz, reference_hz=bandwidth.REFERENCE_HZ):
 # Fixtures shared by the tests
 
 @pytest.fixture(scope="module")
-def devices():
-    return kit.Devices()
-
-
-@pytest.fixture(scope="module")
 def engine(devices):
     return sizer.Sizer(sizer.load_config(CONFIG), devices)
 
@@ -60,8 +55,8 @@ def case_levels(engine, design, name):
     return engine.evaluate(design, [case for case in engine.cases if case.name == name])[0]
 
 
-def ac_deck(design, corner):
-    cells = "".join(netlist.render(cell, design) for cell in CELLS)
+def ac_deck(rendered, corner):
+    cells = "".join(rendered[cell] for cell in CELLS)
     title, _, rest = (ROOT / "benches" / "ac.sp").read_text().partition("\n")
     return f"{title}\n.param vdd=2.5\n{simulate.corner_lines(*CORNERS[corner])}{cells}{rest}"
 
@@ -92,30 +87,28 @@ def collector_current(design, device):
     return f"@q.xdut.{device.lower()}.qnpn13g2[ic]"
 
 
-def op_deck(design, corner):
+def op_deck(rendered, design, corner):
     """The ac bench with its analysis replaced by an operating point that prints every half-circuit device."""
     prints = []
     for device, (collector, _, emitter) in TERMINALS.items():
         prints += [f"let {op_name(device, 'vce')} = v({collector}) - v({emitter})",
                    f"let {op_name(device, 'ic')} = {collector_current(design, device)}",
                    f"print {op_name(device, 'vce')} {op_name(device, 'ic')}"]
-    deck = ac_deck(design, corner)
+    deck = ac_deck(rendered, corner)
     control = deck[deck.index(".control"):deck.index(".endc")]
     return deck.replace(control, ".control\nset num_threads=1\nop\n" + "\n".join(prints) + "\n")
 
 
 @pytest.fixture(scope="module")
-def bench(design, tmp_path_factory):
+def bench(design, netlists, ngspice_runs):
     """The ac bench on the record at both corners and on the variants at typical, two runs at a time."""
-    runs = {("record", corner): ac_deck(design, corner) for corner in CORNERS}
-    runs.update({(name, "typical"): ac_deck(variant, "typical") for name, variant in variants(design).items()
+    runs = {("record", corner): ac_deck(netlists(design), corner) for corner in CORNERS}
+    runs.update({(name, "typical"): ac_deck(netlists(variant), "typical") for name, variant in variants(design).items()
                  if name != "record"})
-    folder = tmp_path_factory.mktemp("ac")
-    jobs = [simulate.Job("ac", deck, ("bw_ghz", "dc_gain_db", "reference_db"), folder / f"run{index}", SEED)
-            for index, deck in enumerate(runs.values())]
+    jobs = [simulate.Job("ac", deck, ("bw_ghz", "dc_gain_db", "reference_db"), seed=SEED) for deck in runs.values()]
     wanted = tuple(op_name(device, quantity) for device in TERMINALS for quantity in ("vce", "ic"))
-    jobs.append(simulate.Job("op", op_deck(design, "typical"), wanted, folder / "op", SEED))
-    found = simulate.run_all(jobs, processes=2)
+    jobs.append(simulate.Job("op", op_deck(netlists(design), design, "typical"), wanted, seed=SEED))
+    found = ngspice_runs.run_all(jobs, processes=2)
     return dict(zip(list(runs) + [("operating point", "typical")], found))
 
 

@@ -1,6 +1,7 @@
 """Bench measurement tests"""
 
 import os
+import shutil
 import subprocess
 import sys
 
@@ -157,17 +158,16 @@ def typical():
     return simulate.corner_lines("mos_tt", "res_typ", "cap_typ", "hbt_typ", 27)
 
 
-def run_unbiased(folder, stand_in, models):
-    """Run stage_unbiased as signoff lays out a run folder (run.sp and cells.spice), then its post."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text(stand_in)
+def run_unbiased(ngspice_runs, folder, stand_in, models):
+    """Run stage_unbiased as signoff lays out a run folder (run.sp and cells.spice), then its post in a copy."""
     deck = bench("stage_unbiased.sp", ".include cells.spice\n", models)
-    (folder / "run.sp").write_text(deck)
-    values = simulate.run("stage_unbiased", deck, UNBIASED_FIGURES[:2], folder)
+    shared = ngspice_runs.run("stage_unbiased", deck, UNBIASED_FIGURES[:2],
+                              files={"cells.spice": stand_in, "run.sp": deck})
+    shutil.copytree(shared.folder, folder)
     result = subprocess.run([sys.executable, "-m", "tupcml.measure.post", "unbiased", "--dir", str(folder)],
                             cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)))
     print(result.stdout + result.stderr)
-    return values, result
+    return shared.values, result
 
 
 def post_figures(result):
@@ -176,10 +176,10 @@ def post_figures(result):
 
 
 @pytest.mark.parametrize("iref_v, tail_v, gate_source, drain_source, gate_drain, greatest", UNBIASED_CASES)
-def test_stage_unbiased_picks_greatest(tmp_path, typical, iref_v, tail_v, gate_source, drain_source,
+def test_stage_unbiased_picks_greatest(tmp_path, typical, ngspice_runs, iref_v, tail_v, gate_source, drain_source,
                                        gate_drain, greatest):
     assert greatest == max(gate_source, drain_source, gate_drain)
-    values, result = run_unbiased(tmp_path / "run", unbiased_stand_in(iref_v, tail_v), typical)
+    values, result = run_unbiased(ngspice_runs, tmp_path / "run", unbiased_stand_in(iref_v, tail_v), typical)
     assert result.returncode == 0
     found = post_figures(result)
     print(f"IREF {iref_v} V, TAIL {tail_v} V: |VGS| {gate_source}, |VDS| {drain_source}, |VGD| {gate_drain}; "
@@ -189,18 +189,18 @@ def test_stage_unbiased_picks_greatest(tmp_path, typical, iref_v, tail_v, gate_s
     assert found["mos_v_max"] == pytest.approx(greatest, abs=1e-9)
 
 
-def test_stage_unbiased_without_tail_fails(tmp_path, typical):
+def test_stage_unbiased_without_tail_fails(tmp_path, typical, ngspice_runs):
     """Check that the run fails, rather than printing a figure, when the tail net is missing."""
     with pytest.raises(simulate.SimulationError, match="xdut.tail") as error:
-        run_unbiased(tmp_path / "run", unbiased_stand_in(0.3, 1.4, tail="TAIL_MOVED"), typical)
+        run_unbiased(ngspice_runs, tmp_path / "run", unbiased_stand_in(0.3, 1.4, tail="TAIL_MOVED"), typical)
     print(error.value)
 
 
-def test_stage_unbiased_post_fails_on_missing_device_node(tmp_path, typical):
+def test_stage_unbiased_post_fails_on_missing_device_node(tmp_path, typical, ngspice_runs):
     """Check that the post fails when a MOS terminal is absent from the raw file."""
     stand_in = unbiased_stand_in(0.3, 1.4)
     folder = tmp_path / "run"
-    values, result = run_unbiased(folder, stand_in, typical)
+    values, result = run_unbiased(ngspice_runs, folder, stand_in, typical)
     assert result.returncode == 0
 
     # Point the device at a net that the simulation never saw
@@ -211,7 +211,7 @@ def test_stage_unbiased_post_fails_on_missing_device_node(tmp_path, typical):
     assert again.returncode != 0 and "=" not in again.stdout and "ghost" in again.stderr.lower()
 
 
-def test_stage_unbiased_post_without_mos_fails(tmp_path, typical):
+def test_stage_unbiased_post_without_mos_fails(tmp_path, typical, ngspice_runs):
     stand_in = unbiased_stand_in(0.3, 1.4).replace("xmt TAIL IREF VSS VSS sg13_lv_nmos w=1u l=1u\n", "")
-    values, result = run_unbiased(tmp_path / "run", stand_in, typical)
+    values, result = run_unbiased(ngspice_runs, tmp_path / "run", stand_in, typical)
     assert result.returncode != 0 and "=" not in result.stdout

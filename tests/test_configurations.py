@@ -260,7 +260,7 @@ def test_solve_dc_refuses_bad_networks(resistors, sinks, fixed, message):
     # I_BIAS = 1.0 V * 0.05 S; the far arm carries I_BIAS * 100 / 250
     (50.0, 100.0, 0.05, 2.0, 3.0, 2.0),
 ])
-def test_load_voltage_three_ways(tmp_path, r_l, r_bt, i_bias, v_l, outp, outn):
+def test_load_voltage_three_ways(tmp_path, shared_ngspice, r_l, r_bt, i_bias, v_l, outp, outn):
     found = recompute.load_voltage(r_l, r_bt, i_bias, tmp_path)
     print(f"R_L {r_l:g}, R_BT {r_bt:g}, I_BIAS {i_bias * 1e3:g} mA: equation {found['equation']:.6f} V, "
           f"nodal {found['nodal']:.6f} V, ngspice {found['ngspice']:.6f} V, hand {v_l:g} V")
@@ -277,7 +277,7 @@ def test_load_voltage_three_ways(tmp_path, r_l, r_bt, i_bias, v_l, outp, outn):
     assert voltages["OUTP"] - voltages["OUTN"] == pytest.approx(1.0, rel=1e-9)
 
 
-def test_report_lines(tmp_path):
+def test_report_lines(tmp_path, shared_ngspice):
     lines = recompute.report_lines(100.0, 100.0, [0.0, 1.0], tmp_path)
     for line in lines:
         print(line)

@@ -8,13 +8,15 @@ import sys
 
 import pytest
 
-from tupcml import ROOT, netlist, record as records, simulate
+from tupcml import ROOT, record as records, simulate
 from tupcml.measure import raw, stress
 
 SUPPLY_V = 2.5
 REFERENCE_A = 100e-6
 CELLS = ("driver_output", "driver_predriver", "driver_bias", "cml_driver")
 PAD_F = 100e-15
+# Seed the ac and dc benches at typical as the loop does, so that one run of each deck serves both
+SEED = 1
 
 
 def rppd_ohm(w_um, l_um):
@@ -38,9 +40,9 @@ def typical():
 
 
 @pytest.fixture(scope="module")
-def driver_cells(design, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("netlist")
-    return "".join(netlist.write(cell, design, folder).read_text() for cell in CELLS)
+def driver_cells(design, netlists):
+    rendered = netlists(design)
+    return "".join(rendered[cell] for cell in CELLS)
 
 
 # ac bench against a known pole
@@ -123,7 +125,7 @@ def time_constants(point, design):
     }
 
 
-def test_bandwidth_lies_between_pole_estimates(tmp_path, design, typical, driver_cells):
+def test_bandwidth_lies_between_pole_estimates(tmp_path, design, typical, driver_cells, ngspice_runs):
     """Check the driver's bandwidth against estimates from its operating point at typical.
 
     The sum of the zero-value time constants gives a lower bound, because the followers peak, and the
@@ -135,7 +137,7 @@ def test_bandwidth_lies_between_pole_estimates(tmp_path, design, typical, driver
         print(f"  {node}: {tau * 1e12:.3f} ps")
     lower_ghz = 1 / (2 * math.pi * sum(constants.values())) / 1e9
     upper_ghz = 1 / (2 * math.pi * constants["output"]) / 1e9
-    values = simulate.run("ac", bench("ac.sp", driver_cells, typical), ("bw_ghz",), tmp_path / "ac")
+    values = ngspice_runs.run("ac", bench("ac.sp", driver_cells, typical), ("bw_ghz",), SEED).values
     print(f"bw_ghz = {values['bw_ghz']:.4g}; zero-value estimate {lower_ghz:.4g} GHz, output pole {upper_ghz:.4g} GHz")
     assert lower_ghz < values["bw_ghz"] < upper_ghz
 
@@ -186,12 +188,12 @@ def test_supply_current_matches_branch_sum(design, prbs_figures):
     assert prbs_figures["icc_ma"] == pytest.approx(total_ma, rel=0.05)
 
 
-def test_eye_matches_dc_swing(tmp_path, typical, driver_cells, prbs_figures):
+def test_eye_matches_dc_swing(typical, driver_cells, prbs_figures, ngspice_runs):
     """Check the PRBS eye against the settled swing of a second, DC simulation.
 
     The best-phase eye of a settled pattern lies just under the DC swing.
     """
-    values = simulate.run("dc", bench("dc.sp", driver_cells, typical), ("swing_vppd",), tmp_path / "dc")
+    values = ngspice_runs.run("dc", bench("dc.sp", driver_cells, typical), ("swing_vppd",), SEED).values
     ratio = prbs_figures["eye_vppd"] / values["swing_vppd"]
     print(f"eye_vppd = {prbs_figures['eye_vppd']:.4g}, dc swing_vppd = {values['swing_vppd']:.4g}, ratio {ratio:.4f}")
     assert 0.9 < ratio <= 1.0

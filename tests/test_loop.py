@@ -14,33 +14,11 @@ from tupcml.__main__ import main
 ACCEPTANCE = {"swing_vppd": 0.10, "supply_ma": 0.10, "bandwidth_ghz": 0.20}
 
 
-@pytest.fixture(scope="module")
-def resized(sizings, devices):
-    """The loop re-run into build/ on each committed configuration, as make resize runs it.
-
-    The loop calibrates and may size again with an engine of its own, so the shared sizing stays as it was.
-    """
-    found = {}
-
-    def run(design):
-        if design not in found:
-            shared, sizing = sizings(design)
-            engine = sizer.Sizer(shared.config, devices)
-            folder = ROOT / "build" / "test_loop" / design
-            record = loop.resize(engine, sizing, folder, processes=2, report=lambda line: print(f"  {line}"))
-            text = sizer.dumps(record) + "\n"
-            (folder / f"{design}.json").write_text(text)
-            found[design] = record, text
-        return found[design]
-
-    return run
-
-
 # Records
 
 @pytest.mark.parametrize("design", ["cml_driver", "driver_ac_0p6"])
-def test_loop_gives_the_committed_record(resized, design):
-    record, text = resized(design)
+def test_loop_gives_the_committed_record(loop_records, design):
+    record, text = loop_records(design)
     committed = (ROOT / "designs" / f"{design}.json").read_text()
     written, before = json.loads(text), json.loads(committed)
     changed = sorted(key for key in set(before) | set(written) if before.get(key) != written.get(key))
@@ -54,9 +32,9 @@ def test_loop_gives_the_committed_record(resized, design):
         netlist.render(cell, record)
 
 
-def test_first_prediction_against_ngspice(resized):
+def test_first_prediction_against_ngspice(loop_records):
     """The sizer's first prediction against the first ngspice pass at typical, before any correction."""
-    record, _ = resized("cml_driver")
+    record, _ = loop_records("cml_driver")
     predicted, measured = record["prediction"], record["loop"]["passes"][0]["measured"]
     assert record["loop"]["passes"][0]["calibration"] == dict.fromkeys(loop.FIGURES, 1.0)
     misses = []
@@ -72,8 +50,8 @@ def test_first_prediction_against_ngspice(resized):
 # Listed miss: the tail ratio sits in the middle of its I_MOD window (98 to 104), whose low end already holds
 # 0.6 Vppd plus the mirror's 3 sigma at slow_cold with low rppd, so typical lies 10.9 % over 0.6 Vppd
 @pytest.mark.xfail(strict=False, reason="listed miss: typical swing 0.6651 Vppd, 10.9 % over 0.6 Vppd")
-def test_ac_configuration_swing(resized):
-    record, _ = resized("driver_ac_0p6")
+def test_ac_configuration_swing(loop_records):
+    record, _ = loop_records("driver_ac_0p6")
     swing = record["loop"]["measured"]["swing_vppd"]
     print(f"driver_ac_0p6: ngspice swing {swing:.4f} Vppd at typical against 0.6 Vppd")
     assert record["configuration"] == "differential_ac"
@@ -105,7 +83,7 @@ def fresh(sizings, devices):
     return sizer.Sizer(engine.config, devices), sizing
 
 
-def test_loop_out_of_passes_fails_with_every_pass(fresh, tmp_path):
+def test_loop_out_of_passes_fails_with_every_pass(fresh, tmp_path, shared_ngspice):
     engine, sizing = fresh
     engine.flat = dict(engine.flat, **{"loop.passes": 1, "loop.tolerance": 1e-6})
     with pytest.raises(loop.LoopError, match="after 1 passes") as caught:
@@ -181,7 +159,7 @@ def test_loop_refuses_a_calibrated_engine(fresh, tmp_path):
         loop.close(engine, sizing, tmp_path)
 
 
-def test_failed_loop_writes_nothing(tmp_path, capsys, monkeypatch):
+def test_failed_loop_writes_nothing(tmp_path, capsys, monkeypatch, shared_ngspice):
     def failing(engine, sizing, folder, processes=None, report=print):
         found = dict(zip(loop.FIGURES, (0.9, 23.5, 16.0)))
         raise loop.LoopError("ngspice still differs after 4 passes",

@@ -602,11 +602,11 @@ set num_threads=1
 """
 
 
-def stress_folder(folder, nodes, **options):
-    shutil.copy(CASES / "stress_cells.spice", folder / "cells.spice")
+def stress_folder(ngspice_runs, nodes, **options):
+    """The folder of a run of the test cells, laid out as signoff lays it; the tests only read it."""
     deck = stress_deck(nodes, **options)
-    (folder / "run.sp").write_text(deck)
-    return run_deck(folder, "run", deck)
+    files = {"cells.spice": (CASES / "stress_cells.spice").read_text(), "run.sp": deck}
+    return ngspice_runs.run("run", deck, files=files).folder
 
 
 def hand_terms(nodes):
@@ -621,7 +621,7 @@ def hand_terms(nodes):
 
 
 @pytest.mark.parametrize("case", STRESS_CASES, ids=[case[0] for case in STRESS_CASES])
-def test_stress_picks_worst(tmp_path, case):
+def test_stress_picks_worst(ngspice_runs, case):
     name, nodes, vce_hand, vce_device, term, signed, mos_device = case
     terms = hand_terms(nodes)
     # Check that the case's hand values are the greatest, with no tie
@@ -630,7 +630,7 @@ def test_stress_picks_worst(tmp_path, case):
     assert vces[-1] == pytest.approx(vce_hand) and vces[-1] - vces[-2] > 0.05
     assert magnitudes[-1] == pytest.approx(abs(signed)) and magnitudes[-1] - magnitudes[-2] > 0.05
 
-    folder = stress_folder(tmp_path, nodes)
+    folder = stress_folder(ngspice_runs, nodes)
     devices, left_out = stress.read_devices(folder)
     plot = raw.read(folder / "unbiased.raw")
     vce = stress.worst_vce(plot, devices)
@@ -643,8 +643,8 @@ def test_stress_picks_worst(tmp_path, case):
     assert mos.value == pytest.approx(abs(signed), abs=1e-9)
 
 
-def test_stress_devices_and_names(tmp_path):
-    devices, left_out = stress.read_devices(stress_folder(tmp_path, STRESS_CASES[0][1]))
+def test_stress_devices_and_names(ngspice_runs):
+    devices, left_out = stress.read_devices(stress_folder(ngspice_runs, STRESS_CASES[0][1]))
     found = {device.name: (device.kind, device.nodes) for device in devices}
     print(found)
     assert found == {
@@ -656,10 +656,10 @@ def test_stress_devices_and_names(tmp_path):
     assert left_out == []
 
 
-def test_stress_time_window(tmp_path):
+def test_stress_time_window(ngspice_runs):
     """Hold VCE of xq1 at 2.0 V for the first nanosecond, then at 1.2 V, and VCE of xq2 at 0.95 V."""
     nodes = dict(STRESS_CASES[0][1], c2=1.45)
-    folder = stress_folder(tmp_path, nodes, analysis="tran 10p 4n", write="write prbs.raw",
+    folder = stress_folder(ngspice_runs, nodes, analysis="tran 10p 4n", write="write prbs.raw",
                            waves={"c1": "pwl(0 2.5 1n 2.5 1.1n 1.7)"})
     devices, left_out = stress.read_devices(folder)
     plot = raw.read(folder / "prbs.raw")
@@ -675,9 +675,9 @@ def test_stress_time_window(tmp_path):
     print(caught.value)
 
 
-def test_stress_missing_node_fails(tmp_path):
+def test_stress_missing_node_fails(ngspice_runs):
     kept = " ".join(f"v({port})" for port in STRESS_PORTS)
-    folder = stress_folder(tmp_path, STRESS_CASES[0][1], write=f"write unbiased.raw {kept}")
+    folder = stress_folder(ngspice_runs, STRESS_CASES[0][1], write=f"write unbiased.raw {kept}")
     devices, left_out = stress.read_devices(folder)
     plot = raw.read(folder / "unbiased.raw")
     print(f"raw vectors: {plot.names}")
@@ -689,8 +689,8 @@ def test_stress_missing_node_fails(tmp_path):
 
 
 @pytest.fixture(scope="module")
-def stress_plot(tmp_path_factory):
-    folder = stress_folder(tmp_path_factory.mktemp("stress"), STRESS_CASES[0][1])
+def stress_plot(ngspice_runs):
+    folder = stress_folder(ngspice_runs, STRESS_CASES[0][1])
     return raw.read(folder / "unbiased.raw")
 
 

@@ -18,11 +18,6 @@ SEEDS = range(1, 41)
 
 
 @pytest.fixture(scope="module")
-def devices():
-    return kit.Devices()
-
-
-@pytest.fixture(scope="module")
 def cases():
     return {case.name: case for case in kit.cases(LIMITS)}
 

@@ -57,10 +57,11 @@ CORNER_LINES = {
 
 
 @pytest.mark.parametrize("name", CORNER_LINES)
-def test_levels_match_ngspice(tmp_path, sized, name):
+def test_levels_match_ngspice(tmp_path, sized, netlists, name):
     engine, sizing = sized
     levels = sizing.levels[name]
-    cells = "".join(netlist.render(cell, sizing.design) for cell in CELLS)
+    rendered = netlists(sizing.design)
+    cells = "".join(rendered[cell] for cell in CELLS)
     prints = "\n".join(f"let {node.lower()}_v = v({path})[last]\nprint {node.lower()}_v" for node, path in NODES.items())
     deck = LEVELS_DECK.format(models=simulate.corner_lines(*CORNER_LINES[name]), cells=cells, vcc=levels.case.vcc,
                               inp=levels.nodes["INP"], inn=levels.nodes["INN"], prints=prints)
@@ -143,11 +144,12 @@ print share"""
 
 
 @pytest.mark.parametrize("name", ["slow_hot/rppd_low", "low_swing", "typical"])
-def test_switch_drive_leaves_the_off_fraction(tmp_path, sized, name):
+def test_switch_drive_leaves_the_off_fraction(tmp_path, sized, netlists, name):
     """The whole driver in ngspice, with 0 V sources in the switch collectors of a copy of its netlist."""
     engine, sizing = sized
     levels = sizing.levels[name]
-    cells = "".join(netlist.render(cell, sizing.design) for cell in CELLS)
+    rendered = netlists(sizing.design)
+    cells = "".join(rendered[cell] for cell in CELLS)
 
     # route every instance of a side through its side's sense source
     instances = sizing.design["output_stage"]["switch"]["instances"]
@@ -236,13 +238,14 @@ def test_worst_takes_the_least_margin_in_either_order():
         assert found == {("XQ", "VCE"): "slow_cold", ("XM", "VDS min"): "slow_cold"}
 
 
-def test_every_driver_device_has_headroom_rows(sized):
+def test_every_driver_device_has_headroom_rows(sized, netlists):
     """DR-1: every npn13G2 and lv MOS of the rendered driver is judged, the predriver pair among them."""
     engine, sizing = sized
     prefixes = {"driver_output": "XOUT", "driver_predriver": "XPRE", "driver_bias": "XBIAS"}
+    rendered = netlists(sizing.design)
     drawn = set()
     for cell, prefix in prefixes.items():
-        for line in netlist.render(cell, sizing.design).splitlines():
+        for line in rendered[cell].splitlines():
             words = line.split()
             if not words or not words[0].startswith(("XQ", "XM")):
                 continue
@@ -440,7 +443,7 @@ EXPECTED = {
 
 
 @pytest.mark.parametrize("name", EXPECTED)
-def test_garbled_configuration_fails_and_writes_nothing(tmp_path, capsys, name):
+def test_garbled_configuration_fails_and_writes_nothing(tmp_path, capsys, shared_ngspice, name):
     path = tmp_path / "config.toml"
     path.write_text(garbled(CONFIG.read_text())[name])
     record = tmp_path / "record.json"
@@ -468,7 +471,7 @@ def test_single_ended_configuration_is_not_sized_into_a_record(devices):
         sizer.Sizer(config, devices)
 
 
-def test_infeasible_sizing_names_device_and_case_and_writes_nothing(tmp_path, capsys):
+def test_infeasible_sizing_names_device_and_case_and_writes_nothing(tmp_path, capsys, shared_ngspice):
     """At 0.5 V of sink VDS the output follower sink tap has no range left below the sink cascode's VBC rule."""
     path = tmp_path / "config.toml"
     path.write_text(CONFIG.read_text().replace("sink_vds_min_v = 0.25", "sink_vds_min_v = 0.5"))
@@ -481,7 +484,7 @@ def test_infeasible_sizing_names_device_and_case_and_writes_nothing(tmp_path, ca
     assert re.search(r"XOUT\.XMT VDS min 0\.3\d\d at slow_cold, at least 0\.500", message)
 
 
-def test_headroom_left_by_the_equations_is_checked(tmp_path, capsys):
+def test_headroom_left_by_the_equations_is_checked(tmp_path, capsys, shared_ngspice):
     path = tmp_path / "config.toml"
     path.write_text(CONFIG.read_text().replace("v_x_v = 1.35", "v_x_v = 2.0"))
     record = tmp_path / "record.json"
@@ -511,7 +514,7 @@ def test_replica_balances_the_output_cascode_and_switch(sized):
     assert found[chosen - 0.1][1].startswith("XOUT.XQC") and found[chosen + 0.1][1].startswith("XOUT.XQS")
 
 
-def test_ac_case_without_a_window_names_the_rule(tmp_path, capsys):
+def test_ac_case_without_a_window_names_the_rule(tmp_path, capsys, shared_ngspice):
     path = tmp_path / "config.toml"
     text = (ROOT / "configs" / "driver_ac_0p6.toml").read_text()
     path.write_text(re.sub(r"(?m)^common_drop_v = .*$", "common_drop_v = 0.25", text))
@@ -773,7 +776,7 @@ class GateAt(kit.Devices):
 
 
 @pytest.mark.parametrize("name", UNBIASED_CORNERS)
-def test_unbiased_levels_match_ngspice(tmp_path, sized, name):
+def test_unbiased_levels_match_ngspice(tmp_path, sized, netlists, name):
     """Every node of the unbiased state against a DC sweep of the rendered netlists with IBIAS open.
 
     In ngspice the reference gate settles 3 to 15 mV above VSS, where the off diode carries the gate leakage of the
@@ -784,7 +787,8 @@ def test_unbiased_levels_match_ngspice(tmp_path, sized, name):
     engine, sizing = sized
     levels = sizing.unbiased[name]
     assert set(levels.nodes) == set(UNBIASED_NODES)
-    cells = "".join(netlist.render(cell, sizing.design) for cell in CELLS)
+    rendered = netlists(sizing.design)
+    cells = "".join(rendered[cell] for cell in CELLS)
     prints = "\n".join(f"let {node.lower()}_v = v({path})[last]\nprint {node.lower()}_v"
                        for node, path in UNBIASED_NODES.items())
     deck = UNBIASED_DECK.format(models=simulate.corner_lines(*UNBIASED_CORNERS[name]), cells=cells,
@@ -887,7 +891,7 @@ def test_unbiased_state_judges_every_device_on_the_breakdown_rules(sized):
     assert not sizer.failures(sizer.headroom_rows([levels], engine.config))
 
 
-def test_infeasible_in_the_unbiased_state_names_device_and_case(tmp_path, capsys):
+def test_infeasible_in_the_unbiased_state_names_device_and_case(tmp_path, capsys, shared_ngspice):
     """With the lv MOS rule at 1.15 V the output tail, whose bleed holds it near 1.16 V at slow_hot, breaks it."""
     path = tmp_path / "config.toml"
     path.write_text(CONFIG.read_text().replace("mos_max_v = 1.32", "mos_max_v = 1.15"))
