@@ -64,7 +64,7 @@ Findings of the first review
      - The netlist was written before the loop ran. When the loop moved the tail ratio from 140 to 152, a layout from the corrected sizing differed from the netlist by 9 % in LVS. A layout from the first sizing lost the correction and gave 0.78 Vppd at slow_cold.
      - The record is the last thing the loop writes, and the netlist, the layout and the views are all rendered from it.
      - signoff's lvs on the driver. A test that runs ``resize`` into ``build/`` and gets the committed record back.
-     - lvs runs in CI on ``driver_output``, whose netlist and layout come from the same record. ``tests/test_loop.py`` sizes both configurations again, runs the loop into ``build/test_loop/`` and requires both committed records back byte for byte. lvs on the whole driver is not built yet.
+     - lvs runs in CI on ``driver_output``, whose netlist and layout come from the same record. ``tests/test_loop.py`` sizes both configurations again, runs the loop into a folder of the test session and requires both committed records back byte for byte. lvs on the whole driver is not built yet.
    * - DR-4
      - high
      - The views step read ``report.json`` before ``signoff run`` had written it, and wrote the committed LEF. On a clean tree the datasheet step failed, on a used tree it printed the previous run's figures, and [[rebuilt]] compared the LEF with itself.

@@ -218,10 +218,38 @@ def test_valid_table_reads():
     ("char_mos_count.csv", "holds 4 rows but says 5"),
     ("char_mos_header.csv", "columns"),
     ("char_mos_absent.csv", "missing"),
+    ("char_mos_extra_field.csv", "row 3: 9 fields, not 8"),
+    ("char_mos_nan.csv", "row 4: id_ua_per_um = 'nan' is not finite"),
 ])
 def test_broken_table_fails(case, message):
     with pytest.raises(TableError, match=message):
         tables.read_table(CASES / case, characterise.MOS_COLUMNS)
+
+
+def test_rows_read_at_once_and_one_by_one_agree():
+    """A blank line among the rows sends the table to the row-by-row reader, which must read what the fast one
+    reads."""
+    fast = tables.read_columns(CASES / "char_mos_valid.csv", characterise.MOS_COLUMNS)
+    slow = tables.read_columns(CASES / "char_mos_blank_line.csv", characterise.MOS_COLUMNS)
+    for column in characterise.MOS_COLUMNS:
+        print(f"{column}: {list(fast[column])} and {list(slow[column])}")
+        assert list(fast[column]) == list(slow[column])
+
+
+def test_a_table_is_read_once_until_it_is_written_again(tmp_path):
+    table = tmp_path / "mos_tt.csv"
+    table.write_text((CASES / "char_mos_valid.csv").read_text())
+    first = tables.load_mos("mos_tt", tmp_path)
+    assert tables.load_mos("mos_tt", tmp_path) is first
+    table.write_text((CASES / "char_mos_valid.csv").read_text().replace(",1,1,100\n", ",1,1,200\n"))
+    again = tables.load_mos("mos_tt", tmp_path)
+    print(f"current at 1 V, 1 V: {first.current_per_um('sg13_lv_nmos', 1.0, 2.0, 27, 1.0, 1.0)} uA/um, then "
+          f"{again.current_per_um('sg13_lv_nmos', 1.0, 2.0, 27, 1.0, 1.0)} uA/um")
+    assert again is not first
+    assert again.current_per_um("sg13_lv_nmos", 1.0, 2.0, 27, 1.0, 1.0) == 200.0
+    table.write_text((CASES / "char_mos_garbled.csv").read_text())
+    with pytest.raises(TableError, match="not a number"):
+        tables.load_mos("mos_tt", tmp_path)
 
 
 def test_wrong_corner_name_fails_clearly():

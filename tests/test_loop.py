@@ -49,7 +49,7 @@ def test_first_prediction_against_ngspice(loop_records):
 
 # Listed miss: the tail ratio sits in the middle of its I_MOD window (98 to 104), whose low end already holds
 # 0.6 Vppd plus the mirror's 3 sigma at slow_cold with low rppd, so typical lies 10.9 % over 0.6 Vppd
-@pytest.mark.xfail(strict=False, reason="listed miss: typical swing 0.6651 Vppd, 10.9 % over 0.6 Vppd")
+@pytest.mark.xfail(strict=False, reason="listed miss: typical swing 0.6653 Vppd, 10.9 % over 0.6 Vppd")
 def test_ac_configuration_swing(loop_records):
     record, _ = loop_records("driver_ac_0p6")
     swing = record["loop"]["measured"]["swing_vppd"]

@@ -218,7 +218,7 @@ def test_raised_i_mod_first_breaks_the_cascode_vbc_at_high_rppd(sized):
 
         # the predriver loads follow the ratio, as the sizer sizes them for its chosen one
         found = engine.evaluate(design)
-        engine.size_predriver_loads(design, found, engine._typical(found))
+        engine.size_predriver_loads(design, found, engine.typical_levels(found))
         rows = sizer.failures(sizer.headroom_rows(engine.evaluate(design), engine.config))
         if rows:
             break

@@ -22,6 +22,7 @@ You need the machine's EDA tools on `PATH` (ngspice, KLayout, Magic, Netgen), th
 | `make char` | sweeps npn13G2 fT and the lv MOS drain current at every corner into `build/char/` |
 | `make resize` | sizes `configs/$(DESIGN).toml` (default `cml_driver`), closes the loop with ngspice and writes the committed record `designs/$(DESIGN).json` |
 | `make bench-loop` | runs the closed loop and differential evolution on the same design and prints their ngspice run counts (a benchmark, never part of `make test`) |
+| `make bench-size` | times the sizing of both committed configurations in this tree and in the tree of commit 4c51a48, on one core, and prints both times and their ratio (a benchmark, never part of `make test`) |
 | `make check-layout` | draws the layout and runs the layout check on it |
 | `make test` | runs the unit tests and the layout check, then `signoff run signoff/cml_driver.toml` on everything that `make` built |
 
@@ -50,7 +51,7 @@ The fT bench forces the emitter current from a source and holds the collector at
 | `build/char/ft_<corner>.png` | fT against current density, one curve per Nx, one panel per temperature and VCE |
 | `build/char/mos_tt.csv` (one file per MOS corner) | drain current in uA per um of width against VGS and VDS, as magnitudes for the PMOS, per device, length and finger width |
 
-Cbe holds the model's intrinsic, extrinsic and overlap base-emitter capacitance. Cbc holds the intrinsic, extrinsic and overlap base-collector capacitance with the base-collector part of the parasitic PNP, and Ccs the collector-substrate junction. rb is rbx at the device's temperature plus the intrinsic base resistance at its bias. Every table ends in a line that gives its row count, and a table that is missing, truncated or garbled is an error.
+Cbe holds the model's intrinsic, extrinsic and overlap base-emitter capacitance. Cbc holds the intrinsic, extrinsic and overlap base-collector capacitance with the base-collector part of the parasitic PNP, and Ccs the collector-substrate junction. rb is rbx at the device's temperature plus the intrinsic base resistance at its bias. Every table ends in a line that gives its row count, and a table that is missing, truncated or garbled is an error. A process reads each table once, with numpy, and reads it again only if the file has been written since. A row with a wrong field count, or a field that is not a finite number, sends the table to a row-by-row reader that names the first such field.
 
 The sizer reads the tables through `tupcml.tables`.
 
@@ -86,12 +87,15 @@ A configuration gives the output stage (configuration name, swing, R_L, R_BT, V_
 The sizer then works on the driver's own cells. It evaluates the DC levels of every node with INP high (`tupcml/levels.py`), using VBE and beta of every npn13G2 from the fT tables and the current of every sink from the mirror table. It does this at every corner of the limits file, each at its own rppd sheet resistance and at both ends of the rppd tolerance (res_bcs and res_wcs), 11 cases in all. The steps below repeat until the record stops changing.
 
 1. The predriver loads are sized so that the switch bases differ by enough to leave at most 0.1 % of the tail in the off switch at every case. The drive is taken from the tables at each switch's own VCE. Below the lowest swept current, VBE is fitted as n VT ln(I) plus an offset and an ohmic term to the eight lowest points of the sweep. The shared common-mode resistor gives the configured drop at typical.
-2. Every follower and predriver sink gets the finger count that carries its configured current at typical. The output followers' current is the configured one unless step 7 raises it.
+2. Every follower and predriver sink gets the finger count that carries its configured current at typical. The output followers' current is the configured one unless step 8 raises it.
 3. Every npn13G2 gets the least emitter count whose peak-fT current covers its collector current at every case. The peak is read at the nearest swept VCE at or below the device's own, which gives the lower peak current.
 4. The tail mirror's reference device gets the least finger count whose 3-sigma mismatch stays at or under `rules.tail_mismatch_3sigma` (3 %) at every case (see below).
 5. The tail ratio is set in the middle of the I_MOD window. The low end is the least ratio that gives the swing plus the 3 sigma that the reference of step 4 leaves at every case. The high end is the largest ratio at which a replica still holds every output cascode and switch within the VBC and VCE rules. The predriver loads are sized again for the chosen ratio in step 1, so the switch drive does not bound the window. With the loads of the chosen ratio, the drive falls a few mV short at the window's ends.
-6. The replica unit length is chosen so that the conducting output cascode's VBC margin and the switch's VBC margin are balanced over the cases.
-7. The output followers' current is raised in steps of 10 % while the bandwidth (see below) falls short of the specification's `ac.bw_ghz` row, 8 GHz, at any case. With both committed configurations it never does.
+6. Each R_BT unit gets the least width, from the configured `load.w_um` up in steps of 0.1 um, whose current rating holds the current of a conducting unit at every case, and its length again for its resistance. The rating is the lesser of 0.4 mA for each Via1 cut that the load array draws on the unit's contact and 1.2 mA per um of the body's width (`passives.rppd_unit_rating_ma`). The kit's PCell draws the contact 0.3 um tall and 0.04 um narrower than the unit, so a 6 um unit has 12 cuts (4.8 mA) and a 6.1 um unit 13 (5.2 mA). The cuts bind before the body at every width.
+7. The replica unit length is chosen so that the conducting output cascode's VBC margin and the switch's VBC margin are balanced over the cases.
+8. The output followers' current is raised in steps of 10 % while the bandwidth (see below) falls short of the specification's `ac.bw_ghz` row, 8 GHz, at any case. With both committed configurations it never does.
+
+The levels of each case are found by repeating one pass over the driver, with the base currents and each npn13G2's VCE taken from the pass before, until no node moves by 10 uV. While the steps above run, and in the tap search below, each case starts from the levels last found for it, because the designs tried differ little. The finished design is evaluated again from a cold start, so the record does not depend on the order in which designs were tried.
 
 When these steps no longer change the record, the divider taps are derived with every count held (see below). VTR moves VCAS by a few mV through the replica sink's output conductance, so the replica is balanced again and the predriver loads are sized again on the derived taps, and the taps are derived again, until nothing moves. Where the loads swap between two lengths 0.01 um apart, the longer is kept.
 
@@ -108,7 +112,7 @@ The rules are checked at every case in both states, and a configuration that bre
 | bandwidth | at least the least value of the specification's `ac.bw_ghz` row, 8 GHz |
 | switch base drive | at least the drive that leaves 0.1 % in the off switch |
 
-The command prints the emitter count and worst current of every npn13G2 role, the worst value of every rule for every device with its case in each state, the output stack (VCC as the R_BT drop plus the cascode and switch VCE plus the tail VDS) at every case, and the window of each divider tap. The record holds the worst rows of the biased state under `headroom` and those of the unbiased state under `headroom_unbiased`. In the `make resize` run that wrote the committed `cml_driver` record at commit 7b3b2d9 (the record that `tests/test_loop.py` regenerates and compares), the I_MOD window is 12.96 mA to 13.93 mA (tail ratio 128 to 138) and the ratio is 133, each switch side has 10 emitters in two instances of 5 and each cascode 9, the supply current is 23.58 mA at typical, and the least device margin is 22 mV of VBC on the conducting output cascode at fast_cold with high rppd, with 23 mV on the conducting switch at low_swing with high rppd. The switch drive has 0.7 mV to spare at slow_hot with low rppd, because the predriver loads are sized to that drive. With the unbiased state and the derived taps, `python -m tupcml size configs/cml_driver.toml` takes longer. Two runs of it on one core of the 8-core development machine took 28 s and 32 s, alternated with two runs of the sizer of commit 3a15c0f, which took 22 s and 24 s.
+The command prints the emitter count and worst current of every npn13G2 role, the worst value of every rule for every device with its case in each state, the output stack (VCC as the R_BT drop plus the cascode and switch VCE plus the tail VDS) at every case, and the window of each divider tap. The record holds the worst rows of the biased state under `headroom` and those of the unbiased state under `headroom_unbiased`. In the `make resize` run that wrote the committed `cml_driver` record at commit 7b3b2d9 (the record that `tests/test_loop.py` regenerates and compares), the I_MOD window is 12.96 mA to 13.93 mA (tail ratio 128 to 138) and the ratio is 133, each switch side has 10 emitters in two instances of 5 and each cascode 9, the supply current is 23.58 mA at typical, and the least device margin is 22 mV of VBC on the conducting output cascode at fast_cold with high rppd, with 23 mV on the conducting switch at low_swing with high rppd. The switch drive has 0.7 mV to spare at slow_hot with low rppd, because the predriver loads are sized to that drive. `doc/performance.md` gives the time that a sizing takes, from `make bench-size`.
 
 The rules are checked on DC levels with INP high, and the other input state is its mirror image. In a run of `tests/test_sizer.py` on the record of commit df5c2cb, 17 nodes of the rendered netlists in a DC ngspice run at typical, at slow_cold with low rppd and at fast_cold with high rppd agreed with the sizer within 1.9 mV (the test allows 15 mV), the swing within 0.1 % and the supply current within 0.05 %. In a full ngspice run at the two cases that set the switch drive, the off switch carried 1.02e-3 and 0.99e-3 of the on switch (the test allows 15 % over 1e-3). That run drew no fixed seed, and ngspice then draws one of its own, which moved the share at slow_hot with low rppd from 0.99e-3 to 1.20e-3 over four runs of the record of commit ebf9049. The test now runs with seed 1, which gave 0.96e-3 there in three runs.
 
@@ -129,7 +133,7 @@ In the DC ngspice runs of `tests/test_sizer.py` with IBIAS open, the reference g
 
 ### Divider taps
 
-The four taps (VCP, VTR, VTI, VTF) are given as unloaded voltages at the typical rppd sheet and 27 degC. For each tap, with the others held, the sizer finds the range over which the rules that follow it hold at every case in both states, and sets the tap to the middle of that range. It repeats this for all four taps until none moves by more than 2 mV, in at most 8 passes. A rule follows a tap when its margin moves by more than 0.1 mV for a 10 mV step of the tap. Each end is found to 0.5 mV by evaluating every case again, aiming each step at the zero of the binding rule's line. Until a step breaks a rule each step at least doubles the range held, and after that it stays in the middle four fifths of the bracket, because a row whose probe slope came from a step in the tables would otherwise aim far too short. A tap never comes closer than 50 mV to its neighbours, VCC or VSS, because a divider segment must be longer than its two heads, and such an end is reported as set by the neighbouring tap. A tap that breaks a rule first moves to where the rules that follow it hold, and if there is no such place its range is reported empty. A failing rule that moves by less than half of the tap's step follows the tap only through a sink's output conductance, so it does not set the tap, and its own row reports it. `Sizer.derive_taps(design)` moves only the divider and can be called again on any design. `Sizer.settle_taps(design)` also balances the replica and sizes the predriver loads again. The taps of the committed `cml_driver` record, from the `make resize` run of commit ebf9049, are these.
+The four taps (VCP, VTR, VTI, VTF) are given as unloaded voltages at the typical rppd sheet and 27 degC. For each tap, with the others held, the sizer finds the range over which the rules that follow it hold at every case in both states, and sets the tap to the middle of that range. It repeats this for all four taps until none moves by more than 2 mV, in at most 8 passes. A rule follows a tap when its margin moves by more than 0.1 mV for a 10 mV step of the tap. Each end is found to 0.5 mV by evaluating every case again, aiming each step at the zero of the binding rule's line. Until a step breaks a rule each step at least doubles the range held, and after that it stays in the middle four fifths of the bracket, because a row whose probe slope came from a step in the tables would otherwise aim far too short. A tap never comes closer than 50 mV to its neighbours, VCC or VSS, because a divider segment must be longer than its two heads, and such an end is reported as set by the neighbouring tap. A tap that breaks a rule first moves to where the rules that follow it hold, and if there is no such place its range is reported empty. A failing rule that moves by less than half of the tap's step follows the tap only through a sink's output conductance, so it does not set the tap, and its own row reports it. The search lives in `tupcml/taps.py`. `taps.Search(sizer).derive(design)` moves only the divider and can be called again on any design. `taps.Search(sizer).settle(design)` also balances the replica and sizes the predriver loads again. The taps of the committed `cml_driver` record, from the `make resize` run of commit ebf9049, are these.
 
 | tap | configured | derived | low end | set by | high end | set by |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -148,16 +152,16 @@ In a run of `tests/test_bandwidth.py` at commit a375ce3, on the record of commit
 
 ### Closed loop
 
-`make resize` closes the loop at the typical corner of the limits file. It runs the `dc` and `ac` benches of the sign-off on the rendered netlists of the sized design, one folder, one ngspice thread and seed 1 a run, and compares the swing, the supply current and the bandwidth with the sizer's prediction. Where a figure differs by more than the configuration's tolerance (`loop.tolerance`, 2 %), the sizer's model is corrected by the ratio that ngspice measured, and the design is sized again. The corrected swing moves I_MOD through the window of step 5, the corrected sink current moves the follower and predriver sink fingers of step 2, and the corrected bandwidth raises the output followers' current in step 7 wherever a case falls short. A sizing that leaves the netlists as they were ends the loop, because its corrected prediction is then what ngspice measured. Otherwise the next pass simulates the new design. A loop that has not agreed after `loop.passes` passes (4) fails with the figures of every pass and writes nothing.
+`make resize` closes the loop at the typical corner of the limits file. It runs the `dc` and `ac` benches of the sign-off on the rendered netlists of the sized design, one folder, one ngspice thread and seed 1 a run, and compares the swing, the supply current and the bandwidth with the sizer's prediction. Where a figure differs by more than the configuration's tolerance (`loop.tolerance`, 2 %), the sizer's model is corrected by the ratio that ngspice measured, and the design is sized again. The corrected swing moves I_MOD through the window of step 5, the corrected sink current moves the follower and predriver sink fingers of step 2, and the corrected bandwidth raises the output followers' current in step 8 wherever a case falls short. A sizing that leaves the netlists as they were ends the loop, because its corrected prediction is then what ngspice measured. Otherwise the next pass simulates the new design. A loop that has not agreed after `loop.passes` passes (4) fails with the figures of every pass and writes nothing.
 
-The record holds the first prediction (`prediction`), every pass with its calibration, prediction and ngspice figures (`loop.passes`), the final calibration and the pass count (`passes`). `make` and `make test` never run the loop. `tests/test_loop.py` runs it again into `build/test_loop/` and requires both committed records back, byte for byte. In the `make resize` runs of commit 7b3b2d9 the first prediction and the first pass compared as follows (prediction over ngspice).
+The record holds the first prediction (`prediction`), every pass with its calibration, prediction and ngspice figures (`loop.passes`), the final calibration and the pass count (`passes`). `make` and `make test` never run the loop. `tests/test_loop.py` runs it again into a folder of the test session and requires both committed records back, byte for byte. In the `make resize` runs of commit 7b3b2d9 (`cml_driver`) and commit da0113a (`driver_ac_0p6`, with its R_BT units widened to 6.1 um) the first prediction and the first pass compared as follows (prediction over ngspice).
 
 | design | swing | supply current | bandwidth | passes | ngspice runs |
 | --- | --- | --- | --- | --- | --- |
 | `cml_driver` | 0.8927 / 0.8925 Vppd (1.000) | 23.58 / 23.56 mA (1.001) | 16.51 / 15.63 GHz (1.056) | 1 | 2 |
-| `driver_ac_0p6` | 0.6651 / 0.6651 Vppd (1.000) | 20.08 / 20.07 mA (1.000) | 18.83 / 18.15 GHz (1.037) | 1 | 2 |
+| `driver_ac_0p6` | 0.6653 / 0.6653 Vppd (1.000) | 20.08 / 20.07 mA (1.001) | 18.82 / 18.15 GHz (1.037) | 1 | 2 |
 
-The acceptance of the first prediction is 10 % for swing and supply current and 20 % for bandwidth, and both designs meet it. In both runs only the bandwidth needed correcting, and the corrected estimate still holds 8 GHz at every case by a wide margin, so the design was not changed. The AC-coupled design's swing at typical is 0.6651 Vppd, 10.9 % over its configured 0.6 Vppd, because the low end of its I_MOD window already holds 0.6 Vppd plus the mirror's 3 sigma at slow_cold with low rppd. That is listed as a miss in `tests/test_loop.py` and in `signoff/pending`.
+The acceptance of the first prediction is 10 % for swing and supply current and 20 % for bandwidth, and both designs meet it. In both runs only the bandwidth needed correcting, and the corrected estimate still holds 8 GHz at every case by a wide margin, so the design was not changed. The AC-coupled design's swing at typical is 0.6653 Vppd (0.6651 Vppd with the 6 um units of commit 7b3b2d9), 10.9 % over its configured 0.6 Vppd, because the low end of its I_MOD window already holds 0.6 Vppd plus the mirror's 3 sigma at slow_cold with low rppd. That is listed as a miss in `tests/test_loop.py` and in `signoff/pending`.
 
 `make bench-loop` compares the loop with differential evolution on the same benches. `doc/performance.md` gives the result.
 
@@ -263,9 +267,9 @@ Every R_BT unit is 6 um wide and carries 4.48 mA, against the 7.2 mA that the ki
 - The cascode's collector current ran along a 1.6 um Metal4 landing to the stem (5.3 mA). A Metal4 plate now covers each collector up to the load array.
 - The cascode's emitter current ran along the emitter strap's Metal3 (3.4 mA on 1.6 um). The Metal3 feed now spans 9.5 um of the emitter. It stays under a 10 um run, because the collector's Metal3 lies 0.25 um above the emitter and rule M3.f asks 0.6 um beside a wide line over a longer run.
 
-The load array refuses an rppd unit that carries more than the kit's current per width.
+The load array refuses an rppd unit that carries more than its rating (step 6 of the sizing), and a contact whose drawn Via1 cut count differs from the count that the rating assumes.
 
-With R_L AC-coupled (`driver_ac_0p6`), no DC current crosses R_L, so the conducting side's R_BT units carry all of I_MOD, and the stage is drawn for that. In the test's run at commit 5228729, each 6 um unit carried 5.01 mA through the one row of 12 Via1 cuts on its contact, which the kit rates at 4.8 mA. The test lists this as a miss, and the units need widening in that design.
+With R_L AC-coupled (`driver_ac_0p6`), no DC current crosses R_L, so the conducting side's R_BT units carry all of I_MOD, and the stage is drawn for that. In the test's run at commit 5228729, each 6 um unit carried 5.01 mA through the one row of 12 Via1 cuts on its contact, which the kit rates at 4.8 mA. The sizer now widens those units to 6.1 um, with 13 cuts. In the test's run at commit da0113a the worst items of that stage were the R_BT contacts at 5.008 mA against 5.2 mA, and Metal4 and Metal2 at 2.7 um carrying 5.008 mA against 5.4 mA, and the test passes. The sizer holds the worst case, 5.080 mA at fast_cold, within the rating, while the test applies the typical I_MOD.
 
 ## Sign-off
 
@@ -323,9 +327,12 @@ The Python packages are numpy, scipy, jinja2, klayout (the `klayout.db` module f
 | `tupcml/tables.py` | reading the tables: peak fT, values at a current, mirror widths |
 | `tupcml/configurations.py`, `tupcml/recompute.py` | the output-stage equations of thesis section 3.2 and the recomputations of section 3.2.3 |
 | `tupcml/levels.py`, `tupcml/sizer.py` | the driver's DC levels from the tables, and the sizer |
+| `tupcml/taps.py` | the divider-tap windows and their settling |
+| `tupcml/passives.py` | the kit's rppd and cap_cmim formulas and the R_BT unit's current rating, read by the sizer, the levels and the layout |
 | `tupcml/mismatch.py` | the tail mirror's random error from the kit's lv MOS mismatch parameters |
 | `tupcml/bandwidth.py` | the driver's bandwidth from a small-signal half circuit at the sizer's operating point |
 | `tupcml/loop.py`, `tupcml/bench_loop.py` | the closed loop, and its benchmark against differential evolution |
+| `tupcml/bench_size.py` | the sizer's timing against an earlier commit |
 | `tupcml/netlist.py` | netlist rendering |
 | `tupcml/simulate.py` | batch ngspice, one folder and one thread a run |
 | `tupcml/measure/` | raw-file reader, PRBS7 sources, eye and edges, device voltages, and the benches' post command |
