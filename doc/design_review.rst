@@ -283,3 +283,41 @@ mismatch.
      - The sizer's headroom report.
      - The sizer holds VBC to 0.4 V in DC at the five corners of the limits, each at both rppd tolerance ends. The highest is 0.377 V, on the conducting output cascode, in the ``make resize`` run of commit ebf9049. The crossed corner of the finding is not a corner of the limits and is not evaluated, and the transient excursions are not part of the sizer.
 
+
+Review of the bias decoupling, input damping, wire-resistance stand-in and CI budget
+------------------------------------------------------------------------------------
+
+One reviewer read the additions to the plan made after the driver's schematic
+was complete, rendered the netlists from the committed record, ran ngspice
+decks at typical, slow_hot and fast_cold, extracted the drawn output stage and
+solved its metal with the current-density mesh. The cap sizes, the split
+output switch and the input damping held. Three faults were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 27 17 13
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - R6-1
+     - medium
+     - With 1 pF from each of VCAS, VCP, VTR, VTI and VTF to VCC, a 1 ns supply ramp at slow_hot with IBIAS open put 1.82 V on the replica sink for 8.3 ns, and 1.81 V and 1.70 V on the input follower sinks. Taking the sink taps to VSS instead puts 2.15 V of VCE on the replica cascode.
+     - VCAS keeps its MIM to VCC, and the divider becomes a compensated divider with a MIM across each segment.
+     - A 1 ns supply ramp with and without IBIAS at the five corners, and the ripple figures of the prbs bench.
+     - Open. It comes with the drawn predriver and bias cells, and no decoupling is in the record yet.
+   * - R6-2
+     - high
+     - The two-core CI run of commit 4c51a48 took 2278 s, 1176 s of it in the unit tests against a budget of 8 minutes, with only the output stage drawn. The extracted driver, its record faults, the kit's KLayout LVS and the slicer would take CI past 60 minutes. A sizing took 50 s to 80 s on one core, about 70 % of it in the divider-tap search.
+     - The tables are read once a process with numpy. The levels read them from plain lists, invert the off devices' VBE directly and solve the divider, the predriver loads and the output network in closed form. Every evaluation while sizing and in the tap search starts from the last levels of its case. The records that ``make resize`` writes are unchanged. The unit tests share their loop runs, netlists and ngspice decks through session fixtures in ``tests/conftest.py``. ``make test`` and ``.ci/run`` print the time of every stage.
+     - The stage times in every CI log, and ``make bench-size``, which times both committed configurations against commit 4c51a48 in one run.
+     - Closed for the stages built so far. In the clean-clone CI run of commit fe5d707 under ``taskset -c 0,1``, the whole run took 826 s and the unit tests 179 s (821 passed), against 2278 s and 1176 s at commit 4c51a48. ``make bench-size`` at commit fe5d707 gave 12.3 s against 46.5 s for ``cml_driver`` and 10.9 s against 44.0 s for ``driver_ac_0p6``, under the eight times that was aimed at. ``doc/performance.md`` gives the profile that limits it. The extracted driver, the kit's KLayout LVS, the slicer and the datasheet are not built, so their stage times are not known yet.
+   * - R6-3
+     - low
+     - The extraction puts every npn13G2 terminal of a net on the net's root node, so the 1.35 ohm feed from the output cascode's emitter to the switch collectors is missing (18 mV at 13.4 mA, which moves the conducting switch's VBC from 0.379 V to 0.397 V at low_swing with high rppd).
+     - The mesh of ``tupcml/checks/em.py`` gives the resistance between the npn13G2 terminals of each net, the root node is split per terminal in a copy of the extracted netlist, and the dc, ac and prbs benches run on it at four corners.
+     - ``make check-wire-r``, with a hand calculation of one feed.
+     - Open. It comes with the extracted driver.

@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from . import tables
-from .passives import rppd_ohm
 from .characterise import EMITTER_LENGTH_UM, VCE_VALUES
+from .passives import rppd_ohm
 from .simulate import CORNER_FILES, models_folder
 
 BOLTZMANN_OVER_Q = 8.617333e-5
@@ -82,7 +82,8 @@ class Devices:
         return self._mos[corner]
 
     def npn(self, case, nx, ic_a, vce):
-        """VBE and beta of an npn13G2 at a collector current."""
+        """VBE and beta of an npn13G2 at a collector current, read at the current to nine significant digits and
+        VCE to 0.1 mV, which are also the cache's key."""
         return _npn(self, case.hbt, case.temp, nx, _nine_digits(ic_a), math.floor(vce * 1e4 + 0.5) / 1e4)
 
     def peak_current_a(self, case, nx, vce):
