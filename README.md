@@ -261,7 +261,7 @@ At commit 2722694 the test gave these worst figures, with either input up.
 | switch collectors | the 1.6 um Metal2 pad along a switch collector | 3.08 mA | 3.2 mA |
 | VSS | the 0.3 um Metal4 line from the bleed | 0.24 mA | 0.6 mA |
 
-Every R_BT unit is 6 um wide and carries 4.48 mA, against the 7.2 mA that the kit allows. Run on the layout of commit da12cbe, the test found three faults, which were fixed in the layout.
+Every R_BT unit of `cml_driver` is 6 um wide and carries 4.48 mA, against the 7.2 mA that the kit allows. Run on the layout of commit da12cbe, the test found three faults, which were fixed in the layout.
 
 - The output stems carried all of I_MOD below their pins, because the external load's current joins at the pin. They had been sized for the R_BT current alone (13.44 mA on a 4.93 um stem).
 - The cascode's collector current ran along a 1.6 um Metal4 landing to the stem (5.3 mA). A Metal4 plate now covers each collector up to the load array.
