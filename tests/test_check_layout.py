@@ -81,7 +81,7 @@ def draw_case(case, folder):
     unit = layout.create_cell(case["pcell"], "SG13_dev", case["params"])
     route = case["route"]
     dropped = {(d["row"], d["column"]) for d in case.get("drop", [])}
-    moved = {(m["row"], m["column"]): m.get("dx", 0.0) for m in case.get("move", [])}
+    moved = {(m["row"], m["column"]): (m.get("dx", 0.0), m.get("dy", 0.0)) for m in case.get("move", [])}
     resized = {(r["row"], r["column"]): layout.create_cell(case["pcell"], "SG13_dev", r["params"]) for r in case.get("resize", [])}
 
     # units, placed by outline centre, each terminal stacked up to a Metal4 stub that reaches its net's track
@@ -90,11 +90,12 @@ def draw_case(case, folder):
         for column, name in enumerate(row["units"]):
             if (row_index, column) in dropped:
                 continue
-            x = case["x"] + column * case["pitch"] + moved.get((row_index, column), 0.0)
+            dx, dy = moved.get((row_index, column), (0.0, 0.0))
+            x = case["x"] + column * case["pitch"] + dx
             device = resized.get((row_index, column), unit)
             turn = db.DCplxTrans(1.0, rotation, False, 0.0, 0.0)
             centre = device.dbbox().transformed(turn).center()
-            trans = db.DCplxTrans(1.0, rotation, False, x - centre.x, row["y"] - centre.y)
+            trans = db.DCplxTrans(1.0, rotation, False, x - centre.x, row["y"] + dy - centre.y)
             top.insert(db.DCellInstArray(device.cell_index(), trans))
             for (metal, point, shapes), net, offset in zip(terminals(layout, device, case["pcell"]), case["nets"][name], route["offsets"]):
                 for layer, shape in shapes:
@@ -162,7 +163,8 @@ def draw_stacks(case, folder):
     Each stack is the kit's nmos with ng = active + 2. Its gates join on GatPoly below the Activ,
     a tied end gate is contacted above the Activ and joined on Metal1 to its outer strip, and an
     untied end gate joins the others. Every net has a Metal3 trunk left of the stacks, reached by a
-    Metal2 bus across each stack and by the gate bar on Metal1.
+    Metal2 bus across each stack and by the gate bar on Metal1. The ring encloses every stack, or
+    only the stacks that its list around names.
     """
     load_kit()
     layout = db.Layout()
@@ -186,6 +188,7 @@ def draw_stacks(case, folder):
                 names.append(name)
     trunk = {name: -1.0 - 0.7 * index for index, name in enumerate(names)}
     reach = {name: [] for name in names}
+    outlines = []
 
     for stack in case["stacks"]:
         active, tie = stack["active"], stack["tie"]
@@ -193,6 +196,7 @@ def draw_stacks(case, folder):
         device = layout.create_cell("nmos", "SG13_dev", params)
         x0, y0 = stack.get("x", 0.0), stack["y"]
         top.insert(db.DCellInstArray(device.cell_index(), place * db.DCplxTrans(x0, y0)))
+        outlines.append(device.dbbox().transformed(place * db.DCplxTrans(x0, y0)))
         gates = sorted((s.dbbox().moved(x0, y0) for s in device.shapes(layout.layer(5, 0)).each()), key=lambda b: b.left)
         strips = sorted((s.dbbox().moved(x0, y0) for s in device.shapes(layout.layer(8, 0)).each()), key=lambda b: b.left)
         assert len(gates) == active + 2 and len(strips) == active + 3
@@ -245,7 +249,12 @@ def draw_stacks(case, folder):
 
     draw_extra_cells(top, layout, case)
     ring = case["ring"]
-    outline = top.dbbox().enlarged(ring["margin"], ring["margin"])
+    outline = top.dbbox()
+    if "around" in ring:
+        outline = db.DBox()
+        for index in ring["around"]:
+            outline += outlines[index]
+    outline = outline.enlarged(ring["margin"], ring["margin"])
     draw_ring(top, layout, ring, (outline.left - ring["width"], outline.bottom - ring["width"],
                                   outline.right + ring["width"], outline.top + ring["width"]))
 
@@ -357,6 +366,94 @@ def test_unlabelled_net_named_inside_the_ring(tmp_path):
     print(matched)
     assert all("upper end of rppd #3" in entry["terminals"] for entry in matched)
     assert not any("rppd #1" in entry["terminals"] for entry in matched)
+
+
+def test_series_string_found(tmp_path):
+    """Five units joined by unlabelled links read as one resistor from VCC to VCAS, printed as a string."""
+    case, report = run_case("layout_rppd_string.toml", tmp_path)
+    array = report.arrays[0]
+    print(array["strings"], array["matched"])
+    (string,) = array["strings"]
+    assert string["units"] == [f"rppd #{number}" for number in range(2, 7)]
+    assert string["ends"] == ["VCC", "VCAS"]
+    assert len(string["links"]) == 4
+    (matched,) = array["matched"]
+    assert matched["series"] and len(matched["units"]) == 5
+    assert any(note["check"] == "strings" for note in report.notes)
+    assert report.passed
+
+
+@pytest.mark.parametrize("name", ["layout_rppd_string_tapped.toml", "layout_rppd_string_labelled.toml",
+                                  "layout_rppd_string_contact.toml"])
+def test_series_links_not_merged(name, tmp_path):
+    """A link that reaches a third terminal, carries a label or reaches a contact elsewhere splits the string."""
+    case, report = run_case(name, tmp_path)
+    array = report.arrays[0]
+    print(array["strings"])
+    (string,) = array["strings"]
+    assert len(string["units"]) == 3
+    singles = [entry for entry in array["matched"] if not entry["series"]]
+    assert [len(entry["units"]) for entry in singles] == [1, 1]
+    (pair,) = array["pairs"]
+    assert not pair["centroid_pass"]
+
+
+@pytest.mark.parametrize("name", ["layout_rppd_string_mixed.toml", "layout_rppd_string_mixed_end.toml"])
+def test_series_of_two_cells_not_merged(name, tmp_path):
+    """A chain with one unit of another length is no string, wherever the odd unit sits."""
+    case, report = run_case(name, tmp_path)
+    array = report.arrays[0]
+    assert array["strings"] == []
+    assert len(array["matched"]) == 5
+    assert any("are not of one unit cell" in note["line"] for note in report.notes)
+
+
+def test_series_strings_paired_hand(tmp_path):
+    """Strings A (12, 4) + (8, 12) um and B (8, 4) + (12, 12) um are paired, both centroids at (10, 8) um."""
+    case, report = run_case("layout_rppd_strings_pair.toml", tmp_path)
+    array = report.arrays[0]
+    assert [len(string["units"]) for string in array["strings"]] == [2, 2]
+    (pair,) = array["pairs"]
+    print(pair)
+    x = [case["x"] + column * case["pitch"] for column in range(4)]
+    rows = [row["y"] for row in case["rows"]]
+    for centroid in pair["centroids_um"]:
+        assert centroid == pytest.approx([(x[1] + x[2]) / 2, (rows[0] + rows[1]) / 2], abs=1e-9)
+        assert centroid == pytest.approx([10.0, 8.0], abs=1e-9)
+    (route,) = pair["routes"]
+    assert sorted(route["nets"]) == ["OUTN", "OUTP"] and route["pass"]
+    assert report.passed
+
+
+def test_outside_rows_json(tmp_path):
+    """Rows below the ring: an array with its ends, two units without a dummy, a lone unit."""
+    case, report = run_case("layout_rppd_outside_row.toml", tmp_path)
+    (row,) = report.outside["rows"]
+    print(row)
+    assert row == {"y_um": -3.5, "devices": ["rppd #1", "rppd #2", "rppd #3", "rppd #4"],
+                   "left_dummy": True, "right_dummy": True, "judged": True}
+
+    case, report = run_case("layout_rppd_outside_pair.toml", tmp_path)
+    (row,) = report.outside["rows"]
+    assert not row["judged"] and not row["left_dummy"] and not row["right_dummy"]
+    assert [note["check"] for note in report.notes if note["where"] == "outside rings"] == ["dummies"]
+
+    case, report = run_case("layout_rppd_outside_unit.toml", tmp_path)
+    (row,) = report.outside["rows"]
+    assert row["devices"] == ["rppd #1"] and not row["judged"]
+    assert any("rppd #1 alone" in note["line"] for note in report.notes)
+    assert report.passed
+
+
+def test_outside_finger_row_json(tmp_path):
+    """The nmos row outside the ring is written as rows inside rings are."""
+    case, report = run_case("layout_nmos_outside.toml", tmp_path)
+    (inside,) = report.arrays[0]["rows"]
+    (outside,) = report.outside["rows"]
+    print(outside)
+    assert set(outside) == set(inside)
+    assert (outside["fingers"], outside["active"]) == (4, 2)
+    assert [end["dummy"] for end in outside["ends"]] == [True, True]
 
 
 def test_terminals_follow_the_instance(tmp_path):

@@ -34,6 +34,12 @@ CENTROID_LIMIT_UM = Fraction(10, 1000)
 # Activ under pSD is closed by this much before holes are searched again, so a ring with a gap
 # narrower than twice the value still forms an array (whose ring check fails).
 GAP_SEARCH_UM = 0.5
+# rppd units outside rings form one row up to this gap between outlines. The load array leaves
+# 3 um between unit bodies for its routing channel, and a dummy further off than a few um no longer
+# gives the end unit the surroundings of the inner units.
+ROW_GAP_UM = Fraction(5)
+# Only two-terminal devices can be read as units of one resistor in series.
+SERIES_KINDS = ("rppd",)
 
 LENGTH_DEFINITION = ("wire length on a metal is half the perimeter of the net's merged shapes on that metal, "
                      "clipped to the ring's outer outline")
@@ -246,6 +252,7 @@ class Nets:
         l2n.connect(poly, contact)
         l2n.connect(contact, self.layers["Metal1"])
         self.layers["GatPoly"] = poly
+        self.layers["Cont"] = contact
 
         l2n.extract_netlist()
         self.nets = {}
@@ -278,6 +285,16 @@ class Nets:
 
     def name(self, keys):
         return "+".join(self.names.get(key, f"${key}") for key in keys)
+
+    def labelled(self, key):
+        return bool(self.nets[key].name)
+
+    def contacts_within(self, key, boxes):
+        """True when every Cont of the net lies inside the boxes."""
+        cuts = self.l2n.shapes_of_net(self.nets[key], self.layers["Cont"], True)
+        for box in boxes:
+            cuts -= db.Region(box)
+        return cuts.is_empty()
 
     def measure(self, key, outline):
         """Per metal the merged shapes' perimeter and area, per via layer the cut count, all inside outline (dbu)."""
@@ -574,8 +591,65 @@ def centroid_um(units, dbu):
     return [um(sum(d.centre2[axis] for d in units) / (2 * count), dbu) for axis in (0, 1)]
 
 
-def judge_array(report, where, ring, members, crossing, unknown, taps, rows, nets, dbu):
-    data = {"name": where, "devices": [], "rows": [], "matched": [], "pairs": [], "centroids": [], "dummies": [], "taps": taps,
+def terminal_counts(devices):
+    """Device terminals on each net, nmos fingers and strips counted one by one."""
+    counts = Counter()
+    for device in devices:
+        if device.kind == "nmos":
+            keys = [finger["gate"] for finger in device.fingers] + [key for strip in device.strips for key in strip["nets"]]
+        else:
+            keys = [key for keys in device.nets for key in keys]
+        counts.update(key for key in keys if key is not None)
+    return counts
+
+
+def series_chains(singles, counts, nets):
+    """Chains of units joined end to end by nets without a label that reach no other terminal or contact."""
+    ends = {}
+    for device in singles:
+        for keys in device.nets:
+            if len(keys) == 1:
+                ends.setdefault(keys[0], []).append(device)
+    neighbours = {id(device): [] for device in singles}
+    for key, touching in sorted(ends.items()):
+        if len(touching) != 2 or counts[key] != 2 or nets.labelled(key):
+            continue
+        first, second = touching
+        if first is second or not nets.contacts_within(key, [first.outline, second.outline]):
+            continue
+        neighbours[id(first)].append((key, second))
+        neighbours[id(second)].append((key, first))
+
+    # walk each chain from a unit with one link
+    chains, seen = [], set()
+    for device in singles:
+        if id(device) in seen or len(neighbours[id(device)]) != 1:
+            continue
+        units, links, previous = [device], [], None
+        seen.add(id(device))
+        while True:
+            step = [(key, other) for key, other in neighbours[id(units[-1])] if other is not previous]
+            if not step:
+                break
+            key, other = step[0]
+            previous = units[-1]
+            units.append(other)
+            links.append(key)
+            seen.add(id(other))
+        chains.append((units, links))
+    loops = [device for device in singles if id(device) not in seen and neighbours[id(device)]]
+    return chains, loops
+
+
+def chain_ends(units, links):
+    first = [keys for keys in units[0].nets if keys != (links[0],)]
+    last = [keys for keys in units[-1].nets if keys != (links[-1],)]
+    return first[0], last[0]
+
+
+def judge_array(report, where, ring, members, crossing, unknown, taps, rows, nets, dbu, counts):
+    data = {"name": where, "devices": [], "rows": [], "matched": [], "strings": [], "pairs": [], "centroids": [],
+            "dummies": [], "taps": taps,
             "ring": {"closed": ring.closed, "outline_um": box_um(ring.hull.bbox(), dbu), "holes": len(ring.holes),
                      "hole_um": box_um(ring.hole_box, dbu), "gaps_um": [box_um(b, dbu) for b in ring.gaps],
                      "crossing": [d.name for d in crossing], "unknown": [{"cell": c, "outline_um": box_um(b, dbu)} for c, b in unknown]}}
@@ -605,20 +679,50 @@ def judge_array(report, where, ring, members, crossing, unknown, taps, rows, net
     for device in parsed:
         if not device.dummy:
             groups.setdefault(device.signature(), []).append(device)
+    # Terminals are listed in the signature's order and routes compared in the unit's own order.
+    candidates = [{"units": units, "roles": list(signature[1]), "links": [],
+                   "route_roles": [(terminal[0], keys) for terminal, keys in zip(units[0].terminals, units[0].nets)]}
+                  for signature, units in groups.items()]
+
+    # join single units in series into strings of one unit cell
+    singles = [units[0] for units in groups.values() if len(units) == 1 and units[0].kind in SERIES_KINDS]
+    chains, loops = series_chains(singles, counts, nets)
+    for units, links in chains:
+        names = ", ".join(d.name for d in units)
+        if len({d.cell for d in units}) > 1:
+            report.note("strings", f"{names} are joined in series but are not of one unit cell "
+                        f"({', '.join(sorted({d.cell for d in units}))}), so each is a device of its own", where)
+            continue
+        candidates = [c for c in candidates if c["units"][0] not in units]
+        ends = [("end", keys) for keys in chain_ends(units, links)]
+        candidates.append({"units": units, "roles": ends, "route_roles": ends, "links": links})
+    if loops:
+        report.note("strings", f"{', '.join(d.name for d in loops)} are joined in a closed loop, so each is a device of its own", where)
+
     matched = []
-    for index, (signature, units) in enumerate(sorted(groups.items(), key=lambda item: members.index(item[1][0])), 1):
-        first = units[0]
+    candidates.sort(key=lambda c: min(members.index(d) for d in c["units"]))
+    for index, candidate in enumerate(candidates, 1):
+        units = candidate["units"]
         roles = {}
-        for role, keys in signature[1]:
+        for role, keys in candidate["roles"]:
             roles.setdefault(role, []).append(nets.name(keys))
         terminals = ", ".join(f"{role}{'s' if len(names) > 1 and role != 'S/D' else ''} {' and '.join(names)}"
                               for role, names in roles.items())
-        matched.append({"name": f"M{index}", "kind": first.kind, "units": units, "terminals": terminals})
-        data["matched"].append({"name": f"M{index}", "kind": first.kind, "units": [d.name for d in units],
-                                "cells": sorted({d.cell for d in units}), "terminals": terminals})
+        series = bool(candidate["links"])
+        matched.append({"name": f"M{index}", "kind": units[0].kind, "units": units, "terminals": terminals,
+                        "route_roles": candidate["route_roles"], "series": series})
+        data["matched"].append({"name": f"M{index}", "kind": units[0].kind, "units": [d.name for d in units],
+                                "cells": sorted({d.cell for d in units}), "terminals": terminals, "series": series})
+        if series:
+            links = [nets.name((key,)) for key in candidate["links"]]
+            data["strings"].append({"name": f"M{index}", "units": [d.name for d in units], "ends": list(roles["end"]),
+                                    "links": links})
+            report.note("strings", f"M{index}: {', '.join(d.name for d in units)} in series from {roles['end'][0]} "
+                        f"to {roles['end'][1]}, joined by {', '.join(links)}", where)
 
     pairs = [(a, b) for a, b in itertools.combinations(matched, 2) if a["kind"] == b["kind"] and len(a["units"]) == len(b["units"])]
-    listing = "; ".join(f"{m['name']} {len(m['units'])} x {m['kind']} ({m['terminals']})" for m in matched) or "none"
+    listing = "; ".join(f"{m['name']} {len(m['units'])} x {m['kind']}{' in series' if m['series'] else ''} ({m['terminals']})"
+                        for m in matched) or "none"
     if not matched:
         report.add("pairs", False, "no matched device, every unit is a dummy or none was found", where)
     elif not pairs:
@@ -701,12 +805,10 @@ def judge_array(report, where, ring, members, crossing, unknown, taps, rows, net
     # (4) routes of the nets that differ between the two devices of a pair
     clip = ring.hull_region
     for (a, b), entry in zip(pairs, data["pairs"]):
-        first, second = a["units"][0], b["units"][0]
         roles = {}
-        for (role, label, _, _), keys in zip(first.terminals, first.nets):
-            roles.setdefault(role, [[], []])[0].append(keys)
-        for (role, label, _, _), keys in zip(second.terminals, second.nets):
-            roles[role][1].append(keys)
+        for side, group in enumerate((a, b)):
+            for role, keys in group["route_roles"]:
+                roles.setdefault(role, [[], []])[side].append(keys)
         for role, (mine, theirs) in roles.items():
             for net_a, net_b in multiset_pairs(mine, theirs):
                 route = compare_routes(nets, net_a, net_b, clip, dbu)
@@ -747,7 +849,67 @@ def compare_routes(nets, net_a, net_b, clip, dbu):
     return {"nets": [nets.name(net_a), nets.name(net_b)], "pass": not unequal, "layers": layers, "vias": vias, "text": text}
 
 
-def check_outside(report, devices, nets):
+def unit_rows(devices, dbu):
+    """rppd units whose outline centres share one horizontal line, split where two outlines stand more than the row gap apart."""
+    lines = {}
+    for device in devices:
+        if device.kind == "rppd":
+            lines.setdefault(device.centre2[1], []).append(device)
+    limit = ROW_GAP_UM / Fraction(str(dbu))
+    rows = []
+    for y2 in sorted(lines):
+        units = sorted(lines[y2], key=lambda d: d.centre2[0])
+        rows.append([units[0]])
+        for unit in units[1:]:
+            if unit.outline.left - rows[-1][-1].outline.right > limit:
+                rows.append([unit])
+            else:
+                rows[-1].append(unit)
+    return rows
+
+
+def judge_outside_rows(report, devices, rows, nets, dbu):
+    """Dummy fingers of nmos rows, and dummy units of rppd rows that hold a dummy, outside every ring."""
+    where = "outside rings"
+    entries = []
+    for row in rows:
+        passed, text, entry = describe_row(row, nets, dbu)
+        entries.append(entry)
+        report.add("dummies", passed, text, where)
+    for device in devices:
+        if device.kind == "nmos" and not device.fingers:
+            report.add("dummies", False, f"{device.name}: its fingers were not traced, so its row can't be judged", where)
+
+    # judge rppd rows that hold a dummy as arrays
+    for row in unit_rows(devices, dbu):
+        y = um(row[0].centre2[1] / 2, dbu)
+        names = ", ".join(d.name for d in row)
+        dummies = [d for d in row if d.parsed and d.dummy]
+        unparsed = [f"{d.name}: {problem}" for d in row for problem in d.problems]
+        left, right = row[0], row[-1]
+        ends = {"left": left.parsed and left.dummy, "right": right.parsed and right.dummy}
+        entry = {"y_um": y, "devices": [d.name for d in row], "left_dummy": ends["left"], "right_dummy": ends["right"],
+                 "judged": len(row) > 1 and bool(dummies or unparsed)}
+        entries.append(entry)
+        if len(row) == 1:
+            report.note("dummies", f"{names} alone at y = {y:g} um, no rppd within {float(ROW_GAP_UM):g} um on its line, "
+                        "so it is no array (not judged)" + (f"; {'; '.join(unparsed)}" if unparsed else ""), where)
+        elif dummies:
+            missing = [f"row at y = {y:g} um ends {side} in {device.name}, not a dummy"
+                       for side, device in (("left", left), ("right", right)) if not ends[side]]
+            report.add("dummies", not missing, f"{names} in one row at y = {y:g} um: {len(row)} units, "
+                       f"{len(dummies)} {'dummy' if len(dummies) == 1 else 'dummies'}; " +
+                       ("; ".join(missing) if missing else "a dummy at both ends"), where)
+        elif unparsed:
+            report.add("dummies", False, f"{names} in one row at y = {y:g} um: {'; '.join(unparsed)}, so it can't be "
+                       "told whether the row is an array", where)
+        else:
+            report.note("dummies", f"{names} in one row at y = {y:g} um: {len(row)} units, no dummy, so it is no array "
+                        "(not judged)", where)
+    return entries
+
+
+def check_outside(report, devices, nets, rows):
     """A differential npn13G2 pair, emitters on one net and bases on two, that no ring holds."""
     groups = {}
     for device in devices:
@@ -760,7 +922,7 @@ def check_outside(report, devices, nets):
             found.append(f"{'+'.join(d.name for d in a)} / {'+'.join(d.name for d in b)} "
                          f"(bases {nets.name(role['base'][0])}, {nets.name(role['base'][1])})")
     outside = [d.name for d in devices]
-    report.outside = {"devices": outside, "unringed_npn13G2_pairs": found}
+    report.outside = {"devices": outside, "rows": rows, "unringed_npn13G2_pairs": found}
     report.add("unringed pairs", not found, ("differential npn13G2 pair outside every ring: " + "; ".join(found)) if found else
                f"no differential npn13G2 pair outside a ring ({len(outside)} devices outside rings)")
 
@@ -830,8 +992,9 @@ def analyse(report, layout, cell):
     # group the nmos fingers into rows, within each array and outside
     blockers = [(None, box) for _, box in taps] + [(device, device.outline) for device in devices]
     rows = {id(ring): finger_rows(members[id(ring)], blockers) for ring in arrays}
-    finger_rows(outside, blockers)
+    outside_rows = finger_rows(outside, blockers)
     ordered = [d for ring in arrays for d in members[id(ring)]] + outside
+    counts = terminal_counts(devices)
 
     if not arrays:
         report.add("arrays", False, f"no device inside a guard ring (Activ under pSD with a hole) among {len(devices)} devices")
@@ -845,10 +1008,11 @@ def analyse(report, layout, cell):
         # a net shared with a device elsewhere reads as the array's own.
         own = members[id(ring)]
         nets.name_all(own + [d for d in ordered if d not in own])
-        judge_array(report, where, ring, members[id(ring)], crossing, unknown, ring_taps, rows[id(ring)], nets, dbu)
+        judge_array(report, where, ring, members[id(ring)], crossing, unknown, ring_taps, rows[id(ring)], nets, dbu, counts)
 
     nets.name_all(ordered)
-    check_outside(report, outside, nets)
+    entries = judge_outside_rows(report, outside, outside_rows, nets, dbu)
+    check_outside(report, outside, nets, entries)
 
 
 def main(argv=None):

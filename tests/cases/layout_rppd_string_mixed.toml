@@ -1,0 +1,10 @@
+# the middle unit of the replica string is longer, so the five units are no string of one unit cell
+base = "layout_rppd_string.toml"
+
+[[resize]]
+row = 0
+column = 3
+params = { w = "2u", l = "5u" }
+
+[expect]
+fail = ["pairs", "centroid", "routes"]
