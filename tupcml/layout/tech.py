@@ -7,6 +7,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "nSD": (7, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "MIM": (36, 0), "Vmim": (129, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
 TEXT_DATATYPE = 25
 PIN_DATATYPE = 2
@@ -30,6 +31,18 @@ WIDE_SPACE = 0.6
 # electromigration limits: mA per um of width, and mA per via cut
 EM_MA_PER_UM = {"Metal1": 1.0, "Metal2": 2.0, "Metal3": 2.0, "Metal4": 2.0, "Metal5": 2.0, "rppd": 1.2}
 EM_MA_PER_VIA = 0.4
+
+# TopVia1 from Metal5 to TopMetal1 (TV1.a to TV1.d, TM1.a, TM1.b)
+TOP_VIA_SIZE = 0.42
+TOP_VIA_SPACE = 0.42
+TOP_VIA_ENCLOSURE = {"Metal5": 0.10, "TopMetal1": 0.42}
+TOP_METAL_WIDTH = 1.64
+TOP_METAL_SPACE = 1.64
+
+# cap_cmim: Metal5 around the MIM (MIM.c), MIM to MIM (MIM.b) and TopMetal1 outside a MIM to it (MIM.e)
+MIM_METAL5_ENCLOSURE = 0.60
+MIM_SPACE = 0.60
+MIM_TOP_METAL_SPACE = 0.60
 
 GRID = 0.005
 
