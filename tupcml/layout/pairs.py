@@ -1,5 +1,7 @@
 """Matched npn13G2 pair in common centroid"""
 
+import math
+
 from . import router, tech
 from .draw import LayoutError, box
 from .loads import RING_CLEARANCE, RING_WIDTH, draw_ring, pattern
@@ -12,6 +14,7 @@ BASE_EXTENSION = 1.28
 BASE_PAD = 0.9
 COLLECTOR_EXTENSION = 1.58
 EXIT_GAP = 1.0
+PAD_MARGIN = 0.1
 
 
 def npn_pins(device):
@@ -31,8 +34,19 @@ def npn_offset(cell, nx):
     return outline.center().x, outline
 
 
-def npn_unit(cell, nx, centre_x, y, flipped=False, dummy=False):
-    """Place one npn13G2 centred on x; an active one gets its base and collector out on Metal2 pads, away from the emitter."""
+def _widened(pin, width):
+    """The pin's span in x, widened about its middle to at least width."""
+    if width <= pin.width():
+        return pin.left, pin.right
+    middle = pin.center().x
+    return tech.snap(middle - width / 2), tech.snap(middle + width / 2)
+
+
+def npn_unit(cell, nx, centre_x, y, flipped=False, dummy=False, pad_width=0.0):
+    """Place one npn13G2 centred on x; an active one gets its base and collector out on Metal2 pads, away from the emitter.
+
+    A pad narrower than pad_width is widened about the pin's middle, so that two legs fit side by side.
+    """
     offset, _ = npn_offset(cell, nx)
     device = cell.pcell("npn13G2", {"Nx": nx}, centre_x - offset, y, mirror=flipped)
     base, collector, emitter = npn_pins(device)
@@ -43,15 +57,17 @@ def npn_unit(cell, nx, centre_x, y, flipped=False, dummy=False):
 
     # base pad on the far side from the collector
     edge = base.top if not flipped else base.bottom
-    extension = box(base.left, edge, base.right, edge + outward * BASE_EXTENSION)
+    left, right = _widened(base, pad_width)
+    extension = box(left, edge, right, edge + outward * BASE_EXTENSION)
     cell.rect("Metal1", extension)
     far = edge + outward * BASE_EXTENSION
-    pad = box(base.left, far, base.right, far - outward * BASE_PAD)
+    pad = box(left, far, right, far - outward * BASE_PAD)
     cell.via(pad, "Metal1", "Metal2")
 
     # collector pad towards the channel
     edge = collector.bottom if not flipped else collector.top
-    extension = box(collector.left, edge, collector.right, edge - outward * COLLECTOR_EXTENSION)
+    left, right = _widened(collector, pad_width)
+    extension = box(left, edge, right, edge - outward * COLLECTOR_EXTENSION)
     cell.via(extension, "Metal1", "Metal2")
 
     # emitter up to Metal3
@@ -109,9 +125,10 @@ def matched_pair(parent, nx, instances, tail_ma, name="switch_pair"):
     collector_exit = tech.em_width("Metal4", tail_ma)
     emitter_strap = tech.em_width("Metal4", tail_ma / 2)
 
-    # relative geometry of one device
+    # relative geometry of one device, its pads wide enough for a leg of each net
+    pad_width = 2 * max(collector_leg, BASE_TRACK) + SPACE + 2 * PAD_MARGIN
     offset, outline = npn_offset(cell, per_instance)
-    probe = npn_unit(cell, per_instance, 0.0, -1000.0)
+    probe = npn_unit(cell, per_instance, 0.0, -1000.0, pad_width=pad_width)
     for key in ("base", "collector"):
         probe[key] = box(probe[key].left, probe[key].bottom + 1000.0, probe[key].right, probe[key].top + 1000.0)
     base_pad_bottom, collector_pad_top = probe["base"].bottom, probe["collector"].top
@@ -136,7 +153,7 @@ def matched_pair(parent, nx, instances, tail_ma, name="switch_pair"):
         for column, centre in enumerate(centres):
             dummy = column in (0, columns - 1)
             name_ = "D" if dummy else rows[row_index][column - 1]
-            units[row_index, column] = (name_, npn_unit(cell, per_instance, centre, y, flipped, dummy))
+            units[row_index, column] = (name_, npn_unit(cell, per_instance, centre, y, flipped, dummy, pad_width))
 
     # ring around both rows, dummies tied to it
     half = centres[-1] + outline.width() / 2 + RING_CLEARANCE + RING_WIDTH
@@ -189,4 +206,118 @@ def matched_pair(parent, nx, instances, tail_ma, name="switch_pair"):
     cell.port("TAIL_R", "Metal4", straps[-1])
     cell.port("ring", "Metal1", ring)
     cell.routes = {"collector": collectors, "base": bases}
+    return cell
+
+
+def follower_pair(parent, nx, instances, current_ma, name="follower_pair"):
+    """Two emitter followers on one collector, split into parallel instances, A B over B A, centred on x = 0.
+
+    A is the device whose base and emitter leave on the left (INN, EN) and B its mirror (INP, EP).
+    Every row has a dummy at both ends, and one ptap ring encloses the rows, with the ring's outer
+    bottom edge at y = 0. Ports: INN, INP and EN, EP (Metal4 verticals outside the ring), C_L and
+    C_R (Metal5 landings of the shared collector beyond the exits) and the ring.
+    """
+    if instances < 2 or instances % 2:
+        raise LayoutError(f"a common-centroid pair needs an even number of instances a side, not {instances}")
+    if nx % instances:
+        raise LayoutError(f"{nx} emitters do not split into {instances} equal instances")
+    per_instance = nx // instances
+    if not 1 <= per_instance <= 10:
+        raise LayoutError(f"an npn13G2 has 1 to 10 emitters, not {per_instance}")
+    cell = parent.child(name)
+    rows = pattern(instances)
+
+    # widths, the emitter legs wide enough for the cuts that their current needs
+    unit_ma = current_ma / instances
+    cuts = math.ceil(unit_ma / tech.EM_MA_PER_VIA)
+    emitter_leg = max(tech.em_width("Metal4", unit_ma), tech.snap(cuts * (tech.VIA_SIZE + tech.VIA_SPACE)
+                                                                  - tech.VIA_SPACE + 2 * tech.VIA_ENCLOSURE))
+    emitter_track = tech.em_width("Metal5", current_ma)
+    emitter_exit = tech.em_width("Metal4", current_ma)
+    collector_strap = max(tech.em_width("Metal2", 2 * current_ma), 2 * tech.VIA_SIZE + tech.VIA_SPACE
+                          + 2 * tech.VIA_ENCLOSURE)
+    pad_width = 2 * BASE_TRACK + SPACE + 2 * PAD_MARGIN
+
+    # relative geometry of one device
+    offset, outline = npn_offset(cell, per_instance)
+    probe = npn_unit(cell, per_instance, 0.0, -1000.0, pad_width=pad_width)
+    base_pad_bottom = probe["base"].bottom + 1000.0
+    collector_pad_top = probe["collector"].top + 1000.0
+    cell.top.clear()
+    pitch = outline.width() + GAP
+    columns = instances + 2
+    centres = [(index - (columns - 1) / 2) * pitch for index in range(columns)]
+
+    # vertical plan, bottom up; the middle channel holds only the collector strap
+    base_channel = router.channel_height(BASE_TRACK)
+    if router.channel_height(emitter_track) > base_channel:
+        raise LayoutError("the emitter tracks do not fit the base channel")
+    bottom_channel = RING_WIDTH + RING_CLEARANCE
+    y_bottom = bottom_channel + base_channel - base_pad_bottom
+    middle_channel = y_bottom + collector_pad_top
+    y_top = middle_channel + 2 * SPACE + collector_strap + collector_pad_top
+    top_channel = y_top - base_pad_bottom
+    ring_top = top_channel + base_channel + RING_CLEARANCE + RING_WIDTH
+
+    # rows: the upper one flipped, so that every collector faces the middle channel
+    units = {}
+    for row_index, (y, flipped) in enumerate(((y_top, True), (y_bottom, False))):
+        for column, centre in enumerate(centres):
+            dummy = column in (0, columns - 1)
+            name_ = "D" if dummy else rows[row_index][column - 1]
+            units[row_index, column] = (name_, npn_unit(cell, per_instance, centre, y, flipped, dummy, pad_width))
+
+    # ring around both rows, dummies tied to it
+    half = centres[-1] + outline.width() / 2 + RING_CLEARANCE + RING_WIDTH
+    ring = draw_ring(cell, box(-half, 0.0, half, ring_top), RING_WIDTH)
+    for (_, column), (name_, unit) in units.items():
+        if name_ == "D":
+            tie_dummy(cell, unit, ring, column == 0)
+
+    # bases and emitters share the top and bottom channels, bases on Metal3 and emitters on Metal5
+    emitter_x = -(half + EXIT_GAP + emitter_exit / 2)
+    base_x = emitter_x - emitter_exit / 2 - EXIT_GAP - BASE_TRACK / 2
+    base_channels, emitter_channels = [], []
+    for row_index, bottom, side in ((0, top_channel, "below"), (1, bottom_channel, "above")):
+        bases, emitters = {"A": [], "B": []}, {"A": [], "B": []}
+        for (row, column), (name_, unit) in units.items():
+            if row != row_index or name_ == "D":
+                continue
+            bases[name_].append(router.Terminal(unit["base"], *_halves(unit["base"], BASE_TRACK)[name_], side))
+            emitter = unit["emitter"]
+            middle = emitter.center().x
+            span = (tech.snap(middle - emitter_leg / 2), tech.snap(middle + emitter_leg / 2))
+            cell.via(box(span[0], emitter.bottom, span[1], emitter.top), "Metal3", "Metal4")
+            emitters[name_].append(router.Terminal(emitter, *span, side))
+        base_channels.append((bottom, bases))
+        emitter_channels.append((bottom, emitters))
+    base_routes, base_landings = router.route_pair(cell, 0.0, base_channels, base_x, BASE_TRACK, BASE_TRACK, BASE_TRACK)
+    emitter_routes, emitter_landings = router.route_pair(
+        cell, 0.0, emitter_channels, emitter_x, emitter_track, emitter_exit, emitter_exit,
+        layers=("Metal4", "Metal5", "Metal4"))
+
+    # shared collector: a Metal2 plate over the middle channel's pads, out past the exits on both sides
+    pads = [unit["collector"] for name_, unit in units.values() if name_ != "D"]
+    cell.rect("Metal2", box(min(p.left for p in pads), min(p.bottom for p in pads),
+                            max(p.right for p in pads), max(p.top for p in pads)))
+    middle = middle_channel + SPACE + collector_strap / 2
+    reach = base_x - BASE_TRACK / 2 - EXIT_GAP
+    landing = tech.em_width("Metal5", current_ma * 2)
+    strap = cell.rect("Metal2", box(reach - landing, middle - collector_strap / 2, -reach + landing,
+                                    middle + collector_strap / 2))
+    collectors = {}
+    for port, x in (("C_L", reach - landing / 2), ("C_R", -reach + landing / 2)):
+        spot = box(x - landing / 2, strap.bottom, x + landing / 2, strap.top)
+        cell.stack(spot, "Metal2", "Metal5")
+        collectors[port] = spot
+
+    # ports
+    for port, net, landings in (("INN", "A", base_landings), ("INP", "B", base_landings),
+                                ("EN", "A", emitter_landings), ("EP", "B", emitter_landings)):
+        found = landings[net]
+        cell.port(port, "Metal4", box(found[0].left, min(b.bottom for b in found), found[0].right, max(b.top for b in found)))
+    for port, spot in collectors.items():
+        cell.port(port, "Metal5", spot)
+    cell.port("ring", "Metal1", ring)
+    cell.routes = {"base": base_routes, "emitter": emitter_routes}
     return cell

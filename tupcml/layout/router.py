@@ -115,7 +115,7 @@ def route_pair(canvas, axis, channels, exit_x, track_width, exit_width, landing_
     """Route nets A and B through horizontal channels as mirror images about x = axis.
 
     channels lists (bottom, {"A": [Terminal], "B": [Terminal]}); B's terminals must be A's mirrored.
-    A leaves at exit_x and B at its mirror, each on the upper layer at the middle of every channel,
+    A leaves at exit_x and B at its mirror, each on the exit layer at the middle of every channel,
     and the landings of one net are joined by a vertical. Where a net crosses the axis it keeps its
     own track height in the channel, and the channels' track orders are picked so that both nets
     have the same leg length. Returns the routes and each net's landings.
@@ -164,7 +164,7 @@ def route_pair(canvas, axis, channels, exit_x, track_width, exit_width, landing_
             route.wire(canvas, track_layer, box(min(spans + [left]), low, max(spans + [right]), high))
             landing = box(left, centre - landing_height / 2, right, centre + landing_height / 2)
             route.wire(canvas, track_layer, box(left, min(low, landing.bottom), right, max(high, landing.top)))
-            route.via(canvas, landing, track_layer, exit_layer)
+            route.via(canvas, landing, *sorted((track_layer, exit_layer), key=tech.METALS.index))
             landings[net].append(landing)
     _check_legs(legs)
 
@@ -180,3 +180,35 @@ def route_pair(canvas, axis, channels, exit_x, track_width, exit_width, landing_
     if summaries["A"] != summaries["B"]:
         raise LayoutError(f"the routed pair does not match: {summaries}")
     return routes, landings
+
+
+def mirror_pair(canvas, axis, steps, names=NETS):
+    """Draw net A's wires and vias left of x = axis and their mirror images for net B.
+
+    steps lists ("wire", layer, box) and ("via", box, lower, upper) in net A's coordinates. Every
+    shape must keep half the wide-metal space from the axis, so that the two nets never meet there.
+    Returns both routes; a pair whose summaries differ is refused.
+    """
+    first, second = names
+    routes = {first: Route(first), second: Route(second)}
+    for step in steps:
+        shape = step[2] if step[0] == "wire" else step[1]
+        if shape.right > axis - SPACE / 2 + 1e-6:
+            raise LayoutError(f"a wire of {first} at {shape} comes within {SPACE / 2} um of the axis at x = {axis}")
+    for net, flip in ((first, False), (second, True)):
+        for step in steps:
+            kind, rest = step[0], list(step[1:])
+            index = 1 if kind == "wire" else 0
+            if flip:
+                shape = rest[index]
+                rest[index] = box(2 * axis - shape.right, shape.bottom, 2 * axis - shape.left, shape.top)
+            if kind == "wire":
+                routes[net].wire(canvas, *rest)
+            elif kind == "via":
+                routes[net].via(canvas, *rest)
+            else:
+                raise LayoutError(f"a step is a wire or a via, not {kind!r}")
+    summaries = {net: route.summary() for net, route in routes.items()}
+    if summaries[first] != summaries[second]:
+        raise LayoutError(f"the mirrored pair does not match: {summaries}")
+    return routes
