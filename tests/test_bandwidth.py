@@ -63,7 +63,7 @@ def ac_deck(rendered, corner):
 
 # Half-circuit devices in the rendered driver: collector, base and emitter nodes
 TERMINALS = {
-    "XPRE.XQIP": ("vcc", "xdut.inp", "xdut.xpre.eip"),
+    "XPRE.XQIP": ("vcc", "xdut.xpre.bip", "xdut.xpre.eip"),
     "XPRE.XQKIP": ("xdut.xpre.eip", "xdut.vti", "xdut.xpre.sip"),
     "XPRE.XQ1": ("xdut.xpre.ca1", "xdut.xpre.eip", "xdut.xpre.ptail"),
     "XPRE.XQC1": ("xdut.xpre.ln", "xdut.vcp", "xdut.xpre.ca1"),
@@ -79,10 +79,12 @@ def op_name(device, quantity):
 
 
 def collector_current(design, device):
-    """ngspice expression of a half-circuit device's collector current, summed over a split switch side."""
-    switch = design["output_stage"]["switch"]
-    if device.startswith("XOUT.XQS") and switch["instances"] > 1:
-        letters = "ABCDEFGHIJKLMNOPQRSTUVWXYZ"[:switch["instances"]]
+    """ngspice expression of a half-circuit device's collector current, summed over a side split into instances."""
+    split = {"XOUT.XQS": design["output_stage"]["switch"], "XPRE.XQIP": design["predriver"]["input_follower"],
+             "XPRE.XQ1": design["predriver"]["pair"]}
+    part = next((part for prefix, part in split.items() if device.startswith(prefix)), None)
+    if part is not None and part["instances"] > 1:
+        letters = "ABCDEFGHIJKLMNOPQRSTUVWXYZ"[:part["instances"]]
         return " + ".join(f"@q.xdut.{device.lower()}{letter.lower()}.qnpn13g2[ic]" for letter in letters)
     return f"@q.xdut.{device.lower()}.qnpn13g2[ic]"
 

@@ -80,7 +80,8 @@ def test_ac_bench_finds_known_pole(tmp_path, pole_hz):
 # Driver bandwidth against its operating point
 DEVICES = {
     "switch": "xdut.xout.xqs1a", "switch_b": "xdut.xout.xqs1b", "output_cascode": "xdut.xout.xqc1", "output_follower": "xdut.xpre.xqfp",
-    "pair": "xdut.xpre.xq2", "predriver_cascode": "xdut.xpre.xqc2", "input_follower": "xdut.xpre.xqip",
+    "pair": "xdut.xpre.xq2a", "pair_b": "xdut.xpre.xq2b", "predriver_cascode": "xdut.xpre.xqc2",
+    "input_follower": "xdut.xpre.xqipa", "input_follower_b": "xdut.xpre.xqipb",
 }
 PARAMETERS = ("cbe", "cbep", "cbc", "cbcp", "gm", "gx", "beta")
 
@@ -92,9 +93,11 @@ def operating_point(cells, models, folder):
     values = simulate.run("op", deck, (), folder)
     point = {name: {parameter: values[f"@q.{device}.qnpn13g2[{parameter}]"] for parameter in PARAMETERS}
              for name, device in DEVICES.items()}
-    second = point.pop("switch_b")
-    point["switch"] = {parameter: (value + second[parameter]) / (2 if parameter == "beta" else 1)
-                       for parameter, value in point["switch"].items()}
+    # join each side drawn as two instances into one device
+    for name in ("switch", "pair", "input_follower"):
+        second = point.pop(f"{name}_b")
+        point[name] = {parameter: (value + second[parameter]) / (2 if parameter == "beta" else 1)
+                       for parameter, value in point[name].items()}
     return point
 
 
@@ -110,7 +113,7 @@ def time_constants(point, design):
         return point[part]["cbe"] + point[part]["cbc"] + point[part]["cbep"]
 
     series_ohm = rppd_ohm(predriver["series"]["w_um"], predriver["series"]["l_um"])
-    predriver_ohm = rppd_ohm(predriver["load"]["w_um"], predriver["load"]["l_um"])
+    predriver_ohm = rppd_ohm(predriver["load"]["w_um"], predriver["load"]["l_um"]) / predriver["load"]["units"]
     follower = point["output_follower"]
     follower_ohm = 1 / follower["gm"] + (predriver_ohm + 1 / follower["gx"]) / follower["beta"]
     switch = point["switch"]

@@ -266,12 +266,14 @@ def test_every_mirror_finger_is_within_latchup_reach(mirror):
     assert beyond.is_empty()
 
 
-def draw_mirror_alone(ref_fingers, current_ma):
+def draw_mirror_alone(ref_fingers, current_ma, rows=None):
     from tupcml.layout.draw import Canvas
     from tupcml.layout.mirror import draw_tail_mirror
     from tupcml.record import load
 
     tail = dict(load(ROOT / "designs" / "cml_driver.json")["output_stage"]["tail"], ref_fingers=ref_fingers)
+    if rows is not None:
+        tail.update(rows=rows, ratio=sum(rows))
     print(f"mirror of rows {tail['rows']}, reference of {ref_fingers} fingers, {current_ma} mA")
     return draw_tail_mirror(Canvas("mirror_only"), tail, current_ma, 0.0, 0.0)
 
@@ -289,11 +291,12 @@ def test_reference_length_limit(ref_fingers, fits):
 # Two reference fingers of 133 carry 0.2361 mA at 15.7 mA and 0.2376 mA at 15.8 mA. The 0.26 um bar carries 0.2364 mA with its margin.
 @pytest.mark.parametrize("current_ma, fits", [(15.7, True), (15.8, False)])
 def test_reference_gate_bar_current_limit(current_ma, fits):
+    rows = [34, 33, 33, 33]
     if fits:
-        assert draw_mirror_alone(2, current_ma)["bbox"].width() > 0
+        assert draw_mirror_alone(2, current_ma, rows)["bbox"].width() > 0
     else:
         with pytest.raises(LayoutError, match="too narrow"):
-            draw_mirror_alone(2, current_ma)
+            draw_mirror_alone(2, current_ma, rows)
 
 
 # The mirror_cut fault halves the rows with the current kept, which widens every strip. A ratio of 33 puts

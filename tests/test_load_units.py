@@ -98,11 +98,16 @@ def test_unit_current_without_output_fails():
         sizer.unit_currents([broken], {"w_um": 6.0, "l_um": 4.35})
 
 
+def unit_ohm(engine, load):
+    return passives.rppd_ohm(load["w_um"], load["l_um"], engine.sheet)
+
+
 # The sizer keeps the configured unit while it holds and gives a widened one its length again for 200 ohm
 @pytest.mark.parametrize("current_ma, width", [(4.70, 6.0), (5.08, 6.1)])
 def test_sizer_widens_unit(current_ma, width):
     engine = sizer.Sizer(sizer.load_config(ROOT / "configs" / "driver_ac_0p6.toml"))
-    design = {"output_stage": {"load": engine.start()["output_stage"]["load"]}}
+    start = engine.start()
+    design = {"output_stage": {"load": start["output_stage"]["load"]}, "bias": start["bias"]}
     before = dict(design["output_stage"]["load"])
 
     # put the same unit current on every case
@@ -113,11 +118,14 @@ def test_sizer_widens_unit(current_ma, width):
     engine.size_load(design, found)
     load = design["output_stage"]["load"]
     print(f"{current_ma} mA at {len(found)} cases: {before['w_um']} x {before['l_um']} um became "
-          f"{load['w_um']} x {load['l_um']} um, {engine.ohm(load):.2f} ohm at {engine.typical.name}")
+          f"{load['w_um']} x {load['l_um']} um, {unit_ohm(engine, load):.2f} ohm at {engine.typical.name}")
     assert load["w_um"] == width
     assert load["l_um"] == passives.rppd_length(200.0, width, engine.sheet)
     # within half a 0.01 um step of length, 0.22 ohm at 6 um
-    assert engine.ohm(load) == pytest.approx(200.0, abs=0.25)
+    assert unit_ohm(engine, load) == pytest.approx(200.0, abs=0.25)
+    assert engine.ohm(load) == pytest.approx(100.0, abs=0.13)
+    # the replica units keep the R_BT unit's width
+    assert design["bias"]["replica"]["unit"]["w_um"] == width
     assert list(load) == list(before)
     if width == before["w_um"]:
         assert load == before

@@ -5,7 +5,7 @@ import json
 import jinja2
 import pytest
 
-from tupcml import netlist, record as records
+from tupcml import levels as kit, netlist, passives, record as records
 
 
 def committed():
@@ -219,11 +219,29 @@ def test_predriver_sizes_follow_record():
         assert int(parameters["ng"]) == fingers
         assert microns(parameters["w"]) == pytest.approx(mirror["finger_w_um"] * fingers)
         assert microns(parameters["l"]) == pytest.approx(mirror["l_um"])
-    emitters = {"XQIP": "input_follower", "XQ1": "pair", "XQC2": "cascode", "XQFN": "output_follower",
-                "XQKOP": "sink_cascode"}
+    emitters = {"XQC2": "cascode", "XQFN": "output_follower", "XQKOP": "sink_cascode"}
     for name, part in emitters.items():
         assert int(found[name]["parameters"]["Nx"]) == predriver[part]["nx"], name
-    for name, part in (("XRC", "common"), ("XRLP", "load"), ("XRFN", "collector"), ("XRB", "pair")):
+
+    # sides drawn as instances carry the side's emitters between them, with four dummies of the same size
+    for prefix, dummy, part in (("XQIP", "XQID", "input_follower"), ("XQIN", "XQID", "input_follower"),
+                                ("XQ1", "XQPD", "pair"), ("XQ2", "XQPD", "pair")):
+        count = predriver[part]["instances"]
+        names = [f"{prefix}{letter}" for letter in "ABCDEFGHIJKLMNOPQRSTUVWXYZ"[:count]]
+        assert sum(int(found[name]["parameters"]["Nx"]) for name in names) == predriver[part]["nx"], prefix
+        assert f"{prefix}{'ABCDEFGHIJKLMNOPQRSTUVWXYZ'[count]}" not in found
+        for index in range(1, 5):
+            assert found[f"{dummy}{index}"]["nodes"][:3] == ["VSS", "VSS", "VSS"]
+            assert int(found[f"{dummy}{index}"]["parameters"]["Nx"]) == predriver[part]["nx"] // count
+
+    # parallel units of the loads and collector resistors
+    for prefix, part in (("XRLP", "load"), ("XRLN", "load"), ("XRFP", "collector"), ("XRFN", "collector")):
+        units = [name for name in found if name[:-1] == prefix and name[-1].isdigit()]
+        assert len(units) == predriver[part]["units"], prefix
+        for name in units:
+            assert microns(found[name]["parameters"]["l"]) == pytest.approx(predriver[part]["l_um"]), name
+            assert microns(found[name]["parameters"]["w"]) == pytest.approx(predriver[part]["w_um"]), name
+    for name, part in (("XRC", "common"), ("XRSIP", "stopper"), ("XRSIN", "stopper"), ("XRB", "pair")):
         size = predriver[part]["bleed"] if part == "pair" else predriver[part]
         assert microns(found[name]["parameters"]["l"]) == pytest.approx(size["l_um"]), name
         assert microns(found[name]["parameters"]["w"]) == pytest.approx(size["w_um"]), name
@@ -232,8 +250,8 @@ def test_predriver_sizes_follow_record():
 def test_predriver_sense():
     """Check that INP high pulls LN low, so that OUTN falls and OUTP rises."""
     found = nodes_of(netlist.render("driver_predriver", committed()))
-    assert found["XQIP"][:3] == ["VCC", "INP", "EIP"]
-    assert found["XQ1"][:3] == ["CA1", "EIP", "PTAIL"]
+    assert found["XRSIP"][:2] == ["INP", "BIP"] and found["XQIPA"][:3] == ["VCC", "BIP", "EIP"]
+    assert found["XQ1A"][:3] == ["CA1", "EIP", "PTAIL"]
     assert found["XQC1"][:3] == ["LN", "VCP", "CA1"]
     assert found["XQFN"][1:3] == ["LN", "EON"] and found["XRSN"][:2] == ["EON", "OUTN"]
     assert found["XQFP"][1:3] == ["LP", "EOP"] and found["XRSP"][:2] == ["EOP", "OUTP"]
@@ -262,16 +280,18 @@ def test_divider_taps_in_order():
 def test_every_sink_is_cascoded():
     """Check that each follower and replica sink hangs under an npn13G2 cascode, with no resistor in series.
 
-    A bleed from the drain to VSS is allowed, because it is no series element.
+    A bleed from the drain to VSS is allowed, because it is no series element, and so is a dummy finger (gate on
+    VSS) that shares the drain at a column's end.
     """
     design = committed()
     for cell in ("driver_predriver", "driver_bias"):
         found = nodes_of(netlist.render(cell, design))
         for name, nodes in found.items():
-            if not name.startswith("XMK"):
+            if not name.startswith("XMK") or nodes[1] == "VSS":
                 continue
             drain = nodes[0]
-            above = [other for other, pins in found.items() if other != name and drain in pins]
+            above = [other for other, pins in found.items() if other != name and drain in pins
+                     and not (other.startswith("XM") and pins[1] == "VSS")]
             print(f"{cell} {name}: drain {drain} meets {above}")
             cascodes = [other for other in above if other.startswith("XQK") and found[other][2] == drain]
             bleeds = [other for other in above if other.startswith("XRB") and found[other][:2] == [drain, "VSS"]]
@@ -324,3 +344,32 @@ def test_missing_section_variable_fails(cell, section, part, key):
     with pytest.raises(jinja2.UndefinedError, match=key) as caught:
         netlist.render(cell, design)
     print(f"without {section}.{part}.{key}: {caught.value}")
+
+
+def test_divider_is_compensated_and_vcas_bypassed():
+    """Check a MIM across each divider segment, its top plate on the upper tap, in inverse proportion to the
+    segment's resistance, and the output cascode base's MIM to VCC."""
+    design = committed()
+    bias = design["bias"]
+    found = devices(netlist.render("driver_bias", design))
+    taps = ["VCC", "VCP", "VTR", "VTI", "VTF", "VSS"]
+    products = []
+    for index in range(5):
+        cap = found[f"XCD{index + 1}"]
+        assert cap["model"] == "cap_cmim"
+        assert cap["nodes"][:2] == taps[index:index + 2]
+        plate = bias["compensation"][index]
+        assert microns(cap["parameters"]["w"]) == pytest.approx(plate["w_um"])
+        farads = passives.cmim_capacitance(plate)
+        ohms = passives.rppd_ohm(bias["divider"]["w_um"], bias["divider"]["l_um"][index], kit.rppd_sheets()["res_typ"])
+        products.append(farads * ohms)
+        print(f"XCD{index + 1}: {farads * 1e15:.1f} fF across {ohms:.0f} ohm, RC {farads * ohms * 1e12:.3f} ps")
+    # plates are rounded to 0.05 um, which moves a 13 um plate's capacitance by under 1 %
+    assert max(products) / min(products) < 1.02
+    assert passives.cmim_capacitance(bias["compensation"][0]) == pytest.approx(1e-12, rel=0.01)
+    assert found["XCV"]["nodes"][:2] == ["VCC", "VCAS"] and found["XCV"]["model"] == "cap_cmim"
+
+
+def test_replica_units_have_the_r_bt_unit_width():
+    design = committed()
+    assert design["bias"]["replica"]["unit"]["w_um"] == design["output_stage"]["load"]["w_um"]

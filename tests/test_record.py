@@ -180,7 +180,7 @@ def test_bad_tail_size_fails(key, value):
 
 # Predriver and bias sections
 @pytest.mark.parametrize("path, nx, passes", [
-    (("predriver", "pair"), 0, False), (("predriver", "pair"), 1, True),
+    (("predriver", "cascode"), 0, False), (("predriver", "cascode"), 1, True),
     (("predriver", "sink_cascode"), 10, True), (("predriver", "sink_cascode"), 11, False),
 ])
 def test_section_emitter_count_edges(path, nx, passes):
@@ -188,6 +188,65 @@ def test_section_emitter_count_edges(path, nx, passes):
     design[path[0]][path[1]]["nx"] = nx
     print(f"{'.'.join(path)}.nx = {nx}: expected {'pass' if passes else 'failure'}")
     expect(design, passes, rf"{path[1]}\.nx")
+
+
+# Pair and input followers: two instances a side, each of 1 to 10 emitters
+@pytest.mark.parametrize("part", ["pair", "input_follower"])
+@pytest.mark.parametrize("nx, passes", [(1, False), (2, True), (3, False), (20, True), (22, False), (2.0, False)])
+def test_split_side_emitter_edges(part, nx, passes):
+    design = good()
+    design["predriver"][part]["instances"] = 2
+    design["predriver"][part]["nx"] = nx
+    print(f"{part}.nx = {nx!r} over 2 instances: expected {'pass' if passes else 'failure'}")
+    expect(design, passes, rf"{part}\.nx")
+
+
+@pytest.mark.parametrize("part", ["pair", "input_follower"])
+@pytest.mark.parametrize("count, passes", [(None, False), (1, False), (2, True), (3, False), (4, True), (True, False)])
+def test_split_side_instance_edges(part, count, passes):
+    design = good()
+    design["predriver"][part]["nx"] = 4
+    if count is None:
+        del design["predriver"][part]["instances"]
+    else:
+        design["predriver"][part]["instances"] = count
+    print(f"{part}.instances = {count!r}: expected {'pass' if passes else 'failure'}")
+    expect(design, passes, rf"{part}\.instances")
+
+
+@pytest.mark.parametrize("part", ["load", "collector"])
+@pytest.mark.parametrize("units, passes", [(None, False), (1, False), (2, True), (3, False), (4, True)])
+def test_predriver_unit_count_edges(part, units, passes):
+    design = good()
+    if units is None:
+        del design["predriver"][part]["units"]
+    else:
+        design["predriver"][part]["units"] = units
+    print(f"{part}.units = {units!r}: expected {'pass' if passes else 'failure'}")
+    expect(design, passes, rf"{part}\.units")
+
+
+def test_missing_stopper_fails():
+    design = good()
+    del design["predriver"]["stopper"]
+    expect(design, False, r"missing predriver\.stopper")
+
+
+@pytest.mark.parametrize("plates", [4, 6])
+def test_compensation_plate_count_fails(plates):
+    design = good()
+    design["bias"]["compensation"] = (design["bias"]["compensation"] * 2)[:plates]
+    expect(design, False, r"compensation must list a MIM plate across each of the 5")
+
+
+@pytest.mark.parametrize("side, passes", [(1.13, False), (1.14, True)])
+def test_compensation_and_vcas_plate_edges(side, passes):
+    design = good()
+    design["bias"]["compensation"][4]["w_um"] = side
+    expect(design, passes, r"compensation\[4\]\.w_um must be at least 1\.14 um")
+    design = good()
+    design["bias"]["vcas_bypass"]["l_um"] = side
+    expect(design, passes, r"vcas_bypass\.l_um must be at least 1\.14 um")
 
 
 @pytest.mark.parametrize("fingers, passes", [(0, False), (1, True), (2.5, False), (True, False)])

@@ -250,17 +250,23 @@ def test_every_driver_device_has_headroom_rows(sized, netlists):
             if not words or not words[0].startswith(("XQ", "XM")):
                 continue
 
-            # The levels read a split switch side as one device, and a dummy has every terminal on VSS
-            if re.fullmatch(r"XQSD\d", words[0]):
+            # The levels read a split side as one device, and a dummy has every terminal on VSS
+            if re.fullmatch(r"XQ(SD|ID|PD)\d", words[0]):
                 assert words[1:5] == ["VSS"] * 4, line
                 continue
-            side = re.fullmatch(r"(XQS[12])[A-Z]", words[0])
+            side = re.fullmatch(r"(XQS[12]|XQI[PN]|XQ[12])[A-Z]", words[0])
             # A tail dummy finger shares at most its row's drain, with its gate and source on VSS, so the row's
             # drain voltage judges it
             end = re.fullmatch(r"XMD(R|\d+)[AB12]", words[0])
             if end:
                 assert words[2:5] == ["VSS"] * 3 and words[1] in ("VSS", "TAIL", "IREF"), line
                 drawn.add(f"{prefix}.{'XMR' if end.group(1) == 'R' else 'XMT1'}")
+                continue
+            # so does a sink's dummy finger, on the sink's own drain
+            sink = re.fullmatch(r"(XMK\w+|XMT)D[AB]", words[0])
+            if sink:
+                assert words[2:5] == ["VSS"] * 3, line
+                drawn.add(f"{prefix}.{sink.group(1)}")
                 continue
             drawn.add(f"{prefix}.{side.group(1) if side else words[0]}")
     judged = {row.device for row in sizing.rows if row.device.startswith("X")}
@@ -324,6 +330,11 @@ def emitters_for(currents, instances=2):
         for part in path[:-1]:
             place = place.setdefault(part, {})
         place[path[-1]] = 1
+    for path in sizer.INSTANCES.values():
+        place = design
+        for part in path[:-1]:
+            place = place[part]
+        place[path[-1]] = 2
     design["output_stage"]["switch"]["instances"] = instances
     all_levels = []
     for index, (first, second) in enumerate(currents):
@@ -641,7 +652,7 @@ def cold_windows(sized):
 
 
 # Ends that the neighbouring tap sets over the slow_cold cases, so no rule of slow_cold reaches them
-COLD_NEIGHBOUR_ENDS = {("VTR", "high"), ("VTI", "low")}
+COLD_NEIGHBOUR_ENDS = {("VTI", "low")}
 
 
 @pytest.mark.parametrize("tap, edge", [(tap, edge) for tap in sizer.TAPS for edge in ("low", "high")])

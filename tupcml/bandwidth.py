@@ -39,7 +39,7 @@ INPUT, OUTPUT = "INP", "OUTP"
 # current sources under their cascodes (SIP, SON). A switch side drawn as parallel instances is one device of the
 # record's total nx, so the larger collector-substrate junction of several smaller devices is not counted
 HALF = (
-    ("XPRE.XQIP", ("XPRE.XQIP", "XPRE.XQIN"), ("predriver", "input_follower"), (GROUND, "INP", "EIP")),
+    ("XPRE.XQIP", ("XPRE.XQIP", "XPRE.XQIN"), ("predriver", "input_follower"), (GROUND, "BIP", "EIP")),
     ("XPRE.XQKIP", ("XPRE.XQKIP", "XPRE.XQKIN"), ("predriver", "sink_cascode"), ("EIP", GROUND, "SIP")),
     ("XPRE.XQ1", ("XPRE.XQ1", "XPRE.XQ2"), ("predriver", "pair"), ("CA1", "EIP", GROUND)),
     ("XPRE.XQC1", ("XPRE.XQC1", "XPRE.XQC2"), ("predriver", "cascode"), ("LN", GROUND, "CA1")),
@@ -54,7 +54,7 @@ PLACEMENTS = 20
 # settling step of the sizer's own levels
 SETTLED_V = 1e-5
 SETTLED_SHARE = 1e-5
-PARTS = ("hold", "load", "collector", "series", "collector_bypass")
+PARTS = ("hold", "stopper", "load", "collector", "series", "collector_bypass")
 
 
 class BandwidthError(RuntimeError):
@@ -424,7 +424,8 @@ def half_circuit(found, design, case, bypass_shorted=False):
     their bypass is far larger than any device capacitance.
     """
     parts, units, r_l = record_parts(design)
-    ohm = lambda part: passives.rppd_ohm(part["w_um"], part["l_um"], case.rsh, case.temp)
+    ohm = lambda part: passives.rppd_ohm(part["w_um"], part["l_um"], case.rsh, case.temp) / part.get("units", 1)
+    ends = lambda part: passives.rppd_end_capacitance(part) * part.get("units", 1)
 
     # devices
     network = Network()
@@ -437,14 +438,19 @@ def half_circuit(found, design, case, bypass_shorted=False):
     network.resistor(INPUT, GROUND, ohm(parts["hold"]))
     network.capacitor(INPUT, GROUND, passives.rppd_end_capacitance(parts["hold"]), INPUT)
 
+    # base stopper
+    network.resistor(INPUT, "BIP", ohm(parts["stopper"]))
+    network.capacitor(INPUT, GROUND, ends(parts["stopper"]), INPUT)
+    network.capacitor("BIP", GROUND, ends(parts["stopper"]), "BIP")
+
     # predriver load
     network.resistor("LN", GROUND, ohm(parts["load"]))
-    network.capacitor("LN", GROUND, passives.rppd_end_capacitance(parts["load"]), "LN")
+    network.capacitor("LN", GROUND, ends(parts["load"]), "LN")
 
     # output follower collector resistor and bypass
     if not bypass_shorted:
         network.resistor("FCN", GROUND, ohm(parts["collector"]))
-        network.capacitor("FCN", GROUND, passives.rppd_end_capacitance(parts["collector"]), "FCN")
+        network.capacitor("FCN", GROUND, ends(parts["collector"]), "FCN")
         network.capacitor("FCN", GROUND, passives.cmim_capacitance(parts["collector_bypass"]), "FCN")
 
     # series resistor to the switch base
@@ -453,7 +459,7 @@ def half_circuit(found, design, case, bypass_shorted=False):
     network.capacitor("SWN", GROUND, passives.rppd_end_capacitance(parts["series"]), "SWN")
 
     # back termination, half of R_L, pad and wiring
-    network.resistor(OUTPUT, GROUND, ohm(parts["r_bt"]) / units)
+    network.resistor(OUTPUT, GROUND, ohm(parts["r_bt"]))
     network.capacitor(OUTPUT, GROUND, units * passives.rppd_end_capacitance(parts["r_bt"]), OUTPUT)
     network.resistor(OUTPUT, GROUND, r_l / 2)
     network.capacitor(OUTPUT, GROUND, PAD_F + WIRING_F, OUTPUT)

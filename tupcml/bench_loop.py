@@ -44,7 +44,10 @@ def adjust(engine, base, scales):
     actual = pre["pair"]["sink_fingers"] / before["pair"]["sink_fingers"]
     if actual != 1:
         for part in ("load", "common"):
-            pre[part] = engine.resistor(engine.ohm(before[part]) / actual, before[part]["w_um"])
+            units = before[part].get("units", 1)
+            ohm = engine.ohm(before[part]) / actual
+            pre[part] = engine.parallel(ohm, before[part]["w_um"] * units, units) if units > 1 else \
+                engine.resistor(ohm, before[part]["w_um"])
     return design
 
 

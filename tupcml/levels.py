@@ -261,7 +261,8 @@ class Levels:
 
 
 def _resistor(case, part):
-    return rppd_ohm(part["w_um"], part["l_um"], case.rsh, case.temp)
+    """A part's resistance at a case, its units in parallel where it has several."""
+    return rppd_ohm(part["w_um"], part["l_um"], case.rsh, case.temp) / part.get("units", 1)
 
 
 class Driver:
@@ -294,7 +295,7 @@ class Driver:
         stage, pre, bias = self.design["output_stage"], self.design["predriver"], self.design["bias"]
         found = {name: _resistor(case, pre[name]) for name in ("common", "load", "series", "collector", "hold")}
         found.update(pair_bleed=_resistor(case, pre["pair"]["bleed"]), tail_bleed=_resistor(case, stage["bleed"]),
-                     r_bt=_resistor(case, stage["load"]) / stage["load"]["units"],
+                     r_bt=_resistor(case, stage["load"]),
                      replica_bleed=_resistor(case, bias["replica"]["bleed"]),
                      replica_unit=_resistor(case, bias["replica"]["unit"]), divider=_resistor_list(case, bias["divider"]))
         return found

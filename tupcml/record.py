@@ -18,27 +18,31 @@ LOOP_FIGURES = ("swing_vppd", "supply_ma", "bandwidth_ghz")
 
 # Kinds of field in the predriver and bias sections
 EMITTERS, FINGERS, UNITS, RESISTOR, CAPACITOR, DIVIDER = "emitters", "fingers", "units", "resistor", "capacitor", "divider"
+INSTANCES, UNIT_ARRAY, PLATES = "instances", "unit array", "plates"
 DIVIDER_TAPS = 5
 # Nx range of one npn13G2 instance in the kit
 MAX_NX = 10
 # least side of a cap_cmim plate, in um
 MIM_SIDE = 1.14
 PREDRIVER = {
-    "input_follower": {"nx": EMITTERS, "sink_fingers": FINGERS},
-    "pair": {"nx": EMITTERS, "sink_fingers": FINGERS, "bleed": RESISTOR},
+    "input_follower": {"nx": "total emitters", "instances": INSTANCES, "sink_fingers": FINGERS},
+    "pair": {"nx": "total emitters", "instances": INSTANCES, "sink_fingers": FINGERS, "bleed": RESISTOR},
     "cascode": {"nx": EMITTERS},
     "sink_cascode": {"nx": EMITTERS},
     "output_follower": {"nx": EMITTERS, "sink_fingers": FINGERS},
-    "load": RESISTOR,
+    "load": UNIT_ARRAY,
     "common": RESISTOR,
-    "collector": RESISTOR,
+    "collector": UNIT_ARRAY,
     "series": RESISTOR,
     "hold": RESISTOR,
+    "stopper": RESISTOR,
     "bypass": CAPACITOR,
     "collector_bypass": CAPACITOR,
 }
 BIAS = {
     "divider": DIVIDER,
+    "compensation": PLATES,
+    "vcas_bypass": CAPACITOR,
     "replica": {"units": UNITS, "unit": RESISTOR, "cascode_nx": EMITTERS, "sink_fingers": FINGERS, "bleed": RESISTOR},
 }
 
@@ -159,6 +163,28 @@ def _check_part(value, shape, name, where):
             raise RecordError(f"{where}: {name} must be an object" if value is not None else f"{where}: missing {name}")
         for key, kind in shape.items():
             _check_part(value.get(key), kind, f"{name}.{key}", where)
+        if shape.get("instances") == INSTANCES:
+            nx, count = value["nx"], value["instances"]
+            if nx % count or not 1 <= nx // count <= MAX_NX:
+                raise RecordError(f"{where}: {name}.nx of {nx} does not split into {count} instances of 1 to "
+                                  f"{MAX_NX} emitters")
+    elif shape == INSTANCES:
+        # a side drawn as equal instances in a two-row common-centroid grid
+        if not _whole(value) or value < 2 or value % 2:
+            raise RecordError(f"{where}: {name} must be an even whole number of 2 or more, not {value!r}")
+    elif shape == "total emitters":
+        if not _whole(value) or value < 1:
+            raise RecordError(f"{where}: {name} must be a whole number of emitters, not {value!r}")
+    elif shape == UNIT_ARRAY:
+        _check_part(value, {"w_um": "size", "l_um": "size", "units": UNITS}, name, where)
+        if value["units"] < 2 or value["units"] % 2:
+            raise RecordError(f"{where}: {name}.units must be an even number of units a side, not {value['units']!r}")
+    elif shape == PLATES:
+        if not isinstance(value, list) or len(value) != DIVIDER_TAPS:
+            raise RecordError(f"{where}: {name} must list a MIM plate across each of the {DIVIDER_TAPS} divider "
+                              "segments from VCC down")
+        for index, plate in enumerate(value):
+            _check_part(plate, CAPACITOR, f"{name}[{index}]", where)
     elif shape == EMITTERS:
         if not _whole(value) or not 1 <= value <= MAX_NX:
             raise RecordError(f"{where}: {name} must be a whole number from 1 to {MAX_NX}, not {value!r}")

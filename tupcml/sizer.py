@@ -15,6 +15,9 @@ HBT_AREA_SIGMA = 0.1
 MAX_NX = records.MAX_NX
 # Output switch instances a side: the least count that a two-row common-centroid grid (A B over B A) can place
 SWITCH_INSTANCES = 2
+# The predriver pair, its input followers and their loads are drawn in the same grid, so two a side
+PREDRIVER_INSTANCES = 2
+PREDRIVER_UNITS = 2
 SIZING_PASSES = 8
 TAIL_STEPS = 40
 REPLICA_LONGEST_UM = 100.0
@@ -49,8 +52,10 @@ FIELDS = {
     "predriver.hold_ohm": "positive", "predriver.hold_w_um": "positive",
     "predriver.pair_bleed_ohm": "positive", "predriver.pair_bleed_w_um": "positive",
     "predriver.bypass_ff": "positive", "predriver.collector_bypass_ff": "positive",
+    "predriver.stopper_ohm": "positive", "predriver.stopper_w_um": "positive",
     "bias.taps_v": "taps", "bias.divider_a": "positive", "bias.divider_w_um": "positive",
-    "bias.replica_units": "whole", "bias.replica_fingers": "whole", "bias.replica_w_um": "positive",
+    "bias.divider_top_ff": "positive", "bias.vcas_ff": "positive",
+    "bias.replica_units": "whole", "bias.replica_fingers": "whole",
     "bias.replica_bleed_ohm": "positive", "bias.replica_bleed_w_um": "positive",
     "loop.passes": "whole", "loop.tolerance": "fraction",
 }
@@ -71,7 +76,9 @@ ROLES = {
 }
 # Roles drawn as parallel instances a side, and the record field of the count. The levels and the bandwidth
 # estimate read such a side as one device of the total nx; only the peak-fT current is taken per instance
-INSTANCES = {"output switch": ("output_stage", "switch", "instances")}
+INSTANCES = {"output switch": ("output_stage", "switch", "instances"),
+             "predriver pair": ("predriver", "pair", "instances"),
+             "input follower": ("predriver", "input_follower", "instances")}
 SINKS = ("XOUT.XMT", "XPRE.XMT", "XPRE.XMKIP", "XPRE.XMKIN", "XPRE.XMKOP", "XPRE.XMKON", "XBIAS.XMKR")
 TAPS = taps.TAPS
 
@@ -352,8 +359,23 @@ class Sizer:
         length = passives.rppd_length(ohm, w_um, self.sheet, up)
         return {"w_um": w_um, "l_um": length}
 
+    def parallel(self, ohm, w_um, units, up=False):
+        """A resistor of some equal units in parallel, which share its width."""
+        unit = self.resistor(ohm * units, round(w_um / units, 4), up)
+        unit["units"] = units
+        return unit
+
     def ohm(self, part):
-        return passives.rppd_ohm(part["w_um"], part["l_um"], self.sheet)
+        return passives.rppd_ohm(part["w_um"], part["l_um"], self.sheet) / part.get("units", 1)
+
+    def compensate(self, design):
+        """MIMs across the divider's segments in inverse proportion to their resistance, and the VCAS bypass."""
+        bias = design["bias"]
+        divider = bias["divider"]
+        segments = [passives.rppd_ohm(divider["w_um"], length, self.sheet) for length in divider["l_um"]]
+        top = self.flat["bias.divider_top_ff"]
+        bias["compensation"] = [_plate(top * segments[0] / segment) for segment in segments]
+        bias["vcas_bypass"] = _plate(self.flat["bias.vcas_ff"])
 
     # first design from the configuration
 
@@ -371,25 +393,29 @@ class Sizer:
         tail["rows"] = _rows(ratio * tail["ref_fingers"], flat["tail.rows"])
         per_finger = flat["reference.current_a"] / flat["tail.ref_fingers"]
         pre = {
-            "input_follower": {"nx": 1, "sink_fingers": _fingers(flat["predriver.input_follower_a"], per_finger)},
-            "pair": {"nx": 1, "sink_fingers": _fingers(flat["predriver.pair_a"], per_finger),
+            "input_follower": {"nx": PREDRIVER_INSTANCES, "instances": PREDRIVER_INSTANCES,
+                               "sink_fingers": _fingers(flat["predriver.input_follower_a"], per_finger)},
+            "pair": {"nx": PREDRIVER_INSTANCES, "instances": PREDRIVER_INSTANCES,
+                     "sink_fingers": _fingers(flat["predriver.pair_a"], per_finger),
                      "bleed": self.resistor(flat["predriver.pair_bleed_ohm"], flat["predriver.pair_bleed_w_um"])},
             "cascode": {"nx": 1},
             "sink_cascode": {"nx": 1},
             "output_follower": {"nx": 1, "sink_fingers": _fingers(flat["predriver.output_follower_a"], per_finger)},
-            "load": self.resistor(0.3 / flat["predriver.pair_a"], flat["predriver.load_w_um"]),
+            "load": self.parallel(0.3 / flat["predriver.pair_a"], flat["predriver.load_w_um"], PREDRIVER_UNITS),
             "common": self.resistor(flat["predriver.common_drop_v"] / flat["predriver.pair_a"],
                                     flat["predriver.common_w_um"]),
-            "collector": self.resistor(flat["predriver.collector_ohm"], flat["predriver.collector_w_um"]),
+            "collector": self.parallel(flat["predriver.collector_ohm"], flat["predriver.collector_w_um"],
+                                       PREDRIVER_UNITS),
             "series": self.resistor(flat["predriver.series_ohm"], flat["predriver.series_w_um"]),
             "hold": self.resistor(flat["predriver.hold_ohm"], flat["predriver.hold_w_um"]),
+            "stopper": self.resistor(flat["predriver.stopper_ohm"], flat["predriver.stopper_w_um"]),
             "bypass": _plate(flat["predriver.bypass_ff"]),
             "collector_bypass": _plate(flat["predriver.collector_bypass_ff"]),
         }
         bias = {
             "divider": self.divider(flat["bias.taps_v"]),
             "replica": {"units": flat["bias.replica_units"], "cascode_nx": 1, "sink_fingers": flat["bias.replica_fingers"],
-                        "unit": {"w_um": flat["bias.replica_w_um"], "l_um": load["l_um"]},
+                        "unit": {"w_um": load["w_um"], "l_um": load["l_um"]},
                         "bleed": self.resistor(flat["bias.replica_bleed_ohm"], flat["bias.replica_bleed_w_um"])},
         }
         design = {
@@ -421,6 +447,7 @@ class Sizer:
                               for case in self.cases)),
                       MAX_NX * count)
             _set(design, path, nx)
+        self.compensate(design)
         return design
 
     def divider(self, taps):
@@ -465,7 +492,8 @@ class Sizer:
         pre = design["predriver"]
         shortfall = max(levels.figures["switch_drive_min_v"] / levels.figures["switch_drive_v"]
                         for levels in all_levels)
-        pre["load"] = self.resistor(self.ohm(pre["load"]) * shortfall, pre["load"]["w_um"], up=True)
+        load = pre["load"]
+        pre["load"] = self.parallel(self.ohm(load) * shortfall, load["w_um"] * load["units"], load["units"], up=True)
         common = self.flat["predriver.common_drop_v"] / typical.currents["common_a"]
         pre["common"] = self.resistor(common, pre["common"]["w_um"])
 
@@ -550,6 +578,7 @@ class Sizer:
         width, _ = load_width(unit_currents(all_levels, load), self.flat["load.w_um"])
         if width != load["w_um"]:
             load.update(self.resistor(self.flat["output.r_bt_ohm"] * self.flat["load.units"], width))
+        design["bias"]["replica"]["unit"]["w_um"] = load["w_um"]
 
     def choose_replica(self, design, all_levels):
         """Replica unit length that balances the margins of the rules that the output cascode base sets."""
@@ -660,6 +689,7 @@ class Sizer:
         """Derived taps, levels in both states, bandwidth and rules of a finished design."""
         try:
             windows = taps.Search(self).settle(design)
+            self.compensate(design)
         except taps.TapError as error:
             raise SizingError(str(error)) from None
         all_levels = self.evaluate(design)
@@ -878,8 +908,8 @@ def report(sizing):
         f"supply current {typical.currents['supply_a'] * 1e3:.2f} mA, power "
         f"{typical.currents['supply_a'] * flat['output.supply_v'] * 1e3:.1f} mW at {flat['typical']}",
         f"loads: R_BT {stage['load']['units']} x {stage['load']['unit_ohm']:g} ohm rppd in parallel "
-        f"({stage['load']['w_um']:g} x {stage['load']['l_um']:g} um); predriver loads "
-        f"{pre['load']['w_um']:g} x {pre['load']['l_um']:g} um, shared drop {pre['common']['w_um']:g} x "
+        f"({stage['load']['w_um']:g} x {stage['load']['l_um']:g} um); predriver loads {pre['load']['units']} x "
+        f"{pre['load']['w_um']:g} x {pre['load']['l_um']:g} um in parallel, shared drop {pre['common']['w_um']:g} x "
         f"{pre['common']['l_um']:g} um; replica {bias['replica']['units']} x {bias['replica']['unit']['w_um']:g} x "
         f"{bias['replica']['unit']['l_um']:g} um on {bias['replica']['sink_fingers']} fingers",
         f"R_BT unit current {currents[heaviest]:.3f} mA at most ({heaviest}), rated "
