@@ -315,3 +315,116 @@ def test_output_stage_resistors_within_kit_current_limit(stage):
         ma = stage.i_bleed if device in stage.bleed else stage.on_share * stage.i_mod / (len(stage.loads) / 2)
         print(f"{device.name}: {width:.2f} um wide, {ma:.3f} mA of {RPPD_MA_PER_UM * width:.3f} mA")
         assert ma <= RPPD_MA_PER_UM * width
+
+
+class Predriver:
+    """The drawn predriver, its npn13G2 and rppd sorted by role, and the record's currents on them."""
+
+    def __init__(self, design, path):
+        from tupcml.layout import driver_predriver
+
+        self.layout = layout_check.read_layout(path)
+        self.cell = self.layout.cell("driver_predriver")
+        self.dbu = self.layout.dbu
+        devices, taps, _, self.nets = layout_check.parse(self.layout, self.cell)
+        layout_check.finger_rows(devices, [(None, box) for _, box in taps] + [(d, d.outline) for d in devices])
+        self.nets.name_all(devices)
+        self.ports = Stage._ports(self)
+        self.current = driver_predriver.currents(design)
+
+        # roles, from what each terminal is wired to
+        npn = [d for d in devices if d.kind == "npn13G2" and not d.dummy]
+        self.rppd = [d for d in devices if d.kind == "rppd" and not d.dummy]
+        key = {label: self.ports[label][0] for label in ("VTF", "VTI", "VCP", "VCC")}
+        self.sink_cascodes = {d: d for d in npn if d.nets[0][0] in (key["VTF"], key["VTI"])}
+        outer = {d.nets[1][0]: d for d in npn if d.nets[0][0] == key["VTF"]}
+        inner = {d.nets[1][0]: d for d in npn if d.nets[0][0] == key["VTI"]}
+        self.output_followers = [d for d in npn if d.nets[2][0] in outer]
+        self.input_followers = [d for d in npn if d.nets[1][0] == key["VCC"] and d.nets[2][0] in inner]
+        self.cascodes = [d for d in npn if d.nets[0][0] == key["VCP"]]
+        self.outer, self.inner = outer, inner
+        collectors = {d.nets[2][0] for d in self.cascodes}
+        self.pair = [d for d in npn if d.nets[1][0] in collectors]
+        print(f"{len(self.output_followers)} output followers, {len(self.input_followers)} input followers, "
+              f"{len(self.cascodes)} cascodes, {len(self.pair)} pair devices, currents {self.current}")
+        assert len(self.output_followers) == 2 and len(self.cascodes) == 2 and len(outer) == 2 and len(inner) == 2
+        assert len(self.input_followers) == 4 and len(self.pair) == 4
+
+    def name(self, keys):
+        return self.nets.name(keys)
+
+    def um(self, box):
+        return Stage.um(self, box)
+
+    def ends(self, net):
+        """The rppd heads on a net, as (device, index)."""
+        return [(d, index) for d in self.rppd for index, keys in enumerate(d.nets) if keys[0] == net]
+
+    def sources(self):
+        """Per net, the (metal, box, mA) sources of each side's follower and load currents, the pair fully on that side."""
+        found = {}
+
+        def put(key, metal, boxes, ma):
+            for box in boxes:
+                found.setdefault(key, []).append((metal, self.um(box), ma / len(boxes)))
+
+        out, pair, inputs = self.current["output"], self.current["pair"], self.current["input"]
+        for follower in self.output_followers:
+            emitter, collector, base = follower.nets[2][0], follower.nets[1][0], follower.nets[0][0]
+            put(emitter, "Metal2", follower.boxes[2], out)
+            put(emitter, "Metal1", self.outer[emitter].boxes[1], -out)
+            units = self.ends(collector)
+            for device, index in units:
+                put(collector, "Metal1", device.boxes[index], out / len(units))
+            put(collector, "Metal1", follower.boxes[1], -out)
+            (cascode,) = [d for d in self.cascodes if d.nets[1][0] == base]
+            units = self.ends(base)
+            for device, index in units:
+                put(base, "Metal1", device.boxes[index], pair / len(units))
+            put(base, "Metal1", cascode.boxes[1], -pair)
+            middle = cascode.nets[2][0]
+            on = [d for d in self.pair if d.nets[1][0] == middle]
+            put(middle, "Metal2", cascode.boxes[2], pair)
+            for device in on:
+                put(middle, "Metal1", device.boxes[1], -pair / len(on))
+        for emitter, cascode in self.inner.items():
+            on = [d for d in self.input_followers if d.nets[2][0] == emitter]
+            for device in on:
+                put(emitter, "Metal2", device.boxes[2], inputs / len(on))
+            put(emitter, "Metal1", cascode.boxes[1], -inputs)
+        return found
+
+
+@pytest.fixture(scope="module")
+def predriver(tmp_path_factory):
+    from tupcml.layout import driver_predriver
+    from tupcml.record import load
+
+    design = load(ROOT / "designs" / "cml_driver.json")
+    path = tmp_path_factory.mktemp("em_predriver") / "driver_predriver.gds"
+    driver_predriver.build(design).write(path)
+    print(f"drew {path}")
+    return Predriver(design, path)
+
+
+@pytest.fixture(scope="module")
+def predriver_findings(predriver):
+    found = {}
+    for key, sources in predriver.sources().items():
+        metals, cuts = em.net_shapes(predriver.nets, key)
+        found[predriver.name((key,)), "on"] = em.judge(em.Mesh(metals, cuts, predriver.dbu, KIT), sources)
+    return found
+
+
+def test_predriver_within_kit_current_limits(predriver_findings):
+    assert len(predriver_findings) == 10
+    failed = failures(predriver_findings)
+    assert not failed, "\n".join(failed)
+
+
+# The Metal4 riser from a sink cascode's collector to its output follower's emitter carries the whole follower current
+def test_predriver_hand_currents(predriver, predriver_findings):
+    for follower in predriver.output_followers:
+        net = predriver.name(follower.nets[2])
+        riser = only(predriver_findings[net, "on"], "wire", "Metal4")
+        assert riser.current_ma == pytest.approx(predriver.current["output"], rel=0.01)

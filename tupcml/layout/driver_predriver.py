@@ -1,6 +1,7 @@
 """Driver predriver layout"""
 
 import argparse
+import math
 import sys
 
 from .. import ROOT, record as records
@@ -40,6 +41,13 @@ def currents(design):
     }
     found["output"] = max(found["output"], design["sizing"].get("output_follower_a", 0.0) * 1e3)
     return found
+
+
+def via_span(current_ma, width):
+    """Least extent of a via array that carries current_ma across a wire of the given width."""
+    columns = tech.cut_count(width)
+    rows = -(-math.ceil(current_ma / tech.EM_MA_PER_VIA) // columns)
+    return tech.snap(rows * (tech.VIA_SIZE + tech.VIA_SPACE) - tech.VIA_SPACE + 2 * tech.VIA_ENCLOSURE + 0.01)
 
 
 def mirrored(shape):
@@ -254,7 +262,7 @@ def build(design, name="driver_predriver"):
 
     # FCP: the array's stem, the cap's bottom plate and the follower's collector on one Metal3 run
     fcp_y = cap_top + GAP_ROW
-    fcp_width = tech.em_width("Metal3", current["output"])
+    fcp_width = max(tech.em_width("Metal3", current["output"]), via_span(current["output"], eop_width))
     stem = collectors["OUTP"].box
     plate = caps["P"]["bottom"]
     tab_x = plate.center().x

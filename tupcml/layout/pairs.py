@@ -233,7 +233,11 @@ def follower_pair(parent, nx, instances, current_ma, name="follower_pair"):
     emitter_leg = max(tech.em_width("Metal4", unit_ma), tech.snap(cuts * (tech.VIA_SIZE + tech.VIA_SPACE)
                                                                   - tech.VIA_SPACE + 2 * tech.VIA_ENCLOSURE))
     emitter_track = tech.em_width("Metal5", current_ma)
-    emitter_exit = tech.em_width("Metal4", current_ma)
+    # the exit's landings are square, two cuts a side, so that one landing can carry the whole current
+    emitter_exit = max(tech.em_width("Metal4", current_ma), tech.snap(2 * tech.VIA_SIZE + tech.VIA_SPACE
+                                                                       + 2 * tech.VIA_ENCLOSURE + 0.01))
+    if 4 * tech.EM_MA_PER_VIA < current_ma:
+        raise LayoutError(f"an emitter exit's four cuts do not carry {current_ma} mA")
     collector_strap = max(tech.em_width("Metal2", 2 * current_ma), 2 * tech.VIA_SIZE + tech.VIA_SPACE
                           + 2 * tech.VIA_ENCLOSURE)
     pad_width = 2 * BASE_TRACK + SPACE + 2 * PAD_MARGIN

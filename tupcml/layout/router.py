@@ -192,6 +192,8 @@ def mirror_pair(canvas, axis, steps, names=NETS):
     first, second = names
     routes = {first: Route(first), second: Route(second)}
     for step in steps:
+        if step[0] not in ("wire", "via"):
+            raise LayoutError(f"a step is a wire or a via, not {step[0]!r}")
         shape = step[2] if step[0] == "wire" else step[1]
         if shape.right > axis - SPACE / 2 + 1e-6:
             raise LayoutError(f"a wire of {first} at {shape} comes within {SPACE / 2} um of the axis at x = {axis}")
@@ -204,10 +206,8 @@ def mirror_pair(canvas, axis, steps, names=NETS):
                 rest[index] = box(2 * axis - shape.right, shape.bottom, 2 * axis - shape.left, shape.top)
             if kind == "wire":
                 routes[net].wire(canvas, *rest)
-            elif kind == "via":
-                routes[net].via(canvas, *rest)
             else:
-                raise LayoutError(f"a step is a wire or a via, not {kind!r}")
+                routes[net].via(canvas, *rest)
     summaries = {net: route.summary() for net, route in routes.items()}
     if summaries[first] != summaries[second]:
         raise LayoutError(f"the mirrored pair does not match: {summaries}")
