@@ -42,13 +42,15 @@ bench-size: $(CHAR)
 netlist: venv
 	$(PY) -m tupcml.netlist $(RECORD)
 
-layout: venv
-	$(PY) -m tupcml.layout.driver_output $(RECORD)
+LAYOUT_CELLS := driver_output driver_predriver driver_bias
 
-# Matched arrays of the drawn output stage, read from its GDS; writes build/check/driver_output.json
-# Centroids, end dummies, guard rings and routed pairs, read from the GDS alone
+layout: venv
+	$(foreach cell,$(LAYOUT_CELLS),$(PY) -m tupcml.layout.$(cell) $(RECORD) &&) true
+
+# Centroids, end dummies, guard rings and routed pairs of every drawn cell, read from the GDS alone; writes
+# build/check/CELL.json
 check-layout: layout
-	$(PY) -m tupcml.checks.layout driver_output
+	$(PY) -m tupcml.checks.layout $(LAYOUT_CELLS)
 
 # LEF, symbol and Verilog-A views are not built yet
 views: netlist layout
