@@ -1,0 +1,32 @@
+driver PRBS7 at 11.3 Gb/s with 2 nH in series with each input
+xdut inp inn outp outn ibias vcc 0 cml_driver
+
+* supply and reference
+vcc vcc 0 {vdd}
+ibias vcc ibias 100u
+
+* PRBS7 data, 400 mVppd around 2.3 V with 15 ps edges, through 50 ohm and the
+* 2 nH of a bond wire or package lead, which the input followers must not ring against
+.include prbs7_sources.inc
+rsp datap sp 50
+lsp sp inp 2n
+rsn datan sn 50
+lsn sn inn 2n
+
+* load and pads
+rl outp outn 100
+cpadp outp 0 100f
+cpadn outn 0 100f
+
+.control
+set num_threads=1
+
+* Keep the third pattern period and a little after, for the output's latency.
+tran 1p 34n 22.3n 1p
+write prbs.raw
+
+* least VDS of the output tail mirror over the measured period, for the headroom at the data crossings
+meas tran tail_vds_min_v min v(xdut.xout.tail) from=22.4779n to=33.7168n
+.endc
+
+.end
