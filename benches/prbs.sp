@@ -20,6 +20,8 @@ set num_threads=1
 
 * Keep the third pattern period and a little after, for the output's latency.
 tran 1p 34n 22.3n 1p
+
+* Write every node, because the post reads the bias lines VCAS and VCP and every device's pins besides the outputs.
 write prbs.raw
 
 * least VDS of the output tail mirror over the measured period, for the headroom at the data crossings

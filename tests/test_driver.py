@@ -5,11 +5,12 @@ import os
 import shutil
 import subprocess
 import sys
+import time
 
 import pytest
 
 from tupcml import ROOT, record as records, simulate
-from tupcml.measure import raw, stress
+from tupcml.measure import prbs, raw, stress
 
 SUPPLY_V = 2.5
 REFERENCE_A = 100e-6
@@ -166,8 +167,9 @@ def branch_currents(design):
 
 
 @pytest.fixture(scope="module")
-def prbs_figures(design, typical, driver_cells, tmp_path_factory):
-    """Run the PRBS bench at typical in a folder laid out as signoff lays it, then its post."""
+def prbs_run(design, typical, driver_cells, tmp_path_factory):
+    """Run the PRBS bench at typical in a folder laid out as signoff lays it, then its post; return the folder
+    and the figures."""
     folder = tmp_path_factory.mktemp("prbs")
     (folder / "cells.spice").write_text(driver_cells)
     shutil.copy(ROOT / "benches" / "prbs7_sources.inc", folder)
@@ -178,8 +180,13 @@ def prbs_figures(design, typical, driver_cells, tmp_path_factory):
                             capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)))
     print(result.stdout + result.stderr)
     assert result.returncode == 0
-    return {name.strip(): float(value) for name, value in
-            (line.split("=") for line in result.stdout.splitlines() if "=" in line)}
+    return folder, {name.strip(): float(value) for name, value in
+                    (line.split("=") for line in result.stdout.splitlines() if "=" in line)}
+
+
+@pytest.fixture(scope="module")
+def prbs_figures(prbs_run):
+    return prbs_run[1]
 
 
 def test_supply_current_matches_branch_sum(design, prbs_figures):
@@ -200,6 +207,21 @@ def test_eye_matches_dc_swing(typical, driver_cells, prbs_figures, ngspice_runs)
     ratio = prbs_figures["eye_vppd"] / values["swing_vppd"]
     print(f"eye_vppd = {prbs_figures['eye_vppd']:.4g}, dc swing_vppd = {values['swing_vppd']:.4g}, ratio {ratio:.4f}")
     assert 0.9 < ratio <= 1.0
+
+
+def test_bias_ripple_matches_ngspice_meas(tmp_path, prbs_run):
+    """Check the post's ripple figures against ngspice's meas pp on the same raw file and period."""
+    folder, figures = prbs_run
+    start, stop = prbs.window()
+    lines = [f"meas tran {figure} pp v({node}) from={start:.6e} to={stop:.6e}\nprint {figure}"
+             for figure, node in (("vcas_pp", "xdut.vcas"), ("vcp_pp", "xdut.vcp"))]
+    # Run an op of a stand-in circuit first, because ngspice -b calls a deck that simulates nothing an error
+    deck = "\n".join(["bias ripple from the prbs raw file", "vplace a 0 1", "rplace a 0 1", ".control", "op",
+                      f"load {folder / 'prbs.raw'}", *lines, ".endc", ".end", ""])
+    values = simulate.run("ripple", deck, ("vcas_pp", "vcp_pp"), tmp_path / "ripple")
+    for figure, name in (("vcas_ripple_mv", "vcas_pp"), ("vcp_ripple_mv", "vcp_pp")):
+        print(f"{figure} = {figures[figure]:.5g}, ngspice meas pp {1e3 * values[name]:.5g} mV")
+        assert figures[figure] == pytest.approx(1e3 * values[name], rel=1e-3)
 
 
 # Input-referred offset search
@@ -313,3 +335,113 @@ def test_device_voltages_outside_bench_conditions(tmp_path, driver_cells, condit
     print(f"{condition}, {corner}: worst VCE {vce.value:.3f} V on {vce.device.name}, worst MOS {mos.term} "
           f"{mos.value:.3f} V on {mos.device.name}")
     assert vce.value <= VCE_LIMIT_V and mos.value <= MOS_LIMIT_V
+
+
+# Supply ramp
+REFERENCE_STATES = {"present": "100u", "open": "0"}
+TAPS = ("VCP", "VTR", "VTI", "VTF")
+
+
+def ramp_deck(corner, state):
+    title, _, rest = (ROOT / "benches" / "supply_ramp.sp").read_text().partition("\n")
+    return (f"{title}\n.param vdd={SUPPLY_V}\n.param iref={REFERENCE_STATES[state]}\n"
+            f"{simulate.corner_lines(*CORNERS[corner])}.include cells.spice\n{rest}")
+
+
+def ramp_worst(ngspice_runs, cells, what):
+    """Run the supply ramp at every corner in both reference states, two at a time, and return the worst VCE
+    and MOS term of each run by (corner, state)."""
+    cases = [(corner, state) for corner in CORNERS for state in REFERENCE_STATES]
+    requests = []
+    for corner, state in cases:
+        deck = ramp_deck(corner, state)
+        requests.append(("supply_ramp", deck, (), None, {"cells.spice": cells, "run.sp": deck}))
+    began = time.monotonic()
+    runs = ngspice_runs.runs(requests, processes=2)
+    print(f"supply ramp, {what}: {len(runs)} runs in {time.monotonic() - began:.1f} s on 2 processes")
+
+    found = {}
+    for case, run in zip(cases, runs):
+        plot = raw.read(run.folder / "supply_ramp.raw")
+        devices, _ = stress.read_devices(run.folder)
+        found[case] = stress.worst_vce(plot, devices), stress.worst_mos(plot, devices)
+    return found
+
+
+def taps_to_vcc(cells):
+    """Return a copy of the cells whose divider has a MIM from each tap to VCC, as large as XCD1, in place of
+    the compensation."""
+    lines = cells.splitlines()
+    compensation = [line for line in lines if line.startswith("XCD")]
+    first = next((line for line in compensation if line.startswith("XCD1 VCC VCP cap_cmim ")), None)
+    assert len(compensation) == 5 and first is not None, "the divider's compensation XCD1..XCD5 is not in the cells"
+    size = first.split(maxsplit=4)[4]
+    caps = ["* deliberate test bug: MIMs from every tap to VCC in place of the compensated divider"]
+    caps += [f"XCT{tap} {tap} VCC cap_cmim {size}" for tap in TAPS]
+    kept = [line for line in lines if not line.startswith("XCD")]
+    index = next(index for index, line in enumerate(kept) if line.startswith("XCV VCC VCAS "))
+    return "\n".join(kept[:index + 1] + caps + kept[index + 1:]) + "\n"
+
+
+@pytest.fixture(scope="module")
+def ramp_compensated(driver_cells, ngspice_runs):
+    return ramp_worst(ngspice_runs, driver_cells, "compensated divider")
+
+
+@pytest.fixture(scope="module")
+def ramp_taps_to_vcc(driver_cells, ngspice_runs):
+    return ramp_worst(ngspice_runs, taps_to_vcc(driver_cells), "MIMs from the taps to VCC")
+
+
+def describe(vce, mos):
+    return (f"worst VCE {vce.value:.4f} V on {vce.device.name} at {vce.time * 1e9:.3f} ns, worst MOS |{mos.term}| "
+            f"{mos.value:.4f} V on {mos.device.name} at {mos.time * 1e9:.3f} ns")
+
+
+@pytest.mark.parametrize("state", REFERENCE_STATES)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_supply_ramp_device_voltages(ramp_compensated, corner, state):
+    """Check every device while VCC, the input common mode and the reference, if present, rise from 0 in 1 ns
+    and over the 400 ns after."""
+    vce, mos = ramp_compensated[corner, state]
+    print(f"supply ramp, {corner}, reference {state}: {describe(vce, mos)}")
+    assert vce.value <= VCE_LIMIT_V and mos.value <= MOS_LIMIT_V
+
+
+@pytest.mark.parametrize("divider, figure", [("compensated", "VCE"), ("taps to VCC", "MOS")])
+def test_supply_ramp_steps_against_fine_run(driver_cells, ngspice_runs, divider, figure):
+    """Check a peak in the bench's first 6 ns against a run held to 5 ps steps, at slow_hot with the reference
+    open: the compensated divider's worst VCE at the ramp's end and the copy's worst sink VDS just after it."""
+    deck = ramp_deck("slow_hot", "open")
+    cells = driver_cells if divider == "compensated" else taps_to_vcc(driver_cells)
+    files = {"cells.spice": cells, "run.sp": deck}
+    bench_folder = ngspice_runs.run("supply_ramp", deck, files=files).folder
+    assert "\ntran 1n 401n\n" in deck
+    fine = deck.replace("\ntran 1n 401n\n", "\ntran 5p 6n 0 5p\n")
+    fine_folder = ngspice_runs.run("supply_ramp_fine", fine, files=dict(files, **{"run.sp": fine})).folder
+
+    # Find the peak in both runs over the same 6 ns
+    worst = stress.worst_vce if figure == "VCE" else stress.worst_mos
+    found = {}
+    for name, folder in (("bench", bench_folder), ("fine", fine_folder)):
+        plot = raw.read(folder / "supply_ramp.raw")
+        devices, _ = stress.read_devices(folder)
+        found[name] = worst(plot, devices, 0.0, 6e-9)
+        print(f"supply ramp, slow_hot, reference open, {divider}, {name} steps: worst {figure} "
+              f"{found[name].value:.4f} V on {found[name].device.name} at {found[name].time * 1e9:.3f} ns, "
+              f"{plot.points} points")
+
+    # Keep the peak clear of the window's end, so that a rising trace is not read as a peak
+    assert found["fine"].time < 5e-9
+    assert found["bench"].device.name == found["fine"].device.name
+    assert found["bench"].value == pytest.approx(found["fine"].value, abs=2e-3)
+
+
+@pytest.mark.parametrize("state", REFERENCE_STATES)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_supply_ramp_catches_taps_to_vcc(ramp_compensated, ramp_taps_to_vcc, corner, state):
+    """Expect the ramp to lift the sinks past 1.32 V once the taps have MIMs to VCC alone."""
+    vce, mos = ramp_taps_to_vcc[corner, state]
+    print(f"supply ramp, {corner}, reference {state}, taps to VCC: {describe(vce, mos)}; compensated "
+          f"{describe(*ramp_compensated[corner, state])}")
+    assert mos.value > MOS_LIMIT_V

@@ -535,6 +535,10 @@ xqbench vcc 0 0 0 npn13G2 Nx=1
 set num_threads=1
 tran 0.5p 34n 22.3n 0.5p
 write prbs.raw
+meas tran vcas_pp pp v(xdut.vcas) from={start} to={stop}
+meas tran vcp_pp pp v(xdut.vcp) from={start} to={stop}
+print vcas_pp
+print vcp_pp
 op
 write unbiased.raw
 .endc
@@ -547,7 +551,7 @@ def post_folder(tmp_path_factory):
     folder = tmp_path_factory.mktemp("post")
     (folder / "prbs7_sources.inc").write_text(sources.text())
     shutil.copy(CASES / "post_cells.spice", folder / "cells.spice")
-    deck = POST_DECK.format(models=simulate.corner_lines())
+    deck = POST_DECK.format(models=simulate.corner_lines(), start=f"{START:.6e}", stop=f"{STOP:.6e}")
     (folder / "run.sp").write_text(deck)
     return run_deck(folder, "run", deck)
 
@@ -810,13 +814,16 @@ def test_post_prbs_prints_figures(post_folder):
     assert result.returncode == 0
     found = figures(result.stdout)
     hand = ramp_20_80(prbs.EDGE_S, POLE_TAU_S) * 1e12
-    assert list(found) == ["eye_vppd", "rise_ps", "fall_ps", "icc_ma", "vce_max_v", "mos_v_max"]
+    assert list(found) == ["eye_vppd", "rise_ps", "fall_ps", "icc_ma", "vcas_ripple_mv", "vcp_ripple_mv",
+                           "vce_max_v", "mos_v_max"]
     print(f"rise {found['rise_ps']} ps and fall {found['fall_ps']} ps against {hand:.4f} ps, icc {found['icc_ma']} mA "
-          f"against 10 mA, vce_max_v {found['vce_max_v']} V against 1.8 V, mos_v_max {found['mos_v_max']} V against 1 V")
+          f"against 10 mA, vcas_ripple_mv {found['vcas_ripple_mv']} against 12 mV, vce_max_v {found['vce_max_v']} V "
+          f"against 1.8 V, mos_v_max {found['mos_v_max']} V against 1 V")
     assert found["rise_ps"] == pytest.approx(hand, rel=0.03)
     assert found["fall_ps"] == pytest.approx(hand, rel=0.03)
     assert 0.38 < found["eye_vppd"] <= 0.4
     assert found["icc_ma"] == pytest.approx(10.0, rel=1e-4)
+    assert found["vcas_ripple_mv"] == pytest.approx(12.0, abs=1e-6)
     assert found["vce_max_v"] == pytest.approx(1.8, abs=1e-6)
     assert found["mos_v_max"] == pytest.approx(1.0, abs=1e-6)
     assert "xqbench" in result.stdout
@@ -851,3 +858,76 @@ def test_post_without_folder_fails():
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
     result = post("prbs", environment=dict(environment, PYTHONPATH=str(ROOT)))
     assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
+
+
+# Bias-line ripple
+def ripple_trace(peak_mv, first_at, second_at, step=1e-12):
+    """Return a trace at 1.9 V with one peak of +peak_mv / 2 at first_at and one of -peak_mv / 2 at second_at."""
+    time = np.arange(START - 50e-12, STOP + 50e-12, step)
+    values = np.full_like(time, 1.9)
+    for at, sign in ((first_at, 1), (second_at, -1)):
+        values[np.argmin(np.abs(time - at))] += sign * peak_mv / 2e3
+    return time, values
+
+
+@pytest.mark.parametrize("peak_mv", [19.99, 20.01])
+@pytest.mark.parametrize("order", ["high first", "low first"])
+def test_ripple_either_side_of_20_mv(peak_mv, order):
+    early, late = START + 2e-9, STOP - 3e-9
+    first, second = (early, late) if order == "high first" else (late, early)
+    time, values = ripple_trace(peak_mv, first, second)
+    found = 1e3 * prbs.peak_to_peak(time, values)
+    print(f"{order}, peaks {peak_mv} mV apart: ripple {found:.6f} mV")
+    assert found == pytest.approx(peak_mv, abs=1e-9)
+    assert (found > 20.0) == (peak_mv > 20.0)
+
+
+@pytest.mark.parametrize("inside", [True, False])
+def test_ripple_window_edges(inside):
+    """Put both peaks 2 ps inside or outside the measured period, the high one at its start and the low one at
+    its end."""
+    offset = 2e-12 if inside else -2e-12
+    time, values = ripple_trace(30.0, START + offset, STOP - offset)
+    found = 1e3 * prbs.peak_to_peak(time, values)
+    print(f"peaks {'inside' if inside else 'outside'} the measured period: ripple {found:.6f} mV")
+    assert found == pytest.approx(30.0 if inside else 0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("fault", ["nan", "short", "backwards"])
+def test_ripple_bad_trace_fails(fault):
+    time, values = ripple_trace(10.0, START + 1e-9, STOP - 1e-9)
+    if fault == "nan":
+        values[len(values) // 2] = np.nan
+    elif fault == "short":
+        time, values = time[time < STOP - 5e-12], values[time < STOP - 5e-12]
+    else:
+        time[100], time[101] = time[101], time[100]
+    with pytest.raises(MeasureError) as caught:
+        prbs.peak_to_peak(time, values, what="v(xdut.vcas)")
+    print(f"{fault}: {caught.value}")
+
+
+def test_ripple_matches_ngspice_meas(post_folder):
+    """Check the post's ripple figures against ngspice's own meas pp over the same run and period."""
+    result = post("prbs", "--dir", str(post_folder))
+    assert result.returncode == 0
+    found = figures(result.stdout)
+    measured = simulate.printed_values((post_folder / "run.out").read_text())
+    for figure, name in (("vcas_ripple_mv", "vcas_pp"), ("vcp_ripple_mv", "vcp_pp")):
+        meas_mv = 1e3 * float(measured[name][-1])
+        print(f"{figure} = {found[figure]:.6f}, ngspice meas pp {meas_mv:.6f} mV")
+        assert found[figure] == pytest.approx(meas_mv, rel=1e-4)
+
+
+@pytest.mark.parametrize("node", ["xdut.vcas", "xdut.vcp"])
+def test_post_missing_bias_line_fails(post_folder, tmp_path, node):
+    """Rename one bias line in a copy of the raw file, as an extracted netlist might name it, and expect no figure."""
+    for name in ("run.sp", "cells.spice"):
+        shutil.copy(post_folder / name, tmp_path / name)
+    data = (post_folder / "prbs.raw").read_bytes()
+    old = f"v({node})".encode()
+    assert data.count(old) == 1
+    (tmp_path / "prbs.raw").write_bytes(data.replace(old, old[:-2] + b"x)"))
+    result = post("prbs", "--dir", str(tmp_path))
+    assert result.returncode != 0
+    assert "=" not in result.stdout and node in result.stderr

@@ -1,5 +1,6 @@
 * Stand-in driver for the post tests: each output follows its input through a 10 ps pole,
 * the supply carries 10 mA, and one npn13G2 and one sg13_lv_nmos sit on fixed sources.
+* vcas steps 12 mV against the 400 mV input steps, and vcp follows the output.
 
 .subckt stand_in inp inn outp outn vcc vss
 rp inp outp 100
@@ -7,6 +8,11 @@ cp outp vss 100f
 rn inn outn 100
 cn outn vss 100f
 rload vcc vss 250
+
+* bias lines, unloaded so that the supply current stays 10 mA
+evcas vcas vcc inp inn -0.03
+vlevel level vss 1.6
+evcp vcp level outp outn 0.025
 
 * VCE 1.8 V with no base-emitter voltage
 vbase base vss 0.7

@@ -10,6 +10,12 @@ from . import MeasureError, prbs, raw, stress
 
 FORBIDDEN = re.compile(r"=|error|fatal", re.IGNORECASE)
 
+# Bias lines whose peak-to-peak ripple the prbs bench prints, by figure, as ngspice names the nets under xdut
+BIAS_LINES = {
+    "vcas_ripple_mv": "xdut.vcas",
+    "vcp_ripple_mv": "xdut.vcp",
+}
+
 
 def note(text):
     """Print a progress line, or send it to stderr if it holds '=' or a word that the judge reads as a failure."""
@@ -73,7 +79,22 @@ def measure_prbs(folder, supply):
         "fall_ps": edges.fall_s * 1e12,
         "icc_ma": current * 1e3,
     }
+    figures.update(bias_ripple(plot, start, stop))
     figures.update(device_voltages(folder, plot, "prbs", start, stop))
+    return figures
+
+
+def bias_ripple(plot, start, stop):
+    """Return the peak-to-peak ripple of each bias line over the measured period, in mV."""
+    time = plot.time()
+    figures = {}
+    for figure, node in BIAS_LINES.items():
+        try:
+            values = plot.node(node)
+        except MeasureError as failure:
+            raise MeasureError(f"{figure}: {failure}") from None
+        figures[figure] = 1e3 * prbs.peak_to_peak(time, values, start, stop, f"v({node})")
+        note(f"prbs: {figure} from v({node}) over the measured period")
     return figures
 
 

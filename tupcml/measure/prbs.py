@@ -289,3 +289,15 @@ def mean_drawn_current(time, current, start=None, stop=None):
     times = np.concatenate(([start], time[inside], [stop]))
     values = np.interp(times, time, current)
     return float(-np.trapezoid(values, times) / (stop - start))
+
+
+def peak_to_peak(time, values, start=None, stop=None, what="trace"):
+    """Return the peak-to-peak value of a trace over start to stop (the measured period), the trace read at
+    both ends by linear interpolation."""
+    if start is None:
+        start, stop = window()
+    time, values = check_trace(time, values, start, stop, what)
+    inside = (time > start) & (time < stop)
+    ends = np.interp([start, stop], time, values)
+    chosen = np.concatenate((ends, values[inside]))
+    return float(chosen.max() - chosen.min())
