@@ -106,7 +106,7 @@ Findings of the first review
      - The kit spreads the emitter area of every npn13G2 instance by 10 %, whatever its Nx. A pair of single instances had a VBE-difference sigma of 4.3 mV at Nx 1 and at Nx 4, so the slicer's 10 mV 3-sigma row fails before the ladder and latch add to it.
      - The sizer splits each matched HBT pair into parallel instances placed in common centroid. Four instances a side at 1 mA each gave 3.4 mV. Note that three times 3.4 mV is still 10.2 mV, so four instances alone do not meet the row.
      - The slicer's threshold-offset row with 40 samples. A sizer test of the instance count.
-     - ``sizer.matched_instances`` gives the instance count a side from a VT x sqrt(2) x 10 % sigma for a single-instance pair, divided by the root of the count. On 40 seeds of the kit's mismatch models at 27 degC a pair gave 3.77 mV with one instance a side (3.66 mV by the formula) and 1.73 mV with four (1.83 mV), in ``tests/test_sizer.py``. The review's 3.4 mV for four instances came from decks that are not in this repository and is not reproduced. No pair of the driver has a matching requirement. The output switches are drawn as two instances a side only so that they can be placed in common centroid, and every other instance count is 1. The slicer is not built yet.
+     - ``sizer.matched_instances`` gives the instance count a side from a VT x sqrt(2) x 10 % sigma for a single-instance pair, divided by the root of the count. On 40 seeds of the kit's mismatch models at 27 degC a pair gave 3.77 mV with one instance a side (3.66 mV by the formula) and 1.73 mV with four (1.83 mV), in ``tests/test_sizer.py``. The review's 3.4 mV for four instances came from decks that are not in this repository and is not reproduced. The output switches, the predriver pair and the input followers are drawn as two instances a side, Nx 1 each in the predriver, so that they can be placed in common centroid. The predriver pair's mismatch is the driver's input offset, and its two instances give a VBE-difference sigma of 2.59 mV at 27 degC by the formula. Every other instance count is 1. The slicer is not built yet.
    * - DR-11
      - low
      - At the same bias fT was 0.42 THz from the unity crossing of h21 and 0.35 THz from extrapolation at 20 GHz.
@@ -266,10 +266,10 @@ mismatch.
      - Not built yet.
    * - R5-5
      - low
-     - With 0.5 nH to 2 nH in series with each input and no capacitance at the pin, the input followers oscillated at 53 GHz to 111 GHz. 25 fF or more at each pin kept them stable (the reviewer's decks).
-     - Model the input pad in the benches, or add a small series base resistor to the input followers.
-     - None yet.
-     - Open. The benches drive the inputs from 50 ohm with no pad capacitance, as the plan gives them.
+     - With 0.5 nH to 2 nH in series with each input and no capacitance at the pin, the input followers oscillated at 53 GHz to 111 GHz. 25 fF or more at each pin kept them stable (the reviewer's decks). A later review found a negative input resistance from about 13 GHz to 117 GHz (-133 ohm at 25 GHz balanced, 2.4 times that at the high input in a static state), and the PRBS7 eye at fast_cold fell to 0.40 V with 2 nH in series.
+     - A base stopper in series with each input follower (``predriver.stopper``, 700 ohm). The review's 180 ohm was not enough: on the schematic it left -102.5 ohm at low_swing at the high input, and 600 ohm left 2.8 ohm.
+     - ``benches/input_z.sp`` and ``tests/test_input.py``: the least real part of each input's impedance from 0.1 GHz to 200 GHz at every corner, balanced and in both static input states, which must be positive, and the PRBS7 eye at fast_cold with 2 nH in series with each input against the eye row. ``tests/test_impedance.py`` holds the measurement to a hand-calculated stand-in, and ``tests/test_input.py`` holds the bench to the two-port admittances of the same driver.
+     - Closed on the schematic. Before the stopper the least real part was -383.5 ohm at 19.1 GHz (slow_hot, high input) and the 2 nH eye 0.396 V. In the ``tests/test_input.py`` run on the record of commit 59dfe1f the least real part is +28.89 ohm at 22.95 GHz (low_swing, high input), every other corner and state lies at +40.1 ohm or above, and the 2 nH eye at fast_cold is 0.868 V. The bandwidth at slow_hot on the schematic rose from 13.1 GHz (the sign-off of commit 1b7ee80) to 13.68 GHz (the ``signoff run --only spec`` run on the record of commit 59dfe1f), so the stopper costs no bandwidth. The input states are 2.4 V and 2.2 V, as the PRBS7 sources drive them. Mismatch and the extracted driver are not run yet.
    * - R5-6
      - low
      - The ac bench took its reference at 10 MHz, where the npn13G2's self-heating holds the gain 1.1 dB to 1.8 dB under the mid-band plateau, so the bandwidth read 19.3 GHz at slow_hot instead of 16.0 GHz.
@@ -306,9 +306,9 @@ output switch and the input damping held. Three faults were found.
    * - R6-1
      - medium
      - With 1 pF from each of VCAS, VCP, VTR, VTI and VTF to VCC, a 1 ns supply ramp at slow_hot with IBIAS open put 1.82 V on the replica sink for 8.3 ns, and 1.81 V and 1.70 V on the input follower sinks. Taking the sink taps to VSS instead puts 2.15 V of VCE on the replica cascode.
-     - VCAS keeps its MIM to VCC, and the divider becomes a compensated divider with a MIM across each segment.
-     - A 1 ns supply ramp with and without IBIAS at the five corners, and the ripple figures of the prbs bench.
-     - Open. It comes with the drawn predriver and bias cells, and no decoupling is in the record yet.
+     - VCAS keeps its MIM to VCC (``bias.vcas_bypass``, 1 pF), and the divider becomes a compensated divider with a MIM across each segment in inverse proportion to its resistance, 1 pF across the top one (``bias.compensation``, sized by the sizer after the taps settle).
+     - ``benches/supply_ramp.sp`` in ``tests/test_driver.py``: VCC from 0 to 2.5 V in 1 ns and 400 ns after it, with and without IBIAS, at the five corners, every lv MOS within 1.32 V and every npn13G2 VCE within 1.5 V. The same test runs a copy with MIMs from every tap to VCC and requires it to go past 1.32 V. The prbs bench prints ``vcas_ripple_mv`` and ``vcp_ripple_mv`` over the measured period, and ``tests/test_measure.py`` and ``tests/test_driver.py`` hold them to a hand value and to ngspice's own peak-to-peak.
+     - Closed on the schematic, on the record of commit 59dfe1f. On the ramp the worst lv MOS voltage is 1.218 V with IBIAS and 1.220 V without (slow_hot, the replica sink) and the worst VCE 1.318 V (slow_cold, the replica cascode). The copy with MIMs from the taps to VCC put 1.720 V on the replica sink at slow_hot with and without IBIAS. On PRBS7 the ripple is at most 15.96 mVpp on VCAS (slow_hot) and 2.38 mVpp on VCP (fast_cold) in the ``signoff run --only spec`` run. Runs of the same netlist without the MIMs, made while they were sized and not kept as tests, gave 227.9 mVpp on VCAS and 68.4 mVpp on VCP, and 1.245 V on the replica sink on the ramp. With the MIMs the edges are 0.2 ps to 0.8 ps slower. IBIAS takes about 0.8 us to settle, longer than the 400 ns after the ramp, and a 3 us run at slow_hot and slow_cold showed no later peak. That longer run is not a test. Mismatch and the extracted cells are not run on the ramp.
    * - R6-2
      - high
      - The two-core CI run of commit 4c51a48 took 2278 s, 1176 s of it in the unit tests against a budget of 8 minutes, with only the output stage drawn. The extracted driver, its record faults, the kit's KLayout LVS and the slicer would take CI past 60 minutes. A sizing took 50 s to 80 s on one core, about 70 % of it in the divider-tap search.
