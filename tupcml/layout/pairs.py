@@ -101,6 +101,37 @@ def _halves(pin, width):
     return {"A": (middle - SPACE / 2 - width, middle - SPACE / 2), "B": (middle + SPACE / 2, middle + SPACE / 2 + width)}
 
 
+def _split(parent, nx, instances, name):
+    """A new cell for a pair of nx emitters a side in equal instances, its A B over B A rows and the instance's Nx."""
+    if instances < 2 or instances % 2:
+        raise LayoutError(f"a common-centroid pair needs an even number of instances a side, not {instances}")
+    if nx % instances:
+        raise LayoutError(f"{nx} emitters do not split into {instances} equal instances")
+    per_instance = nx // instances
+    if not 1 <= per_instance <= 10:
+        raise LayoutError(f"an npn13G2 has 1 to 10 emitters, not {per_instance}")
+    return parent.child(name), pattern(instances), per_instance
+
+
+def _rows_in_ring(cell, rows, per_instance, centres, outline, pad_width, heights, ring_top):
+    """Both rows with a dummy at each end, the upper one flipped so that every collector faces the middle
+    channel, and the ring around them with the dummies tied to it; returns the units, the ring and its half width."""
+    units = {}
+    last = len(centres) - 1
+    for row_index, (y, flipped) in enumerate(zip(heights, (True, False))):
+        for column, centre in enumerate(centres):
+            dummy = column in (0, last)
+            name_ = "D" if dummy else rows[row_index][column - 1]
+            units[row_index, column] = (name_, npn_unit(cell, per_instance, centre, y, flipped, dummy, pad_width))
+
+    half = centres[-1] + outline.width() / 2 + RING_CLEARANCE + RING_WIDTH
+    ring = draw_ring(cell, box(-half, 0.0, half, ring_top), RING_WIDTH)
+    for (_, column), (name_, unit) in units.items():
+        if name_ == "D":
+            tie_dummy(cell, unit, ring, column == 0)
+    return units, ring, half
+
+
 def matched_pair(parent, nx, instances, tail_ma, name="switch_pair"):
     """A differential npn13G2 pair split into parallel instances, A B over B A, centred on x = 0.
 
@@ -109,15 +140,7 @@ def matched_pair(parent, nx, instances, tail_ma, name="switch_pair"):
     bottom edge at y = 0. Ports: CP, CN (Metal4, on the collector exits), INN, INP (Metal4 verticals
     outside the ring), TAIL_L and TAIL_R (Metal4 emitter straps at the bottom) and the ring.
     """
-    if instances < 2 or instances % 2:
-        raise LayoutError(f"a common-centroid pair needs an even number of instances a side, not {instances}")
-    if nx % instances:
-        raise LayoutError(f"{nx} emitters do not split into {instances} equal instances")
-    per_instance = nx // instances
-    if not 1 <= per_instance <= 10:
-        raise LayoutError(f"an npn13G2 has 1 to 10 emitters, not {per_instance}")
-    cell = parent.child(name)
-    rows = pattern(instances)
+    cell, rows, per_instance = _split(parent, nx, instances, name)
 
     # widths
     collector_leg = tech.em_width("Metal2", tail_ma / instances)
@@ -147,20 +170,8 @@ def matched_pair(parent, nx, instances, tail_ma, name="switch_pair"):
     top_channel = y_top - base_pad_bottom
     ring_top = top_channel + base_channel + RING_CLEARANCE + RING_WIDTH
 
-    # rows: the upper one flipped, so that every collector faces the middle channel
-    units = {}
-    for row_index, (y, flipped) in enumerate(((y_top, True), (y_bottom, False))):
-        for column, centre in enumerate(centres):
-            dummy = column in (0, columns - 1)
-            name_ = "D" if dummy else rows[row_index][column - 1]
-            units[row_index, column] = (name_, npn_unit(cell, per_instance, centre, y, flipped, dummy, pad_width))
-
-    # ring around both rows, dummies tied to it
-    half = centres[-1] + outline.width() / 2 + RING_CLEARANCE + RING_WIDTH
-    ring = draw_ring(cell, box(-half, 0.0, half, ring_top), RING_WIDTH)
-    for (_, column), (name_, unit) in units.items():
-        if name_ == "D":
-            tie_dummy(cell, unit, ring, column == 0)
+    units, ring, half = _rows_in_ring(cell, rows, per_instance, centres, outline, pad_width, (y_top, y_bottom),
+                                      ring_top)
 
     # collectors through the middle channel, out beyond the ring
     collector_x = -(half + EXIT_GAP + collector_exit / 2)
@@ -217,15 +228,7 @@ def follower_pair(parent, nx, instances, current_ma, name="follower_pair"):
     bottom edge at y = 0. Ports: INN, INP and EN, EP (Metal4 verticals outside the ring), C_L and
     C_R (Metal5 landings of the shared collector beyond the exits) and the ring.
     """
-    if instances < 2 or instances % 2:
-        raise LayoutError(f"a common-centroid pair needs an even number of instances a side, not {instances}")
-    if nx % instances:
-        raise LayoutError(f"{nx} emitters do not split into {instances} equal instances")
-    per_instance = nx // instances
-    if not 1 <= per_instance <= 10:
-        raise LayoutError(f"an npn13G2 has 1 to 10 emitters, not {per_instance}")
-    cell = parent.child(name)
-    rows = pattern(instances)
+    cell, rows, per_instance = _split(parent, nx, instances, name)
 
     # widths, the emitter legs wide enough for the cuts that their current needs
     unit_ma = current_ma / instances
@@ -263,20 +266,8 @@ def follower_pair(parent, nx, instances, current_ma, name="follower_pair"):
     top_channel = y_top - base_pad_bottom
     ring_top = top_channel + base_channel + RING_CLEARANCE + RING_WIDTH
 
-    # rows: the upper one flipped, so that every collector faces the middle channel
-    units = {}
-    for row_index, (y, flipped) in enumerate(((y_top, True), (y_bottom, False))):
-        for column, centre in enumerate(centres):
-            dummy = column in (0, columns - 1)
-            name_ = "D" if dummy else rows[row_index][column - 1]
-            units[row_index, column] = (name_, npn_unit(cell, per_instance, centre, y, flipped, dummy, pad_width))
-
-    # ring around both rows, dummies tied to it
-    half = centres[-1] + outline.width() / 2 + RING_CLEARANCE + RING_WIDTH
-    ring = draw_ring(cell, box(-half, 0.0, half, ring_top), RING_WIDTH)
-    for (_, column), (name_, unit) in units.items():
-        if name_ == "D":
-            tie_dummy(cell, unit, ring, column == 0)
+    units, ring, half = _rows_in_ring(cell, rows, per_instance, centres, outline, pad_width, (y_top, y_bottom),
+                                      ring_top)
 
     # bases and emitters share the top and bottom channels, bases on Metal3 and emitters on Metal5
     emitter_x = -(half + EXIT_GAP + emitter_exit / 2)
