@@ -334,20 +334,20 @@ Each planted fault is a patch under `tests/faults/` that signoff applies to a co
 
 ## Continuous integration
 
-`.ci/run` checks the tools, builds the virtual environment, runs `make test` and prints `signoff/pending`. `make test` runs its stages in turn and prints the time of each. CI has no time gate, because every limit of the project is a count and a host's speed varies. The whole run must still end within 60 minutes on two cores, so each stage has a budget. The times below are from a clean clone of commit fe5d707 with an empty HOME, run as `taskset -c 0,1 bash .ci/run` on the 8-core development machine, and the budgets are the plan's.
+`.ci/run` checks the tools, builds the virtual environment, runs `make test` and prints `signoff/pending`. `make test` runs its stages in turn and prints the time of each. CI has no time gate, because every limit of the project is a count and a host's speed varies. The whole run must still end within 60 minutes on two cores, so each stage has a budget. The times below are from a clean clone of commit 802b6f2 with an empty HOME, run as `taskset -c 0,1 bash .ci/run` on the 8-core development machine, and the budgets are the plan's.
 
-| stage | budget on two cores | clean-clone run of fe5d707 |
+| stage | budget on two cores | clean-clone run of 802b6f2 |
 | --- | --- | --- |
-| environment and packages | 3 min | 25 s |
-| characterisation, netlists, layouts and the layout check | 5 min | 72 s |
-| unit tests | 8 min | 179 s (821 passed, 2 listed misses) |
-| signoff `cml_driver`: lock, drc, lvs and pex of `driver_output` | 4 min | 25 s |
-| signoff `cml_driver`: spec at 5 corners with 40 samples, on the schematic | 15 min | 395 s |
-| signoff `cml_driver`: faults | 8 min | 153 s |
+| environment and packages | 3 min | 26 s |
+| characterisation, netlists, layouts and the layout check | 5 min | 80 s |
+| unit tests | 8 min | 240 s (996 passed, 2 listed misses) |
+| signoff `cml_driver`: lock, drc, lvs and pex of the three cells | 4 min | 42 s |
+| signoff `cml_driver`: spec at 5 corners with 40 samples, on the schematic | 15 min | 313 s |
+| signoff `cml_driver`: faults | 8 min | 212 s |
 | kit KLayout LVS on the driver | 3 min | not built |
 | signoff `flash_slicer` | 8 min | not built |
 | datasheet | 1 min | not built |
-| whole run | 60 min | 826 s |
+| whole run | 60 min | 875 s |
 
 The driver's rows are still judged on the schematic. Once the whole driver is extracted, each PRBS7 transient takes several times as long, so the spec and faults stages are the ones to watch.
 
