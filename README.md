@@ -374,9 +374,9 @@ The Python packages are numpy, scipy, jinja2, klayout (the `klayout.db` module f
 | `tupcml/bench_size.py` | the sizer's timing against an earlier commit |
 | `tupcml/netlist.py` | netlist rendering |
 | `tupcml/simulate.py` | batch ngspice, one folder and one thread a run |
-| `tupcml/measure/` | raw-file reader, PRBS7 sources, eye and edges, device voltages, and the benches' post command |
+| `tupcml/measure/` | raw-file reader, PRBS7 sources, eye, edges and bias-line ripple, device voltages, input impedance, and the benches' post commands |
 | `tupcml/layout/` | layout generators and the router |
 | `tupcml/checks/` | the layout check and the current-density mesh |
-| `benches/` | ngspice benches that signoff runs |
+| `benches/` | ngspice benches that signoff runs, and the supply-ramp, input-impedance and 2 nH benches that the unit tests run |
 | `tests/` | unit tests, `tests/cases/` inputs, `tests/faults/` planted-bug patches |
 | `doc/` | the design review table and the loop's benchmark |
