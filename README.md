@@ -206,7 +206,7 @@ The predriver is drawn symmetric about its vertical axis, with the P side on the
 
 The bias cell holds the five divider segments in one row with a dummy at each end, every unit centred on one line, and the six MIMs (one across each segment and one from VCC to VCAS) in a row above it. The replica is a string of five rppd units of the R_BT unit's width, drawn upright as the R_BT units are, with a dummy at each end inside a ptap1 ring. The replica cascode, its sink with a dummy finger at both ends and the bleed sit beside them.
 
-In the `signoff run signoff/cml_driver.toml --only drc,lvs,pex` run of commit a52c036 the cells measured 18,309 um2 (`driver_output`), 32,088 um2 (`driver_predriver`, 58 schematic devices) and 11,458 um2 (`driver_bias`, 21 schematic devices), 61,855 um2 between them. The specification's area row (50,000 um2, a stretch row) is judged on the top level, which is not drawn yet.
+In the `signoff run signoff/cml_driver.toml --only drc,lvs,pex` run of commit a52c036 the cells measured 18,309 um2 (`driver_output`), 32,088 um2 (`driver_predriver`, 58 schematic devices) and 11,458 um2 (`driver_bias`, 21 schematic devices), 61,855 um2 between them. The specification's area row (at most 50,000 um2, a stretch row) is judged on the top level, which is not drawn yet. The three cells alone already take more than that, so the top level will miss the row unless the cells are drawn denser.
 
 ### Router
 
