@@ -1,5 +1,6 @@
 """Current density in the drawn metal"""
 
+import functools
 import tomllib
 
 import klayout.db as db
@@ -350,6 +351,27 @@ class Predriver:
         assert len(self.output_followers) == 2 and len(self.cascodes) == 2 and len(outer) == 2 and len(inner) == 2
         assert len(self.input_followers) == 4 and len(self.pair) == 4
 
+        # sinks, the bleed and the common-mode resistor
+        self.vcc, self.vss = key["VCC"], self.ports["VSS"][0]
+        self.tail = self.pair[0].nets[2][0]
+        self.sinks = [d for d in devices if d.kind == "nmos" and d.active]
+        (self.bleed,) = [d for d in self.rppd if {keys[0] for keys in d.nets} == {self.tail, self.vss}]
+        (self.common_mode,) = {unit.nets[1 - index][0] for cascode in self.cascodes
+                               for unit, index in self.ends(cascode.nets[1][0])}
+        (self.common,) = [d for d in self.rppd if {keys[0] for keys in d.nets} == {self.vcc, self.common_mode}]
+
+        # The pair carries its sink's current and the bleed's, the bleed the typical PTAIL level over its
+        # typical resistance.
+        length, width = Stage.body(self, self.bleed)
+        self.i_bleed = 1e3 * design["sizing"]["levels_typical"]["PTAIL"] / (RPPD_SHEET_OHM * length / width)
+        self.i_pair = self.current["pair"] + self.i_bleed
+        self.sink_ma = {self.tail: self.current["pair"]}
+        self.sink_ma.update({cascode.nets[2][0]: self.current["input"] for cascode in inner.values()})
+        self.sink_ma.update({cascode.nets[2][0]: self.current["output"] for cascode in outer.values()})
+        drains = {self.drain(d) for d in self.sinks}
+        print(f"{len(self.sinks)} sinks on {len(drains)} drains, bleed {self.i_bleed:.3f} mA, pair {self.i_pair:.3f} mA")
+        assert len(self.sinks) == 5 and drains == set(self.sink_ma)
+
     def name(self, keys):
         return self.nets.name(keys)
 
@@ -359,6 +381,80 @@ class Predriver:
     def ends(self, net):
         """The rppd heads on a net, as (device, index)."""
         return [(d, index) for d in self.rppd for index, keys in enumerate(d.nets) if keys[0] == net]
+
+    def drain(self, sink):
+        (key,) = {k for index in sink.active for strip in sink.strips[index:index + 2] for k in strip["nets"]} - {self.vss}
+        return key
+
+    def put(self, found, key, metal, boxes, ma):
+        for box in boxes:
+            found.setdefault(key, []).append((metal, self.um(box), ma / len(boxes)))
+
+    def sink_fingers(self, found):
+        """Each sink's current from its drain strips to its source strips, shared evenly by its active fingers."""
+        half = 0.08
+        for sink in self.sinks:
+            drain = self.drain(sink)
+            finger = self.sink_ma[drain] / len(sink.active)
+            for index in sink.active:
+                for strip in sink.strips[index:index + 2]:
+                    (key,) = strip["nets"]
+                    ma = (-finger if key == drain else finger) / len(strip["points"])
+                    for point in strip["points"]:
+                        x, y = point.x * self.dbu, point.y * self.dbu
+                        found.setdefault(key, []).append(("Metal1", (x - half, y - half, x + half, y + half), ma))
+
+    def supply_sources(self):
+        """Per net, the sources of the sink drains, VCC and VSS, which don't depend on the pair's side."""
+        found = {}
+        put = functools.partial(self.put, found)
+        self.sink_fingers(found)
+        found.pop(self.tail)
+
+        # sink cascode emitters into the drains
+        for cascode in self.sink_cascodes:
+            emitter = cascode.nets[2][0]
+            put(emitter, "Metal2", cascode.boxes[2], self.sink_ma[emitter])
+
+        # collectors and the common-mode resistor from VCC
+        for follower in self.input_followers:
+            put(self.vcc, "Metal1", follower.boxes[1], -self.current["input"] / 2)
+        for follower in self.output_followers:
+            units = self.ends(follower.nets[1][0])
+            for device, index in units:
+                put(self.vcc, "Metal1", device.boxes[1 - index], -self.current["output"] / len(units))
+        index = [keys[0] for keys in self.common.nets].index(self.vcc)
+        put(self.vcc, "Metal1", self.common.boxes[index], -self.i_pair)
+        total = 2 * self.current["input"] + 2 * self.current["output"] + self.i_pair
+        key, metal, box = self.ports["VCC"]
+        put(key, metal, [box], total)
+
+        # bleed and sinks out through VSS
+        index = [keys[0] for keys in self.bleed.nets].index(self.vss)
+        put(self.vss, "Metal1", self.bleed.boxes[index], self.i_bleed)
+        key, metal, box = self.ports["VSS"]
+        put(key, metal, [box], -total)
+        return found
+
+    def tail_sources(self, middle):
+        """PTAIL and the common-mode node's sources with the pair on the side whose collectors are on middle."""
+        found = {}
+        put = functools.partial(self.put, found)
+        on = [d for d in self.pair if d.nets[1][0] == middle]
+        for device in on:
+            put(self.tail, "Metal2", device.boxes[2], self.i_pair / len(on))
+        self.sink_fingers(found)
+        index = [keys[0] for keys in self.bleed.nets].index(self.tail)
+        put(self.tail, "Metal1", self.bleed.boxes[index], -self.i_bleed)
+
+        # common-mode resistor into the conducting side's loads
+        (cascode,) = [d for d in self.cascodes if d.nets[2][0] == middle]
+        units = self.ends(cascode.nets[1][0])
+        for device, index in units:
+            put(self.common_mode, "Metal1", device.boxes[1 - index], -self.i_pair / len(units))
+        index = [keys[0] for keys in self.common.nets].index(self.common_mode)
+        put(self.common_mode, "Metal1", self.common.boxes[index], self.i_pair)
+        return {key: found[key] for key in (self.tail, self.common_mode)}
 
     def sources(self):
         """Per net, the (metal, box, mA) sources of each side's follower and load currents, the pair fully on that side."""
@@ -416,6 +512,28 @@ def predriver_findings(predriver):
     return found
 
 
+def judge_nets(cell, states):
+    """Every finding on each net that a state feeds, one mesh a net, keyed by net name and state."""
+    keys = sorted({key for sources in states.values() for key in sources})
+    found = {}
+    for key in keys:
+        metals, cuts = em.net_shapes(cell.nets, key)
+        mesh = em.Mesh(metals, cuts, cell.dbu, KIT)
+        print(f"{cell.name((key,))}: {mesh.count} nodes")
+        for state, sources in states.items():
+            if key in sources:
+                found[cell.name((key,)), state] = em.judge(mesh, sources[key])
+    return found
+
+
+@pytest.fixture(scope="module")
+def predriver_supply_findings(predriver):
+    states = {"on": predriver.supply_sources()}
+    for middle in sorted({d.nets[1][0] for d in predriver.pair}):
+        states[f"{predriver.name((middle,))} on"] = predriver.tail_sources(middle)
+    return judge_nets(predriver, states)
+
+
 def test_predriver_within_kit_current_limits(predriver_findings):
     assert len(predriver_findings) == 10
     failed = failures(predriver_findings)
@@ -428,3 +546,145 @@ def test_predriver_hand_currents(predriver, predriver_findings):
         net = predriver.name(follower.nets[2])
         riser = only(predriver_findings[net, "on"], "wire", "Metal4")
         assert riser.current_ma == pytest.approx(predriver.current["output"], rel=0.01)
+
+
+def test_predriver_sinks_and_supply_within_kit_current_limits(predriver, predriver_supply_findings):
+    nets = {net for net, _ in predriver_supply_findings}
+    expected = [predriver.tail, predriver.common_mode, predriver.vcc, predriver.vss, *predriver.sink_ma]
+    assert nets == {predriver.name((key,)) for key in expected} and len(nets) == 8
+    failed = failures(predriver_supply_findings)
+    assert not failed, "\n".join(failed)
+
+
+# With one side of the pair on, its instances sit one in each column, so each Metal4 emitter strap carries half of
+# the pair current
+def test_predriver_tail_hand_currents(predriver, predriver_supply_findings):
+    tail = predriver.name((predriver.tail,))
+    states = [state for net, state in predriver_supply_findings if net == tail]
+    assert len(states) == 2
+    for state in states:
+        strap = only(predriver_supply_findings[tail, state], "wire", "Metal4")
+        assert strap.current_ma == pytest.approx(predriver.i_pair / 2, rel=0.01)
+
+
+class Bias:
+    """The drawn bias cell, its divider and replica strings traced from VCC, and the currents the cell is drawn for."""
+
+    def __init__(self, design, path):
+        from tupcml.layout import driver_bias
+
+        self.layout = layout_check.read_layout(path)
+        self.cell = self.layout.cell("driver_bias")
+        self.dbu = self.layout.dbu
+        devices, taps, _, self.nets = layout_check.parse(self.layout, self.cell)
+        layout_check.finger_rows(devices, [(None, box) for _, box in taps] + [(d, d.outline) for d in devices])
+        self.nets.name_all(devices)
+        self.ports = Stage._ports(self)
+        self.current = driver_bias.branch_currents(driver_bias.read_bias(design))
+
+        # roles, from what each terminal is wired to
+        self.vcc, self.vss, self.vcas = (self.ports[label][0] for label in ("VCC", "VSS", "VCAS"))
+        rppd = [d for d in devices if d.kind == "rppd" and not d.dummy]
+        (self.cascode,) = [d for d in devices if d.kind == "npn13G2" and not d.dummy]
+        (self.sink,) = [d for d in devices if d.kind == "nmos" and d.active]
+        self.sr = self.cascode.nets[2][0]
+        (self.bleed,) = [d for d in rppd if {keys[0] for keys in d.nets} == {self.sr, self.vss}]
+        self.divider = self.string(rppd, self.vcc, self.vss)
+        self.replica = self.string(rppd, self.vcc, self.vcas)
+        print(f"divider of {len(self.divider)} units, replica of {len(self.replica)}, currents {self.current}")
+        assert len(self.divider) == 5 and len(self.replica) == design["bias"]["replica"]["units"]
+        assert self.cascode.nets[1][0] == self.vcas
+
+    def name(self, keys):
+        return self.nets.name(keys)
+
+    def um(self, box):
+        return Stage.um(self, box)
+
+    def string(self, units, start, end):
+        """The rppd units in series from net start to net end, each as (device, index of its end nearer start)."""
+        for first in units:
+            chain, net, device = [], start, first
+            while net in [keys[0] for keys in device.nets]:
+                index = [keys[0] for keys in device.nets].index(net)
+                chain.append((device, index))
+                net = device.nets[1 - index][0]
+                if net == end:
+                    return chain
+                following = [d for d in units if d is not device and net in [keys[0] for keys in d.nets]]
+                if len(following) != 1:
+                    break
+                device = following[0]
+        raise AssertionError(f"no rppd string from {self.name((start,))} to {self.name((end,))}")
+
+    def sources(self):
+        """Per net, the (metal, box, mA) sources of the divider and replica currents."""
+        found = {}
+        put = functools.partial(Predriver.put, self, found)
+        divider, replica, bleed, sink = (self.current[part] for part in ("divider", "replica", "bleed", "sink"))
+
+        # both strings from VCC, the replica through the cascode into SR
+        for chain, ma in ((self.divider, divider), (self.replica, replica)):
+            for device, index in chain:
+                put(device.nets[index][0], "Metal1", device.boxes[index], -ma)
+                put(device.nets[1 - index][0], "Metal1", device.boxes[1 - index], ma)
+        put(self.vcas, "Metal1", self.cascode.boxes[1], -replica)
+        put(self.sr, "Metal2", self.cascode.boxes[2], replica)
+
+        # sink fingers and bleed down to VSS
+        half = 0.08
+        finger = sink / len(self.sink.active)
+        for index in self.sink.active:
+            for strip in self.sink.strips[index:index + 2]:
+                (key,) = strip["nets"]
+                assert key in (self.sr, self.vss)
+                for point in strip["points"]:
+                    x, y = point.x * self.dbu, point.y * self.dbu
+                    ma = (-finger if key == self.sr else finger) / len(strip["points"])
+                    found.setdefault(key, []).append(("Metal1", (x - half, y - half, x + half, y + half), ma))
+        for index, keys in enumerate(self.bleed.nets):
+            put(keys[0], "Metal1", self.bleed.boxes[index], -bleed if keys[0] == self.sr else bleed)
+
+        # ports
+        for label, sign in (("VCC", 1), ("VSS", -1)):
+            key, metal, box = self.ports[label]
+            put(key, metal, [box], sign * (divider + replica))
+        return found
+
+
+@pytest.fixture(scope="module")
+def bias(tmp_path_factory):
+    from tupcml.layout import driver_bias
+    from tupcml.record import load
+
+    design = load(ROOT / "designs" / "cml_driver.json")
+    path = tmp_path_factory.mktemp("em_bias") / "driver_bias.gds"
+    driver_bias.build(design).write(path)
+    print(f"drew {path}")
+    return Bias(design, path)
+
+
+@pytest.fixture(scope="module")
+def bias_findings(bias):
+    return judge_nets(bias, {"on": bias.sources()})
+
+
+def test_bias_within_kit_current_limits(bias, bias_findings):
+    nets = {net for net, _ in bias_findings}
+    strings = {device.nets[side][0] for chain in (bias.divider, bias.replica) for device, _ in chain for side in (0, 1)}
+    assert nets == {bias.name((key,)) for key in strings | {bias.sr}}
+    failed = failures(bias_findings)
+    assert not failed, "\n".join(failed)
+
+
+# SR: the cascode's emitter line carries the replica current, sink and bleed together, and the bleed's
+# Via1 array only the bleed's share
+def test_bias_hand_currents(bias, bias_findings):
+    found = bias_findings[bias.name((bias.sr,)), "on"]
+    line = only(found, "wire", "Metal3")
+    assert line.current_ma == pytest.approx(bias.current["sink"] + bias.current["bleed"], rel=0.01)
+    index = [keys[0] for keys in bias.bleed.nets].index(bias.sr)
+    left, bottom, right, top = bias.um(bias.bleed.boxes[index][0])
+    (array,) = [f for f in found if f.layer == "Via1" and left <= f.where[0] <= right and bottom <= f.where[1] <= top]
+    print(f"emitter line {line.current_ma:.3f} mA, bleed contact {array.current_ma:.3f} mA")
+    assert array.current_ma == pytest.approx(bias.current["bleed"], rel=0.01)

@@ -240,8 +240,11 @@ def build(design, name="driver_predriver"):
     common = predriver["common"]
     xrc_x = xcc["bottom"].right + CAP_GAP + float(common["w_um"]) / 2
     xrc = rppd(canvas, float(common["w_um"]), float(common["l_um"]), xrc_x, xcc["bottom"].bottom + CAP_GAP)
+    # widen the resistor's feeds for the whole pair current
+    common_feed = max(xrc["high"].height(), tech.em_width("Metal3", current["pair"]))
     canvas.stack(xrc["high"], "Metal1", "Metal5")
-    canvas.rect("Metal5", box(xcc["bottom"].right - 0.5, xrc["high"].bottom, xrc["high"].right, xrc["high"].top))
+    canvas.rect("Metal5", box(xcc["bottom"].right - 0.5, xrc["high"].bottom, xrc["high"].right,
+                              xrc["high"].bottom + common_feed))
 
     # collector bypasses beside the common-mode bypass
     collector_bypass = predriver["collector_bypass"]
@@ -333,7 +336,7 @@ def build(design, name="driver_predriver"):
         spot = box(x - 1.0, bar.bottom, x + 1.0, bar.top)
         top_via(canvas, spot)
         canvas.via(spot, "Metal4", "Metal5")
-        canvas.rect("Metal4", box(x - 1.0, xrc["low"].bottom, x + 1.0, vcc_top))
+        canvas.rect("Metal4", box(x - 1.0, xrc["low"].top - common_feed, x + 1.0, vcc_top))
         landing = inputs["C_L" if sign < 0 else "C_R"].box
         canvas.rect("Metal5", box(min(x, landing.center().x), landing.bottom, max(x, landing.center().x), landing.top))
         canvas.via(box(x - 1.0, landing.bottom, x + 1.0, landing.top), "Metal4", "Metal5")
@@ -344,8 +347,8 @@ def build(design, name="driver_predriver"):
         canvas.via(box(sign * VCC_LANE - 1.0, vcc_bar.bottom, sign * VCC_LANE + 1.0, vcc_bar.top), "Metal4", "Metal5")
     # the common-mode resistor's supply end over to the right lane on Metal3
     canvas.stack(xrc["low"], "Metal1", "Metal3")
-    canvas.rect("Metal3", box(xrc["low"].left, xrc["low"].bottom, VCC_LANE + 1.0, xrc["low"].top))
-    canvas.via(box(VCC_LANE - 1.0, xrc["low"].bottom, VCC_LANE + 1.0, xrc["low"].top), "Metal3", "Metal4")
+    feed = canvas.rect("Metal3", box(xrc["low"].left, xrc["low"].top - common_feed, VCC_LANE + 1.0, xrc["low"].top))
+    canvas.via(box(VCC_LANE - 1.0, feed.bottom, VCC_LANE + 1.0, feed.top), "Metal3", "Metal4")
 
     # VSS: straps down both edges, the sinks' strap and every ring tied to them on Metal5
     vss = array["VSS"]
