@@ -445,6 +445,19 @@ def test_outside_rows_json(tmp_path):
     assert report.passed
 
 
+@pytest.mark.parametrize("name, device", [("layout_npn_outside_unmarked.toml", "npn13G2 #1"),
+                                          ("layout_npn_outside_pinless.toml", "npn13G2 #1"),
+                                          ("layout_rppd_outside_lone_unmarked.toml", "rppd #1")])
+def test_unread_device_outside_rings_named(name, device, tmp_path):
+    """A device outside rings that can't be read is named on its own line and in the JSON, whatever else passes."""
+    case, report = run_case(name, tmp_path)
+    (line,) = [entry["line"] for entry in report.checks if entry["check"] == "outside devices"]
+    print(line)
+    assert line.startswith("FAIL") and f"{device}: " in line
+    assert list(report.outside["problems"]) == [device]
+    assert all(entry["pass"] for entry in report.checks if entry["check"] != "outside devices")
+
+
 def test_outside_finger_row_json(tmp_path):
     """The nmos row outside the ring is written as rows inside rings are."""
     case, report = run_case("layout_nmos_outside.toml", tmp_path)

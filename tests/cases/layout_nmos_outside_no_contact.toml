@@ -6,5 +6,5 @@ name = "nmos"
 shapes = [[1, 0, 20.0, 4.0, 21.0, 6.0], [5, 0, 20.3, 3.8, 20.7, 6.2]]
 
 [expect]
-fail = ["dummies"]
+fail = ["dummies", "outside devices"]
 text = "outside rings dummies: nmos #1: its fingers were not traced, so its row can't be judged"

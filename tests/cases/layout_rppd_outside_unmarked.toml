@@ -7,5 +7,5 @@ name = "rppd$9"
 shapes = [[8, 2, 10.0, -4.0, 10.6, -3.7], [8, 2, 10.0, -3.3, 10.6, -3.0], [8, 0, 10.0, -4.0, 10.3, -3.0]]
 
 [expect]
-fail = ["dummies"]
+fail = ["dummies", "outside devices"]
 text = "so it can't be told whether the row is an array"

@@ -910,7 +910,19 @@ def judge_outside_rows(report, devices, rows, nets, dbu):
 
 
 def check_outside(report, devices, nets, rows):
-    """A differential npn13G2 pair, emitters on one net and bases on two, that no ring holds."""
+    """Every device outside rings read, and no differential npn13G2 pair, emitters on one net and bases on two, among them."""
+    # devices that could not be read
+    problems = [f"{d.name}: {problem}" for d in devices for problem in d.problems]
+    kinds = Counter(d.kind for d in devices)
+    summary = ", ".join(f"{count} {kind}" for kind, count in sorted(kinds.items()))
+    if not devices:
+        text = "no device outside a ring"
+    else:
+        text = f"{summary} outside rings; " + ("; ".join(problems) if problems else
+                                                "each confirmed by its marking and its terminals found")
+    report.add("outside devices", not problems, text)
+
+    # differential pairs
     groups = {}
     for device in devices:
         if device.kind == "npn13G2" and device.parsed and not device.dummy:
@@ -922,7 +934,8 @@ def check_outside(report, devices, nets, rows):
             found.append(f"{'+'.join(d.name for d in a)} / {'+'.join(d.name for d in b)} "
                          f"(bases {nets.name(role['base'][0])}, {nets.name(role['base'][1])})")
     outside = [d.name for d in devices]
-    report.outside = {"devices": outside, "rows": rows, "unringed_npn13G2_pairs": found}
+    report.outside = {"devices": outside, "rows": rows, "unringed_npn13G2_pairs": found,
+                      "problems": {d.name: d.problems for d in devices if d.problems}}
     report.add("unringed pairs", not found, ("differential npn13G2 pair outside every ring: " + "; ".join(found)) if found else
                f"no differential npn13G2 pair outside a ring ({len(outside)} devices outside rings)")
 
