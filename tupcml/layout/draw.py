@@ -1,5 +1,6 @@
 """Drawing helpers over klayout.db"""
 
+import argparse
 import os
 import shutil
 import sys
@@ -8,6 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .. import ROOT, record as records
 from . import tech
 
 
@@ -209,3 +211,17 @@ class Canvas:
         options.write_context_info = False
         self.layout.write(str(path), options)
         return path
+
+
+def command(build, cell, description, argv=None):
+    """Draw a cell from a design record named on the command line into its GDS."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("record", nargs="?", default=str(records.default_path()))
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / f"{cell}.gds"))
+    args = parser.parse_args(argv)
+    design = records.load(args.record)
+    canvas = build(design)
+    outline = canvas.bbox
+    path = canvas.write(args.out)
+    print(f"layout: {path} ({outline.width():.2f} x {outline.height():.2f} um)")
+    return 0

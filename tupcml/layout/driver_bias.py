@@ -1,13 +1,12 @@
 """Driver bias cell layout"""
 
-import argparse
 import math
 import sys
 
-from .. import ROOT, passives, record as records
+from .. import passives
 from ..levels import rppd_sheets
 from . import tech
-from .draw import Canvas, LayoutError, box
+from .draw import Canvas, LayoutError, box, command
 from .driver_output import draw_npn
 from .loads import CONTACT_ABOVE, CONTACT_BELOW, IMPLANT_MARGIN, RING_CLEARANCE, RING_WIDTH, draw_ring, tie_dummies
 from .mirror import (BUS_GAP, DUMMY_POLY, EXTENSION, GATE_BAR, LINE_GAP, PAD, RING, STRAP_GAP, STRIP, TAP_GAP,
@@ -532,16 +531,7 @@ def build(design, name="driver_bias"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the driver's bias cell from its design record.")
-    parser.add_argument("record", nargs="?", default=str(records.default_path()))
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "driver_bias.gds"))
-    args = parser.parse_args(argv)
-    design = records.load(args.record)
-    canvas = build(design)
-    path = canvas.write(args.out)
-    box_ = canvas.bbox
-    print(f"layout: {path} ({box_.width():.2f} x {box_.height():.2f} um)")
-    return 0
+    return command(build, "driver_bias", "Draw the driver's bias cell from its design record.", argv)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,9 @@
 """Driver output stage layout"""
 
-import argparse
 import sys
 
-from .. import ROOT, record as records
 from . import tech
-from .draw import Canvas, LayoutError, box
+from .draw import Canvas, LayoutError, box, command
 from .loads import load_array
 from .mirror import draw_tail_mirror
 from .pairs import matched_pair
@@ -171,14 +169,7 @@ def build(design, name="driver_output"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the driver's output stage from its design record.")
-    parser.add_argument("record", nargs="?", default=str(records.default_path()))
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "driver_output.gds"))
-    args = parser.parse_args(argv)
-    design = records.load(args.record)
-    path = build(design).write(args.out)
-    print(f"layout: {path}")
-    return 0
+    return command(build, "driver_output", "Draw the driver's output stage from its design record.", argv)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,10 @@
 """Driver predriver layout"""
 
-import argparse
 import math
 import sys
 
-from .. import ROOT, record as records
 from . import router, tech
-from .draw import Canvas, LayoutError, box
+from .draw import Canvas, LayoutError, box, command
 from .driver_output import collector_feed, draw_npn
 from .loads import load_array
 from .pairs import follower_pair, matched_pair
@@ -386,15 +384,7 @@ def build(design, name="driver_predriver"):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the driver's predriver from its design record.")
-    parser.add_argument("record", nargs="?", default=str(records.default_path()))
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "driver_predriver.gds"))
-    args = parser.parse_args(argv)
-    design = records.load(args.record)
-    canvas = build(design)
-    path = canvas.write(args.out)
-    print(f"layout: {path}")
-    return 0
+    return command(build, "driver_predriver", "Draw the driver's predriver from its design record.", argv)
 
 
 if __name__ == "__main__":
