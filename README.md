@@ -229,6 +229,7 @@ The R_BT units are placed the same way, with their outputs routed through the ch
 | ring | the ring is open, or some unit of the array lies outside it |
 | routes | a routed pair differs in length, area or via count on any layer inside the ring (the length is half the outline of the net's merged shapes on a layer) |
 | unringed pairs | an npn13G2 pair with a shared emitter and two bases lies outside every ring |
+| outside devices | a device outside every ring can't be read (no marking, or terminals not found) |
 
 A missing or unreadable GDS, a missing cell, or a cell without an array fails.
 
@@ -278,6 +279,8 @@ Every R_BT unit of `cml_driver` is 6 um wide and carries 4.48 mA, against the 7.
 - The cascode's emitter current ran along the emitter strap's Metal3 (3.4 mA on 1.6 um). The Metal3 feed now spans 9.5 um of the emitter. It stays under a 10 um run, because the collector's Metal3 lies 0.25 um above the emitter and rule M3.f asks 0.6 um beside a wide line over a longer run.
 
 The load array refuses an rppd unit that carries more than its rating (step 6 of the sizing), and a contact whose drawn Via1 cut count differs from the count that the rating assumes.
+
+The test holds the predriver and the bias cell the same way. In the predriver it judges the follower, load and collector nets, the pair's tail with either side on, the common-mode node under the loads, the four sink drains, VCC and VSS. The pair carries its sink current plus the bleed, the bleed carrying the typical PTAIL level over its resistance. In the bias cell it judges every net of the divider and of the replica string from VCC to VSS, at the currents the cell is drawn for (the divider at the lowest rppd sheet and the replica's sink and bleed at their bounds). Hand values hold each emitter strap of the pair's tail to half the pair current and the replica cascode's emitter line to the sink and bleed currents together. The predriver's common-mode resistor had been fed through 0.3 um Metal5 and Metal3 strips that carried the whole pair current, 2.93 mA against 0.6 mA, and four Via3 cuts. Its feeds are now sized for that current. After that fix, at commit 090ac0a, the worst predriver items were the VCC Metal3 feed at 2.93 mA of 3.0 mA, the tail's 0.8 um emitter straps at 1.47 mA of 1.6 mA and the output followers' Metal4 risers at 2.1 mA of 2.2 mA. In the bias cell the highest share was 0.44 mA of 0.8 mA on the divider's heads.
 
 With R_L AC-coupled (`driver_ac_0p6`), no DC current crosses R_L, so the conducting side's R_BT units carry all of I_MOD, and the stage is drawn for that. In the test's run at commit 5228729, each 6 um unit carried 5.01 mA through the one row of 12 Via1 cuts on its contact, which the kit rates at 4.8 mA. The sizer now widens those units to 6.1 um, with 13 cuts. In the test's run at commit da0113a the worst items of that stage were the R_BT contacts at 5.008 mA against 5.2 mA, and Metal4 and Metal2 at 2.7 um carrying 5.008 mA against 5.4 mA, and the test passes. The sizer holds the worst case, 5.080 mA at fast_cold, within the rating, while the test applies the typical I_MOD.
 
