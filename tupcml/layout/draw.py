@@ -89,6 +89,7 @@ class Port:
 
 class Canvas:
     def __init__(self, name, parent=None):
+        self.parent = parent
         if parent is None:
             load_kit()
             self.layout = db.Layout()
@@ -106,9 +107,9 @@ class Canvas:
         self.blocks.add(block.top.cell_index())
         return block
 
-    def place(self, block, x=0.0, y=0.0, mirror=False):
-        """Insert a child cell, mirrored about its x axis if asked, and return its ports where they land."""
-        trans = db.DCplxTrans(1.0, 0, mirror, x, y)
+    def place(self, block, x=0.0, y=0.0, mirror=False, rotation=0):
+        """Insert a child cell, mirrored about its x axis if asked and then turned, and return its ports where they land."""
+        trans = db.DCplxTrans(1.0, rotation, mirror, x, y)
         self.top.insert(db.DCellInstArray(block.top.cell_index(), trans))
         return {name: port.moved(trans) for name, port in block.ports.items()}
 
@@ -183,9 +184,16 @@ class Canvas:
         self.top.shapes(self.layout.layer(number, tech.TEXT_DATATYPE)).insert(db.DText(text, x, y))
 
     def pin(self, text, metal, shape):
-        """A port: its pin shape and a label at its centre, on the metal."""
+        """A port: its pin shape and a label at its centre, on the metal.
+
+        A cell drawn inside another keeps the port for the level above and draws neither, so that only the
+        top cell's labels name nets.
+        """
         number = tech.LAYERS[metal][0]
         shape = db.DBox(tech.snap(shape.left), tech.snap(shape.bottom), tech.snap(shape.right), tech.snap(shape.top))
+        self.port(text, metal, shape)
+        if self.parent is not None:
+            return
         self.top.shapes(self.layout.layer(number, tech.PIN_DATATYPE)).insert(shape)
         self.label(text, metal, shape.center().x, shape.center().y)
 

@@ -432,14 +432,14 @@ def to_rail(wiring, net, layer, landing, rail, current_ma):
         wiring.stack(net, foot, layer, "Metal4", current_ma)
 
 
-def build(design, name="driver_bias"):
+def build(design, name="driver_bias", parent=None):
     parts = read_bias(design)
     currents = branch_currents(parts)
     check_ratings(parts, currents)
     both = currents["divider"] + currents["replica"]
     net_ma = {"VCC": both, "VSS": both, "VCAS": currents["replica"], "SR": currents["replica"],
               "VCP": currents["divider"], "VTR": currents["divider"], "VTI": currents["divider"], "VTF": currents["divider"]}
-    canvas = Canvas(name)
+    canvas = Canvas(name) if parent is None else parent.child(name)
     wiring = Wiring(canvas)
     row = RAIL + CLEARANCE
     below = {}

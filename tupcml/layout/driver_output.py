@@ -80,7 +80,7 @@ def collector_feed(canvas, landing, cascode, jog, width):
     canvas.rect("Metal3", box(left, jog[0], right, emitter.top))
 
 
-def build(design, name="driver_output"):
+def build(design, name="driver_output", parent=None):
     stage = design["output_stage"]
     i_mod_ma = design["i_mod_a"] * 1e3
     r_bt, r_l = design["r_bt_ohm"], design["r_l_ohm"]
@@ -90,7 +90,7 @@ def build(design, name="driver_output"):
     else:
         out_ma = i_mod_ma * (r_bt + r_l) / (2 * r_bt + r_l)
     tail_w = tech.em_width("Metal3", i_mod_ma)
-    canvas = Canvas(name)
+    canvas = Canvas(name) if parent is None else parent.child(name)
 
     # tail mirror at the bottom, the switch pair above it
     mirror = draw_tail_mirror(canvas, stage["tail"], i_mod_ma, 0.0, 0.0)

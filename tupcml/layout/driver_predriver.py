@@ -81,11 +81,11 @@ def top_via(canvas, shape):
     return canvas.cuts("TopVia1", shape, tech.TOP_VIA_SIZE, tech.TOP_VIA_SPACE, tech.TOP_VIA_ENCLOSURE["TopMetal1"])
 
 
-def build(design, name="driver_predriver"):
+def build(design, name="driver_predriver", parent=None):
     predriver = design["predriver"]
     mirror = design["output_stage"]["tail"]
     current = currents(design)
-    canvas = Canvas(name)
+    canvas = Canvas(name) if parent is None else parent.child(name)
     differential = {}
 
     # sinks: one column a sink, each drain under its cascode, the tail under the pair
@@ -377,6 +377,7 @@ def build(design, name="driver_predriver"):
     canvas.pin("VTI", "Metal2", box(-0.5, vti.bottom, 0.5, vti.top))
     canvas.pin("VTF", "Metal2", box(-0.5, vtf.bottom, 0.5, vtf.top))
     canvas.pin("IREF", "Metal3", array["IREF"])
+    canvas.port("GATES", "Metal2", array["line"])
     canvas.pin("VCC", "Metal5", vcc_bar)
     canvas.pin("VSS", "Metal3", vss)
     canvas.differential = differential

@@ -125,11 +125,11 @@ def sink_array(canvas, mirror, sinks, x0, y0):
 
     # join the gates to IREF
     canvas.via(box(x0 + 0.1, line_bottom, iref.right - 0.1, line_top), "Metal2", "Metal3")
-    canvas.rect("Metal2", box(x0 + 0.1, line_bottom, line_right, line_top))
+    line = canvas.rect("Metal2", box(x0 + 0.1, line_bottom, line_right, line_top))
 
     outline = box(x0, y0, right, landing_high)
     for placed in [column["device"] for column in columns] + taps:
         if not placed.bbox.inside(outline.enlarged(1e-6, 1e-6)):
             raise LayoutError(f"a {placed.cell.basic_name()} at {placed.bbox} sticks out of {outline}")
-    return {"drains": drains, "IREF": iref, "VSS": vss, "bbox": outline, "strips": strips,
+    return {"drains": drains, "IREF": iref, "line": line, "VSS": vss, "bbox": outline, "strips": strips,
             "columns": {column["name"]: column["activ"] for column in columns}}
