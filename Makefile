@@ -42,15 +42,18 @@ bench-size: $(CHAR)
 netlist: venv
 	$(PY) -m tupcml.netlist $(RECORD)
 
-LAYOUT_CELLS := driver_output driver_predriver driver_bias
+LAYOUT_CELLS := driver_output driver_predriver driver_bias cml_driver
 
 layout: venv
 	$(foreach cell,$(LAYOUT_CELLS),$(PY) -m tupcml.layout.$(cell) $(RECORD) &&) true
 
 # Centroids, end dummies, guard rings and routed pairs of every drawn cell, read from the GDS alone; writes
-# build/check/CELL.json
+# build/check/CELL.json. The top level is left out, because it stands the bias cell on its side and the check
+# reads rows along x only; its three cells are checked as drawn alone.
+CHECK_CELLS := driver_output driver_predriver driver_bias
+
 check-layout: layout
-	$(PY) -m tupcml.checks.layout $(LAYOUT_CELLS)
+	$(PY) -m tupcml.checks.layout $(CHECK_CELLS)
 
 # LEF, symbol and Verilog-A views are not built yet
 views: netlist layout

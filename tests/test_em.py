@@ -688,3 +688,92 @@ def test_bias_hand_currents(bias, bias_findings):
     (array,) = [f for f in found if f.layer == "Via1" and left <= f.where[0] <= right and bottom <= f.where[1] <= top]
     print(f"emitter line {line.current_ma:.3f} mA, bleed contact {array.current_ma:.3f} mA")
     assert array.current_ma == pytest.approx(bias.current["bleed"], rel=0.01)
+
+
+# Top level: its own supply metal, each cell drawing its share of the supply limit where it lands on that metal.
+# The cells' own metal is judged by the tests above; a coarser grid keeps the straps' mesh small.
+TOP_PITCH_UM = 0.25
+SUPPLY_LIMIT_MA = 30.0
+
+
+@pytest.fixture(scope="module")
+def top():
+    from tupcml.layout import cml_driver
+    from tupcml.record import load
+
+    return cml_driver.build(load(ROOT / "designs" / "cml_driver.json"))
+
+
+def top_draws(stage, predriver, bias):
+    """Each cell's supply current in mA from the record, scaled so that VCC carries the supply limit."""
+    current = predriver.current
+    pre = 2 * current["input"] + 2 * current["output"] + predriver.i_pair
+    bias_ma = bias.current["divider"] + bias.current["replica"]
+    vcc = {"output": stage.i_mod, "predriver": pre, "bias": bias_ma}
+    vss = {"output": stage.i_mod + stage.i_ref, "predriver": pre, "bias": bias_ma}
+    scale = SUPPLY_LIMIT_MA / sum(vcc.values())
+    print(f"cell draws at typical: VCC {vcc}, VSS {vss} mA, scaled by {scale:.4f} to {SUPPLY_LIMIT_MA} mA")
+    return ({cell: ma * scale for cell, ma in vcc.items()}, {cell: ma * scale for cell, ma in vss.items()})
+
+
+def supply_mesh(canvas, net):
+    """The top cell's own metal and cuts of one supply net, as a mesh."""
+    metals, cuts = {}, {}
+    for layer, shape in canvas.supply.wires[net]:
+        metals.setdefault(layer, db.Region()).insert(shape.to_itype(DBU))
+    for shape, lower, upper in canvas.supply.vias[net]:
+        name = next(via for via, (_, below, above) in layout_check.VIAS.items() if (below, above) == (lower, upper))
+        index = canvas.layout.find_layer(layout_check.VIAS[name][0], 0)
+        found = db.Region(canvas.top.shapes(index)) & db.Region(shape.to_itype(DBU))
+        assert not found.is_empty(), f"no {name} cut of {net} in {shape}"
+        cuts.setdefault(name, db.Region()).insert(found)
+    return em.Mesh(metals, cuts, DBU, KIT, pitch=TOP_PITCH_UM)
+
+
+def supply_sources(canvas, net, draws):
+    """Each cell's draw at its landing and the sum at the pin; VSS gives the bias cell's current onto the predriver's strap."""
+    taps = canvas.supply.taps[net]
+    sources = []
+
+    def put(cell, ma):
+        layer, shape = taps[cell]
+        sources.append((layer, (shape.left, shape.bottom, shape.right, shape.top), ma))
+
+    sign = 1 if net == "VCC" else -1
+    for cell, ma in draws.items():
+        put(cell, -sign * ma)
+    put("pin", sign * sum(draws.values()))
+    if net == "VSS":
+        put("bias strap", -draws["bias"])
+        put("predriver", draws["bias"])
+    return sources
+
+
+@pytest.fixture(scope="module")
+def top_findings(top, stage, predriver, bias):
+    draws = dict(zip(("VCC", "VSS"), top_draws(stage, predriver, bias)))
+    found = {}
+    for net in ("VCC", "VSS"):
+        mesh = supply_mesh(top, net)
+        found[net, "limit"] = em.judge(mesh, supply_sources(top, net, draws[net]))
+    return found, draws
+
+
+def test_top_supply_within_kit_current_limits(top_findings):
+    found, _ = top_findings
+    failed = failures(found)
+    assert not failed, "\n".join(failed)
+
+
+# The strap down the left side feeds the predriver alone and the rail over the output stage the output stage
+# and the bias cell, so Metal5 is worst where the larger share flows; VSS leaves through the Metal3 joint whole.
+def test_top_supply_hand_currents(top_findings):
+    found, draws = top_findings
+    vcc, vss = draws["VCC"], draws["VSS"]
+    strap = only(found["VCC", "limit"], "wire", "Metal5")
+    expected = max(vcc["predriver"], vcc["output"] + vcc["bias"])
+    print(f"VCC Metal5 worst {strap.current_ma:.3f} mA against {expected:.3f} mA")
+    assert strap.current_ma == pytest.approx(expected, rel=0.02)
+    joint = only(found["VSS", "limit"], "wire", "Metal3")
+    print(f"VSS Metal3 worst {joint.current_ma:.3f} mA against {sum(vss.values()):.3f} mA")
+    assert joint.current_ma == pytest.approx(sum(vss.values()), rel=0.02)
