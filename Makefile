@@ -6,7 +6,7 @@ DESIGN ?= cml_driver
 RECORD := designs/$(DESIGN).json
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv char resize bench-loop bench-size netlist layout check-layout views test unit signoff signoff-slicer clean
+.PHONY: all venv char resize bench-loop bench-size netlist layout check-layout check-wire-r views test unit signoff signoff-slicer clean
 
 all: char views
 
@@ -54,6 +54,17 @@ CHECK_CELLS := driver_output driver_predriver driver_bias
 
 check-layout: layout
 	$(PY) -m tupcml.checks.layout $(CHECK_CELLS)
+
+# The npn13G2 terminals' wire resistance, which the extraction leaves out, added to a copy of the extracted
+# netlist, and the driver's dc, ac and prbs benches run on both; writes build/wire_r/report.md. The 24 runs take
+# about half an hour on two cores, so make test never runs it. WIRE_R_CELLS may name lower cells, which are then
+# split under the schematic top level.
+WIRE_R_CELLS ?= cml_driver
+WIRE_R_EXTRACT := $(if $(filter cml_driver,$(WIRE_R_CELLS)),cml_driver,driver_predriver driver_bias driver_output)
+
+check-wire-r: netlist layout
+	$(foreach cell,$(WIRE_R_EXTRACT),signoff extract signoff/cml_driver.toml $(cell) &&) true
+	$(PY) -m tupcml.checks.wire_r $(WIRE_R_CELLS)
 
 # LEF, symbol and Verilog-A views are not built yet
 views: netlist layout

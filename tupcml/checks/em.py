@@ -258,3 +258,52 @@ def judge(mesh, sources):
     """Every wire's worst cross-section and every via array, for one set of sources."""
     potential = mesh.solve(mesh.feed(sources))
     return list(mesh.wires(potential).values()) + mesh.arrays(potential)
+
+
+def cells(mesh, metal, box):
+    """The nodes of one metal whose cell centres lie in a box (left, bottom, right, top) in um."""
+    index = mesh.index.get(metal)
+    if index is None:
+        return np.empty(0, dtype=np.int64)
+    left, bottom, right, top = box
+    low, high = mesh._span(bottom, top, mesh.y0, mesh.shape[0])
+    first, last = mesh._span(left, right, mesh.x0, mesh.shape[1])
+    found = index[low:high + 1, first:last + 1]
+    return np.unique(found[found >= 0])
+
+
+def reduce(mesh, groups):
+    """Kron reduction of the mesh onto groups of nodes, each group held at one potential.
+
+    Returns the reduced conductance matrix in S, one row and column a group, whose off-diagonal terms are the
+    negated conductances of the resistors that join the groups at DC.
+    """
+    groups = [np.unique(np.asarray(group, dtype=np.int64)) for group in groups]
+    if len(groups) < 2:
+        raise CheckError("a reduction needs at least two groups of nodes")
+    port = np.full(mesh.count, -1, dtype=np.int64)
+    for number, group in enumerate(groups):
+        if not len(group):
+            raise CheckError(f"group {number} holds no node of the mesh")
+        if np.any(port[group] >= 0):
+            raise CheckError(f"groups {int(port[group][port[group] >= 0][0])} and {number} share nodes")
+        port[group] = number
+
+    # keep the one part of the net that holds every group
+    parts = np.unique(mesh.part[np.concatenate(groups)])
+    if len(parts) > 1:
+        raise CheckError(f"the groups lie on {len(parts)} separate parts of the net's metal")
+    inside = np.flatnonzero(mesh.part == parts[0])
+    held = inside[port[inside] >= 0]
+    free = inside[port[inside] < 0]
+
+    # sum the rows and columns of each group's nodes into one
+    matrix = mesh.matrix
+    merge = coo_matrix((np.ones(len(held)), (np.arange(len(held)), port[held])),
+                       shape=(len(held), len(groups))).tocsc()
+    held_held = (merge.T @ matrix[held][:, held] @ merge).toarray()
+    if not len(free):
+        return held_held
+    free_held = (matrix[free][:, held] @ merge).toarray()
+    solved = splu(matrix[free][:, free].tocsc()).solve(free_held)
+    return held_held - free_held.T @ solved
