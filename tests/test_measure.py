@@ -433,7 +433,7 @@ def test_flat_output(amplitude, flat):
         assert eye.eye_vppd == pytest.approx(2 * amplitude, rel=0.01)
 
 
-@pytest.mark.parametrize("stop, truncated", [(STOP - 0.4e-12, False), (STOP - 0.6e-12, True), (30e-9, True)])
+@pytest.mark.parametrize("stop, truncated", [(STOP - 0.4e-12, False), (STOP - 0.6e-12, True), (STOP - 3.7e-9, True)])
 def test_truncated_output(stop, truncated):
     time, difference = first_order(20e-12, 12e-12, stop=stop)
     print(f"output ends {(STOP - time[-1]) * 1e12:.3f} ps before the measured period's end")
@@ -500,7 +500,7 @@ write supply.raw
 
 
 def test_supply_current_truncated_fails():
-    time = np.linspace(0, 30e-9, 301)
+    time = np.linspace(0, STOP - 3.7e-9, 301)
     with pytest.raises(MeasureError, match="truncated") as caught:
         prbs.mean_drawn_current(time, np.full_like(time, -1e-3))
     print(caught.value)
@@ -533,7 +533,7 @@ xqbench vcc 0 0 0 npn13G2 Nx=1
 
 .control
 set num_threads=1
-tran 0.5p 34n 22.3n 0.5p
+tran 0.5p 23n 11.1n 0.5p
 write prbs.raw
 meas tran vcas_pp pp v(xdut.vcas) from={start} to={stop}
 meas tran vcp_pp pp v(xdut.vcp) from={start} to={stop}
