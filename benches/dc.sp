@@ -21,14 +21,15 @@ cpadn outn 0 100f
 .control
 set num_threads=1
 
-* Each state is reached by sweeping everything up from four tenths of its value, each point starting from
-* the last, because a plain op can fail on a mismatch sample once the npn13G2 self-heating limiter sees NaN.
-* Lower starts left no operating point at slow_hot with the output tail ratio halved (a tenth), for the
-* extracted driver at typical (a fifth) and on one extracted mismatch sample at slow_hot (three tenths,
-* with KLU). Steps of two tenths lost nine of the 205 extracted runs.
+* Each state is reached by sweeping everything up from four tenths of its value in steps of a twentieth,
+* each point starting from the last, because a plain op can fail on a mismatch sample once the npn13G2
+* self-heating limiter sees NaN. Lower starts left no operating point at slow_hot with the output tail ratio
+* halved (a tenth), for the extracted driver at typical (a fifth) and on one extracted mismatch sample at
+* slow_hot (three tenths, with KLU). Steps of a tenth lost the extracted driver with the tail ratio halved at
+* slow_cold, and steps of two tenths nine of the 205 extracted runs of the spec check.
 
 * INP high
-dc vramp 0.4 1 0.1
+dc vramp 0.4 1 0.05
 let last = length(v(outp)) - 1
 let high = v(outp)[last] - v(outn)[last]
 let supply = -i(ecc)[last]
@@ -44,7 +45,7 @@ set base_low_v = "$&base_low"
 * INN high, by alter so that a sample keeps its mismatch
 alter edatap gain = -0.1
 alter edatan gain = 0.1
-dc vramp 0.4 1 0.1
+dc vramp 0.4 1 0.05
 let last = length(v(outp)) - 1
 let low = v(outp)[last] - v(outn)[last]
 let supply = -i(ecc)[last]
