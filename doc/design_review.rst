@@ -20,18 +20,16 @@ state column tells you which of those exist in this repository. Where it says
 "not built yet", the plan is fixed but nothing here checks the fix yet.
 
 The driver ``cml_driver`` is rendered from the design record
-``designs/cml_driver.json`` as three cells. The output stage ``driver_output``
-(a cascoded npn13G2 switching pair with rppd back-termination loads and an
-sg13_lv_nmos tail mirror that holds the block's one reference device) is also
-drawn, and CI runs signoff's drc, lvs and pex and the project's layout check
-(``make check-layout``) on it. The predriver
-``driver_predriver`` and the bias cell ``driver_bias`` exist as netlists only.
-Every row of the specification is simulated on the schematic at all five
-corners by ``signoff run signoff/cml_driver.toml`` in CI, and the figures in
-the state column come from that run unless they say otherwise. The record is
-written by ``make resize``, which sizes the driver and closes the loop with
-ngspice at typical. ``make`` renders netlists and layouts from it and runs no
-loop. The layout of the predriver and bias cells, the views, the datasheet and
+``designs/cml_driver.json`` as three cells, the output stage
+``driver_output``, the predriver ``driver_predriver`` and the bias cell
+``driver_bias``, and it is drawn whole. CI runs signoff's drc, lvs and pex on
+the three cells and on the top level, and the project's layout check
+(``make check-layout``) on the three cells. Every row of the specification is
+simulated on the extracted driver at all five corners by ``signoff run
+signoff/cml_driver.toml`` in CI. Figures of earlier states that were taken on
+the schematic say so. The record is written by ``make resize``, which sizes
+the driver and closes the loop with ngspice at typical. ``make`` renders
+netlists and layouts from it and runs no loop. The views, the datasheet and
 the slicer are not built yet.
 
 Findings of the first review
@@ -321,3 +319,47 @@ output switch and the input damping held. Three faults were found.
      - The mesh of ``tupcml/checks/em.py`` gives the resistance between the npn13G2 terminals of each net, the root node is split per terminal in a copy of the extracted netlist, and the dc, ac and prbs benches run on it at four corners.
      - ``make check-wire-r``, with a hand calculation of one feed.
      - Open. It comes with the extracted driver.
+
+
+Findings of the extracted driver
+--------------------------------
+
+Drawing the top level put every row on the extracted netlist for the first
+time. These cases came up on the way, and each was run as the entry says. The
+figures come from the full ``signoff run signoff/cml_driver.toml`` of commit
+4a1d597 unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 27 17 13
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - E-1
+     - high
+     - The bandwidth falls from 13.68 GHz on the schematic to 7.54 GHz at slow_hot and 7.81 GHz at slow_cold, under the 8 GHz row. The input followers' bases sit behind the 700 ohm stoppers with 11.6 fF of the follower array's base routing on each, and each switch base carries 41 fF in the first drawing of the top level. With the capacitance of the input followers' bases removed from the extracted netlist the ac bench at slow_hot gave 9.45 GHz, with that of the switch bases removed 8.62 GHz, and with both 12.09 GHz (runs made while the top level was drawn, not kept as tests).
+     - The switch-base routes were narrowed from 1.2 um to 0.6 um and land at the foot of the switch strips, which took them to 36 fF and the bandwidth from 7.39 GHz to 7.54 GHz at slow_hot. A stopper at each follower instance's own base, which leaves the array's base routing on the 50 ohm side, is what the figures point to. It changes the template, the record and the follower array and is not built.
+     - The ``bandwidth`` row at all five corners.
+     - Open. The row is on the pending list with 7.54 GHz at slow_hot and 7.81 GHz at slow_cold. The other corners give 8.57 GHz (typical), 9.70 GHz (fast_cold) and 8.35 GHz (low_swing).
+   * - E-2
+     - medium
+     - The dc bench swept up from a fifth of VCC and found no operating point for the extracted driver at typical, where the npn13G2 self-heating limiter saw NaN. From three tenths one of the 200 mismatch samples (slow_hot, sample 1) lost its operating point at nine tenths with KLU, which voided the ``swing_mismatch`` and ``offset`` rows.
+     - The sweep starts at four tenths, in steps of a tenth.
+     - The ``swing``, ``swing_mismatch``, ``offset`` and ``offset_systematic`` rows, where any ngspice error voids the run.
+     - Closed. All 205 extracted dc runs of the spec check pass from four tenths, and so do the extracted dc runs of the halved-R_BT and cut-mirror records at the five corners (runs of the faulted records' decks, made before the fault check). Steps of two tenths lost nine of the 205 runs, and the failing sample passed from three tenths with ngspice's default solver.
+   * - E-3
+     - medium
+     - One prbs run of the extracted driver at typical, three periods with a 1 ps step, had not finished after 14 minutes on one core with ngspice's default solver. The extracted netlist holds 249 sg13_lv MOS fingers, and loading the device models took about half of every step in a 3 ns run timed by ngspice's ``rusage``.
+     - Every simulation runs with KLU (``[spice] options`` of the sign-off configuration). The prbs benches measure the second PRBS7 period and stop after it, with a 2 ps step. On the extracted driver at typical the third period gave the eye within 0.3 mV and the edges within 0.05 ps of the second, and a 1 ps step gave the edges within 0.03 ps and the ripple within 1 % of a 2 ps step.
+     - The stage times that ``make test`` prints in every CI run.
+     - Closed. The five prbs runs of the spec check took 8.2 minutes of processor time between them, and the 205 dc runs 16.5 minutes.
+   * - E-4
+     - low
+     - Once extracted, VCAS carries 22.6 mVpp to 31.5 mVpp (slow_cold) of ripple on PRBS7 and VCP 10.8 mVpp to 17.2 mVpp, past the 20 mVpp that the decoupling was sized for (R6-1). VCAS has its only MIM in the bias cell, over 300 um of wire from the cascode bases.
+     - None yet. A MIM from VCAS to VCC beside the output stage, where the top level has room, would have to enter the schematic as a device of the top level.
+     - The ``vcas_ripple_mv`` and ``vcp_ripple_mv`` figures that the prbs bench prints in every sign-off run.
+     - Open. No row of the specification reads the ripple, and the eye, edges and device voltages meet their rows at every corner.
