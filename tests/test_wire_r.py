@@ -1,6 +1,7 @@
 """Wire resistance at the npn13G2 terminals"""
 
 import tomllib
+from collections import Counter
 
 import klayout.db as db
 import numpy as np
@@ -191,7 +192,7 @@ def test_port_on_no_net_fails(stage):
 # Port records
 
 def test_port_records_read():
-    ports, nodes = wire_r.read_ext(CASES / "wire_r_ports.ext")
+    ports, nodes, _ = wire_r.read_ext(CASES / "wire_r_ports.ext")
     assert sorted(ports) == ["emitter49x", "label4x", "label9x"]
     assert ports["label4x"] == wire_r.Port("label4x", 37.13, 150.38, "Metal2")
     assert ports["emitter49x"] == wire_r.Port("emitter49x", 41.48, 152.23, "Metal1")
@@ -243,10 +244,10 @@ def test_misplaced_root_fails(records, error):
     print(caught.value)
 
 
-# Magic leaves some nets whole, with no sub-node and no port record; their wire is missing beyond the pins
-def test_whole_net_fails():
+# Magic leaves some nets whole, with no sub-node; they are split at every device terminal elsewhere
+def test_whole_net_has_no_root_of_sub_nodes():
     extracted = wire_r.Extracted.read(CASES / "wire_r_split.spice", "pair")
-    with pytest.raises(CheckError, match="net cp has no extracted wire in the netlist and 0 port records"):
+    with pytest.raises(CheckError, match="net cp has no extracted wire in the netlist, so Magic left it whole"):
         wire_r.root_of(extracted, "cp", {}, {}, Placed(), "cp")
 
 
@@ -334,13 +335,12 @@ def conductance(ohms, count):
 
 def test_split_netlist():
     extracted = wire_r.Extracted.read(CASES / "wire_r_split.spice", "pair")
-    chosen, _ = wire_r.match(PAIR, LABELS, extracted.instances)
     networks = [
         wire_r.Network("cp", ["root", ("XQ1", "c"), ("XQC1", "e")], conductance({(0, 2): 1.0, (1, 2): 2.0}, 3)),
         wire_r.Network("tail", ["root", ("XQ1", "e"), ("XQ2", "e")],
                        conductance({(0, 1): 0.25, (0, 2): 0.75, (1, 2): 3.0}, 3)),
     ]
-    text = wire_r.split(extracted, chosen, networks)
+    text = wire_r.split(extracted, networks)
     print(text)
     lines = text.splitlines()
     assert lines[0].startswith("* pair, extracted by Magic, npn13G2 pins split")
@@ -361,10 +361,9 @@ def test_split_netlist():
 
 def test_split_of_a_pin_on_another_net_fails():
     extracted = wire_r.Extracted.read(CASES / "wire_r_split.spice", "pair")
-    chosen, _ = wire_r.match(PAIR, LABELS, extracted.instances)
     network = wire_r.Network("cn", ["root", ("XQ1", "c")], conductance({(0, 1): 1.0}, 2))
     with pytest.raises(CheckError, match="XQ1 pin c is on cp, not cn"):
-        wire_r.split(extracted, chosen, [network])
+        wire_r.split(extracted, [network])
 
 
 # Benches
@@ -428,8 +427,280 @@ def test_terminal_under_the_root_stays_on_it():
 
     # the emitter's pin keeps the root node in the split netlist
     extracted = wire_r.Extracted.read(CASES / "wire_r_split.spice", "pair")
-    chosen, _ = wire_r.match(PAIR, LABELS, extracted.instances)
     tail = wire_r.Network("tail", ["root", ("XQ1", "e")], conductance({(0, 1): 0.5}, 2), (("XQ2", "e"),))
-    lines = wire_r.split(extracted, chosen, [tail]).splitlines()
+    lines = wire_r.split(extracted, [tail]).splitlines()
     assert "XQ1 cp INP tail_xq1_e VSS npn13g2 nx=2" in lines and "XQ2 cn INN tail VSS npn13g2 nx=2" in lines
     assert [line for line in lines if line.startswith("Rwire")] == ["Rwire1 tail tail_xq1_e 0.5"]
+
+
+# Nets that Magic left whole
+
+def draw(name, folder):
+    """Draw a case of hand-made device cells, metal and labels into a GDS of its own."""
+    data = tomllib.loads((CASES / name).read_text())
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell(data["cell"])
+    cells = {}
+    for cell_name, shapes in data["cells"].items():
+        cells[cell_name] = layout.create_cell(cell_name)
+        for layer, datatype, *box in shapes:
+            cells[cell_name].shapes(layout.layer(layer, datatype)).insert(db.DBox(*box))
+    for place in data["place"]:
+        top.insert(db.DCellInstArray(cells[place["cell"]].cell_index(), db.DTrans(*place["at"])))
+    for rect in data["rect"]:
+        top.shapes(layout.layer(rect["layer"], 0)).insert(db.DBox(*rect["box"]))
+    for label in data["label"]:
+        top.shapes(layout.layer(label["layer"], 25)).insert(db.DText(label["text"], *label["at"]))
+    path = folder / f"{data['cell']}.gds"
+    layout.write(str(path))
+    return path
+
+
+@pytest.fixture(scope="module")
+def whole(tmp_path_factory):
+    path = draw("wire_r_whole.toml", tmp_path_factory.mktemp("wire_r_whole"))
+    print(f"drew {path}")
+    return path
+
+
+def edited(name, folder, *changes):
+    """A copy of a case file with each (old, new) replaced once."""
+    text = (CASES / name).read_text()
+    for old, new in changes:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
+def plan_whole(gds, folder, netlist=(), ext=(), res=()):
+    return wire_r.plan("whole", gds=gds, netlist=edited("wire_r_whole.spice", folder, *netlist),
+                       ext=edited("wire_r_whole.ext", folder, *ext), res=edited("wire_r_whole.res.ext", folder, *res))
+
+
+def whole_network(cell):
+    (network,) = [network for network in cell.networks if network.whole]
+    return network
+
+
+def test_whole_net_split_at_every_terminal(whole, tmp_path):
+    cell = plan_whole(whole, tmp_path)
+    network = whole_network(cell)
+    assert network.node == "n" and network.where == 'port "a_2000_2200" at (10, 11) um on Metal1'
+    assert network.names == ["root", ("X0", "2"), ("X1", "1"), ("XQ1", "c")] and not network.on_root
+
+    # check the 2 um Metal1 strap between full-width contacts by hand
+    expect = tomllib.loads((CASES / "wire_r_whole.toml").read_text())["expect"]
+    near = network.between([("XQ1", "c")], [("X0", "2")])
+    apart = network.between([("X0", "2")], [("X1", "1")])
+    hand_near, hand_apart = METAL1_OHM * expect["near_um"] / 2.0, METAL1_OHM * expect["apart_um"] / 2.0
+    print(f"collector to the near rppd {near:.4f} ohm, {hand_near:.4f} by hand; between the rppd {apart:.4f} ohm, "
+          f"{hand_apart:.4f} by hand")
+    assert near == pytest.approx(hand_near, rel=0.01)
+    assert apart == pytest.approx(hand_apart, rel=0.01)
+
+    # check that every terminal of n has a node of its own and the capacitor stays on the root
+    lines = wire_r.split(cell.extracted, cell.networks).splitlines()
+    print("\n".join(lines))
+    assert "XQ1 n_xq1_c B_xq1_b E_xq1_e VSS npn13g2 nx=1" in lines
+    assert "X0 VCC__label1xt0 n_x0_2 VSS rppd l=2u w=2u b=0" in lines
+    assert "X1 n_x1_1 VCC__label1xt1 VSS rppd l=2u w=2u b=0" in lines
+    assert "C0 n VSS 2e-15" in lines
+    wires = [line.split() for line in lines if line.startswith("Rwire") and " n" in line]
+    assert {end for wire in wires for end in wire[1:3]} == {"n", "n_xq1_c", "n_x0_2", "n_x1_1"}
+
+
+# The two rppd have one signature; the device records of flat.res.ext place them, whatever the order of the lines
+@pytest.mark.parametrize("netlist, res, near", [
+    ((), (), "X0"),
+    ([("X0 VCC__label1xt0 n VSS rppd l=2u w=2u b=0\nX1 n VCC__label1xt1 VSS rppd l=2u w=2u b=0",
+       "X1 n VCC__label1xt1 VSS rppd l=2u w=2u b=0\nX0 VCC__label1xt0 n VSS rppd l=2u w=2u b=0")], (), "X0"),
+    ((), [('"label1x.t0" 400 0,0 "a_2000_2200#" 400 0,0\ndevice rsubckt rppd 7700 2500 7701 2501  "VSS" '
+           '"a_7700_2500#" 0 0 "label1x.t1"',
+           '"label1x.t1" 400 0,0 "a_2000_2200#" 400 0,0\ndevice rsubckt rppd 7700 2500 7701 2501  "VSS" '
+           '"a_7700_2500#" 0 0 "label1x.t0"')], "X1"),
+])
+def test_rppd_of_one_signature_placed_by_records(whole, tmp_path, netlist, res, near):
+    network = whole_network(plan_whole(whole, tmp_path, netlist=netlist, res=res))
+    ends = {"X0": ("X0", "2"), "X1": ("X1", "1")}
+    far = "X1" if near == "X0" else "X0"
+    first = network.between([("XQ1", "c")], [ends[near]])
+    second = network.between([("XQ1", "c")], [ends[far]])
+    print(f"{near} {first:.4f} ohm and {far} {second:.4f} ohm from the collector")
+    assert first < 1.0 < second
+
+
+def test_root_in_a_device_is_its_terminal(whole, tmp_path):
+    node = 'node "a_2000_2200#" 10 100 2000 2200 m1'
+    network = whole_network(plan_whole(whole, tmp_path, ext=[(node, 'node "a_2000_2200#" 10 100 3750 2550 p')]))
+    assert network.where == "on X0 pin 2" and network.on_root == (("X0", "2"),)
+    assert network.names == ["root", ("X1", "1"), ("XQ1", "c")]
+
+
+NPN_RECORD = 'device msubckt npn13g2 200 1200 201 1201 w1=180 l1=14 "VSS" "label2x" 0 0 "label3x" 0 2520,388 ' \
+             '"a_2000_2200#" 0 0\n'
+OTHER_RECORD = NPN_RECORD.replace("200 1200 201 1201", "300 1300 301 1301").replace("a_2000_2200#", "a_9_9#")
+
+
+@pytest.mark.parametrize("ext, error", [
+    ([(NPN_RECORD, "")], "no npn13g2 record of flat.ext lies in an npn13G2 on it"),
+    ([("\"a_2000_2200#\" 0 0\n", "\"a_9_9#\" 0 0\n")], "as node a_9_9, which has no port or node record"),
+    ([(NPN_RECORD, NPN_RECORD + OTHER_RECORD)], r"records name 2 nodes: a_2000_2200 at the c of npn13G2 #1; a_9_9"),
+    ([(NPN_RECORD, OTHER_RECORD + NPN_RECORD)], r"records name 2 nodes: a_2000_2200 at the c of npn13G2 #1; a_9_9"),
+    ([("10 100 2000 2200 m1", "10 100 2000 4000 m1")], "the root of net n, lies on no metal of the net"),
+    ([("10 100 2000 2200 m1", "10 100 2000 2200 p")], "the root of net n, lies in 0 device terminals"),
+])
+def test_whole_net_without_a_root_fails(whole, tmp_path, ext, error):
+    with pytest.raises(CheckError, match=error) as caught:
+        plan_whole(whole, tmp_path, ext=ext)
+    print(caught.value)
+
+
+@pytest.mark.parametrize("netlist, res, error", [
+    ([("X1 n VCC__label1xt1 VSS rppd l=2u", "X1 n VCC__label1xt1 VSS rppd l=3u")], (),
+     r"the drawn rppd with alike n, alike vcc \(2x2, 2x2 um\) don't match the netlist's \(2x2, 2x3 um\)"),
+    ([("C0 n VSS", "X2 n VSS sg13_hv_nmos w=1u l=1u\nC0 n VSS")], (),
+     "X2 on net n is a sg13_hv_nmos, which can't be found in the layout"),
+    ([("X1 n VCC__label1xt1", "X1 n VSS__label5xt1")], (), r"don't match the netlist's \(2x2 um\)"),
+    ([("n VSS rppd l=2u", "n VSS rppd l=3u"), ("VSS rppd l=2u w=2u b=0\nR0", "VSS rppd l=3u w=2u b=0\nR0")], (),
+     "rppd #1 on net n fits no rppd line"),
+    ([("X0 VCC__label1xt0", "X0 VSS__label5xt0"), ("X1 n VCC__label1xt1", "X1 n VSS__label5xt1")], (),
+     "rppd #1 on net n: its 2 pin is on the net labelled VCC, which the npn13G2 matching took for VSS"),
+    ((), [('"label1x.t1" 400', '"label1x.t2" 400')], "0 rppd records of flat.res.ext name label1x.t1 of X1"),
+    ((), [("device rsubckt rppd 7700 2500", "device rsubckt rppd 3720 2500")],
+     "the record of X1 at .* lies in 0 of the drawn rppd that fit it"),
+])
+def test_whole_net_mismatch_fails(whole, tmp_path, netlist, res, error):
+    with pytest.raises(CheckError, match=error) as caught:
+        plan_whole(whole, tmp_path, netlist=netlist, res=res)
+    print(caught.value)
+
+
+def test_missing_flat_res_ext_fails(whole, tmp_path):
+    with pytest.raises(CheckError, match="wire_r_whole.res.ext not found") as caught:
+        wire_r.plan("whole", gds=whole, netlist=CASES / "wire_r_whole.spice", ext=CASES / "wire_r_whole.ext",
+                    res=tmp_path / "wire_r_whole.res.ext")
+    print(caught.value)
+
+
+def test_garbled_device_record_fails(tmp_path):
+    ext = edited("wire_r_whole.ext", tmp_path, ("npn13g2 200 1200 201 1201", "npn13g2 200 1200"))
+    res = edited("wire_r_whole.res.ext", tmp_path, ("rppd 7700 2500 7701 2501", "rppd 7700"))
+    for reader, path in ((wire_r.read_ext, ext), (wire_r.read_res, res)):
+        with pytest.raises(CheckError, match="is not a device record") as caught:
+            reader(path)
+        print(caught.value)
+
+
+# Parts of a drawn cell
+
+@pytest.fixture(scope="module")
+def predriver(tmp_path_factory):
+    from tupcml.layout import driver_predriver
+    from tupcml.record import load
+
+    path = tmp_path_factory.mktemp("wire_r") / "driver_predriver.gds"
+    driver_predriver.build(load(ROOT / "designs" / "cml_driver.json")).write(path)
+    print(f"drew {path}")
+    return wire_r.Drawn(path, "driver_predriver")
+
+
+# The predriver holds 100 nmos fingers of 12 um by 2 um, 10 of them dummies with their gate on VSS, the rppd of
+# its schematic and a dummy unit beside each load and collector resistor unit, a 25 um cap_cmim from VCC to CM and
+# one of 20 um from VCC to each follower's collector.
+def test_parts_of_the_predriver(predriver):
+    parts = predriver.parts()
+    fingers = [part for part in parts if part.model == "sg13_lv_nmos"]
+    gates = Counter(predriver.label(part.pins["g"][0]) for part in fingers)
+    sizes = Counter(tuple(round(value, 3) for value in part.size) for part in parts if part.model == "rppd")
+    caps = sorted((part.size, predriver.label(part.pins["plus"][0])) for part in parts if part.model == "cap_cmim")
+    print(f"{len(fingers)} fingers, gates {dict(gates)}; rppd {dict(sizes)}; caps {caps}")
+    assert len(fingers) == 100 and all(part.size == pytest.approx((12.0, 2.0)) for part in fingers)
+    assert gates == {"IREF": 90, "VSS": 10}
+    assert sizes == {(1.0, 77.57): 2, (2.0, 5.15): 2, (1.0, 19.19): 1, (6.0, 1.65): 1, (2.0, 1.27): 8,
+                     (1.5, 1.47): 8, (6.0, 0.89): 2}
+    assert caps == [((20.0, 20.0), "VCC")] * 2 + [((25.0, 25.0), "VCC")]
+    collectors = {transistor.nets[0] for transistor in predriver.transistors}
+    plates = [part.pins["minus"][0] for part in parts if part.model == "cap_cmim" and part.size == (20.0, 20.0)]
+    assert len(set(plates)) == 2 and set(plates) <= collectors
+
+    # check that every strip and gate of a finger is a Metal1 contact on one net
+    for part in fingers:
+        assert all(metal == "Metal1" and boxes and key is not None for key, metal, boxes in part.pins.values())
+
+
+# Two nmos fingers share the strip on n between them, and a cap_cmim has its bottom plate on n. XM3, with every
+# pin on n, is a dummy.
+STRIPS = [(-0.4, 5.0, -0.2, 5.2), (2.2, 5.0, 2.4, 5.2), (4.8, 5.0, 5.0, 5.2)]
+GATE = [(1.0, 13.0, 1.2, 13.2)]
+PLATE = (10.0, 0.0, 30.0, 20.0)
+
+
+def finger(name, drain, source, outline):
+    pins = {"d": (drain[0], "Metal1", [drain[1]]), "g": ("G", "Metal1", GATE), "s": (source[0], "Metal1", [source[1]])}
+    return wire_r.Part(name, "sg13_lv_nmos", (12.0, 2.0), pins, outline)
+
+
+def cap(plus, minus):
+    return wire_r.Part("cap_cmim #1", "cap_cmim", (20.0, 20.0), {"plus": (plus, "TopMetal1", []),
+                                                                 "minus": (minus, "Metal5", [PLATE])}, PLATE)
+
+
+PARTS = [finger("nmos #1 finger 1", ("VSS", STRIPS[0]), ("n", STRIPS[1]), (0.0, 0.0, 2.0, 12.0)),
+         finger("nmos #1 finger 2", ("n", STRIPS[1]), ("VSS", STRIPS[2]), (2.6, 0.0, 4.6, 12.0)),
+         cap("VCC", "n")]
+FINGER_RECORDS = [wire_r.Record("sg13_lv_nmos", 0.5, 0.5, ("VSS", "label4x.t0", "label5x.t0", "n")),
+                  wire_r.Record("sg13_lv_nmos", 3.0, 0.5, ("VSS", "label4x.t1", "n", "label5x.t1"))]
+NODES = {"G": "G", "VSS": "VSS", "VCC": "VCC"}
+
+
+class Bare:
+    transistors = []
+
+
+@pytest.mark.parametrize("records, lines, first", [
+    (FINGER_RECORDS, False, "XM1"),
+    (FINGER_RECORDS[::-1], False, "XM1"),
+    (FINGER_RECORDS, True, "XM1"),
+    ([wire_r.Record(record.model, other.x, other.y, record.nodes)
+      for record, other in zip(FINGER_RECORDS, FINGER_RECORDS[::-1])], False, "XM2"),
+])
+def test_fingers_and_cap_on_a_whole_net(records, lines, first):
+    text = (CASES / "wire_r_whole_parts.spice").read_text()
+    if lines:
+        text = text.replace("XM1", "XM9").replace("XM2", "XM1").replace("XM9", "XM2")
+        first = "XM2"
+    extracted = wire_r.Extracted(text, "parts", "parts")
+    pairs = wire_r.match_parts(PARTS, extracted.on("n"), NODES, "n", "n", records)
+    found = {part.name: (line.name, way) for part, line, way in pairs}
+    print(found)
+    assert found["cap_cmim #1"] == ("XC1", {"plus": "plus", "minus": "minus"})
+    assert found["nmos #1 finger 1"][0] == first
+    # keep the strip on n between the fingers as one contact for both lines
+    terminals, shared, _ = wire_r.shared_contacts(*wire_r.terminals_on(Bare(), {}, "n", pairs))
+    ((name, others),) = shared.items()
+    assert {name, *others} == ({("XM1", "d"), ("XM2", "s")} if lines else {("XM1", "s"), ("XM2", "d")})
+    assert sorted(terminals) == sorted([name, ("XC1", "minus")])
+
+    network = wire_r.Network("n", ["root", name, ("XC1", "minus")], conductance({(0, 1): 2.0, (0, 2): 1.0}, 3),
+                             shared=shared)
+    split = wire_r.split(extracted, [network]).splitlines()
+    new = f"n_{name[0].lower()}_{name[1]}"
+    assert sum(new in line.split() for line in split if line.startswith("XM")) == 2
+    assert "XM3 n n n VSS sg13_lv_nmos w=12u l=2u" in split
+    assert "XC1 VCC__label6xt0 n_xc1_minus cap_cmim l=20u w=20u" in split
+
+
+@pytest.mark.parametrize("plate, line, error", [
+    (cap("n", "VSS"), "XC1 n VSS__label5xt2", "the plus pin of cap_cmim #1 joins its net through TopMetal1"),
+    (cap(None, "n"), "XC1 VCC__label6xt0 n", "cap_cmim #1 on net n: its plus pin reaches no single net"),
+])
+def test_cap_plate_off_the_mesh_fails(plate, line, error):
+    text = (CASES / "wire_r_whole_parts.spice").read_text().replace("XC1 VCC__label6xt0 n", line)
+    extracted = wire_r.Extracted(text, "parts", "parts")
+    with pytest.raises(CheckError, match=error) as caught:
+        pairs = wire_r.match_parts(PARTS[:2] + [plate], extracted.on("n"), NODES, "n", "n", FINGER_RECORDS)
+        wire_r.terminals_on(Bare(), {}, "n", pairs)
+    print(caught.value)
