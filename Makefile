@@ -56,9 +56,9 @@ check-layout: layout
 	$(PY) -m tupcml.checks.layout $(CHECK_CELLS)
 
 # The npn13G2 terminals' wire resistance, which the extraction leaves out, added to a copy of the extracted
-# netlist, and the driver's dc, ac and prbs benches run on both; writes build/wire_r/report.md. The 24 runs take
-# about ten minutes on two cores, so make test never runs it. WIRE_R_CELLS may name lower cells, which are then
-# split under the schematic top level.
+# netlist, and the driver's dc, ac and prbs benches run on both; writes build/wire_r/report.md. The 24 runs on the
+# extracted top level took 63 minutes, two at a time, so make test never runs it. WIRE_R_CELLS may name lower
+# cells, which are then split under the schematic top level.
 WIRE_R_CELLS ?= cml_driver
 WIRE_R_EXTRACT := $(if $(filter cml_driver,$(WIRE_R_CELLS)),cml_driver,driver_predriver driver_bias driver_output)
 
