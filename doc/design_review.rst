@@ -318,7 +318,7 @@ output switch and the input damping held. Three faults were found.
      - The extraction puts every npn13G2 terminal of a net on the net's root node, so the 1.35 ohm feed from the output cascode's emitter to the switch collectors is missing (18 mV at 13.4 mA, which moves the conducting switch's VBC from 0.379 V to 0.397 V at low_swing with high rppd).
      - The mesh of ``tupcml/checks/em.py`` gives the resistance between the npn13G2 terminals of each net, the root node is split per terminal in a copy of the extracted netlist, and the dc, ac and prbs benches run on it at four corners.
      - ``make check-wire-r``, with a hand calculation of one feed.
-     - Open. It comes with the extracted driver.
+     - Stood in for, and on the pending list as a tool row. ``make check-wire-r`` reduces the mesh of each net onto Magic's root and the npn13G2 terminals, and onto every device terminal of the five nets that Magic left whole (VCAS, LP, LN, FCP, FCN), splits the root in a copy of the extracted netlist and runs dc, ac and prbs at four corners. ``tests/test_wire_r.py`` holds the output stage's feed to 1.3385 ohm by hand within 4 % (1.322 ohm on the mesh), a feed twice as long to twice the resistance, and a missing GDS, net, terminal or record to a failure. On the extracted top level the feed is 1.318 ohm and 1.369 ohm, and the conducting switch's VBC rises by about 25 mV, to 0.366 V at slow_hot and 0.315 V at low_swing. Swing and eye lose about 6 mV, the bandwidth 0.1 GHz to 0.2 GHz (7.41 GHz at slow_hot), and the VCAS ripple about doubles (63.0 mVpp at slow_hot). These figures come from the run that went with commit 3290199, which is not part of CI.
 
 
 Findings of the extracted driver
@@ -362,4 +362,4 @@ figures come from the full ``signoff run signoff/cml_driver.toml`` of commit
      - Once extracted, VCAS carries 22.6 mVpp to 31.5 mVpp (slow_cold) of ripple on PRBS7 and VCP 10.8 mVpp to 17.2 mVpp, past the 20 mVpp that the decoupling was sized for (R6-1). VCAS has its only MIM in the bias cell, over 300 um of wire from the cascode bases.
      - None yet. A MIM from VCAS to VCC beside the output stage, where the top level has room, would have to enter the schematic as a device of the top level.
      - The ``vcas_ripple_mv`` and ``vcp_ripple_mv`` figures that the prbs bench prints in every sign-off run.
-     - Open. No row of the specification reads the ripple, and the eye, edges and device voltages meet their rows at every corner.
+     - Open. No row of the specification reads the ripple, and the eye, edges and device voltages meet their rows at every corner. With the wire resistance that the extraction leaves out (R6-3) the VCAS ripple about doubles, to 63.0 mVpp at slow_hot in the ``make check-wire-r`` run that went with commit 3290199.

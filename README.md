@@ -375,6 +375,30 @@ The bandwidth is the only row that the extraction breaks. At slow_hot it falls f
 
 The bias lines carry more ripple once extracted. On PRBS7 VCAS has 22.6 mVpp to 31.5 mVpp (slow_cold) and VCP 10.8 mVpp to 17.2 mVpp, against 15.96 mVpp and 2.38 mVpp on the schematic and the 20 mVpp that the decoupling was sized for. No row of the specification reads the ripple. VCAS has its only MIM in the bias cell, over 300 um of wire from the cascode bases.
 
+### Wire resistance at the npn13G2 terminals
+
+Magic's resistance extraction puts every npn13G2 terminal of a net on the net's root node, so the wire between the npn13G2 terminals of one net, and from each of them to the root, is missing from the extracted netlist. It also leaves five nets of the top level whole, with no resistance at all: VCAS and the predriver's load nets (LP, LN) and follower-collector nets (FCP, FCN). Both are on the pending list as a tool row. `make check-wire-r` stands in for them (`tupcml/checks/wire_r.py`). It solves the current-density mesh of each such net from the GDS and reduces it onto the root and every npn13G2 terminal, or onto every device terminal of a net that was left whole. It then splits the root in a copy of signoff's extracted netlist, adds the reduced resistors and runs the dc, ac and prbs benches on both netlists at typical, slow_hot, low_swing and fast_cold. The results go to `build/wire_r/report.md`. It reports and does not judge, and it is not part of `make test`, because its 24 runs took 63 minutes on the top level.
+
+The feed from the output cascode's emitter to the two switch collectors is 1.318 ohm on one side and 1.369 ohm on the other. `tests/test_wire_r.py` holds it to 1.3385 ohm from the kit's sheet and via resistances by hand, within 4 %. On VCAS the cascode bases sit 43.9 ohm from the replica cascode's collector and 55.7 ohm from the VCAS MIM. The table below is from the run on the extracted top level that went with commit 3290199. Each entry gives the plain extracted figure and then the figure with the wire added.
+
+| figure | typical | slow_hot | low_swing | fast_cold |
+| --- | --- | --- | --- | --- |
+| swing (V) | 0.8691 / 0.8628 | 0.8843 / 0.8774 | 0.8450 / 0.8393 | 0.8520 / 0.8459 |
+| offset without mismatch (mV) | -0.23 / -0.76 | -0.24 / -0.88 | -0.26 / -0.82 | -0.22 / -0.72 |
+| bandwidth (GHz) | 8.57 / 8.46 | 7.54 / 7.41 | 8.35 / 8.17 | 9.70 / 9.66 |
+| eye (V) | 0.8685 / 0.8621 | 0.8844 / 0.8748 | 0.8441 / 0.8380 | 0.8508 / 0.8446 |
+| rise (ps) | 14.48 / 15.14 | 17.81 / 18.62 | 15.71 / 16.59 | 11.99 / 12.53 |
+| fall (ps) | 14.28 / 14.41 | 17.60 / 17.75 | 15.45 / 15.70 | 11.79 / 11.83 |
+| supply current on PRBS7 (mA) | 23.33 / 23.18 | 23.00 / 22.83 | 23.41 / 23.27 | 23.70 / 23.56 |
+| VCE, largest (V) | 1.222 / 1.197 | 1.208 / 1.184 | 1.166 / 1.143 | 1.223 / 1.200 |
+| MOS voltage, largest (V) | 1.073 / 1.071 | 1.087 / 1.084 | 1.080 / 1.079 | 1.060 / 1.058 |
+| conducting switch VBC, DC (V) | 0.286 / 0.311 | 0.342 / 0.366 | 0.290 / 0.315 | 0.249 / 0.274 |
+| conducting cascode VBC, DC (V) | 0.301 / 0.302 | 0.285 / 0.283 | 0.258 / 0.258 | 0.296 / 0.298 |
+| VCAS ripple (mVpp) | 27.7 / 58.2 | 30.9 / 63.0 | 22.6 / 48.2 | 23.2 / 48.7 |
+| VCP ripple (mVpp) | 13.7 / 11.8 | 16.5 / 14.4 | 10.8 / 10.1 | 11.2 / 9.4 |
+
+The added wire costs about 6 mV of swing and eye, 0.1 GHz to 0.2 GHz of bandwidth and up to 0.9 ps of rise, and raises the conducting switches' VBC by about 25 mV, to 0.366 V at slow_hot. At these four corners every figure but the bandwidth at slow_hot stays within its row. The VCAS ripple about doubles, because its only MIM sits at the far end of the route.
+
 ## Continuous integration
 
 `.ci/run` checks the tools, builds the virtual environment, runs `make test` and prints `signoff/pending`. `make test` runs its stages in turn and prints the time of each. CI has no time gate, because every limit of the project is a count and a host's speed varies. The whole run must still end within 60 minutes on two cores, so each stage has a budget. The times below are from a clean clone of commit 802b6f2 with an empty HOME, run as `taskset -c 0,1 bash .ci/run` on the 8-core development machine, and the budgets are the plan's.
