@@ -312,7 +312,7 @@ output switch and the input damping held. Three faults were found.
      - The two-core CI run of commit 4c51a48 took 2278 s, 1176 s of it in the unit tests against a budget of 8 minutes, with only the output stage drawn. The extracted driver, its record faults, the kit's KLayout LVS and the slicer would take CI past 60 minutes. A sizing took 50 s to 80 s on one core, about 70 % of it in the divider-tap search.
      - The tables are read once a process with numpy. The levels read them from plain lists, invert the off devices' VBE directly and solve the divider, the predriver loads and the output network in closed form. Every evaluation while sizing and in the tap search starts from the last levels of its case. The records that ``make resize`` writes are unchanged. The unit tests share their loop runs, netlists and ngspice decks through session fixtures in ``tests/conftest.py``. ``make test`` and ``.ci/run`` print the time of every stage.
      - The stage times in every CI log, and ``make bench-size``, which times both committed configurations against commit 4c51a48 in one run.
-     - Closed for the stages built so far. In the clean-clone CI run of commit fe5d707 under ``taskset -c 0,1``, the whole run took 826 s and the unit tests 179 s (821 passed), against 2278 s and 1176 s at commit 4c51a48. ``make bench-size`` at commit fe5d707 gave 12.3 s against 46.5 s for ``cml_driver`` and 10.9 s against 44.0 s for ``driver_ac_0p6``, under the eight times that was aimed at. ``doc/performance.md`` gives the profile that limits it. With the predriver and bias cells drawn and their tests added, the clean-clone two-core run of commit 802b6f2 took 875 s, the unit tests 240 s (996 passed). The extracted driver, the kit's KLayout LVS, the slicer and the datasheet are not built, so their stage times are not known yet.
+     - Closed for the stages built so far. In the clean-clone CI run of commit fe5d707 under ``taskset -c 0,1``, the whole run took 826 s and the unit tests 179 s (821 passed), against 2278 s and 1176 s at commit 4c51a48. ``make bench-size`` at commit fe5d707 gave 12.3 s against 46.5 s for ``cml_driver`` and 10.9 s against 44.0 s for ``driver_ac_0p6``, under the eight times that was aimed at. ``doc/performance.md`` gives the profile that limits it. With the predriver and bias cells drawn and their tests added, the clean-clone two-core run of commit 802b6f2 took 875 s, the unit tests 240 s (996 passed). With the top level drawn and every row on the extracted driver, the clean-clone two-core run of commit de852a0 took 2308 s, the unit tests 243 s (1053 passed), the spec check 1109 s and the faults 836 s, both over their budgets of 15 and 8 minutes (E-3). The kit's KLayout LVS, the slicer and the datasheet are not built, so their stage times are not known yet.
    * - R6-3
      - low
      - The extraction puts every npn13G2 terminal of a net on the net's root node, so the 1.35 ohm feed from the output cascode's emitter to the switch collectors is missing (18 mV at 13.4 mA, which moves the conducting switch's VBC from 0.379 V to 0.397 V at low_swing with high rppd).

@@ -401,22 +401,22 @@ The added wire costs about 6 mV of swing and eye, 0.1 GHz to 0.2 GHz of bandwidt
 
 ## Continuous integration
 
-`.ci/run` checks the tools, builds the virtual environment, runs `make test` and prints `signoff/pending`. `make test` runs its stages in turn and prints the time of each. CI has no time gate, because every limit of the project is a count and a host's speed varies. The whole run must still end within 60 minutes on two cores, so each stage has a budget. The times below are from a clean clone of commit 802b6f2 with an empty HOME, run as `taskset -c 0,1 bash .ci/run` on the 8-core development machine, and the budgets are the plan's.
+`.ci/run` checks the tools, builds the virtual environment, runs `make test` and prints `signoff/pending`. `make test` runs its stages in turn and prints the time of each. CI has no time gate, because every limit of the project is a count and a host's speed varies. The whole run must still end within 60 minutes on two cores, so each stage has a budget. The times below are from a clean clone of commit de852a0 with an empty HOME, run as `taskset -c 0,1 bash .ci/run` on the 8-core development machine, and the budgets are the plan's.
 
-| stage | budget on two cores | clean-clone run of 802b6f2 |
+| stage | budget on two cores | clean-clone run of de852a0 |
 | --- | --- | --- |
 | environment and packages | 3 min | 26 s |
-| characterisation, netlists, layouts and the layout check | 5 min | 80 s |
-| unit tests | 8 min | 240 s (996 passed, 2 listed misses) |
-| signoff `cml_driver`: lock, drc, lvs and pex of the three cells | 4 min | 42 s |
-| signoff `cml_driver`: spec at 5 corners with 40 samples, on the schematic | 15 min | 313 s |
-| signoff `cml_driver`: faults | 8 min | 212 s |
+| characterisation, netlists, layouts and the layout check | 5 min | 87 s |
+| unit tests | 8 min | 243 s (1053 passed, 3 listed misses) |
+| signoff `cml_driver`: lock, drc, lvs and pex of the three cells and the top level | 4 min | 103 s |
+| signoff `cml_driver`: spec at 5 corners with 40 samples, on the extracted driver | 15 min | 1109 s |
+| signoff `cml_driver`: faults | 8 min | 836 s |
 | kit KLayout LVS on the driver | 3 min | not built |
 | signoff `flash_slicer` | 8 min | not built |
 | datasheet | 1 min | not built |
-| whole run | 60 min | 875 s |
+| whole run | 60 min | 2308 s |
 
-The driver's rows are still judged on the schematic. Once the whole driver is extracted, each PRBS7 transient takes several times as long, so the spec and faults stages are the ones to watch.
+The spec and faults stages are over their budgets, now that every row runs on the extracted driver, and the whole run still ends 21 minutes inside the hour. In the full `signoff run` of commit 4a1d597, of the spec stage's processor time the 205 dc runs of the swing and offset rows take about half, the 205 runs of the output stage's own swing row a fifth and the five PRBS7 transients a quarter. The faults stage rebuilds and extracts the layout for each record fault and runs the cut mirror's eye row at five corners again. With the kit's KLayout LVS, the slicer and the datasheet still to come, these two stages are the ones to trim.
 
 ## Packages
 
