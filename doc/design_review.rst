@@ -148,7 +148,7 @@ signoff/cml_driver.toml`` on the extracted stage unless they say otherwise.
      - In an A B over B A grid each net has units on both sides of the axis, so it must cross the axis. Its exact mirror image crosses at the same height on the same layer, which shorts OUTP to OUTN.
      - Pads, legs and Metal4 stems are mirror images, and the two nets cross the axis on Metal3 tracks at two heights, OUTP above OUTN. Each net reaches its track with one leg from above and one from below, so the two legs of either net add up to the same length, and both nets have the same vias on each layer. The router measures both routes as it draws them and refuses a pair that differs, and the layout check measures them again from the GDS.
      - signoff's lvs on ``driver_output``. The route-match item of the layout check.
-     - Fixed with ``tupcml/layout/router.py`` in the output stage's load array and switch pair, and lvs is clean. In the ``make check-layout`` run of commit 7b3b2d9 OUTP and OUTN had 34.95 um on Metal2, 23.36 um on Metal3 and 27.265 um on Metal4 inside the ring, with 24, 160 and 100 cuts of Via1, Via2 and Via3 each. The predriver's pairs are not drawn yet.
+     - Fixed with ``tupcml/layout/router.py`` in the output stage's load array and switch pair, and lvs is clean. In the ``make check-layout`` run of commit 7b3b2d9 OUTP and OUTN had 34.95 um on Metal2, 23.36 um on Metal3 and 27.265 um on Metal4 inside the ring, with 24, 160 and 100 cuts of Via1, Via2 and Via3 each. The predriver's arrays and differential nets and the top level's switch bases, data inputs and outputs are routed the same way since.
    * - R2-3
      - medium
      - With R_BT 10 % low, 13.1 mA leaves only 5 % for I_MOD to fall before the swing misses 0.8 V, and the tail mirror's random error comes mostly from the small reference device. Swing was judged without mismatch, and offset, where the tail error cancels, with it.
@@ -180,7 +180,7 @@ Findings of the review of the changed plan
      - The replica branch that sets the output cascode's base sits at 1.88 V to 2.04 V biased and 2.50 V with IBIAS open, so an NMOS directly under it sees 2.0 V to 2.5 V. An npn13G2 cascode on the follower tap puts 1.60 V to 1.76 V across that npn13G2. The predriver cascode base near 2.2 V had the same problem.
      - The replica sink gets its own npn13G2 cascode on a second divider tap, near 1.9 V in this design. Its emitter has a 20 kohm bleed, so that it sits near 1.1 V with IBIAS open instead of floating. The predriver cascode base is taken from a divider tap and needs no sink.
      - The rows ``mos_voltage_unbiased`` and ``vce_max_unbiased``, and ``mos_voltage`` and ``vce_max`` on PRBS7, at every corner.
-     - Met on the schematic. The sizer evaluates the unbiased state and derives the replica tap in the middle of its window over both states, 1.947 V in 1.848 V (replica cascode VCE with IBIAS open at slow_cold with low rppd) to 2.047 V (replica sink VDS with IBIAS open at slow_hot). In the ``signoff run`` of commit ebf9049 the replica sink saw 1.221 V at slow_hot and its cascode 1.288 V at slow_cold with IBIAS open, against 1.17 V and 1.34 V with the configured 1.9 V tap, and on PRBS7 the highest MOS voltage was 1.128 V at slow_hot. The replica's five units have their own length, which the sizer chooses to balance the output cascode's and the switch's VBC. The rows stay pending until the predriver and bias cells are drawn and extracted.
+     - Met on the schematic. The sizer evaluates the unbiased state and derives the replica tap in the middle of its window over both states, 1.947 V in 1.848 V (replica cascode VCE with IBIAS open at slow_cold with low rppd) to 2.047 V (replica sink VDS with IBIAS open at slow_hot). In the ``signoff run`` of commit ebf9049 the replica sink saw 1.221 V at slow_hot and its cascode 1.288 V at slow_cold with IBIAS open, against 1.17 V and 1.34 V with the configured 1.9 V tap, and on PRBS7 the highest MOS voltage was 1.128 V at slow_hot. The replica's five units have their own length, which the sizer chooses to balance the output cascode's and the switch's VBC. On the extracted driver, in the full ``signoff run`` of commit 4a1d597, the two rows hold at 1.207 V (slow_hot) and 1.294 V (slow_cold).
 
 Findings of the driver's first schematic
 ----------------------------------------
