@@ -398,17 +398,22 @@ def read_ports(path):
     return read_ext(path)[0]
 
 
-def read_ext(path):
-    """The port records and node records of a flat.ext, each as Port by name (without Magic's #), and its device
-    records as Record, all in um."""
-    path = Path(path)
+def scaled_lines(path):
+    """The lines of one of Magic's extraction files and its length unit in um."""
     if not path.is_file():
         raise CheckError(f"{path} not found; run signoff extract for the cell first")
     lines = path.read_text(errors="replace").splitlines()
     scale = [line.split() for line in lines if line.startswith("scale ")]
     if len(scale) != 1 or len(scale[0]) != 4:
         raise CheckError(f"{path}: no single 'scale rscale cscale lscale' line")
-    unit = float(scale[0][3]) / 100
+    return lines, float(scale[0][3]) / 100
+
+
+def read_ext(path):
+    """The port records and node records of a flat.ext, each as Port by name (without Magic's #), and its device
+    records as Record, all in um."""
+    path = Path(path)
+    lines, unit = scaled_lines(path)
     classes = [line.split()[1:] for line in lines if line.startswith("resistclasses ")]
     expected = [str(round(SHEET_OHM[name] * 1000)) for name in METALS]
     if len(classes) != 1 or classes[0][MAGIC_CLASSES] != expected:
@@ -444,13 +449,7 @@ def read_ext(path):
 def read_res(path):
     """The device records of a flat.res.ext, which name the sub-nodes on each device's pins, as Record in um."""
     path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path} not found; run signoff extract for the cell first")
-    lines = path.read_text(errors="replace").splitlines()
-    scale = [line.split() for line in lines if line.startswith("scale ")]
-    if len(scale) != 1 or len(scale[0]) != 4:
-        raise CheckError(f"{path}: no single 'scale rscale cscale lscale' line")
-    unit = float(scale[0][3]) / 100
+    lines, unit = scaled_lines(path)
     devices = [device_record(line, unit, f"{path}:{number}") for number, line in enumerate(lines, start=1)
                if line.startswith("device")]
     if not devices:
