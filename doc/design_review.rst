@@ -221,12 +221,12 @@ outside the benches' conditions. The reviewer's decks are not part of this
 repository, and figures marked as theirs come from those decks.
 
 The reviewer also tried cases that held. These were supply ramps of 1 ns and
-100 ns with the reference present, late or absent, VCC at 5 % either side,
-IBIAS at 120 uA, and 50 fF and 100 fF added on 26 internal nodes. Divider-tap
-mismatch, crossed HBT corners, 64-bit runs, and 0.5 nH to 1 nH between the
-output pads and R_L were also tried. The reviewer did not try extraction,
-package impedance, supply ripple, noise or jitter, or the PRBS rows with
-mismatch.
+100 ns with the reference present, late or absent, VCC at 5 % either side on
+that schematic only, IBIAS at 120 uA, and 50 fF and 100 fF added on 26
+internal nodes. Divider-tap mismatch, crossed HBT corners, 64-bit runs, and
+0.5 nH to 1 nH between the output pads and R_L were also tried. The reviewer
+did not try extraction, package impedance, supply ripple, noise or jitter, or
+the PRBS rows with mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -261,7 +261,7 @@ mismatch.
      - The swing is proportional to IBIAS. At 80 uA the eye fell to 0.70 V to 0.74 V, and the lower 3 sigma of the swing at low_swing leaves about 5 % for the reference. At VCC = 2.375 V the tail VDS dipped to 0.196 V at slow_cold (the reviewer's decks).
      - State IBIAS within 5 % in the datasheet, or widen the I_MOD window in the sizer.
      - The datasheet, and the sizer's I_MOD window.
-     - Not built yet.
+     - Not built yet. The README's Sign-off section states the supply and reference current at which the rows are judged, and the cases of VCC and IBIAS low that fail.
    * - R5-5
      - low
      - With 0.5 nH to 2 nH in series with each input and no capacitance at the pin, the input followers oscillated at 53 GHz to 111 GHz. 25 fF or more at each pin kept them stable (the reviewer's decks). A later review found a negative input resistance from about 13 GHz to 117 GHz (-133 ohm at 25 GHz balanced, 2.4 times that at the high input in a static state), and the PRBS7 eye at fast_cold fell to 0.40 V with 2 nH in series.

@@ -311,6 +311,8 @@ The project needs the `signoff` command, which judges what the project has built
 
 The driver's benches drive both inputs through 50 ohm and load each output with R_L = 100 ohm across the pair and 100 fF to ground. IBIAS is a 100 uA source fed from VCC, so its current counts in the supply current.
 
+Every row is judged with VCC at 2.5 V and IBIAS at 100 uA, and no tolerance on either is claimed. The swing is proportional to IBIAS. With VCC 5 % low (2.375 V) the extracted driver's swing falls below 0.8 Vppd at slow_cold. With IBIAS 10 % low (90 uA) it falls below 0.8 Vppd at typical.
+
 | bench | what it does | figures |
 | --- | --- | --- |
 | `benches/dc.sp` | holds the input at either state (2.3 V +- 0.1 V a side) and settles both, sweeping supply, reference and inputs up from four tenths of their values in steps of a twentieth | `swing_vppd`, `offset_mv`, `icc_ma`, `switch_high_v`, `switch_low_v`, `output_cascode_vbc_v` |
